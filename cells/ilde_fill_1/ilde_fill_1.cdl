@@ -1,0 +1,2 @@
+.SUBCKT ilde_fill_1 VGND VNB VPB VPWR
+.ENDS

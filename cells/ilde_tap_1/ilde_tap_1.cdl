@@ -1,0 +1,2 @@
+.SUBCKT ilde_tap_1 VGND VPWR
+.ENDS

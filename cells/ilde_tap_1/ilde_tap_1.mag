@@ -1,0 +1,40 @@
+magic
+tech sky130A
+magscale 1 2
+timestamp 1766178000
+<< nwell >>
+rect -38 476 130 1058
+<< psubdiff >>
+rect 29 27 63 53
+rect 29 87 63 113
+<< nsubdiff >>
+rect 29 907 63 933
+rect 29 967 63 993
+<< psubdiffcont >>
+rect 29 53 63 87
+<< nsubdiffcont >>
+rect 29 933 63 967
+<< locali >>
+rect 0 -17 92 17
+rect 17 17 75 107
+rect 17 913 75 1003
+rect 0 1003 92 1037
+<< viali >>
+rect 29 -17 63 17
+rect 29 1003 63 1037
+<< metal1 >>
+rect 0 -66 92 66
+rect 0 954 92 1086
+<< labels >>
+flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
+port 1 nsew ground bidirectional abutment
+flabel metal1 s 29 1003 63 1037 0 FreeSans 200 0 0 0 VPWR
+port 2 nsew power bidirectional abutment
+<< properties >>
+string FIXED_BBOX 0 0 92 1020
+string LEFclass CORE WELLTAP
+string LEFsite ilde_15t
+string LEFsymmetry X Y
+string MASKHINTS_PSDM 0 0 92 140 0 476 92 880
+string MASKHINTS_NSDM 0 140 92 476 0 880 92 1020
+<< end >>
