@@ -1,0 +1,591 @@
+#!/usr/bin/env python3
+import argparse
+import re
+import sys
+from decimal import Decimal, InvalidOperation
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# template, in database units of 0.001 um
+DBU_PER_UM = 1000
+RAIL_HALF_WIDTH = 330
+STRIP_HALF_WIDTH = 85
+WELL_EDGE = 2380
+WELL_OVERHANG = 190
+ACCESS_Y_FIRST = 170
+ACCESS_Y_PITCH = 340
+ACCESS_Y_LOW = 850
+ACCESS_Y_HIGH = 4250
+FAR = 10_000_000
+
+BOUNDARY = (235, 4)
+NWELL = (64, 20)
+LI1 = (67, 20)
+LI1_LABEL = (67, 5)
+LI1_PIN = (67, 16)
+MET1 = (68, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+
+SETBACKS = [
+    ("diffusion", (65, 20), 135),
+    ("tap", (65, 44), 135),
+    ("poly", (66, 20), 105),
+    ("li1", LI1, 85),
+    ("met1", MET1, 70),
+]
+
+POWER_USES = ("POWER", "GROUND")
+
+
+class InputError(Exception):
+    pass
+
+
+def um(value):
+    return f"{value / DBU_PER_UM:.3f}"
+
+
+def place(region):
+    boxes = sorted((polygon.bbox() for polygon in region.each()),
+                   key=lambda box: (box.bottom, box.left))
+    first = boxes[0]
+    text = f"at ({um(first.left)}, {um(first.bottom)}) to ({um(first.right)}, {um(first.top)})"
+    if len(boxes) > 1:
+        text += f" and {len(boxes) - 1} more"
+    return text
+
+
+# lef reading
+
+class Lef:
+    def __init__(self):
+        self.sites = {}
+        self.macros = {}
+
+
+class Macro:
+    def __init__(self, name):
+        self.name = name
+        self.cls = []
+        self.size = None
+        self.origin = None
+        self.site = None
+        self.pins = {}
+
+
+class Pin:
+    def __init__(self, name):
+        self.name = name
+        self.use = None
+        self.layers = []
+
+
+MACRO_STATEMENTS = {"FOREIGN", "SYMMETRY", "PROPERTY", "SOURCE", "EEQ", "LEQ",
+                    "POWER", "FIXEDMASK"}
+PIN_STATEMENTS = {"DIRECTION", "SHAPE", "TAPERRULE", "NETEXPR", "SUPPLYSENSITIVITY",
+                  "GROUNDSENSITIVITY", "MUSTJOIN", "PROPERTY"}
+GEOMETRY_STATEMENTS = {"VIA", "WIDTH", "CLASS", "EXCEPTPGNET", "SPACING", "DESIGNRULEWIDTH"}
+TOP_STATEMENTS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
+                  "NOWIREEXTENSIONATPIN", "MANUFACTURINGGRID", "CLEARANCEMEASURE",
+                  "USEMINSPACING", "FIXEDMASK"}
+TOP_BLOCKS = {"UNITS", "PROPERTYDEFINITIONS"}
+
+
+class LefReader:
+    def __init__(self, text, path):
+        self.path = path
+        self.tokens = []
+        for number, line in enumerate(text.splitlines(), 1):
+            line = line.split("#", 1)[0]
+            for word in re.findall(r'"[^"]*"|\S+', line):
+                if word.endswith(";") and word != ";" and not word.startswith('"'):
+                    self.tokens.append((word[:-1], number))
+                    self.tokens.append((";", number))
+                else:
+                    self.tokens.append((word, number))
+        self.position = 0
+
+    def fail(self, message, line=None):
+        if line is None:
+            line = self.tokens[self.position - 1][1] if self.position else 1
+        raise InputError(f"{self.path}:{line}: {message}")
+
+    def next(self, inside):
+        if self.position >= len(self.tokens):
+            self.fail(f"file ends inside {inside}", self.tokens[-1][1] if self.tokens else 1)
+        word = self.tokens[self.position][0]
+        self.position += 1
+        return word
+
+    def statement(self, inside):
+        words = []
+        while True:
+            word = self.next(inside)
+            if word == ";":
+                return words
+            words.append(word)
+
+    def number(self, word):
+        try:
+            value = Decimal(word) * DBU_PER_UM
+        except InvalidOperation:
+            self.fail(f"'{word}' is not a number")
+        if value != value.to_integral_value():
+            self.fail(f"{word} is off the 0.001 um grid")
+        return int(value)
+
+    def expect_end(self, name, inside):
+        word = self.next(inside)
+        if word != name:
+            self.fail(f"END {word} closes {inside}")
+
+    def read(self):
+        lef = Lef()
+        ended = False
+        while self.position < len(self.tokens):
+            if ended:
+                self.fail("text after END LIBRARY", self.tokens[self.position][1])
+            word = self.next("the library")
+            if word == "END":
+                self.expect_end("LIBRARY", "the library")
+                ended = True
+            elif word == "MACRO":
+                macro = self.read_macro(self.next("MACRO"))
+                lef.macros[macro.name] = macro
+            elif word == "SITE":
+                name, size = self.read_site(self.next("SITE"))
+                lef.sites[name] = size
+            elif word in TOP_BLOCKS:
+                while self.next(word) != "END" or self.next(word) != word:
+                    pass
+            elif word in TOP_STATEMENTS:
+                self.statement(word)
+            else:
+                self.fail(f"unexpected '{word}'")
+        if not ended:
+            self.fail("no END LIBRARY, the file is truncated",
+                      self.tokens[-1][1] if self.tokens else 1)
+        return lef
+
+    def read_site(self, name):
+        size = None
+        inside = f"SITE {name}"
+        while True:
+            words = [self.next(inside)]
+            if words[0] == "END":
+                self.expect_end(name, inside)
+                break
+            words += self.statement(inside)
+            if words[0] == "SIZE":
+                if len(words) != 4 or words[2] != "BY":
+                    self.fail("SIZE needs 'SIZE width BY height'")
+                size = (self.number(words[1]), self.number(words[3]))
+            elif words[0] not in ("CLASS", "SYMMETRY", "ROWPATTERN"):
+                self.fail(f"unexpected '{words[0]}' in {inside}")
+        if size is None:
+            self.fail(f"{inside} has no SIZE")
+        return name, size
+
+    def read_macro(self, name):
+        macro = Macro(name)
+        inside = f"MACRO {name}"
+        while True:
+            word = self.next(inside)
+            if word == "END":
+                self.expect_end(name, inside)
+                return macro
+            if word == "PIN":
+                pin = self.read_pin(self.next(inside), inside)
+                macro.pins[pin.name] = pin
+            elif word == "OBS":
+                self.read_geometry("OBS")
+            else:
+                words = [word] + self.statement(inside)
+                if word == "CLASS":
+                    macro.cls = words[1:]
+                elif word == "SIZE":
+                    if len(words) != 4 or words[2] != "BY":
+                        self.fail("SIZE needs 'SIZE width BY height'")
+                    macro.size = (self.number(words[1]), self.number(words[3]))
+                elif word == "ORIGIN":
+                    if len(words) != 3:
+                        self.fail("ORIGIN needs two numbers")
+                    macro.origin = (self.number(words[1]), self.number(words[2]))
+                elif word == "SITE":
+                    if len(words) < 2:
+                        self.fail("SITE needs a name")
+                    macro.site = words[1]
+                elif word not in MACRO_STATEMENTS:
+                    self.fail(f"unexpected '{word}' in {inside}")
+
+    def read_pin(self, name, macro):
+        pin = Pin(name)
+        inside = f"PIN {name} of {macro}"
+        while True:
+            word = self.next(inside)
+            if word == "END":
+                self.expect_end(name, inside)
+                return pin
+            if word == "PORT":
+                pin.layers += self.read_geometry(f"PORT of {inside}")
+                continue
+            words = [word] + self.statement(inside)
+            if word == "USE":
+                if len(words) != 2:
+                    self.fail("USE needs one value")
+                pin.use = words[1]
+            elif word not in PIN_STATEMENTS and not word.startswith("ANTENNA"):
+                self.fail(f"unexpected '{word}' in {inside}")
+
+    def read_geometry(self, inside):
+        layers = []
+        while True:
+            word = self.next(inside)
+            if word == "END":
+                return layers
+            words = [word] + self.statement(inside)
+            if word == "LAYER":
+                if len(words) < 2:
+                    self.fail("LAYER needs a name")
+                layers.append(words[1])
+            elif word in ("RECT", "POLYGON", "PATH"):
+                numbers = words[3:] if words[1:2] == ["MASK"] else words[1:]
+                if word == "RECT" and len(numbers) != 4:
+                    self.fail("RECT needs four numbers")
+                if word == "POLYGON" and (len(numbers) < 6 or len(numbers) % 2):
+                    self.fail("POLYGON needs three or more points")
+                for value in numbers:
+                    self.number(value)
+            elif word not in GEOMETRY_STATEMENTS:
+                self.fail(f"unexpected '{word}' in {inside}")
+
+
+def read_lef(path):
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    try:
+        text = path.read_bytes().decode("utf-8")
+    except (OSError, UnicodeDecodeError) as error:
+        raise InputError(f"{path}: unreadable ({error})")
+    if not text.strip():
+        raise InputError(f"{path}: empty file")
+    return LefReader(text, path).read()
+
+
+# gds reading
+
+def read_gds(path, cell):
+    if not path.is_file():
+        raise InputError(f"{path}: no such file")
+    if path.stat().st_size == 0:
+        raise InputError(f"{path}: empty file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise InputError(f"{path}: unreadable ({error})")
+    if round(layout.dbu * 1e6) != 1000:
+        raise InputError(f"{path}: database unit {layout.dbu} um, the template needs 0.001 um")
+    top = layout.cell(cell)
+    if top is None:
+        raise InputError(f"{path}: no cell named {cell}")
+    return layout, top
+
+
+def shapes(layout, top, layer):
+    index = layout.find_layer(db.LayerInfo(*layer))
+    if index is None:
+        return db.Region()
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def texts(layout, top, layer):
+    index = layout.find_layer(db.LayerInfo(*layer))
+    if index is None:
+        return []
+    return list(db.Texts(top.begin_shapes_rec(index)).each())
+
+
+# rules
+
+class Report:
+    def __init__(self, cell):
+        self.cell = cell
+        self.faults = []
+
+    def fault(self, rule, message, region=None):
+        if region is not None:
+            message = f"{message} {place(region)}"
+        self.faults.append(f"{self.cell}: {rule}: {message}")
+
+
+def box_region(left, bottom, right, top):
+    return db.Region(db.Box(left, bottom, right, top))
+
+
+def check_outline(report, layout, top, macro, sites):
+    boundary = shapes(layout, top, BOUNDARY)
+    if boundary.is_empty():
+        report.fault("boundary", "no boundary on 235/4 in the GDS")
+        return None
+    if boundary.count() != 1 or not boundary.is_box():
+        report.fault("boundary", "the 235/4 boundary is not a single rectangle", boundary)
+        return None
+    box = boundary.bbox()
+    if box.left != 0 or box.bottom != 0:
+        report.fault("origin", "the cell origin is not at the lower-left corner of its boundary",
+                     boundary)
+        return None
+    width, height = box.width(), box.height()
+
+    if macro.size is None:
+        report.fault("lef", f"MACRO {macro.name} has no SIZE")
+    elif macro.size != (width, height):
+        report.fault("lef", f"SIZE {um(macro.size[0])} BY {um(macro.size[1])} differs from "
+                            f"the GDS boundary {um(width)} by {um(height)}")
+    if macro.origin not in (None, (0, 0)):
+        report.fault("lef", f"ORIGIN {um(macro.origin[0])} {um(macro.origin[1])} is not 0 0")
+
+    if macro.site is None:
+        report.fault("site", f"MACRO {macro.name} names no SITE")
+        return box
+    if macro.site not in sites:
+        report.fault("site", f"SITE {macro.site} is not defined in the site LEF")
+        return box
+    site_width, site_height = sites[macro.site]
+    if height != site_height:
+        report.fault("height", f"height {um(height)}, the {macro.site} row is {um(site_height)}",
+                     boundary)
+    if width <= 0 or width % site_width:
+        report.fault("width", f"width {um(width)} is not a whole number of "
+                              f"{um(site_width)} um sites", boundary)
+    return box
+
+
+def check_rails(report, layout, top, box):
+    width, height = box.width(), box.height()
+    cell = db.Region(box)
+    met1 = shapes(layout, top, MET1)
+    li1 = shapes(layout, top, LI1)
+
+    for name, centre in (("VGND", 0), ("VPWR", height)):
+        rail = box_region(0, centre - RAIL_HALF_WIDTH, width, centre + RAIL_HALF_WIDTH)
+        strip = box_region(0, centre - STRIP_HALF_WIDTH, width, centre + STRIP_HALF_WIDTH)
+        if centre:
+            outward = box_region(-FAR, centre, FAR, FAR)
+        else:
+            outward = box_region(-FAR, -FAR, FAR, 0)
+
+        missing = rail - met1
+        if not missing.is_empty():
+            report.fault(f"{name} rail", f"met1 missing from the 0.66 um rail on y = {um(centre)}",
+                         missing)
+        beyond = (met1 & outward) - cell - rail
+        if not beyond.is_empty():
+            report.fault(f"{name} rail", "met1 outside the cell beyond the 0.66 um rail", beyond)
+
+        missing = strip - li1
+        if not missing.is_empty():
+            report.fault(f"{name} rail", f"li1 missing from the 0.17 um strip on y = {um(centre)}",
+                         missing)
+        beyond = (li1 & outward) - cell - strip
+        if not beyond.is_empty():
+            report.fault(f"{name} rail", "li1 outside the cell beyond the 0.17 um strip", beyond)
+
+
+def check_side_edges(report, layout, top, box):
+    width, height = box.width(), box.height()
+    rails = (box_region(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH)
+             + box_region(0, height - RAIL_HALF_WIDTH, width, height + RAIL_HALF_WIDTH))
+    strips = (box_region(0, -STRIP_HALF_WIDTH, width, STRIP_HALF_WIDTH)
+              + box_region(0, height - STRIP_HALF_WIDTH, width, height + STRIP_HALF_WIDTH))
+    exempt = {MET1: rails, LI1: strips}
+
+    for name, layer, setback in SETBACKS:
+        region = shapes(layout, top, layer)
+        if layer in exempt:
+            region = region - exempt[layer]
+        left = region & box_region(-FAR, -FAR, setback, FAR)
+        right = region & box_region(width - setback, -FAR, FAR, FAR)
+        if not left.is_empty():
+            report.fault("side edge", f"{name} {um(left.bbox().left)} from the left edge, "
+                                      f"the template's setback is {um(setback)}", left)
+        if not right.is_empty():
+            report.fault("side edge", f"{name} {um(width - right.bbox().right)} from the right edge, "
+                                      f"the template's setback is {um(setback)}", right)
+
+
+def check_well(report, layout, top, box):
+    width, height = box.width(), box.height()
+    nwell = shapes(layout, top, NWELL)
+    wanted = box_region(-WELL_OVERHANG, WELL_EDGE, width + WELL_OVERHANG, height + WELL_OVERHANG)
+    extent = (f"x {um(-WELL_OVERHANG)} to {um(width + WELL_OVERHANG)}, "
+              f"y {um(WELL_EDGE)} to {um(height + WELL_OVERHANG)}")
+    if nwell.is_empty():
+        report.fault("n-well", "no nwell in the GDS")
+        return
+    missing = wanted - nwell
+    if not missing.is_empty():
+        report.fault("n-well", f"nwell missing from {extent}", missing)
+    extra = nwell - wanted
+    if not extra.is_empty():
+        report.fault("n-well", f"nwell outside {extent}", extra)
+
+
+def check_implants(report, layout, top, box, welltap):
+    width, height = box.width(), box.height()
+    nsdm = shapes(layout, top, NSDM)
+    psdm = shapes(layout, top, PSDM)
+    cell = db.Region(box)
+    if nsdm.is_empty() or psdm.is_empty():
+        report.fault("implant", "NSDM or PSDM is absent from the GDS")
+        return
+
+    outside = (nsdm + psdm) - cell
+    if not outside.is_empty():
+        report.fault("implant", "implant outside the cell boundary", outside)
+    overlap = nsdm & psdm
+    if not overlap.is_empty():
+        report.fault("implant", "NSDM and PSDM overlap", overlap)
+    for side, x in (("left", 0), ("right", width - 1)):
+        bare = box_region(x, 0, x + 1, height) - nsdm - psdm
+        if not bare.is_empty():
+            report.fault("implant", f"no implant at the {side} edge", bare)
+
+    edge = f"y = {um(WELL_EDGE)}"
+    below = box_region(0, WELL_EDGE - 1, width, WELL_EDGE) - nsdm
+    if not below.is_empty():
+        report.fault("implant edge", f"NSDM does not reach up to {edge}", below)
+    above = box_region(0, WELL_EDGE, width, WELL_EDGE + 1) - psdm
+    if not above.is_empty():
+        report.fault("implant edge", f"PSDM does not reach down to {edge}", above)
+
+    # a tap cell may carry a PSDM band on its bottom edge and an NSDM band on its top edge
+    stray_psdm = psdm & box_region(-FAR, -FAR, FAR, WELL_EDGE)
+    stray_nsdm = nsdm & box_region(-FAR, WELL_EDGE, FAR, FAR)
+    if welltap:
+        stray_psdm = stray_psdm.not_interacting(box_region(0, 0, width, 1))
+        stray_nsdm = stray_nsdm.not_interacting(box_region(0, height - 1, width, height))
+    if not stray_psdm.is_empty():
+        report.fault("implant edge", f"PSDM below {edge}", stray_psdm)
+    if not stray_nsdm.is_empty():
+        report.fault("implant edge", f"NSDM above {edge}", stray_nsdm)
+
+
+def check_pins(report, layout, top, box, macro, site_width):
+    width = box.width()
+    li1 = shapes(layout, top, LI1)
+    labels = texts(layout, top, LI1_LABEL)
+
+    gds_pins = {}
+    for polygon in shapes(layout, top, LI1_PIN).each():
+        names = {label.string for label in labels
+                 if polygon.inside(db.Point(label.x, label.y))}
+        single = db.Region(polygon)
+        if not names:
+            report.fault("pin", "li1 pin shape without a label on 67/5", single)
+        elif len(names) > 1:
+            report.fault("pin", f"li1 pin shape carries several labels ({', '.join(sorted(names))})",
+                         single)
+        else:
+            gds_pins.setdefault(names.pop(), []).append(polygon)
+
+    grid_x = range(site_width // 2, width + 1, site_width)
+    grid_y = [y for y in range(ACCESS_Y_FIRST, ACCESS_Y_HIGH + 1, ACCESS_Y_PITCH)
+              if y >= ACCESS_Y_LOW]
+
+    for name, pin in macro.pins.items():
+        if pin.use in POWER_USES:
+            continue
+        others = sorted(set(pin.layers) - {"li1"})
+        if others:
+            report.fault("pin", f"{name} has LEF ports on {', '.join(others)}, signal pins go on li1")
+        polygons = gds_pins.get(name)
+        if not polygons:
+            report.fault("pin", f"{name} has no li1 pin shape (67/16 with a 67/5 label) in the GDS")
+            continue
+        region = db.Region()
+        for polygon in polygons:
+            region.insert(polygon)
+        off = region - li1
+        if not off.is_empty():
+            report.fault("pin", f"{name} pin shape is not covered by li1", off)
+        reached = any(polygon.inside(db.Point(x, y))
+                      for polygon in polygons for x in grid_x for y in grid_y)
+        if not reached:
+            report.fault("pin", f"{name} covers no access point (x = {um(site_width // 2)} + "
+                                f"{um(site_width)} i, y {um(ACCESS_Y_LOW)} to {um(ACCESS_Y_HIGH)} "
+                                f"in steps of {um(ACCESS_Y_PITCH)})", region)
+
+    for name in sorted(set(gds_pins) - set(macro.pins)):
+        report.fault("pin", f"{name} has a li1 pin shape in the GDS but no PIN in the LEF")
+
+
+def check_cell(cell, gds_dir, lef_dir, sites):
+    report = Report(cell)
+    try:
+        lef = read_lef(lef_dir / f"{cell}.lef")
+        macro = lef.macros.get(cell)
+        if macro is None:
+            raise InputError(f"{lef_dir / f'{cell}.lef'}: no MACRO {cell}")
+        layout, top = read_gds(gds_dir / f"{cell}.gds", cell)
+    except InputError as error:
+        report.fault("input", str(error))
+        return report.faults
+
+    box = check_outline(report, layout, top, macro, sites)
+    if box is None:
+        return report.faults
+    site_width = sites[macro.site][0] if macro.site in sites else None
+    welltap = macro.cls == ["CORE", "WELLTAP"]
+
+    check_rails(report, layout, top, box)
+    check_side_edges(report, layout, top, box)
+    check_well(report, layout, top, box)
+    check_implants(report, layout, top, box, welltap)
+    if site_width:
+        check_pins(report, layout, top, box, macro, site_width)
+    return report.faults
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Check cells against the ILDE row template.")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds",
+                        help="folder holding CELL.gds (default build/gds)")
+    parser.add_argument("--lef", type=Path, default=ROOT / "lef",
+                        help="folder holding CELL.lef (default lef)")
+    parser.add_argument("--site", type=Path, default=ROOT / "lef" / "ilde_15t.lef",
+                        help="LEF defining the row site (default lef/ilde_15t.lef)")
+    parser.add_argument("cells", nargs="+", metavar="CELL")
+    args = parser.parse_args()
+
+    try:
+        sites = read_lef(args.site).sites
+        if not sites:
+            raise InputError(f"{args.site}: no SITE defined")
+    except InputError as error:
+        print(f"template: {error}")
+        return 2
+
+    failed = 0
+    for cell in args.cells:
+        try:
+            faults = check_cell(cell, args.gds, args.lef, sites)
+        except Exception as error:
+            faults = [f"{cell}: check crashed: {type(error).__name__}: {error}"]
+        for line in faults:
+            print(line)
+        if faults:
+            failed += 1
+            print(f"{cell}: {len(faults)} faults")
+        else:
+            print(f"{cell}: pass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
