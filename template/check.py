@@ -527,14 +527,19 @@ def check_pins(report, layout, top, box, macro, site_width):
 
 def check_cell(cell, gds_dir, lef_dir, sites):
     report = Report(cell)
+    macro = layout = None
     try:
         lef = read_lef(lef_dir / f"{cell}.lef")
         macro = lef.macros.get(cell)
         if macro is None:
-            raise InputError(f"{lef_dir / f'{cell}.lef'}: no MACRO {cell}")
+            report.fault("input", f"{lef_dir / f'{cell}.lef'}: no MACRO {cell}")
+    except InputError as error:
+        report.fault("input", str(error))
+    try:
         layout, top = read_gds(gds_dir / f"{cell}.gds", cell)
     except InputError as error:
         report.fault("input", str(error))
+    if macro is None or layout is None:
         return report.faults
 
     box = check_outline(report, layout, top, macro, sites)

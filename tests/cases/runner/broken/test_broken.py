@@ -1,0 +1,3 @@
+from harness import test
+
+raise ImportError("no such module")

@@ -1,0 +1,287 @@
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from harness import add, test
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "template"
+BUILD = ROOT / "build" / "tests" / "template"
+CHECK = ROOT / "template" / "check.py"
+DRIVER = ROOT / "tests" / "magic_views.tcl"
+PDK = "sky130A"
+
+GDS = BUILD / "gds"
+LEF = BUILD / "lef"
+
+# case name and the rules it must trip, none for a case that must pass
+EXPECTED = {
+    "base": set(),
+    "pin_row_085": set(),
+    "pin_row_051": {"pin"},
+    "pin_row_459": {"pin"},
+    "pin_off_column": {"pin"},
+    "pin_on_met1": {"pin"},
+    "width_off_site": {"width"},
+    "rail_064": {"VGND rail"},
+    "rail_068": {"VGND rail", "side edge"},
+    "rail_short": {"VPWR rail"},
+    "well_237": {"n-well"},
+    "well_239": {"n-well"},
+    "implant_237": {"implant edge"},
+    "implant_239": {"implant edge"},
+    "implant_bands_core": {"implant edge"},
+    "implant_bands_welltap": set(),
+    "poly_0100": {"side edge"},
+    "diff_0130": {"side edge"},
+}
+
+
+def real_cells():
+    return sorted(folder.name for folder in (ROOT / "cells").iterdir()
+                  if (folder / f"{folder.name}.mag").is_file())
+
+
+# magic views, built once per run
+
+views_problem = None
+
+
+def build_views():
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        return "PDK_ROOT is not set"
+    magicrc = Path(pdk_root) / PDK / "libs.tech" / "magic" / f"{PDK}.magicrc"
+    if not magicrc.is_file():
+        return f"no {PDK}.magicrc under PDK_ROOT"
+
+    cases = sorted(path.stem for path in CASES.glob("*.mag"))
+    missing = sorted(set(EXPECTED) - set(cases))
+    if missing:
+        return f"no case file for {', '.join(missing)}"
+    unknown = sorted(set(cases) - set(EXPECTED))
+    if unknown:
+        return f"no expected result for {', '.join(unknown)}"
+
+    mags = [CASES / f"{case}.mag" for case in cases]
+    mags += [ROOT / "cells" / cell / f"{cell}.mag" for cell in real_cells()]
+    shutil.rmtree(BUILD, ignore_errors=True)
+    BUILD.mkdir(parents=True)
+    environment = dict(os.environ,
+                       MAGS=" ".join(str(mag.relative_to(ROOT)) for mag in mags),
+                       OUT=str(BUILD.relative_to(ROOT)))
+    with open(BUILD / "magic.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(DRIVER)],
+                       cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                       stdout=log, stderr=subprocess.STDOUT)
+
+    for mag in mags:
+        for view in (GDS / f"{mag.stem}.gds", LEF / f"{mag.stem}.lef"):
+            if not view.is_file() or view.stat().st_size == 0:
+                return f"magic wrote no {view.relative_to(ROOT)}, see {BUILD.relative_to(ROOT)}/magic.log"
+    return ""
+
+
+def views():
+    global views_problem
+    if views_problem is None:
+        views_problem = build_views()
+    assert not views_problem, views_problem
+
+
+# running the check
+
+def check(*cells, gds=GDS, lef=LEF, site=None):
+    command = [sys.executable, str(CHECK), "--gds", str(gds), "--lef", str(lef)]
+    if site is not None:
+        command += ["--site", str(site)]
+    return subprocess.run(command + list(cells), cwd=ROOT, capture_output=True, text=True)
+
+
+def output(result):
+    return " | ".join((result.stdout + result.stderr).strip().splitlines()) or "no output"
+
+
+def rules(result, cell):
+    found = set()
+    for line in result.stdout.splitlines():
+        fields = line.split(": ", 2)
+        if fields[0] == cell and len(fields) == 3:
+            found.add(fields[1])
+    return found
+
+
+def expect_pass(cell, **options):
+    result = check(cell, **options)
+    assert result.returncode == 0 and result.stdout.strip() == f"{cell}: pass", output(result)
+
+
+def expect_faults(cell, wanted, **options):
+    result = check(cell, **options)
+    assert result.returncode != 0, f"exit status 0: {output(result)}"
+    found = rules(result, cell)
+    assert found == wanted, f"expected {', '.join(sorted(wanted))}, got {output(result)}"
+    assert f"{cell}: {len(result.stdout.splitlines()) - 1} faults" in result.stdout, output(result)
+
+
+def case_test(case, wanted):
+    def run():
+        views()
+        if wanted:
+            expect_faults(case, wanted)
+        else:
+            expect_pass(case)
+    return run
+
+
+def cell_test(cell):
+    def run():
+        views()
+        expect_pass(cell, lef=ROOT / "lef")
+    return run
+
+
+for case, wanted in EXPECTED.items():
+    add(__name__, case, case_test(case, wanted))
+
+for cell in real_cells():
+    add(__name__, cell, cell_test(cell))
+
+
+# broken inputs, derived from the base case
+
+def inputs(name, gds_text=None, lef_text=None):
+    folder = BUILD / "inputs" / name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    if gds_text is not None:
+        (folder / "base.gds").write_bytes(gds_text)
+    if lef_text is not None:
+        (folder / "base.lef").write_text(lef_text)
+    return folder
+
+
+def base_lef():
+    return (LEF / "base.lef").read_text()
+
+
+def base_gds():
+    return (GDS / "base.gds").read_bytes()
+
+
+@test
+def gds_missing():
+    views()
+    folder = inputs("gds_missing")
+    expect_faults("base", {"input"}, gds=folder)
+
+
+@test
+def gds_truncated():
+    views()
+    data = base_gds()
+    folder = inputs("gds_truncated", gds_text=data[:len(data) // 2])
+    expect_faults("base", {"input"}, gds=folder)
+
+
+@test
+def gds_without_boundary():
+    views()
+    layout = db.Layout()
+    layout.read(str(GDS / "base.gds"))
+    layout.delete_layer(layout.find_layer(db.LayerInfo(235, 4)))
+    folder = inputs("gds_without_boundary")
+    layout.write(str(folder / "base.gds"))
+    expect_faults("base", {"boundary"}, gds=folder)
+
+
+@test
+def gds_without_cell():
+    views()
+    folder = inputs("gds_without_cell", gds_text=(GDS / "pin_row_085.gds").read_bytes())
+    expect_faults("base", {"input"}, gds=folder)
+
+
+@test
+def lef_missing():
+    views()
+    folder = inputs("lef_missing")
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_empty():
+    views()
+    folder = inputs("lef_empty", lef_text="")
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_truncated():
+    views()
+    lines = base_lef().splitlines(keepends=True)
+    folder = inputs("lef_truncated", lef_text="".join(lines[:len(lines) // 2]))
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_without_end_library():
+    views()
+    text = base_lef()
+    assert text.rstrip().endswith("END LIBRARY"), "base.lef does not end with END LIBRARY"
+    folder = inputs("lef_without_end_library", lef_text=text.rstrip()[:-len("END LIBRARY")])
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_garbled_number():
+    views()
+    text = base_lef()
+    assert "SIZE 0.920 BY 5.100 ;" in text, "base.lef has no SIZE 0.920 BY 5.100"
+    folder = inputs("lef_garbled_number", lef_text=text.replace("5.100 ;", "5.1O0 ;"))
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_garbled_line():
+    views()
+    text = base_lef().replace("    USE SIGNAL ;", "    U\x1bSE SIG\x7fNAL ; ;")
+    folder = inputs("lef_garbled_line", lef_text=text)
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def lef_without_size():
+    views()
+    text = base_lef()
+    assert "  SIZE 0.920 BY 5.100 ;\n" in text, "base.lef has no SIZE line"
+    folder = inputs("lef_without_size", lef_text=text.replace("  SIZE 0.920 BY 5.100 ;\n", ""))
+    expect_faults("base", {"lef"}, lef=folder)
+
+
+@test
+def lef_without_macro():
+    views()
+    folder = inputs("lef_without_macro", lef_text=(LEF / "pin_row_085.lef").read_text())
+    expect_faults("base", {"input"}, lef=folder)
+
+
+@test
+def site_lef_missing():
+    views()
+    result = check("base", site=BUILD / "inputs" / "no_site.lef")
+    assert result.returncode != 0, f"exit status 0: {output(result)}"
+    assert "base: pass" not in result.stdout, output(result)
+
+
+@test
+def one_failing_cell_fails_the_run():
+    views()
+    result = check("base", "pin_row_051")
+    assert result.returncode != 0, f"exit status 0: {output(result)}"
+    assert "base: pass" in result.stdout, output(result)
+    assert "pin_row_051: 1 faults" in result.stdout, output(result)
