@@ -134,7 +134,7 @@ class LefReader:
             value = Decimal(word) * DBU_PER_UM
         except InvalidOperation:
             self.fail(f"'{word}' is not a number")
-        if value != value.to_integral_value():
+        if not value.is_finite() or value != value.to_integral_value():
             self.fail(f"{word} is off the 0.001 um grid")
         return int(value)
 

@@ -18,7 +18,7 @@ PDK = "sky130A"
 GDS = BUILD / "gds"
 LEF = BUILD / "lef"
 
-# case name and the rules it must trip, none for a case that must pass
+# rules each case must trip, an empty set for a case that must pass
 EXPECTED = {
     "base": set(),
     "pin_row_085": set(),
@@ -74,23 +74,25 @@ def build_views():
     environment = dict(os.environ,
                        MAGS=" ".join(str(mag.relative_to(ROOT)) for mag in mags),
                        OUT=str(BUILD.relative_to(ROOT)))
-    with open(BUILD / "magic.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(DRIVER)],
-                       cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
-                       stdout=log, stderr=subprocess.STDOUT)
-
-    for mag in mags:
-        for view in (GDS / f"{mag.stem}.gds", LEF / f"{mag.stem}.lef"):
-            if not view.is_file() or view.stat().st_size == 0:
-                return f"magic wrote no {view.relative_to(ROOT)}, see {BUILD.relative_to(ROOT)}/magic.log"
+    try:
+        with open(BUILD / "magic.log", "w") as log:
+            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(DRIVER)],
+                           cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                           stdout=log, stderr=subprocess.STDOUT)
+    except OSError as error:
+        return f"cannot run magic: {error}"
     return ""
 
 
-def views():
+def views(cell="base"):
     global views_problem
     if views_problem is None:
         views_problem = build_views()
     assert not views_problem, views_problem
+    for view in (GDS / f"{cell}.gds", LEF / f"{cell}.lef"):
+        if not view.is_file() or view.stat().st_size == 0:
+            raise AssertionError(f"magic wrote no {view.relative_to(ROOT)}, "
+                                 f"see {BUILD.relative_to(ROOT)}/magic.log")
 
 
 # running the check
@@ -130,7 +132,7 @@ def expect_faults(cell, wanted, **options):
 
 def case_test(case, wanted):
     def run():
-        views()
+        views(case)
         if wanted:
             expect_faults(case, wanted)
         else:
@@ -140,7 +142,7 @@ def case_test(case, wanted):
 
 def cell_test(cell):
     def run():
-        views()
+        views(cell)
         expect_pass(cell, lef=ROOT / "lef")
     return run
 
@@ -201,7 +203,7 @@ def gds_without_boundary():
 
 @test
 def gds_without_cell():
-    views()
+    views("pin_row_085")
     folder = inputs("gds_without_cell", gds_text=(GDS / "pin_row_085.gds").read_bytes())
     expect_faults("base", {"input"}, gds=folder)
 
@@ -264,8 +266,18 @@ def lef_without_size():
 
 
 @test
-def lef_without_macro():
+def lef_without_signal_pin():
     views()
+    text = base_lef()
+    start, end = text.find("  PIN A\n"), text.find("  END A\n")
+    assert 0 < start < end, "base.lef has no PIN A"
+    folder = inputs("lef_without_signal_pin", lef_text=text[:start] + text[end + len("  END A\n"):])
+    expect_faults("base", {"pin"}, lef=folder)
+
+
+@test
+def lef_without_macro():
+    views("pin_row_085")
     folder = inputs("lef_without_macro", lef_text=(LEF / "pin_row_085.lef").read_text())
     expect_faults("base", {"input"}, lef=folder)
 
@@ -281,6 +293,7 @@ def site_lef_missing():
 @test
 def one_failing_cell_fails_the_run():
     views()
+    views("pin_row_051")
     result = check("base", "pin_row_051")
     assert result.returncode != 0, f"exit status 0: {output(result)}"
     assert "base: pass" in result.stdout, output(result)
