@@ -371,6 +371,8 @@ def check_rails(report, layout, top, box):
     cell = db.Region(box)
     met1 = shapes(layout, top, MET1)
     li1 = shapes(layout, top, LI1)
+    rail_width = um(2 * RAIL_HALF_WIDTH)
+    strip_width = um(2 * STRIP_HALF_WIDTH)
 
     for name, centre in (("VGND", 0), ("VPWR", height)):
         rail = box_region(0, centre - RAIL_HALF_WIDTH, width, centre + RAIL_HALF_WIDTH)
@@ -382,19 +384,19 @@ def check_rails(report, layout, top, box):
 
         missing = rail - met1
         if not missing.is_empty():
-            report.fault(f"{name} rail", f"met1 missing from the 0.66 um rail on y = {um(centre)}",
+            report.fault(f"{name} rail", f"met1 missing from the {rail_width} um rail on y = {um(centre)}",
                          missing)
         beyond = (met1 & outward) - cell - rail
         if not beyond.is_empty():
-            report.fault(f"{name} rail", "met1 outside the cell beyond the 0.66 um rail", beyond)
+            report.fault(f"{name} rail", f"met1 outside the cell beyond the {rail_width} um rail", beyond)
 
         missing = strip - li1
         if not missing.is_empty():
-            report.fault(f"{name} rail", f"li1 missing from the 0.17 um strip on y = {um(centre)}",
+            report.fault(f"{name} rail", f"li1 missing from the {strip_width} um strip on y = {um(centre)}",
                          missing)
         beyond = (li1 & outward) - cell - strip
         if not beyond.is_empty():
-            report.fault(f"{name} rail", "li1 outside the cell beyond the 0.17 um strip", beyond)
+            report.fault(f"{name} rail", f"li1 outside the cell beyond the {strip_width} um strip", beyond)
 
 
 def check_side_edges(report, layout, top, box):
