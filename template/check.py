@@ -81,7 +81,7 @@ class Pin:
     def __init__(self, name):
         self.name = name
         self.use = None
-        self.layers = []
+        self.shapes = []
 
 
 MACRO_STATEMENTS = {"FOREIGN", "SYMMETRY", "PROPERTY", "SOURCE", "EEQ", "LEQ",
@@ -231,7 +231,7 @@ class LefReader:
                 self.expect_end(name, inside)
                 return pin
             if word == "PORT":
-                pin.layers += self.read_geometry(f"PORT of {inside}")
+                pin.shapes += self.read_geometry(f"PORT of {inside}")
                 continue
             words = [word] + self.statement(inside)
             if word == "USE":
@@ -242,24 +242,32 @@ class LefReader:
                 self.fail(f"unexpected '{word}' in {inside}")
 
     def read_geometry(self, inside):
-        layers = []
+        shapes = []
+        layer = None
         while True:
             word = self.next(inside)
             if word == "END":
-                return layers
+                return shapes
             words = [word] + self.statement(inside)
             if word == "LAYER":
                 if len(words) < 2:
                     self.fail("LAYER needs a name")
-                layers.append(words[1])
+                layer = words[1]
+                shapes.append((layer, None))
             elif word in ("RECT", "POLYGON", "PATH"):
+                if layer is None:
+                    self.fail(f"{word} before any LAYER in {inside}")
                 numbers = words[3:] if words[1:2] == ["MASK"] else words[1:]
                 if word == "RECT" and len(numbers) != 4:
                     self.fail("RECT needs four numbers")
                 if word == "POLYGON" and (len(numbers) < 6 or len(numbers) % 2):
                     self.fail("POLYGON needs three or more points")
-                for value in numbers:
-                    self.number(value)
+                values = [self.number(value) for value in numbers]
+                if word == "PATH":
+                    values = values[1:]
+                points = [db.Point(x, y) for x, y in zip(values[::2], values[1::2])]
+                shapes.append((layer, db.Box(*points) if word == "RECT" else
+                               db.Polygon(points).bbox()))
             elif word not in GEOMETRY_STATEMENTS:
                 self.fail(f"unexpected '{word}' in {inside}")
 
@@ -503,12 +511,22 @@ def check_pins(report, layout, top, box, macro, site_width):
     for name, pin in macro.pins.items():
         if pin.use in POWER_USES:
             continue
-        others = sorted(set(pin.layers) - {"li1"})
-        if others:
-            report.fault("pin", f"{name} has LEF ports on {', '.join(others)}, signal pins go on li1")
+        others = db.Region()
+        for layer, box in pin.shapes:
+            if layer != "li1" and box is not None:
+                others.insert(box)
+        layers = sorted({layer for layer, _ in pin.shapes} - {"li1"})
+        if layers:
+            report.fault("pin", f"{name} has LEF ports on {', '.join(layers)}, signal pins go on li1",
+                         others if not others.is_empty() else None)
         polygons = gds_pins.get(name)
         if not polygons:
-            report.fault("pin", f"{name} has no li1 pin shape (67/16 with a 67/5 label) in the GDS")
+            lef_shapes = db.Region()
+            for _, box in pin.shapes:
+                if box is not None:
+                    lef_shapes.insert(box)
+            report.fault("pin", f"{name} has no li1 pin shape (67/16 with a 67/5 label) in the GDS",
+                         lef_shapes if not lef_shapes.is_empty() else None)
             continue
         region = db.Region()
         for polygon in polygons:
