@@ -29,6 +29,6 @@ string FIXED_BBOX 0 0 92 1020
 string LEFclass CORE SPACER
 string LEFsite ilde_15t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 92 476
-string MASKHINTS_PSDM 0 476 92 1020
+string MASKHINTS_NSDM 0 -38 92 476
+string MASKHINTS_PSDM 0 476 92 1058
 << end >>

@@ -5,19 +5,19 @@ timestamp 1766178000
 << nwell >>
 rect -38 476 130 1058
 << psubdiff >>
-rect 29 27 63 53
-rect 29 87 63 113
+rect 29 63 63 89
+rect 29 123 63 149
 << nsubdiff >>
-rect 29 907 63 933
-rect 29 967 63 993
+rect 29 871 63 897
+rect 29 931 63 957
 << psubdiffcont >>
-rect 29 53 63 87
+rect 29 89 63 123
 << nsubdiffcont >>
-rect 29 933 63 967
+rect 29 897 63 931
 << locali >>
 rect 0 -17 92 17
-rect 17 17 75 107
-rect 17 913 75 1003
+rect 17 17 75 139
+rect 17 881 75 1003
 rect 0 1003 92 1037
 << viali >>
 rect 29 -17 63 17
@@ -35,6 +35,6 @@ string FIXED_BBOX 0 0 92 1020
 string LEFclass CORE WELLTAP
 string LEFsite ilde_15t
 string LEFsymmetry X Y
-string MASKHINTS_PSDM 0 0 92 140 0 476 92 880
-string MASKHINTS_NSDM 0 140 92 476 0 880 92 1020
+string MASKHINTS_NSDM 0 -38 92 38 0 174 92 476 0 846 92 982
+string MASKHINTS_PSDM 0 38 92 174 0 476 92 846 0 982 92 1058
 << end >>
