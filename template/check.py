@@ -392,19 +392,21 @@ def check_rails(report, layout, top, box):
 
         missing = rail - met1
         if not missing.is_empty():
-            report.fault(f"{name} rail", f"met1 missing from the {rail_width} um rail on y = {um(centre)}",
-                         missing)
+            report.fault(f"{name} rail",
+                         f"met1 missing from the {rail_width} um rail on y = {um(centre)}", missing)
         beyond = (met1 & outward) - cell - rail
         if not beyond.is_empty():
-            report.fault(f"{name} rail", f"met1 outside the cell beyond the {rail_width} um rail", beyond)
+            report.fault(f"{name} rail",
+                         f"met1 outside the cell beyond the {rail_width} um rail", beyond)
 
         missing = strip - li1
         if not missing.is_empty():
-            report.fault(f"{name} rail", f"li1 missing from the {strip_width} um strip on y = {um(centre)}",
-                         missing)
+            report.fault(f"{name} rail",
+                         f"li1 missing from the {strip_width} um strip on y = {um(centre)}", missing)
         beyond = (li1 & outward) - cell - strip
         if not beyond.is_empty():
-            report.fault(f"{name} rail", f"li1 outside the cell beyond the {strip_width} um strip", beyond)
+            report.fault(f"{name} rail",
+                         f"li1 outside the cell beyond the {strip_width} um strip", beyond)
 
 
 def check_side_edges(report, layout, top, box):
@@ -512,9 +514,9 @@ def check_pins(report, layout, top, box, macro, site_width):
         if pin.use in POWER_USES:
             continue
         others = db.Region()
-        for layer, box in pin.shapes:
-            if layer != "li1" and box is not None:
-                others.insert(box)
+        for layer, rect in pin.shapes:
+            if layer != "li1" and rect is not None:
+                others.insert(rect)
         layers = sorted({layer for layer, _ in pin.shapes} - {"li1"})
         if layers:
             report.fault("pin", f"{name} has LEF ports on {', '.join(layers)}, signal pins go on li1",
@@ -522,9 +524,9 @@ def check_pins(report, layout, top, box, macro, site_width):
         polygons = gds_pins.get(name)
         if not polygons:
             lef_shapes = db.Region()
-            for _, box in pin.shapes:
-                if box is not None:
-                    lef_shapes.insert(box)
+            for _, rect in pin.shapes:
+                if rect is not None:
+                    lef_shapes.insert(rect)
             report.fault("pin", f"{name} has no li1 pin shape (67/16 with a 67/5 label) in the GDS",
                          lef_shapes if not lef_shapes.is_empty() else None)
             continue

@@ -29,7 +29,7 @@ def read_pending(path):
 
 
 def load_tests(folder):
-    if folder not in sys.path:
+    if str(folder) not in sys.path:
         sys.path.insert(0, str(folder))
     broken = []
     for path in sorted(folder.glob("test_*.py")):
@@ -46,7 +46,7 @@ def run_one(function):
         function()
     except AssertionError as error:
         return str(error) or "assertion failed"
-    except Exception as error:
+    except (Exception, SystemExit) as error:
         frame = traceback.extract_tb(error.__traceback__)[-1]
         where = f"{Path(frame.filename).name}:{frame.lineno}"
         return f"crashed: {type(error).__name__}: {error} ({where})"

@@ -1,0 +1,36 @@
+# Row template check
+
+Every cell of the library is drawn on the 15-track ilde_15t row. `check.py` reads the GDS written by Magic and the cell's LEF, and compares both with the template below. Coordinates are in um with the origin at the lower-left corner of the cell, and all comparisons are made in integer database units of 0.001 um.
+
+```
+template/check.py [--gds DIR] [--lef DIR] [--site FILE] CELL...
+```
+
+The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the site size from `lef/ilde_15t.lef` unless another folder or file is given. One line is printed for each fault, naming the cell, the rule and the place, followed by `CELL: pass` or `CELL: N faults`. The exit status is non-zero when any cell fails or any input cannot be read.
+
+## Rules
+
+| rule | requirement |
+|---|---|
+| boundary, origin | a single rectangle on 235/4 with its lower-left corner at (0, 0) |
+| height | the height of the SITE named in the LEF (5.10) |
+| width | a whole number of site widths (0.46) |
+| lef | LEF SIZE equal to the boundary, ORIGIN 0 0 |
+| site | the LEF SITE is defined in the site LEF |
+| VGND rail, VPWR rail | met1 from x = 0 to W, 0.66 wide and centred on y = 0 and y = 5.10, with li1 from y -0.085 to 0.085 and 5.015 to 5.185 across the same width, and no met1 or li1 beyond them outside the cell |
+| n-well | nwell exactly covering x -0.19 to W + 0.19, y 2.38 to 5.29 |
+| implant | NSDM and PSDM stay inside the boundary, never overlap, and together cover both side edges from y = 0 to 5.10 |
+| implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
+| side edge | diffusion and tap stay 0.135 from each side edge, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
+| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, only li1 ports in the LEF, and covers an access point |
+| input | the GDS and LEF exist, parse completely and hold the cell |
+
+A cell of LEF CLASS CORE WELLTAP may also carry a PSDM band reaching its bottom edge and an NSDM band reaching its top edge, around its substrate and well taps.
+
+Access points lie at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, on the rows from y = 0.85 to 4.25. A pin shape covers a point when the point lies inside it or on its boundary. Signal pins are the LEF pins whose USE is neither POWER nor GROUND.
+
+## Tests
+
+`tests/run.py` runs every test registered in `tests/test_*.py`, and `-k PATTERN` runs those whose name contains the pattern. The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session. Every cell in `cells/` is built there too and checked against its LEF in `lef/`.
+
+A failing test listed as `miss:test:NAME` in `signoff/pending` is reported as a miss and does not fail the run. A listed test that passes, or a listed name with no test, fails the run until its row is removed.
