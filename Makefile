@@ -2,7 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-CELLS = ilde_ha_1 ilde_tap_1 ilde_fill_1
+CELLS = ilde_ha_1 ilde_tap_1 ilde_fill_1 ilde_fill_4
 MAGS = $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
 
 .PHONY: all views update-views check clean

@@ -1,0 +1,2 @@
+.SUBCKT ilde_fill_4 VGND VNB VPB VPWR
+.ENDS
