@@ -25,3 +25,16 @@ update-views: views
 
 clean:
 	rm -rf build
+
+# tests and sign-off both run, so one failure does not hide the other
+check: views
+	@status=0; \
+	start=$$(date +%s); \
+	$(PYTHON) tests/run.py || status=1; \
+	echo "time: tests $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); \
+	signoff run signoff/ilde.toml || status=1; \
+	echo "time: signoff $$(( $$(date +%s) - start )) s"; \
+	echo "open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
