@@ -15,6 +15,8 @@ RAIL_HALF_WIDTH = 330
 STRIP_HALF_WIDTH = 85
 WELL_EDGE = 2380
 WELL_OVERHANG = 190
+IMPLANT_OVERHANG = 190
+ISLAND_INSET = 190
 ACCESS_Y_FIRST = 170
 ACCESS_Y_PITCH = 340
 ACCESS_Y_LOW = 850
@@ -452,21 +454,22 @@ def check_implants(report, layout, top, box, welltap):
     width, height = box.width(), box.height()
     nsdm = shapes(layout, top, NSDM)
     psdm = shapes(layout, top, PSDM)
-    cell = db.Region(box)
     if nsdm.is_empty() or psdm.is_empty():
         report.fault("implant", "NSDM or PSDM is absent from the GDS")
         return
 
-    outside = (nsdm + psdm) - cell
+    # implants run 0.19 past the rails into the mirrored row, never past the side edges
+    reach = box_region(0, -IMPLANT_OVERHANG, width, height + IMPLANT_OVERHANG)
+    extent = f"x 0 to {um(width)}, y {um(-IMPLANT_OVERHANG)} to {um(height + IMPLANT_OVERHANG)}"
+    outside = (nsdm + psdm) - reach
     if not outside.is_empty():
-        report.fault("implant", "implant outside the cell boundary", outside)
+        report.fault("implant", f"implant outside {extent}", outside)
+    bare = reach - nsdm - psdm
+    if not bare.is_empty():
+        report.fault("implant", f"no implant over part of {extent}", bare)
     overlap = nsdm & psdm
     if not overlap.is_empty():
         report.fault("implant", "NSDM and PSDM overlap", overlap)
-    for side, x in (("left", 0), ("right", width - 1)):
-        bare = box_region(x, 0, x + 1, height) - nsdm - psdm
-        if not bare.is_empty():
-            report.fault("implant", f"no implant at the {side} edge", bare)
 
     edge = f"y = {um(WELL_EDGE)}"
     below = box_region(0, WELL_EDGE - 1, width, WELL_EDGE) - nsdm
@@ -476,12 +479,12 @@ def check_implants(report, layout, top, box, welltap):
     if not above.is_empty():
         report.fault("implant edge", f"PSDM does not reach down to {edge}", above)
 
-    # a tap cell may carry a PSDM band on its bottom edge and an NSDM band on its top edge
+    # a tap cell's own islands sit 0.19 inside its edges, so taps facing across a rail are 0.38 apart
     stray_psdm = psdm & box_region(-FAR, -FAR, FAR, WELL_EDGE)
     stray_nsdm = nsdm & box_region(-FAR, WELL_EDGE, FAR, FAR)
     if welltap:
-        stray_psdm = stray_psdm.not_interacting(box_region(0, 0, width, 1))
-        stray_nsdm = stray_nsdm.not_interacting(box_region(0, height - 1, width, height))
+        stray_psdm -= box_region(0, ISLAND_INSET, width, WELL_EDGE)
+        stray_nsdm -= box_region(0, WELL_EDGE, width, height - ISLAND_INSET)
     if not stray_psdm.is_empty():
         report.fault("implant edge", f"PSDM below {edge}", stray_psdm)
     if not stray_nsdm.is_empty():
@@ -515,9 +518,10 @@ def check_pins(report, layout, top, box, macro, site_width):
             continue
         others = db.Region()
         for layer, rect in pin.shapes:
-            if layer != "li1" and rect is not None:
+            if layer not in ("li1", "met1") and rect is not None:
                 others.insert(rect)
-        layers = sorted({layer for layer, _ in pin.shapes} - {"li1"})
+        # met1 that joins a pin's li1 pieces is written into its port by magic
+        layers = sorted({layer for layer, _ in pin.shapes} - {"li1", "met1"})
         if layers:
             report.fault("pin", f"{name} has LEF ports on {', '.join(layers)}, signal pins go on li1",
                          others if not others.is_empty() else None)

@@ -26,6 +26,7 @@ EXPECTED = {
     "pin_row_459": {"pin"},
     "pin_off_column": {"pin"},
     "pin_on_met1": {"pin"},
+    "pin_met1_strap": set(),
     "width_off_site": {"width"},
     "rail_064": {"VGND rail"},
     "rail_068": {"VGND rail", "side edge"},
@@ -36,8 +37,10 @@ EXPECTED = {
     "implant_237": {"implant edge"},
     "implant_239": {"implant edge"},
     "implant_outside": {"implant"},
+    "implant_short": {"implant"},
     "implant_bands_core": {"implant edge"},
     "implant_bands_welltap": set(),
+    "implant_bands_welltap_edge": {"implant edge"},
     "poly_0100": {"side edge"},
     "diff_0130": {"side edge"},
 }

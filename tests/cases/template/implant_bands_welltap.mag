@@ -4,8 +4,6 @@ magscale 1 2
 timestamp 1766178000
 << nwell >>
 rect -38 476 222 1058
-<< ndiffusion >>
-rect 120 120 157 240
 << poly >>
 rect 21 300 51 700
 << locali >>
@@ -27,6 +25,6 @@ string FIXED_BBOX 0 0 184 1020
 string LEFclass CORE WELLTAP
 string LEFsite ilde_15t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 80 184 476 0 880 184 1020
-string MASKHINTS_PSDM 0 0 184 80 0 476 184 880
+string MASKHINTS_NSDM 0 -38 184 38 0 174 184 476 0 846 184 982
+string MASKHINTS_PSDM 0 38 184 174 0 476 184 846 0 982 184 1058
 << end >>

@@ -27,6 +27,6 @@ string FIXED_BBOX 0 0 184 1020
 string LEFclass CORE
 string LEFsite ilde_15t
 string LEFsymmetry X Y
-string MASKHINTS_NSDM 0 0 184 476
-string MASKHINTS_PSDM 0 476 184 1020
+string MASKHINTS_NSDM 0 -38 184 476
+string MASKHINTS_PSDM 0 476 184 1058
 << end >>

@@ -19,13 +19,13 @@ The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the s
 | site | the LEF SITE is defined in the site LEF |
 | VGND rail, VPWR rail | met1 from x = 0 to W, 0.66 wide and centred on y = 0 and y = 5.10, with li1 from y -0.085 to 0.085 and 5.015 to 5.185 across the same width, and no met1 or li1 beyond them outside the cell |
 | n-well | nwell exactly covering x -0.19 to W + 0.19, y 2.38 to 5.29 |
-| implant | NSDM and PSDM stay inside the boundary, never overlap, and together cover both side edges from y = 0 to 5.10 |
+| implant | NSDM and PSDM never overlap and together cover exactly x = 0 to W, y = -0.19 to 5.29, so they run 0.19 past each rail into the mirrored row |
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
 | side edge | diffusion and tap stay 0.135 from each side edge, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
-| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, only li1 ports in the LEF, and covers an access point |
+| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point with li1 |
 | input | the GDS and LEF exist, parse completely and hold the cell |
 
-A cell of LEF CLASS CORE WELLTAP may also carry a PSDM band reaching its bottom edge and an NSDM band reaching its top edge, around its substrate and well taps.
+A cell of LEF CLASS CORE WELLTAP may also carry a PSDM island below y = 2.38 and an NSDM island above it, around its substrate and well taps. Each island must stay 0.19 inside the cell's top or bottom edge, so that two taps facing each other across a shared rail are 0.38 apart.
 
 Access points lie at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, on the rows from y = 0.85 to 4.25. A pin shape covers a point when the point lies inside it or on its boundary. Signal pins are the LEF pins whose USE is neither POWER nor GROUND.
 

@@ -1,0 +1,71 @@
+# Row template
+
+Every ILDE cell is drawn on one row template, so that any two cells abut in any flip and the router finds every pin. The row is 5.10 um high and holds 15 horizontal tracks of 0.34 um. Rows alternate in orientation and share their rails, as in the kit's own libraries. The project's template check (`template/check.py`) holds every cell to the numbers on this page, because signoff does not judge the template.
+
+```
+ y (um)
+ 5.43  ┌──────────────────────────────────────────┐  VPWR rail, met1 0.66 wide
+ 5.29  │  n-well and p+ implant reach 0.19 past   │
+ 5.10  ├─ ─ ─ ─ ─ ─ cell top edge ─ ─ ─ ─ ─ ─ ─ ─┤  li1 strip 5.015 to 5.185
+ 4.77  └──────────────────────────────────────────┘
+ 4.25  ·  ·  ·  ·  top pin access row  ·  ·  ·  ·
+       │              p devices                   │
+ 2.38  ├══════════ n-well edge, p+ / n+ implant ═══┤
+       │              n devices                   │
+ 0.85  ·  ·  ·  ·  bottom pin access row  ·  ·  ·  ·
+ 0.33  ┌──────────────────────────────────────────┐
+ 0.00  ├─ ─ ─ ─ ─ ─ cell bottom edge ─ ─ ─ ─ ─ ─ ─┤  li1 strip -0.085 to 0.085
+-0.19  │  n+ implant reaches 0.19 past             │
+-0.33  └──────────────────────────────────────────┘  VGND rail, met1 0.66 wide
+       x = 0                                 x = W (whole sites of 0.46)
+```
+
+## Site
+
+| item | value |
+|---|---|
+| site | `ilde_15t` in lef/ilde_15t.lef, CLASS CORE, SYMMETRY Y |
+| site size | 0.46 x 5.10 um |
+| cell height | 5.10 um |
+| cell width | a whole number of sites |
+| origin | lower-left corner of the cell, on the VGND rail's centre line |
+
+## Rails
+
+Both rails are met1, 0.66 um wide, centred on the cell's edges and drawn over the cell's whole width. VGND is centred on y = 0 and VPWR on y = 5.10. Under each rail a li1 strip 0.17 um high runs over the whole width and is joined to the rail by an mcon at x = 0.145 + 0.46 i, so li1 contacts reach the supply without met1. Two abutting cells therefore form continuous rails, and rows that share a rail overlap it exactly.
+
+## Pins
+
+Signal pins are drawn on li1. Each pin must have a shape that covers a point of the pin grid
+
+x = 0.23 + 0.46 i, y = 0.17 + 0.34 j
+
+with 0.85 <= y <= 4.25. These are the pin access rows. The grid rows at y = 0.51 and 4.59 are excluded, because an mcon with its met1 pad there lies 0.065 um from the 0.66 um rail, under the kit's 0.14 um met1 spacing. A point on the edge of a pin shape counts as covered. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
+
+Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. Every row cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (p-well). The tap cell has VPWR and VGND only, because its wells are joined to the rails and extraction refuses ports that are shorted to each other.
+
+## Wells and implants
+
+The n-well starts at y = 2.38 um and runs to y = 5.29 um, 0.19 um past the top edge, and 0.19 um past both side edges. N+ implant (NSDM) covers y = -0.19 to 2.38 and p+ implant (PSDM) covers y = 2.38 to 5.29, each over the cell's whole width. The implants of two rows that share a rail therefore overlap in the same type, and the n-well and implant edge at y = 2.38 runs straight through every cell.
+
+The tap cell is the exception. Its p+ tap lies under an island of PSDM from y = 0.19 to 0.87, and its n+ tap under an island of NSDM from y = 4.23 to 4.91, each held 0.19 um inside the cell's edge. Two taps that face each other across a shared rail are then exactly 0.38 um apart, which is the implant spacing rule, and a tap that meets another cell's implant only touches it.
+
+## Side edges
+
+All cells share one side-edge profile, so every pair of cells abuts cleanly in every flip and the junctions that signoff samples stand for all others. Apart from the rails and their li1 strips, drawn layers stay back from each side edge by at least half of their spacing rule.
+
+| layer | least distance from a side edge (um) |
+|---|---|
+| diffusion and tap | 0.135 |
+| poly | 0.105 |
+| li1 | 0.085 |
+| met1 | 0.07 |
+| n-well, NSDM, PSDM | none; they run through the edge |
+
+The top and bottom edges follow the same rule against the mirrored row across the shared rail. Poly, for example, stays 0.105 um below y = 5.10.
+
+## Devices
+
+Logic uses nfet_01v8 and pfet_01v8 at L = 0.15 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
+
+The static cells place their devices in one n row and one p row. ilde_ha_1 uses an n row from y = 0.60 to 1.25 um and a p row from y = 3.50 to 4.50 um. The li1 channel between them holds the internal nets on tracks that lie on the pin grid's rows.
