@@ -43,6 +43,12 @@ EXPECTED = {
     "implant_bands_welltap_edge": {"implant edge"},
     "poly_0100": {"side edge"},
     "diff_0130": {"side edge"},
+    "li1_0085": set(),
+    "li1_0080": {"side edge"},
+    "met1_0070": set(),
+    "met1_0065": {"side edge"},
+    "implant_reach_0185": {"implant"},
+    "implant_island_0185": {"implant edge"},
 }
 
 
