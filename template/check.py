@@ -432,6 +432,16 @@ def check_side_edges(report, layout, top, box):
             report.fault("side edge", f"{name} {um(width - right.bbox().right)} from the right edge, "
                                       f"the template's setback is {um(setback)}", right)
 
+        # rows that share a rail are mirrored, so the same setbacks hold at the top and bottom
+        lower = region & box_region(-FAR, -FAR, FAR, setback)
+        upper = region & box_region(-FAR, height - setback, FAR, FAR)
+        if not lower.is_empty():
+            report.fault("row edge", f"{name} {um(lower.bbox().bottom)} from the bottom edge, "
+                                     f"the template's setback is {um(setback)}", lower)
+        if not upper.is_empty():
+            report.fault("row edge", f"{name} {um(height - upper.bbox().top)} from the top edge, "
+                                     f"the template's setback is {um(setback)}", upper)
+
 
 def check_well(report, layout, top, box):
     width, height = box.width(), box.height()

@@ -1,6 +1,6 @@
 # Design review
 
-The architecture was reviewed in two rounds before the library was drawn. The first round (findings R1 to R11) read the whole plan for failures in ordinary operation, at limits and against the budgets. The second round (cases S1 to S4) read the plan and the specification for timing hazards of the dynamic strip. Nothing in either round was simulated. This table names, for each finding, the test or run that covers it now, or the part of the library that will build that cover. A part named as not built yet has a row in signoff/pending.
+The plan was read twice for faults before the library was drawn. The first reading (findings R1 to R11) looked across the whole plan for failures in ordinary operation, at limits and against the budgets. The second (cases S1 to S4) looked at the plan and the specification for timing hazards of the dynamic strip. Neither simulated anything. This table names, for each finding, the test or run that covers it now, or the part of the library that will build that cover. A part named as not built yet has a row in signoff/pending.
 
 ## First round
 

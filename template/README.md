@@ -21,7 +21,7 @@ The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the s
 | n-well | nwell exactly covering x -0.19 to W + 0.19, y 2.38 to 5.29 |
 | implant | NSDM and PSDM never overlap and together cover exactly x = 0 to W, y = -0.19 to 5.29, so they run 0.19 past each rail into the mirrored row |
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
-| side edge | diffusion and tap stay 0.135 from each side edge, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
+| side edge, row edge | diffusion and tap stay 0.135 from each side edge and from the top and bottom edges, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
 | pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point with li1 |
 | input | the GDS and LEF exist, parse completely and hold the cell |
 
