@@ -1,21 +1,28 @@
-# writes build/gds/CELL.gds and build/lef/CELL.lef for each cell in $env(CELLS)
-file mkdir build/gds build/lef
+# writes OUT/gds/CELL.gds and OUT/lef/CELL.lef for each entry of $env(CELLS),
+# a cell name under cells/ or the path of a .mag file
+if {[info exists env(OUT)]} { set out $env(OUT) } else { set out build }
+file mkdir $out/gds $out/lef
 set failed 0
 
-foreach cell $env(CELLS) {
-    set mag cells/$cell/$cell.mag
+foreach entry $env(CELLS) {
+    if {[file extension $entry] eq ".mag"} {
+        set mag $entry
+    } else {
+        set mag cells/$entry/$entry.mag
+    }
     if {![file exists $mag]} {
         puts stderr "views: no layout $mag"
         set failed 1
         continue
     }
+    set cell [file rootname [file tail $mag]]
     load $mag
     select top cell
 
     # magic writes its own timestamp into gds, so fix it for repeatable output
     gds datestamp 0
-    gds write build/gds/$cell.gds
-    lef write build/lef/$cell.lef
+    gds write $out/gds/$cell.gds
+    lef write $out/lef/$cell.lef
     puts "views: $cell"
 }
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "template"
 BUILD = ROOT / "build" / "tests" / "template"
 CHECK = ROOT / "template" / "check.py"
-DRIVER = ROOT / "tests" / "magic_views.tcl"
+DRIVER = ROOT / "magic" / "views.tcl"
 PDK = "sky130A"
 
 GDS = BUILD / "gds"
@@ -86,7 +86,7 @@ def build_views():
     shutil.rmtree(BUILD, ignore_errors=True)
     BUILD.mkdir(parents=True)
     environment = dict(os.environ,
-                       MAGS=" ".join(str(mag.relative_to(ROOT)) for mag in mags),
+                       CELLS=" ".join(str(mag.relative_to(ROOT)) for mag in mags),
                        OUT=str(BUILD.relative_to(ROOT)))
     try:
         with open(BUILD / "magic.log", "w") as log:
