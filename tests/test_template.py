@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -6,7 +7,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from harness import add, test
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "template"
@@ -60,10 +61,7 @@ def real_cells():
                   if (folder / f"{folder.name}.mag").is_file())
 
 
-# magic views, built once per run
-
-views_problem = None
-
+# magic views, built once per session
 
 def build_views():
     pdk_root = os.environ.get("PDK_ROOT")
@@ -88,25 +86,36 @@ def build_views():
     environment = dict(os.environ,
                        CELLS=" ".join(str(mag.relative_to(ROOT)) for mag in mags),
                        OUT=str(BUILD.relative_to(ROOT)))
+    log = BUILD / "magic.log"
     try:
-        with open(BUILD / "magic.log", "w") as log:
-            subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), str(DRIVER)],
-                           cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
-                           stdout=log, stderr=subprocess.STDOUT)
+        with open(log, "w") as stream:
+            result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc),
+                                     str(DRIVER)],
+                                    cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+                                    stdout=stream, stderr=subprocess.STDOUT)
     except OSError as error:
         return f"cannot run magic: {error}"
+    where = f"see {log.relative_to(ROOT)}"
+    if result.returncode != 0:
+        return f"magic exited with status {result.returncode}, {where}"
+    errors = [line for line in log.read_text(errors="replace").splitlines()
+              if re.match(r"\s*(error|.*format error)", line, re.IGNORECASE)]
+    if errors:
+        return f"magic reported '{errors[0].strip()}', {where}"
     return ""
 
 
-def views(cell="base"):
-    global views_problem
-    if views_problem is None:
-        views_problem = build_views()
-    assert not views_problem, views_problem
-    for view in (GDS / f"{cell}.gds", LEF / f"{cell}.lef"):
-        if not view.is_file() or view.stat().st_size == 0:
-            raise AssertionError(f"magic wrote no {view.relative_to(ROOT)}, "
-                                 f"see {BUILD.relative_to(ROOT)}/magic.log")
+@pytest.fixture(scope="session")
+def built():
+    problem = build_views()
+    assert not problem, problem
+
+    def views(cell="base"):
+        for view in (GDS / f"{cell}.gds", LEF / f"{cell}.lef"):
+            if not view.is_file() or view.stat().st_size == 0:
+                raise AssertionError(f"magic wrote no {view.relative_to(ROOT)}, "
+                                     f"see {BUILD.relative_to(ROOT)}/magic.log")
+    return views
 
 
 # running the check
@@ -144,28 +153,19 @@ def expect_faults(cell, wanted, **options):
     assert f"{cell}: {len(result.stdout.splitlines()) - 1} faults" in result.stdout, output(result)
 
 
-def case_test(case, wanted):
-    def run():
-        views(case)
-        if wanted:
-            expect_faults(case, wanted)
-        else:
-            expect_pass(case)
-    return run
+@pytest.mark.parametrize("case", sorted(EXPECTED))
+def test_case(case, built):
+    built(case)
+    if EXPECTED[case]:
+        expect_faults(case, EXPECTED[case])
+    else:
+        expect_pass(case)
 
 
-def cell_test(cell):
-    def run():
-        views(cell)
-        expect_pass(cell, lef=ROOT / "lef")
-    return run
-
-
-for case, wanted in EXPECTED.items():
-    add(__name__, case, case_test(case, wanted))
-
-for cell in real_cells():
-    add(__name__, cell, cell_test(cell))
+@pytest.mark.parametrize("cell", real_cells())
+def test_cell(cell, built):
+    built(cell)
+    expect_pass(cell, lef=ROOT / "lef")
 
 
 # broken inputs, derived from the base case
@@ -189,24 +189,21 @@ def base_gds():
     return (GDS / "base.gds").read_bytes()
 
 
-@test
-def gds_missing():
-    views()
+def test_gds_missing(built):
+    built()
     folder = inputs("gds_missing")
     expect_faults("base", {"input"}, gds=folder)
 
 
-@test
-def gds_truncated():
-    views()
+def test_gds_truncated(built):
+    built()
     data = base_gds()
     folder = inputs("gds_truncated", gds_text=data[:len(data) // 2])
     expect_faults("base", {"input"}, gds=folder)
 
 
-@test
-def gds_without_boundary():
-    views()
+def test_gds_without_boundary(built):
+    built()
     layout = db.Layout()
     layout.read(str(GDS / "base.gds"))
     layout.delete_layer(layout.find_layer(db.LayerInfo(235, 4)))
@@ -215,73 +212,64 @@ def gds_without_boundary():
     expect_faults("base", {"boundary"}, gds=folder)
 
 
-@test
-def gds_without_cell():
-    views("pin_row_085")
+def test_gds_without_cell(built):
+    built("pin_row_085")
     folder = inputs("gds_without_cell", gds_text=(GDS / "pin_row_085.gds").read_bytes())
     expect_faults("base", {"input"}, gds=folder)
 
 
-@test
-def lef_missing():
-    views()
+def test_lef_missing(built):
+    built()
     folder = inputs("lef_missing")
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_empty():
-    views()
+def test_lef_empty(built):
+    built()
     folder = inputs("lef_empty", lef_text="")
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_truncated():
-    views()
+def test_lef_truncated(built):
+    built()
     lines = base_lef().splitlines(keepends=True)
     folder = inputs("lef_truncated", lef_text="".join(lines[:len(lines) // 2]))
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_without_end_library():
-    views()
+def test_lef_without_end_library(built):
+    built()
     text = base_lef()
     assert text.rstrip().endswith("END LIBRARY"), "base.lef does not end with END LIBRARY"
     folder = inputs("lef_without_end_library", lef_text=text.rstrip()[:-len("END LIBRARY")])
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_garbled_number():
-    views()
+def test_lef_garbled_number(built):
+    built()
     text = base_lef()
     assert "SIZE 0.920 BY 5.100 ;" in text, "base.lef has no SIZE 0.920 BY 5.100"
     folder = inputs("lef_garbled_number", lef_text=text.replace("5.100 ;", "5.1O0 ;"))
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_garbled_line():
-    views()
+def test_lef_garbled_line(built):
+    built()
     text = base_lef().replace("    USE SIGNAL ;", "    U\x1bSE SIG\x7fNAL ; ;")
     folder = inputs("lef_garbled_line", lef_text=text)
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def lef_without_size():
-    views()
+def test_lef_without_size(built):
+    built()
     text = base_lef()
     assert "  SIZE 0.920 BY 5.100 ;\n" in text, "base.lef has no SIZE line"
     folder = inputs("lef_without_size", lef_text=text.replace("  SIZE 0.920 BY 5.100 ;\n", ""))
     expect_faults("base", {"lef"}, lef=folder)
 
 
-@test
-def lef_without_signal_pin():
-    views()
+def test_lef_without_signal_pin(built):
+    built()
     text = base_lef()
     start, end = text.find("  PIN A\n"), text.find("  END A\n")
     assert 0 < start < end, "base.lef has no PIN A"
@@ -289,25 +277,22 @@ def lef_without_signal_pin():
     expect_faults("base", {"pin"}, lef=folder)
 
 
-@test
-def lef_without_macro():
-    views("pin_row_085")
+def test_lef_without_macro(built):
+    built("pin_row_085")
     folder = inputs("lef_without_macro", lef_text=(LEF / "pin_row_085.lef").read_text())
     expect_faults("base", {"input"}, lef=folder)
 
 
-@test
-def site_lef_missing():
-    views()
+def test_site_lef_missing(built):
+    built()
     result = check("base", site=BUILD / "inputs" / "no_site.lef")
     assert result.returncode != 0, f"exit status 0: {output(result)}"
     assert "base: pass" not in result.stdout, output(result)
 
 
-@test
-def one_failing_cell_fails_the_run():
-    views()
-    views("pin_row_051")
+def test_one_failing_cell_fails_the_run(built):
+    built()
+    built("pin_row_051")
     result = check("base", "pin_row_051")
     assert result.returncode != 0, f"exit status 0: {output(result)}"
     assert "base: pass" in result.stdout, output(result)

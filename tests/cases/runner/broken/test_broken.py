@@ -1,3 +1,1 @@
-from harness import test
-
 raise ImportError("no such module")

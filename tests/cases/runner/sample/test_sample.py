@@ -1,26 +1,22 @@
-from harness import test
-
-
-@test
-def works():
+def test_works():
     pass
 
 
-@test
-def plain_broken():
+def test_plain_broken():
     assert False, "wrong answer"
 
 
-@test
-def crashes():
+def test_crashes():
     return {}["key"]
 
 
-@test
-def listed_broken():
+def test_exits():
+    raise SystemExit(0)
+
+
+def test_listed_broken():
     assert False, "still broken"
 
 
-@test
-def listed_fixed():
+def test_listed_fixed():
     pass

@@ -31,6 +31,6 @@ Access points lie at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, on the rows from y
 
 ## Tests
 
-`tests/run.py` runs every test registered in `tests/test_*.py`, and `-k PATTERN` runs those whose name contains the pattern. The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session. Every cell in `cells/` is built there too and checked against its LEF in `lef/`.
+The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Every cell in `cells/` is built there too and checked against its LEF in `lef/`.
 
-A failing test listed as `miss:test:NAME` in `signoff/pending` is reported as a miss and does not fail the run. A listed test that passes, or a listed name with no test, fails the run until its row is removed.
+A test is named MODULE.TEST in `signoff/pending`, after its file and function without the `test_` prefix, for example `template.case[pin_row_051]`. A failing test listed as `miss:test:NAME` is an expected failure and does not fail the run. A listed test that passes fails the run until its row is removed, and so does a listed name that matches no test when its module, or the whole suite, is run.
