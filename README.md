@@ -21,12 +21,20 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 | command | does |
 |---|---|
 | `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts |
-| `make check` | runs the project's tests (including the template check on every cell), then `signoff run signoff/ilde.toml` whole, then prints signoff/pending; fails when the tests or the sign-off fail |
+| `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+
+The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
+
+Every signoff/*.toml except the included *.limits.toml files is a sign-off configuration, and `make check` runs each of them even when an earlier one fails. The time of each run is printed as `time: signoff NAME N s`. A check that finds no configuration fails.
+
+The views build fails when Magic cannot read a layout (a format error, or a technology other than sky130A), when a Tcl error stops the script, or when build/views.log holds an error line from Magic. The old GDS and LEF of every listed cell are deleted before the build starts, so a failed build never leaves views from an earlier run.
 
 After a layout change, `make update-views` copies the rebuilt LEF into lef/, where it is committed.
 
 ## Tools
 
-The flow needs Magic, Netgen, ngspice, OpenROAD, Yosys, Icarus Verilog, KLayout's Python module and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The flow needs Magic, Netgen, ngspice, OpenROAD, Yosys, Icarus Verilog, KLayout's Python module, pytest 9.2.0 and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-`.ci/run` is the continuous-integration entry point. It checks and installs the tools, then runs `make` and `make check` with an empty HOME.
+The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result.
+
+`.ci/run` is the continuous-integration entry point. It checks the tools and installs the KLayout module and pytest with pip when they do not import, then runs `make` and `make check` with an empty HOME. Make is given as many jobs as `nproc` reports, and that core count is written into build/ci-time.txt with the time of each part.
