@@ -424,3 +424,82 @@ def test_make_views_fails_on_an_error_line_in_the_log(tmp_path):
     assert result.returncode != 0, output(result)
     assert "format error" in result.stderr, output(result)
     assert not (tmp_path / "build" / "views.stamp").exists(), output(result)
+
+
+# continuous integration, with make and python stubbed
+
+def ci_tree(root, check_status=0, pytest_present=True, pip_status=0):
+    (root / ".ci").mkdir()
+    shutil.copy(ROOT / ".ci" / "run", root / ".ci" / "run")
+    stubs = root / "stubs"
+    stubs.mkdir()
+    (stubs / "make").write_text(
+        '#!/bin/sh\n'
+        'echo "$*" >> "$(dirname "$0")/make.calls"\n'
+        'mkdir -p build\n'
+        'case " $* " in *" check "*)\n'
+        '    printf "time: tests 3 s\\ntime: signoff dynamic 4 s\\ntime: signoff ilde 5 s\\n"\n'
+        f'    exit {check_status} ;;\n'
+        'esac\n')
+    if pytest_present:
+        (stubs / "pytest.installed").touch()
+    (stubs / "python").write_text(
+        '#!/bin/sh\n'
+        'here=$(dirname "$0")\n'
+        'echo "$*" >> "$here/python.calls"\n'
+        'case "$*" in\n'
+        '    "-c import klayout.db") exit 0 ;;\n'
+        '    "-c import pytest") test -f "$here/pytest.installed" ;;\n'
+        f'    "-m pip install -q pytest==9.2.0") touch "$here/pytest.installed"; exit {pip_status} ;;\n'
+        '    *) exit 1 ;;\n'
+        'esac\n')
+    for stub in ("make", "python"):
+        (stubs / stub).chmod(0o755)
+    return stubs
+
+
+def run_ci(root, stubs):
+    environment = clean_environment(PATH=f"{stubs}:{os.environ['PATH']}",
+                                    PYTHON_EXE=str(stubs / "python"))
+    return subprocess.run(["taskset", "-c", "0", str(root / ".ci" / "run")], cwd=root,
+                          env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+
+
+def calls(stubs, tool):
+    path = stubs / f"{tool}.calls"
+    return path.read_text().splitlines() if path.exists() else []
+
+
+def test_ci_names_the_cores_it_ran_on(tmp_path):
+    stubs = ci_tree(tmp_path)
+    result = run_ci(tmp_path, stubs)
+    assert result.returncode == 0, output(result)
+    python = stubs / "python"
+    assert calls(stubs, "make") == [f"-j1 PYTHON={python}", f"-j1 PYTHON={python} check"], output(result)
+    report = (tmp_path / "build" / "ci-time.txt").read_text().splitlines()
+    assert ", 1 cores, verdict pass" in report[0], report
+    assert report[-4:-1] == ["  tests 3 s", "  signoff dynamic 4 s", "  signoff ilde 5 s"], report
+
+
+def test_ci_installs_a_missing_pytest(tmp_path):
+    stubs = ci_tree(tmp_path, pytest_present=False)
+    result = run_ci(tmp_path, stubs)
+    assert result.returncode == 0, output(result)
+    assert "-m pip install -q pytest==9.2.0" in calls(stubs, "python"), output(result)
+    assert len(calls(stubs, "make")) == 2, output(result)
+
+
+def test_ci_stops_when_pytest_cannot_be_installed(tmp_path):
+    stubs = ci_tree(tmp_path, pytest_present=False, pip_status=1)
+    result = run_ci(tmp_path, stubs)
+    assert result.returncode != 0, output(result)
+    assert "could not install pytest" in result.stderr, output(result)
+    assert calls(stubs, "make") == [], output(result)
+
+
+def test_ci_fails_when_the_check_fails(tmp_path):
+    stubs = ci_tree(tmp_path, check_status=1)
+    result = run_ci(tmp_path, stubs)
+    assert result.returncode != 0, output(result)
+    report = (tmp_path / "build" / "ci-time.txt").read_text().splitlines()
+    assert report[0].endswith("verdict fail"), report
