@@ -28,8 +28,8 @@ build/views.stamp: $(MAGS) magic/views.tcl $(LIBRARY)
 	mkdir -p build
 	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) magic/views.tcl </dev/null >build/views.log 2>&1 \
 		|| { tail -20 build/views.log >&2; echo "make: magic failed, see build/views.log" >&2; exit 1; }
-	@! grep -iE '$(MAGIC_ERRORS)' build/views.log >&2 \
-		|| { echo "make: magic reported errors, see build/views.log" >&2; exit 1; }
+	@found=0; grep -iE '$(MAGIC_ERRORS)' build/views.log >&2 || found=$$?; \
+		test $$found -eq 1 || { echo "make: magic reported errors, see build/views.log" >&2; exit 1; }
 	@for c in $(CELLS); do test -s build/gds/$$c.gds && test -s build/lef/$$c.lef \
 		|| { echo "make: views of $$c were not written, see build/views.log" >&2; exit 1; }; done
 	touch $@

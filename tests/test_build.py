@@ -407,8 +407,12 @@ def test_make_views_fails_on_a_truncated_layout(tmp_path):
     assert not (out / "views.stamp").exists(), output(result)
 
 
-# magic that writes every view and exits 0, yet reports an unreadable layout
-def test_make_views_fails_on_an_error_line_in_the_log(tmp_path):
+# magic that writes every view and exits 0, yet leaves a log that shows a failure
+@pytest.mark.parametrize("last_line, message", [
+    ('echo "File ilde_fill_1 contained format error"', "format error"),
+    ("rm build/views.log", "magic reported errors"),
+], ids=["error_line", "no_log"])
+def test_make_views_fails_on_the_log_of_magic(tmp_path, last_line, message):
     project_tree(tmp_path, BOTH)
     stub = tmp_path / "stub" / "magic"
     stub.parent.mkdir()
@@ -418,12 +422,21 @@ def test_make_views_fails_on_an_error_line_in_the_log(tmp_path):
                     '    echo layout > build/gds/$cell.gds\n'
                     '    echo macro > build/lef/$cell.lef\n'
                     'done\n'
-                    'echo "File ilde_fill_1 contained format error"\n')
+                    f'{last_line}\n')
     stub.chmod(0o755)
     result = make(tmp_path, "views", f"MAGIC={stub}")
     assert result.returncode != 0, output(result)
-    assert "format error" in result.stderr, output(result)
+    assert message in result.stderr, output(result)
     assert not (tmp_path / "build" / "views.stamp").exists(), output(result)
+
+
+def test_make_views_passes_a_clean_log(tmp_path):
+    project_tree(tmp_path, BOTH)
+    result = make(tmp_path, "views")
+    assert result.returncode == 0, output(result)
+    assert (tmp_path / "build" / "views.stamp").exists(), output(result)
+    for cell in BOTH:
+        assert_built(tmp_path / "build", cell, result)
 
 
 # continuous integration, with make and python stubbed
