@@ -1,13 +1,18 @@
-#!/usr/bin/env python3
+#!/usr/bin/env -S openroad -no_splash -no_init -exit -python
 import argparse
+import json
+import os
 import re
 import sys
-from decimal import Decimal, InvalidOperation
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
+import odb
 
 ROOT = Path(__file__).resolve().parent.parent
+PDK = "sky130A"
+TECH_LEF = Path("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
 
 # template, in database units of 0.001 um
 DBU_PER_UM = 1000
@@ -63,227 +68,176 @@ def place(region):
 
 # lef reading
 
-class Lef:
-    def __init__(self):
-        self.sites = {}
-        self.macros = {}
+# odb throws on a parser error where python cannot catch it, and its logger writes to
+# stdout, so every read runs in a forked child with its output sent to a log
+HARMLESS = ("LEFPARS-2008",)
 
 
 class Macro:
-    def __init__(self, name):
-        self.name = name
-        self.cls = []
-        self.size = None
-        self.origin = None
-        self.site = None
-        self.pins = {}
+    def __init__(self, data):
+        self.name = data["name"]
+        self.cls = data["class"]
+        self.site = data["site"]
+        self.size = tuple(data["size"])
+        self.origin = tuple(data["origin"])
+        self.pins = {name: Pin(name, pin) for name, pin in data["pins"].items()}
 
 
 class Pin:
-    def __init__(self, name):
+    def __init__(self, name, data):
         self.name = name
-        self.use = None
-        self.shapes = []
+        self.use = data["use"]
+        self.direction = data["direction"]
+        self.shapes = [(layer, db.Box(*box)) for layer, box in data["shapes"]]
 
 
-MACRO_STATEMENTS = {"FOREIGN", "SYMMETRY", "PROPERTY", "SOURCE", "EEQ", "LEQ",
-                    "POWER", "FIXEDMASK"}
-PIN_STATEMENTS = {"DIRECTION", "SHAPE", "TAPERRULE", "NETEXPR", "SUPPLYSENSITIVITY",
-                  "GROUNDSENSITIVITY", "MUSTJOIN", "PROPERTY"}
-GEOMETRY_STATEMENTS = {"VIA", "WIDTH", "CLASS", "EXCEPTPGNET", "SPACING", "DESIGNRULEWIDTH"}
-TOP_STATEMENTS = {"VERSION", "BUSBITCHARS", "DIVIDERCHAR", "NAMESCASESENSITIVE",
-                  "NOWIREEXTENSIONATPIN", "MANUFACTURINGGRID", "CLEARANCEMEASURE",
-                  "USEMINSPACING", "FIXEDMASK"}
-TOP_BLOCKS = {"UNITS", "PROPERTYDEFINITIONS"}
-
-
-class LefReader:
-    def __init__(self, text, path):
-        self.path = path
-        self.tokens = []
-        for number, line in enumerate(text.splitlines(), 1):
-            line = line.split("#", 1)[0]
-            for word in re.findall(r'"[^"]*"|\S+', line):
-                if word.endswith(";") and word != ";" and not word.startswith('"'):
-                    self.tokens.append((word[:-1], number))
-                    self.tokens.append((";", number))
-                else:
-                    self.tokens.append((word, number))
-        self.position = 0
-
-    def fail(self, message, line=None):
-        if line is None:
-            line = self.tokens[self.position - 1][1] if self.position else 1
-        raise InputError(f"{self.path}:{line}: {message}")
-
-    def next(self, inside):
-        if self.position >= len(self.tokens):
-            self.fail(f"file ends inside {inside}", self.tokens[-1][1] if self.tokens else 1)
-        word = self.tokens[self.position][0]
-        self.position += 1
-        return word
-
-    def statement(self, inside):
-        words = []
-        while True:
-            word = self.next(inside)
-            if word == ";":
-                return words
-            words.append(word)
-
-    def number(self, word):
+def odb_child(work, *args):
+    sys.stdout.flush()
+    sys.stderr.flush()
+    log = tempfile.TemporaryFile()
+    reader, writer = os.pipe()
+    pid = os.fork()
+    if pid == 0:
+        status = 1
         try:
-            value = Decimal(word) * DBU_PER_UM
-        except InvalidOperation:
-            self.fail(f"'{word}' is not a number")
-        if not value.is_finite() or value != value.to_integral_value():
-            self.fail(f"{word} is off the 0.001 um grid")
-        return int(value)
-
-    def expect_end(self, name, inside):
-        word = self.next(inside)
-        if word != name:
-            self.fail(f"END {word} closes {inside}")
-
-    def read(self):
-        lef = Lef()
-        ended = False
-        while self.position < len(self.tokens):
-            if ended:
-                self.fail("text after END LIBRARY", self.tokens[self.position][1])
-            word = self.next("the library")
-            if word == "END":
-                self.expect_end("LIBRARY", "the library")
-                ended = True
-            elif word == "MACRO":
-                macro = self.read_macro(self.next("MACRO"))
-                lef.macros[macro.name] = macro
-            elif word == "SITE":
-                name, size = self.read_site(self.next("SITE"))
-                lef.sites[name] = size
-            elif word in TOP_BLOCKS:
-                while self.next(word) != "END" or self.next(word) != word:
-                    pass
-            elif word in TOP_STATEMENTS:
-                self.statement(word)
-            else:
-                self.fail(f"unexpected '{word}'")
-        if not ended:
-            self.fail("no END LIBRARY, the file is truncated",
-                      self.tokens[-1][1] if self.tokens else 1)
-        return lef
-
-    def read_site(self, name):
-        size = None
-        inside = f"SITE {name}"
-        while True:
-            words = [self.next(inside)]
-            if words[0] == "END":
-                self.expect_end(name, inside)
-                break
-            words += self.statement(inside)
-            if words[0] == "SIZE":
-                if len(words) != 4 or words[2] != "BY":
-                    self.fail("SIZE needs 'SIZE width BY height'")
-                size = (self.number(words[1]), self.number(words[3]))
-            elif words[0] not in ("CLASS", "SYMMETRY", "ROWPATTERN"):
-                self.fail(f"unexpected '{words[0]}' in {inside}")
-        if size is None:
-            self.fail(f"{inside} has no SIZE")
-        return name, size
-
-    def read_macro(self, name):
-        macro = Macro(name)
-        inside = f"MACRO {name}"
-        while True:
-            word = self.next(inside)
-            if word == "END":
-                self.expect_end(name, inside)
-                return macro
-            if word == "PIN":
-                pin = self.read_pin(self.next(inside), inside)
-                macro.pins[pin.name] = pin
-            elif word == "OBS":
-                self.read_geometry("OBS")
-            else:
-                words = [word] + self.statement(inside)
-                if word == "CLASS":
-                    macro.cls = words[1:]
-                elif word == "SIZE":
-                    if len(words) != 4 or words[2] != "BY":
-                        self.fail("SIZE needs 'SIZE width BY height'")
-                    macro.size = (self.number(words[1]), self.number(words[3]))
-                elif word == "ORIGIN":
-                    if len(words) != 3:
-                        self.fail("ORIGIN needs two numbers")
-                    macro.origin = (self.number(words[1]), self.number(words[2]))
-                elif word == "SITE":
-                    if len(words) < 2:
-                        self.fail("SITE needs a name")
-                    macro.site = words[1]
-                elif word not in MACRO_STATEMENTS:
-                    self.fail(f"unexpected '{word}' in {inside}")
-
-    def read_pin(self, name, macro):
-        pin = Pin(name)
-        inside = f"PIN {name} of {macro}"
-        while True:
-            word = self.next(inside)
-            if word == "END":
-                self.expect_end(name, inside)
-                return pin
-            if word == "PORT":
-                pin.shapes += self.read_geometry(f"PORT of {inside}")
-                continue
-            words = [word] + self.statement(inside)
-            if word == "USE":
-                if len(words) != 2:
-                    self.fail("USE needs one value")
-                pin.use = words[1]
-            elif word not in PIN_STATEMENTS and not word.startswith("ANTENNA"):
-                self.fail(f"unexpected '{word}' in {inside}")
-
-    def read_geometry(self, inside):
-        shapes = []
-        layer = None
-        while True:
-            word = self.next(inside)
-            if word == "END":
-                return shapes
-            words = [word] + self.statement(inside)
-            if word == "LAYER":
-                if len(words) < 2:
-                    self.fail("LAYER needs a name")
-                layer = words[1]
-                shapes.append((layer, None))
-            elif word in ("RECT", "POLYGON", "PATH"):
-                if layer is None:
-                    self.fail(f"{word} before any LAYER in {inside}")
-                numbers = words[3:] if words[1:2] == ["MASK"] else words[1:]
-                if word == "RECT" and len(numbers) != 4:
-                    self.fail("RECT needs four numbers")
-                if word == "POLYGON" and (len(numbers) < 6 or len(numbers) % 2):
-                    self.fail("POLYGON needs three or more points")
-                values = [self.number(value) for value in numbers]
-                if word == "PATH":
-                    values = values[1:]
-                points = [db.Point(x, y) for x, y in zip(values[::2], values[1::2])]
-                shapes.append((layer, db.Box(*points) if word == "RECT" else
-                               db.Polygon(points).bbox()))
-            elif word not in GEOMETRY_STATEMENTS:
-                self.fail(f"unexpected '{word}' in {inside}")
+            os.close(reader)
+            os.dup2(log.fileno(), 1)
+            os.dup2(log.fileno(), 2)
+            result = work(*args)
+            with os.fdopen(writer, "w") as stream:
+                json.dump(result, stream)
+            status = 0
+        except BaseException as error:
+            os.write(2, f"[ERROR] {type(error).__name__}: {error}\n".encode())
+        finally:
+            sys.stdout.flush()
+            sys.stderr.flush()
+            os._exit(status)
+    os.close(writer)
+    with os.fdopen(reader) as stream:
+        data = stream.read()
+    _, status = os.waitpid(pid, 0)
+    log.seek(0)
+    messages = log.read().decode(errors="replace").splitlines()
+    log.close()
+    code = os.waitstatus_to_exitcode(status)
+    if code == 0 and data:
+        return json.loads(data), messages
+    if code < 0:
+        messages.append(f"[ERROR] odb stopped by signal {-code}")
+    else:
+        messages.append(f"[ERROR] odb exited with status {code}")
+    return None, messages
 
 
-def read_lef(path):
+def problems(messages, unknown_sites=None):
+    found = []
+    for line in messages:
+        match = re.match(r"\[(WARNING|ERROR|CRITICAL)[^]]*\] *(.*)", line)
+        if not match or any(code in line for code in HARMLESS):
+            continue
+        site = re.match(r"macro (\S+) references unknown site (\S+)", match.group(2))
+        if site and unknown_sites is not None:
+            unknown_sites[site.group(1)] = site.group(2)
+        else:
+            found.append(match.group(2).strip())
+    return found
+
+
+def summary(found):
+    text = found[0]
+    if len(found) > 1:
+        text += f" (and {len(found) - 1} more messages)"
+    return text
+
+
+def read_library(tech, site_lef):
+    database = odb.dbDatabase.create()
+    odb.read_lef(database, str(tech))
+    library = odb.read_lef(database, str(site_lef))
+    sites = {site.getName(): [site.getWidth(), site.getHeight()]
+             for site in (library.getSites() if library else [])}
+    return {"dbu": database.getTech().getDbUnitsPerMicron(), "sites": sites}
+
+
+def read_cell(tech, site_lef, path):
+    database = odb.dbDatabase.create()
+    # the technology and site were read cleanly at start-up, so only the cell's messages are kept
+    quiet = os.open(os.devnull, os.O_WRONLY)
+    saved = os.dup(1), os.dup(2)
+    os.dup2(quiet, 1)
+    os.dup2(quiet, 2)
+    odb.read_lef(database, str(tech))
+    odb.read_lef(database, str(site_lef))
+    os.dup2(saved[0], 1)
+    os.dup2(saved[1], 2)
+    library = odb.read_lef(database, str(path))
+    macros = {}
+    for master in (library.getMasters() if library else []):
+        pins = {}
+        for term in master.getMTerms():
+            shapes = []
+            for pin in term.getMPins():
+                for box in pin.getGeometry():
+                    if box.isVia():
+                        x, y = box.getViaXY()
+                        for part in box.getTechVia().getBoxes():
+                            shapes.append([part.getTechLayer().getName(),
+                                           [part.xMin() + x, part.yMin() + y,
+                                            part.xMax() + x, part.yMax() + y]])
+                    else:
+                        shapes.append([box.getTechLayer().getName(),
+                                       [box.xMin(), box.yMin(), box.xMax(), box.yMax()]])
+            pins[term.getName()] = {"use": term.getSigType(), "direction": term.getIoType(),
+                                    "shapes": shapes}
+        site = master.getSite()
+        macros[master.getName()] = {
+            "name": master.getName(),
+            "class": master.getType(),
+            "site": site.getName() if site else None,
+            "size": [master.getWidth(), master.getHeight()],
+            "origin": list(master.getOrigin()),
+            "pins": pins,
+        }
+    return {"macros": macros}
+
+
+def load_library(tech, site_lef):
+    for path in (tech, site_lef):
+        if not path.is_file():
+            raise InputError(f"{path}: no such file")
+    library, messages = odb_child(read_library, tech, site_lef)
+    found = problems(messages)
+    if found:
+        raise InputError(f"reading {tech} and {site_lef}: {summary(found)}")
+    if library["dbu"] != DBU_PER_UM:
+        raise InputError(f"{tech}: {library['dbu']} database units per um, the check needs 1000")
+    if not library["sites"]:
+        raise InputError(f"{site_lef}: no SITE defined")
+    return {name: tuple(size) for name, size in library["sites"].items()}
+
+
+def read_lef(path, tech, site_lef):
     if not path.is_file():
         raise InputError(f"{path}: no such file")
-    try:
-        text = path.read_bytes().decode("utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise InputError(f"{path}: unreadable ({error})")
-    if not text.strip():
+    content = path.read_bytes().decode("utf-8", errors="replace")
+    if not content.strip():
         raise InputError(f"{path}: empty file")
-    return LefReader(text, path).read()
+    lef, messages = odb_child(read_cell, tech, site_lef, path)
+    unknown_sites = {}
+    found = problems(messages, unknown_sites)
+    if found:
+        text = summary(found)
+        raise InputError(text if str(path) in text else f"{path}: {text}")
+    # odb accepts a file without END LIBRARY, so a file cut off after a macro would pass
+    words = re.sub(r"#[^\n]*", "", content).split()
+    if words[-2:] != ["END", "LIBRARY"]:
+        raise InputError(f"{path}: no END LIBRARY, the file is truncated")
+    macros = {name: Macro(data) for name, data in lef["macros"].items()}
+    for name, site in unknown_sites.items():
+        if name in macros:
+            macros[name].site = site
+    return macros
 
 
 # gds reading
@@ -352,12 +306,13 @@ def check_outline(report, layout, top, macro, sites):
         return None
     width, height = box.width(), box.height()
 
-    if macro.size is None:
+    # odb leaves the size at zero when SIZE is missing
+    if macro.size == (0, 0):
         report.fault("lef", f"MACRO {macro.name} has no SIZE")
     elif macro.size != (width, height):
         report.fault("lef", f"SIZE {um(macro.size[0])} BY {um(macro.size[1])} differs from "
                             f"the GDS boundary {um(width)} by {um(height)}")
-    if macro.origin not in (None, (0, 0)):
+    if macro.origin != (0, 0):
         report.fault("lef", f"ORIGIN {um(macro.origin[0])} {um(macro.origin[1])} is not 0 0")
 
     if macro.site is None:
@@ -561,12 +516,11 @@ def check_pins(report, layout, top, box, macro, site_width):
         report.fault("pin", f"{name} has a li1 pin shape in the GDS but no PIN in the LEF")
 
 
-def check_cell(cell, gds_dir, lef_dir, sites):
+def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites):
     report = Report(cell)
     macro = layout = None
     try:
-        lef = read_lef(lef_dir / f"{cell}.lef")
-        macro = lef.macros.get(cell)
+        macro = read_lef(lef_dir / f"{cell}.lef", tech, site_lef).get(cell)
         if macro is None:
             report.fault("input", f"{lef_dir / f'{cell}.lef'}: no MACRO {cell}")
     except InputError as error:
@@ -582,7 +536,7 @@ def check_cell(cell, gds_dir, lef_dir, sites):
     if box is None:
         return report.faults
     site_width = sites[macro.site][0] if macro.site in sites else None
-    welltap = macro.cls == ["CORE", "WELLTAP"]
+    welltap = macro.cls == "CORE_WELLTAP"
 
     check_rails(report, layout, top, box)
     check_side_edges(report, layout, top, box)
@@ -604,10 +558,13 @@ def main():
     parser.add_argument("cells", nargs="+", metavar="CELL")
     args = parser.parse_args()
 
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        print("template: PDK_ROOT is not set, the technology LEF is read from the PDK")
+        return 2
+    tech = Path(pdk_root) / PDK / TECH_LEF
     try:
-        sites = read_lef(args.site).sites
-        if not sites:
-            raise InputError(f"{args.site}: no SITE defined")
+        sites = load_library(tech, args.site)
     except InputError as error:
         print(f"template: {error}")
         return 2
@@ -615,7 +572,7 @@ def main():
     failed = 0
     for cell in args.cells:
         try:
-            faults = check_cell(cell, args.gds, args.lef, sites)
+            faults = check_cell(cell, args.gds, args.lef, tech, args.site, sites)
         except Exception as error:
             faults = [f"{cell}: check crashed: {type(error).__name__}: {error}"]
         for line in faults:

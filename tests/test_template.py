@@ -2,7 +2,6 @@ import os
 import re
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -14,6 +13,7 @@ CASES = ROOT / "tests" / "cases" / "template"
 BUILD = ROOT / "build" / "tests" / "template"
 CHECK = ROOT / "template" / "check.py"
 DRIVER = ROOT / "magic" / "views.tcl"
+OPENROAD = ["openroad", "-no_splash", "-no_init", "-exit", "-python"]
 PDK = "sky130A"
 
 GDS = BUILD / "gds"
@@ -120,11 +120,12 @@ def built():
 
 # running the check
 
-def check(*cells, gds=GDS, lef=LEF, site=None):
-    command = [sys.executable, str(CHECK), "--gds", str(gds), "--lef", str(lef)]
+def check(*cells, gds=GDS, lef=LEF, site=None, environment=None):
+    command = OPENROAD + [str(CHECK), "--gds", str(gds), "--lef", str(lef)]
     if site is not None:
         command += ["--site", str(site)]
-    return subprocess.run(command + list(cells), cwd=ROOT, capture_output=True, text=True)
+    return subprocess.run(command + list(cells), cwd=ROOT, capture_output=True, text=True,
+                          env=environment)
 
 
 def output(result):
@@ -260,6 +261,15 @@ def test_lef_garbled_line(built):
     expect_faults("base", {"input"}, lef=folder)
 
 
+def test_lef_unknown_layer(built):
+    built()
+    text = base_lef()
+    assert "      LAYER li1 ;\n        RECT 0.645" in text, "base.lef has no li1 port for A"
+    text = text.replace("      LAYER li1 ;\n        RECT 0.645", "      LAYER lix ;\n        RECT 0.645")
+    folder = inputs("lef_unknown_layer", lef_text=text)
+    expect_faults("base", {"input"}, lef=folder)
+
+
 def test_lef_without_size(built):
     built()
     text = base_lef()
@@ -285,9 +295,25 @@ def test_lef_without_macro(built):
 
 def test_site_lef_missing(built):
     built()
-    result = check("base", site=BUILD / "inputs" / "no_site.lef")
+    expect_no_run(check("base", site=BUILD / "inputs" / "no_site.lef"))
+
+
+def expect_no_run(result):
     assert result.returncode != 0, f"exit status 0: {output(result)}"
     assert "base: pass" not in result.stdout, output(result)
+    assert result.stdout.startswith("template: "), output(result)
+
+
+def test_pdk_root_unset(built):
+    built()
+    environment = {name: value for name, value in os.environ.items() if name != "PDK_ROOT"}
+    expect_no_run(check("base", environment=environment))
+
+
+def test_tech_lef_missing(built):
+    built()
+    folder = inputs("tech_lef_missing")
+    expect_no_run(check("base", environment=dict(os.environ, PDK_ROOT=str(folder))))
 
 
 def test_one_failing_cell_fails_the_run(built):

@@ -2,11 +2,15 @@
 
 Every cell of the library is drawn on the 15-track ilde_15t row. `check.py` reads the GDS written by Magic and the cell's LEF, and compares both with the template below. Coordinates are in um with the origin at the lower-left corner of the cell, and all comparisons are made in integer database units of 0.001 um.
 
+The check runs in OpenROAD's Python, which provides both odb and klayout.db:
+
 ```
-template/check.py [--gds DIR] [--lef DIR] [--site FILE] CELL...
+openroad -no_splash -no_init -exit -python template/check.py [--gds DIR] [--lef DIR] [--site FILE] CELL...
 ```
 
-The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the site size from `lef/ilde_15t.lef` unless another folder or file is given. One line is printed for each fault, naming the cell, the rule and the place, followed by `CELL: pass` or `CELL: N faults`. The exit status is non-zero when any cell fails or any input cannot be read.
+The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the site from `lef/ilde_15t.lef` unless another folder or file is given. The LEF is read with odb after the kit's technology LEF, which is taken from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, and after the site LEF. One line is printed for each fault, naming the cell, the rule and the place, followed by `CELL: pass` or `CELL: N faults`. The exit status is non-zero when any cell fails or any input cannot be read. When PDK_ROOT is not set, or the technology or site LEF cannot be read cleanly, one line starting with `template:` is printed and no cell is judged.
+
+Each LEF is read by odb in a child process whose output goes to a log, because odb writes its messages to stdout and stops the process on a parser error. Every warning or error that odb reports for the cell's LEF is an input fault, except the note that NOWIREEXTENSIONATPIN is obsolete, which Magic always writes. odb accepts a file without END LIBRARY, so the check also requires the file to end with it.
 
 ## Rules
 
@@ -23,7 +27,7 @@ The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the s
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
 | side edge, row edge | diffusion and tap stay 0.135 from each side edge and from the top and bottom edges, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
 | pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point with li1 |
-| input | the GDS and LEF exist, parse completely and hold the cell |
+| input | the GDS and LEF exist, parse completely and hold the cell, odb reports no warning or error for the LEF, and the LEF ends with END LIBRARY |
 
 A cell of LEF CLASS CORE WELLTAP may also carry a PSDM island below y = 2.38 and an NSDM island above it, around its substrate and well taps. Each island must stay 0.19 inside the cell's top or bottom edge, so that two taps facing each other across a shared rail are 0.38 apart.
 
