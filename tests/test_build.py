@@ -15,7 +15,7 @@ LISTER = ROOT / "magic" / "cells.py"
 DRIVER = ROOT / "magic" / "views.tcl"
 PDK = "sky130A"
 
-# lines a run of magic/views.tcl may print for a cell that built
+# lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = re.compile(r"error|cannot|could not|couldn.t|no file|creating new cell|has technology",
                           re.IGNORECASE)
 
