@@ -18,6 +18,9 @@ TECH_LEF = Path("libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef")
 DBU_PER_UM = 1000
 RAIL_HALF_WIDTH = 330
 STRIP_HALF_WIDTH = 85
+RAIL_MCON_FIRST = 145
+RAIL_MCON_PITCH = 460
+MCON_SIZE = 170
 WELL_EDGE = 2380
 WELL_OVERHANG = 190
 IMPLANT_OVERHANG = 190
@@ -33,16 +36,33 @@ NWELL = (64, 20)
 LI1 = (67, 20)
 LI1_LABEL = (67, 5)
 LI1_PIN = (67, 16)
+MCON = (67, 44)
 MET1 = (68, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 
+# half of each layer's spacing rule
 SETBACKS = [
     ("diffusion", (65, 20), 135),
     ("tap", (65, 44), 135),
     ("poly", (66, 20), 105),
+    ("licon", (66, 44), 85),
     ("li1", LI1, 85),
+    ("mcon", MCON, 95),
     ("met1", MET1, 70),
+    ("NPC", (95, 20), 135),
+    ("HVTP", (78, 44), 190),
+]
+
+ROUTING = [
+    ("via", (68, 44)),
+    ("met2", (69, 20)),
+    ("via2", (69, 44)),
+    ("met3", (70, 20)),
+    ("via3", (70, 44)),
+    ("met4", (71, 20)),
+    ("via4", (71, 44)),
+    ("met5", (72, 20)),
 ]
 
 POWER_USES = ("POWER", "GROUND")
@@ -336,8 +356,10 @@ def check_rails(report, layout, top, box):
     cell = db.Region(box)
     met1 = shapes(layout, top, MET1)
     li1 = shapes(layout, top, LI1)
+    mcons = shapes(layout, top, MCON)
     rail_width = um(2 * RAIL_HALF_WIDTH)
     strip_width = um(2 * STRIP_HALF_WIDTH)
+    columns = range(RAIL_MCON_FIRST, width - MCON_SIZE + 1, RAIL_MCON_PITCH)
 
     for name, centre in (("VGND", 0), ("VPWR", height)):
         rail = box_region(0, centre - RAIL_HALF_WIDTH, width, centre + RAIL_HALF_WIDTH)
@@ -365,6 +387,15 @@ def check_rails(report, layout, top, box):
             report.fault(f"{name} rail",
                          f"li1 outside the cell beyond the {strip_width} um strip", beyond)
 
+        # rail mcons of abutting cells stay 0.29 apart only on these places
+        places = {db.Box(x, centre - MCON_SIZE // 2, x + MCON_SIZE, centre + MCON_SIZE // 2)
+                  for x in columns}
+        for polygon in mcons.interacting(rail).each():
+            if not (polygon.is_box() and polygon.bbox() in places):
+                report.fault(f"{name} rail",
+                             f"mcon in the rail off x = {um(RAIL_MCON_FIRST)} + {um(RAIL_MCON_PITCH)} i, "
+                             f"{um(MCON_SIZE)} square on y = {um(centre)}", db.Region(polygon))
+
 
 def check_side_edges(report, layout, top, box):
     width, height = box.width(), box.height()
@@ -378,6 +409,8 @@ def check_side_edges(report, layout, top, box):
         region = shapes(layout, top, layer)
         if layer in exempt:
             region = region - exempt[layer]
+        if layer == MCON:
+            region = region.not_interacting(rails)
         left = region & box_region(-FAR, -FAR, setback, FAR)
         right = region & box_region(width - setback, -FAR, FAR, FAR)
         if not left.is_empty():
@@ -396,6 +429,14 @@ def check_side_edges(report, layout, top, box):
         if not upper.is_empty():
             report.fault("row edge", f"{name} {um(height - upper.bbox().top)} from the top edge, "
                                      f"the template's setback is {um(setback)}", upper)
+
+
+def check_routing(report, layout, top):
+    for name, layer in ROUTING:
+        region = shapes(layout, top, layer)
+        if not region.is_empty():
+            report.fault("routing", f"{name} in the cell, met2 and above are left to the router",
+                         region)
 
 
 def check_well(report, layout, top, box):
@@ -540,6 +581,7 @@ def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites):
 
     check_rails(report, layout, top, box)
     check_side_edges(report, layout, top, box)
+    check_routing(report, layout, top)
     check_well(report, layout, top, box)
     check_implants(report, layout, top, box, welltap)
     if site_width:

@@ -53,6 +53,24 @@ EXPECTED = {
     "met1_0065": {"side edge"},
     "implant_reach_0185": {"implant"},
     "implant_island_0185": {"implant edge"},
+    "mcon_0095": set(),
+    "mcon_0090": {"side edge"},
+    "rail_mcon_0145": set(),
+    "rail_mcon_0140": {"VGND rail"},
+    "rail_mcon_0030": {"VGND rail"},
+    "rail_mcon_high": {"VGND rail"},
+    "npc_0135": set(),
+    "npc_0130": {"side edge"},
+    "npc_bottom_0135": set(),
+    "npc_bottom_0130": {"row edge"},
+    "npc_polycont_0105": {"side edge"},
+    "hvtp_0190": set(),
+    "hvtp_0185": {"side edge"},
+    "hvtp_top_0190": set(),
+    "hvtp_top_0185": {"row edge"},
+    "hvtp_keeper": {"side edge"},
+    "via_in_cell": {"routing"},
+    "met2_in_cell": {"routing"},
 }
 
 
@@ -188,6 +206,29 @@ def base_lef():
 
 def base_gds():
     return (GDS / "base.gds").read_bytes()
+
+
+def with_licon(name, left):
+    layout = db.Layout()
+    layout.read(str(GDS / "base.gds"))
+    licon = layout.layer(66, 44)
+    layout.cell("base").shapes(licon).insert(db.Box(left, 2800, left + 170, 2970))
+    folder = inputs(name)
+    layout.write(str(folder / "base.gds"))
+    return folder
+
+
+# magic puts every licon inside poly, diffusion or tap, so these two are drawn into the base gds
+def test_licon_0085(built):
+    built()
+    expect_pass("base", gds=with_licon("licon_0085", 85))
+
+
+def test_licon_0080(built):
+    built()
+    folder = with_licon("licon_0080", 80)
+    expect_faults("base", {"side edge"}, gds=folder)
+    assert "licon 0.080 from the left edge" in check("base", gds=folder).stdout
 
 
 def test_gds_missing(built):

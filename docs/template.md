@@ -32,7 +32,7 @@ Every ILDE cell is drawn on one row template, so that any two cells abut in any 
 
 ## Rails
 
-Both rails are met1, 0.66 um wide, centred on the cell's edges and drawn over the cell's whole width. VGND is centred on y = 0 and VPWR on y = 5.10. Under each rail a li1 strip 0.17 um high runs over the whole width and is joined to the rail by an mcon at x = 0.145 + 0.46 i, so li1 contacts reach the supply without met1. Two abutting cells therefore form continuous rails, and rows that share a rail overlap it exactly.
+Both rails are met1, 0.66 um wide, centred on the cell's edges and drawn over the cell's whole width. VGND is centred on y = 0 and VPWR on y = 5.10. Under each rail a li1 strip 0.17 um high runs over the whole width and is joined to the rail by mcons, so li1 contacts reach the supply without met1. Rail mcons are 0.17 um square on the rail's centre line and are placed only at x = 0.145 + 0.46 i, so the rail mcons of two abutting cells stay 0.29 um apart. Two abutting cells therefore form continuous rails, and rows that share a rail overlap it exactly.
 
 ## Pins
 
@@ -52,17 +52,24 @@ The tap cell is the exception. Its p+ tap lies under an island of PSDM from y = 
 
 ## Side edges
 
-All cells share one side-edge profile, so every pair of cells abuts cleanly in every flip and the junctions that signoff samples stand for all others. Apart from the rails and their li1 strips, drawn layers stay back from each side edge by at least half of their spacing rule.
+All cells share one side-edge profile, so every pair of cells abuts cleanly in every flip and the junctions that signoff samples stand for all others. Apart from the rails, their li1 strips and the rail mcons, each drawn layer stays back from each side edge by at least half of its spacing rule. The rules are those of the kit's KLayout DRC deck, and the layers are read from the GDS that Magic writes.
 
-| layer | least distance from a side edge (um) |
-|---|---|
-| diffusion and tap | 0.135 |
-| poly | 0.105 |
-| li1 | 0.085 |
-| met1 | 0.07 |
-| n-well, NSDM, PSDM | none; they run through the edge |
+| layer | GDS layer | spacing rule | setback (um) |
+|---|---|---|---|
+| diffusion, tap | 65/20, 65/44 | difftap.3, 0.27 | 0.135 |
+| poly | 66/20 | poly.2, 0.21 | 0.105 |
+| licon | 66/44 | licon.2, 0.17 | 0.085 |
+| li1 | 67/20 | li.3, 0.17 | 0.085 |
+| mcon | 67/44 | ct.2, 0.19 | 0.095 |
+| met1 | 68/20 | m1.2, 0.14 | 0.07 |
+| NPC | 95/20 | npc.2, 0.27 | 0.135 |
+| HVTP | 78/44 | hvtp.2, 0.38 | 0.19 |
 
-The top and bottom edges follow the same rule against the mirrored row across the shared rail. Poly, for example, stays 0.105 um below y = 5.10.
+The top and bottom edges follow the same rule against the mirrored row across the shared rail. Poly, for example, stays 0.105 um below y = 5.10. The n-well, NSDM and PSDM run through the side edges.
+
+Magic generates NPC 0.10 um around the licon of every poly contact, so that licon stays at least 0.235 um from each edge. HVTP, which Magic grows 0.18 um around the gate of a pfet_01v8_hvt keeper, is held back from the edges rather than run through the cell like the wells, because a band across the cell would also cover the pfet_01v8 precharge and pull-up devices. A keeper's gate therefore stays 0.37 um from each edge.
+
+Cells contain no via and nothing above met1, because met2 and above belong to the router.
 
 ## Devices
 

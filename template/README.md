@@ -21,13 +21,27 @@ Each LEF is read by odb in a child process whose output goes to a log, because o
 | width | a whole number of site widths (0.46) |
 | lef | LEF SIZE equal to the boundary, ORIGIN 0 0 |
 | site | the LEF SITE is defined in the site LEF |
-| VGND rail, VPWR rail | met1 from x = 0 to W, 0.66 wide and centred on y = 0 and y = 5.10, with li1 from y -0.085 to 0.085 and 5.015 to 5.185 across the same width, and no met1 or li1 beyond them outside the cell |
+| VGND rail, VPWR rail | met1 from x = 0 to W, 0.66 wide and centred on y = 0 and y = 5.10, with li1 from y -0.085 to 0.085 and 5.015 to 5.185 across the same width, and no met1 or li1 beyond them outside the cell. An mcon touching a rail is a 0.17 square centred on the rail at x = 0.145 + 0.46 i |
 | n-well | nwell exactly covering x -0.19 to W + 0.19, y 2.38 to 5.29 |
 | implant | NSDM and PSDM never overlap and together cover exactly x = 0 to W, y = -0.19 to 5.29, so they run 0.19 past each rail into the mirrored row |
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
-| side edge, row edge | diffusion and tap stay 0.135 from each side edge and from the top and bottom edges, poly 0.105, li1 0.085, met1 0.07, apart from the rails and their li1 strips |
+| side edge, row edge | every layer of the setback table below stays back by its setback from each side edge and from the top and bottom edges, apart from the rails, their li1 strips and the rail mcons |
+| routing | no via, met2 or any layer above them in the cell |
 | pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point with li1 |
 | input | the GDS and LEF exist, parse completely and hold the cell, odb reports no warning or error for the LEF, and the LEF ends with END LIBRARY |
+
+The setbacks are half of each layer's spacing rule in the kit's KLayout DRC deck.
+
+| layer | GDS layer | spacing rule | setback (um) |
+|---|---|---|---|
+| diffusion, tap | 65/20, 65/44 | difftap.3, 0.27 | 0.135 |
+| poly | 66/20 | poly.2, 0.21 | 0.105 |
+| licon | 66/44 | licon.2, 0.17 | 0.085 |
+| li1 | 67/20 | li.3, 0.17 | 0.085 |
+| mcon | 67/44 | ct.2, 0.19 | 0.095 |
+| met1 | 68/20 | m1.2, 0.14 | 0.07 |
+| NPC | 95/20 | npc.2, 0.27 | 0.135 |
+| HVTP | 78/44 | hvtp.2, 0.38 | 0.19 |
 
 A cell of LEF CLASS CORE WELLTAP may also carry a PSDM island below y = 2.38 and an NSDM island above it, around its substrate and well taps. Each island must stay 0.19 inside the cell's top or bottom edge, so that two taps facing each other across a shared rail are 0.38 apart.
 
@@ -35,6 +49,6 @@ Access points lie at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, on the rows from y
 
 ## Tests
 
-The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Every cell in `cells/` is built there too and checked against its LEF in `lef/`.
+The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Every cell in `cells/` is built there too and checked against its LEF in `lef/`. Magic draws licon only inside poly, diffusion or tap, which have larger setbacks, so the licon setback is tested on copies of the base GDS with a licon added.
 
 A test is named MODULE.TEST in `signoff/pending`, after its file and function without the `test_` prefix, for example `template.case[pin_row_051]`. A failing test listed as `miss:test:NAME` is an expected failure and does not fail the run. A listed test that passes fails the run until its row is removed, and so does a listed name that matches no test when its module, or the whole suite, is run.
