@@ -27,8 +27,7 @@ IMPLANT_OVERHANG = 190
 ISLAND_INSET = 190
 ACCESS_Y_FIRST = 170
 ACCESS_Y_PITCH = 340
-ACCESS_Y_LOW = 850
-ACCESS_Y_HIGH = 4250
+MET1_SPACING = 140
 FAR = 10_000_000
 
 BOUNDARY = (235, 4)
@@ -66,6 +65,7 @@ ROUTING = [
 ]
 
 POWER_USES = ("POWER", "GROUND")
+PAD_VIAS = ("L1M1_PR", "L1M1_PR_R")
 
 
 class InputError(Exception):
@@ -177,7 +177,14 @@ def read_library(tech, site_lef):
     library = odb.read_lef(database, str(site_lef))
     sites = {site.getName(): [site.getWidth(), site.getHeight()]
              for site in (library.getSites() if library else [])}
-    return {"dbu": database.getTech().getDbUnitsPerMicron(), "sites": sites}
+    pads = {}
+    for name in PAD_VIAS:
+        via = database.getTech().findVia(name)
+        boxes = [box for box in (via.getBoxes() if via else [])
+                 if box.getTechLayer().getName() == "met1"]
+        if len(boxes) == 1:
+            pads[name] = [boxes[0].xMin(), boxes[0].yMin(), boxes[0].xMax(), boxes[0].yMax()]
+    return {"dbu": database.getTech().getDbUnitsPerMicron(), "sites": sites, "pads": pads}
 
 
 def read_cell(tech, site_lef, path):
@@ -234,7 +241,12 @@ def load_library(tech, site_lef):
         raise InputError(f"{tech}: {library['dbu']} database units per um, the check needs 1000")
     if not library["sites"]:
         raise InputError(f"{site_lef}: no SITE defined")
-    return {name: tuple(size) for name, size in library["sites"].items()}
+    missing = [name for name in PAD_VIAS if name not in library["pads"]]
+    if missing:
+        raise InputError(f"{tech}: no via {' or '.join(missing)} with one met1 box")
+    sites = {name: tuple(size) for name, size in library["sites"].items()}
+    pads = {name: db.Box(*box) for name, box in library["pads"].items()}
+    return sites, pads
 
 
 def read_lef(path, tech, site_lef):
@@ -497,10 +509,23 @@ def check_implants(report, layout, top, box, welltap):
         report.fault("implant edge", f"NSDM above {edge}", stray_nsdm)
 
 
-def check_pins(report, layout, top, box, macro, site_width):
-    width = box.width()
+def pad_fits(point, pads, foreign):
+    x, y = point
+    near = foreign & box_region(x - 1000, y - 1000, x + 1000, y + 1000)
+    for pad in pads.values():
+        region = db.Region(pad.moved(x, y))
+        if (region & near).is_empty() and region.separation_check(near, MET1_SPACING).is_empty():
+            return True
+    return False
+
+
+def check_pins(report, layout, top, box, macro, site_width, pads):
+    width, height = box.width(), box.height()
     li1 = shapes(layout, top, LI1)
+    met1 = shapes(layout, top, MET1)
     labels = texts(layout, top, LI1_LABEL)
+    rails = (box_region(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH)
+             + box_region(0, height - RAIL_HALF_WIDTH, width, height + RAIL_HALF_WIDTH))
 
     gds_pins = {}
     for polygon in shapes(layout, top, LI1_PIN).each():
@@ -515,28 +540,29 @@ def check_pins(report, layout, top, box, macro, site_width):
         else:
             gds_pins.setdefault(names.pop(), []).append(polygon)
 
-    grid_x = range(site_width // 2, width + 1, site_width)
-    grid_y = [y for y in range(ACCESS_Y_FIRST, ACCESS_Y_HIGH + 1, ACCESS_Y_PITCH)
-              if y >= ACCESS_Y_LOW]
+    # rows next to the rails drop out through the pad clearance, leaving 0.85 to 4.25
+    grid = [(x, y) for x in range(site_width // 2, width + 1, site_width)
+            for y in range(ACCESS_Y_FIRST, height + 1, ACCESS_Y_PITCH)]
 
     for name, pin in macro.pins.items():
         if pin.use in POWER_USES:
             continue
+        lef_shapes = db.Region()
+        own_met1 = db.Region()
         others = db.Region()
         for layer, rect in pin.shapes:
-            if layer not in ("li1", "met1") and rect is not None:
+            lef_shapes.insert(rect)
+            if layer == "met1":
+                own_met1.insert(rect)
+            elif layer != "li1":
                 others.insert(rect)
         # met1 that joins a pin's li1 pieces is written into its port by magic
         layers = sorted({layer for layer, _ in pin.shapes} - {"li1", "met1"})
         if layers:
             report.fault("pin", f"{name} has LEF ports on {', '.join(layers)}, signal pins go on li1",
-                         others if not others.is_empty() else None)
+                         others)
         polygons = gds_pins.get(name)
         if not polygons:
-            lef_shapes = db.Region()
-            for _, rect in pin.shapes:
-                if rect is not None:
-                    lef_shapes.insert(rect)
             report.fault("pin", f"{name} has no li1 pin shape (67/16 with a 67/5 label) in the GDS",
                          lef_shapes if not lef_shapes.is_empty() else None)
             continue
@@ -546,18 +572,22 @@ def check_pins(report, layout, top, box, macro, site_width):
         off = region - li1
         if not off.is_empty():
             report.fault("pin", f"{name} pin shape is not covered by li1", off)
-        reached = any(polygon.inside(db.Point(x, y))
-                      for polygon in polygons for x in grid_x for y in grid_y)
-        if not reached:
-            report.fault("pin", f"{name} covers no access point (x = {um(site_width // 2)} + "
-                                f"{um(site_width)} i, y {um(ACCESS_Y_LOW)} to {um(ACCESS_Y_HIGH)} "
-                                f"in steps of {um(ACCESS_Y_PITCH)})", region)
+
+        covered = [point for point in grid
+                   if any(polygon.inside(db.Point(*point)) for polygon in polygons)]
+        foreign = (met1 + rails) - own_met1
+        if not any(pad_fits(point, pads, foreign) for point in covered):
+            report.fault("pin", f"{name} has no access point: no grid point x = "
+                                f"{um(site_width // 2)} + {um(site_width)} i, y = "
+                                f"{um(ACCESS_Y_FIRST)} + {um(ACCESS_Y_PITCH)} j on its pin shape "
+                                f"takes an {' or '.join(pads)} pad {um(MET1_SPACING)} clear of "
+                                f"other met1", region)
 
     for name in sorted(set(gds_pins) - set(macro.pins)):
         report.fault("pin", f"{name} has a li1 pin shape in the GDS but no PIN in the LEF")
 
 
-def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites):
+def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites, pads):
     report = Report(cell)
     macro = layout = None
     try:
@@ -585,7 +615,7 @@ def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites):
     check_well(report, layout, top, box)
     check_implants(report, layout, top, box, welltap)
     if site_width:
-        check_pins(report, layout, top, box, macro, site_width)
+        check_pins(report, layout, top, box, macro, site_width, pads)
     return report.faults
 
 
@@ -606,7 +636,7 @@ def main():
         return 2
     tech = Path(pdk_root) / PDK / TECH_LEF
     try:
-        sites = load_library(tech, args.site)
+        sites, pads = load_library(tech, args.site)
     except InputError as error:
         print(f"template: {error}")
         return 2
@@ -614,7 +644,7 @@ def main():
     failed = 0
     for cell in args.cells:
         try:
-            faults = check_cell(cell, args.gds, args.lef, tech, args.site, sites)
+            faults = check_cell(cell, args.gds, args.lef, tech, args.site, sites, pads)
         except Exception as error:
             faults = [f"{cell}: check crashed: {type(error).__name__}: {error}"]
         for line in faults:

@@ -71,6 +71,15 @@ EXPECTED = {
     "hvtp_keeper": {"side edge"},
     "via_in_cell": {"routing"},
     "met2_in_cell": {"routing"},
+    "access_met1_over": {"pin"},
+    "access_met1_0140": set(),
+    "access_met1_0135": {"pin"},
+    "access_met1_0075": {"pin"},
+    "access_met1_0045": {"pin"},
+    "access_met1_above_0140": set(),
+    "access_met1_above_0135": {"pin"},
+    "access_rail_0140": set(),
+    "access_rail_0135": {"pin"},
 }
 
 

@@ -36,11 +36,13 @@ Both rails are met1, 0.66 um wide, centred on the cell's edges and drawn over th
 
 ## Pins
 
-Signal pins are drawn on li1. Each pin must have a shape that covers a point of the pin grid
+Signal pins are drawn on li1. Each pin must cover an access point, which is a point of the pin grid
 
 x = 0.23 + 0.46 i, y = 0.17 + 0.34 j
 
-with 0.85 <= y <= 4.25. These are the pin access rows. The grid rows at y = 0.51 and 4.59 are excluded, because an mcon with its met1 pad there lies 0.065 um from the 0.66 um rail, under the kit's 0.14 um met1 spacing. A point on the edge of a pin shape counts as covered. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
+where the router can land an mcon with its met1 pad. The pad is the kit's L1M1_PR via (met1 0.29 x 0.23 um) or its rotation L1M1_PR_R, both read from the technology LEF. Centred on the point, the pad must stay 0.14 um (m1.2) from every met1 other than the pin's own LEF port, and the rails count as other met1. A point counts when either orientation fits, and a point on the edge of a pin shape counts as covered.
+
+The rule leaves the rows from y = 0.85 to 4.25 as the pin access rows. On the rows at y = 0.51 and 4.59 the pad lies 0.065 um from the rail, and the rows at 0.17 and 4.93 lie under the rails. Met1 drawn inside a cell must keep the same clearance from the access points that its pins rely on. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
 
 Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. Every row cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (p-well). The tap cell has VPWR and VGND only, because its wells are joined to the rails and extraction refuses ports that are shorted to each other.
 

@@ -27,7 +27,7 @@ Each LEF is read by odb in a child process whose output goes to a log, because o
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
 | side edge, row edge | every layer of the setback table below stays back by its setback from each side edge and from the top and bottom edges, apart from the rails, their li1 strips and the rail mcons |
 | routing | no via, met2 or any layer above them in the cell |
-| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point with li1 |
+| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point (below) |
 | input | the GDS and LEF exist, parse completely and hold the cell, odb reports no warning or error for the LEF, and the LEF ends with END LIBRARY |
 
 The setbacks are half of each layer's spacing rule in the kit's KLayout DRC deck.
@@ -45,7 +45,7 @@ The setbacks are half of each layer's spacing rule in the kit's KLayout DRC deck
 
 A cell of LEF CLASS CORE WELLTAP may also carry a PSDM island below y = 2.38 and an NSDM island above it, around its substrate and well taps. Each island must stay 0.19 inside the cell's top or bottom edge, so that two taps facing each other across a shared rail are 0.38 apart.
 
-Access points lie at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j, on the rows from y = 0.85 to 4.25. A pin shape covers a point when the point lies inside it or on its boundary. Signal pins are the LEF pins whose USE is neither POWER nor GROUND.
+A grid point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j is an access point of a pin when one of the pin's li1 pin shapes covers it, inside or on its boundary, and the met1 pad of L1M1_PR or of L1M1_PR_R, read from the technology LEF and centred on the point, stays 0.14 (m1.2) from all met1 in the GDS and from the rails, apart from the pin's own met1 LEF port. The distance is measured as the DRC rule measures it, so corners count diagonally. On the 5.10 row only the rows from y = 0.85 to 4.25 remain, because the pad on the rows at 0.51 and 4.59 lies 0.065 from a rail. Signal pins are the LEF pins whose USE is neither POWER nor GROUND.
 
 ## Tests
 
