@@ -64,7 +64,10 @@ ROUTING = [
     ("met5", (72, 20)),
 ]
 
-POWER_USES = ("POWER", "GROUND")
+SUPPLY_USES = {"VPWR": "POWER", "VGND": "GROUND", "VPB": "POWER", "VNB": "GROUND"}
+BODY_LAYERS = {"VPB": "nwell", "VNB": "pwell"}
+TAP_SUPPLIES = ("VPWR", "VGND")
+SIGNAL_USES = ("SIGNAL", "CLOCK")
 PAD_VIAS = ("L1M1_PR", "L1M1_PR_R")
 
 
@@ -545,8 +548,10 @@ def check_pins(report, layout, top, box, macro, site_width, pads):
             for y in range(ACCESS_Y_FIRST, height + 1, ACCESS_Y_PITCH)]
 
     for name, pin in macro.pins.items():
-        if pin.use in POWER_USES:
+        if name in SUPPLY_USES:
             continue
+        if pin.use not in SIGNAL_USES:
+            report.fault("pin", f"{name} is USE {pin.use}, a signal pin is USE SIGNAL or CLOCK")
         lef_shapes = db.Region()
         own_met1 = db.Region()
         others = db.Region()
@@ -587,6 +592,27 @@ def check_pins(report, layout, top, box, macro, site_width, pads):
         report.fault("pin", f"{name} has a li1 pin shape in the GDS but no PIN in the LEF")
 
 
+def check_supplies(report, macro, welltap):
+    wanted = TAP_SUPPLIES if welltap else tuple(SUPPLY_USES)
+    for name in wanted:
+        pin = macro.pins.get(name)
+        if pin is None:
+            report.fault("supply", f"no {name} pin in the LEF")
+            continue
+        if pin.use != SUPPLY_USES[name]:
+            report.fault("supply", f"{name} is USE {pin.use}, it must be USE {SUPPLY_USES[name]}")
+        if name in BODY_LAYERS:
+            layers = sorted({layer for layer, _ in pin.shapes})
+            if layers != [BODY_LAYERS[name]]:
+                report.fault("supply", f"{name} has ports on {', '.join(layers) or 'no layer'}, "
+                                       f"it must be on {BODY_LAYERS[name]} alone")
+    if welltap:
+        extra = sorted(set(macro.pins) - set(TAP_SUPPLIES))
+        if extra:
+            report.fault("supply", f"a CORE WELLTAP cell has exactly the pins VPWR and VGND, "
+                                   f"this one also has {', '.join(extra)}")
+
+
 def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites, pads):
     report = Report(cell)
     macro = layout = None
@@ -614,6 +640,7 @@ def check_cell(cell, gds_dir, lef_dir, tech, site_lef, sites, pads):
     check_routing(report, layout, top)
     check_well(report, layout, top, box)
     check_implants(report, layout, top, box, welltap)
+    check_supplies(report, macro, welltap)
     if site_width:
         check_pins(report, layout, top, box, macro, site_width, pads)
     return report.faults

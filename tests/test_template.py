@@ -20,6 +20,7 @@ GDS = BUILD / "gds"
 LEF = BUILD / "lef"
 
 # rules each case must trip, an empty set for a case that must pass
+# base sits exactly at the rail, n-well and implant limits
 EXPECTED = {
     "base": set(),
     "pin_row_085": set(),
@@ -80,6 +81,26 @@ EXPECTED = {
     "access_met1_above_0135": {"pin"},
     "access_rail_0140": set(),
     "access_rail_0135": {"pin"},
+    "rail_065": {"VGND rail"},
+    "rail_067": {"VGND rail", "side edge", "row edge"},
+    "well_2375": {"n-well"},
+    "well_2385": {"n-well"},
+    "implant_2375": {"implant edge"},
+    "implant_2385": {"implant edge"},
+    "well_top_0195": {"n-well"},
+    "well_top_0185": {"n-well"},
+    "well_side_0195": {"n-well"},
+    "well_side_0185": {"n-well"},
+    "implant_bottom_0195": {"implant"},
+    "implant_top_0195": {"implant"},
+    "implant_top_0185": {"implant"},
+    "pin_use_power": {"pin"},
+    "supply_without_vpb": {"supply"},
+    "supply_without_vnb": {"supply"},
+    "supply_vpwr_ground": {"supply"},
+    "tap_with_vpb": {"supply"},
+    "tap_with_signal_pin": {"supply"},
+    "supply_vpb_on_pwell": {"supply"},
 }
 
 

@@ -4,6 +4,8 @@ magscale 1 2
 timestamp 1766178000
 << nwell >>
 rect -38 476 222 1058
+<< pwell >>
+rect 29 34 63 68
 << ndiffusion >>
 rect 120 120 157 240
 << poly >>
@@ -22,6 +24,10 @@ flabel locali s 129 425 163 459 0 FreeSans 200 0 0 0 A
 port 2 nsew signal input
 flabel metal1 s 29 1003 63 1037 0 FreeSans 200 0 0 0 VPWR
 port 3 nsew power bidirectional abutment
+flabel pwell s 29 34 63 68 0 FreeSans 200 0 0 0 VNB
+port 4 nsew ground bidirectional
+flabel nwell s 29 952 63 986 0 FreeSans 200 0 0 0 VPB
+port 5 nsew power bidirectional
 << properties >>
 string FIXED_BBOX 0 0 184 1020
 string LEFclass CORE

@@ -8,7 +8,6 @@ rect -38 476 222 1058
 rect 21 300 51 700
 << locali >>
 rect 0 -17 184 17
-rect 129 425 163 459
 rect 0 1003 184 1037
 << metal1 >>
 rect 0 -66 184 66
@@ -16,10 +15,8 @@ rect 0 954 184 1086
 << labels >>
 flabel metal1 s 29 -17 63 17 0 FreeSans 200 0 0 0 VGND
 port 1 nsew ground bidirectional abutment
-flabel locali s 129 425 163 459 0 FreeSans 200 0 0 0 A
-port 2 nsew signal input
 flabel metal1 s 29 1003 63 1037 0 FreeSans 200 0 0 0 VPWR
-port 3 nsew power bidirectional abutment
+port 2 nsew power bidirectional abutment
 << properties >>
 string FIXED_BBOX 0 0 184 1020
 string LEFclass CORE WELLTAP

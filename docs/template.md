@@ -44,7 +44,16 @@ where the router can land an mcon with its met1 pad. The pad is the kit's L1M1_P
 
 The rule leaves the rows from y = 0.85 to 4.25 as the pin access rows. On the rows at y = 0.51 and 4.59 the pad lies 0.065 um from the rail, and the rows at 0.17 and 4.93 lie under the rails. Met1 drawn inside a cell must keep the same clearance from the access points that its pins rely on. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
 
-Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. Every row cell has the supply ports VPWR, VGND, VPB (n-well) and VNB (p-well). The tap cell has VPWR and VGND only, because its wells are joined to the rails and extraction refuses ports that are shorted to each other.
+Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. The supply pins are known by name.
+
+| pin | USE | port | cells |
+|---|---|---|---|
+| VPWR | POWER | top rail | every cell |
+| VGND | GROUND | bottom rail | every cell |
+| VPB | POWER | n-well alone | row cells |
+| VNB | GROUND | p-well alone | row cells |
+
+The tap cell (CLASS CORE WELLTAP) has exactly the pins VPWR and VGND, because its wells are joined to the rails and extraction refuses ports that are shorted to each other. Every other pin is a signal pin whatever its USE, and its USE must be SIGNAL or CLOCK.
 
 ## Wells and implants
 

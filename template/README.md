@@ -27,7 +27,8 @@ Each LEF is read by odb in a child process whose output goes to a log, because o
 | implant edge | NSDM below and PSDM above meet at y = 2.38 across the whole width |
 | side edge, row edge | every layer of the setback table below stays back by its setback from each side edge and from the top and bottom edges, apart from the rails, their li1 strips and the rail mcons |
 | routing | no via, met2 or any layer above them in the cell |
-| pin | every signal pin has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point (below) |
+| supply | VPWR, VGND, VPB and VNB as described below |
+| pin | every signal pin is USE SIGNAL or CLOCK, has li1 pin shapes (67/16 with a 67/5 label) in the GDS, LEF ports on li1 (and on met1 where met1 joins its li1 pieces), and covers an access point (below) |
 | input | the GDS and LEF exist, parse completely and hold the cell, odb reports no warning or error for the LEF, and the LEF ends with END LIBRARY |
 
 The setbacks are half of each layer's spacing rule in the kit's KLayout DRC deck.
@@ -43,12 +44,14 @@ The setbacks are half of each layer's spacing rule in the kit's KLayout DRC deck
 | NPC | 95/20 | npc.2, 0.27 | 0.135 |
 | HVTP | 78/44 | hvtp.2, 0.38 | 0.19 |
 
+The supply pins are known by name. VPWR must be USE POWER and VGND USE GROUND. Every cell that is not CLASS CORE WELLTAP also needs VPB, USE POWER with its ports on nwell alone, and VNB, USE GROUND with its ports on pwell alone. A CORE WELLTAP cell has exactly the pins VPWR and VGND. Every other pin is a signal pin whatever its USE.
+
 A cell of LEF CLASS CORE WELLTAP may also carry a PSDM island below y = 2.38 and an NSDM island above it, around its substrate and well taps. Each island must stay 0.19 inside the cell's top or bottom edge, so that two taps facing each other across a shared rail are 0.38 apart.
 
-A grid point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j is an access point of a pin when one of the pin's li1 pin shapes covers it, inside or on its boundary, and the met1 pad of L1M1_PR or of L1M1_PR_R, read from the technology LEF and centred on the point, stays 0.14 (m1.2) from all met1 in the GDS and from the rails, apart from the pin's own met1 LEF port. The distance is measured as the DRC rule measures it, so corners count diagonally. On the 5.10 row only the rows from y = 0.85 to 4.25 remain, because the pad on the rows at 0.51 and 4.59 lies 0.065 from a rail. Signal pins are the LEF pins whose USE is neither POWER nor GROUND.
+A grid point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j is an access point of a pin when one of the pin's li1 pin shapes covers it, inside or on its boundary, and the met1 pad of L1M1_PR or of L1M1_PR_R, read from the technology LEF and centred on the point, stays 0.14 (m1.2) from all met1 in the GDS and from the rails, apart from the pin's own met1 LEF port. The distance is measured as the DRC rule measures it, so corners count diagonally. On the 5.10 row only the rows from y = 0.85 to 4.25 remain, because the pad on the rows at 0.51 and 4.59 lies 0.065 from a rail.
 
 ## Tests
 
-The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Every cell in `cells/` is built there too and checked against its LEF in `lef/`. Magic draws licon only inside poly, diffusion or tap, which have larger setbacks, so the licon setback is tested on copies of the base GDS with a licon added.
+The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Each limit has a case at the limit, which must pass, and one a grid step (0.005 um) past it, which must fail. The base case itself lies at the limits of the rails, the n-well and the implants, and the poly and diffusion limits at the left and right edges. Every cell in `cells/` is built there too and checked against its LEF in `lef/`. Magic draws licon only inside poly, diffusion or tap, which have larger setbacks, so the licon setback is tested on copies of the base GDS with a licon added.
 
 A test is named MODULE.TEST in `signoff/pending`, after its file and function without the `test_` prefix, for example `template.case[pin_row_051]`. A failing test listed as `miss:test:NAME` is an expected failure and does not fail the run. A listed test that passes fails the run until its row is removed, and so does a listed name that matches no test when its module, or the whole suite, is run.
