@@ -91,8 +91,7 @@ def place(region):
 
 # lef reading
 
-# odb throws on a parser error where python cannot catch it, and its logger writes to
-# stdout, so every read runs in a forked child with its output sent to a log
+# magic still writes NOWIREEXTENSIONATPIN, which the parser calls obsolete
 HARMLESS = ("LEFPARS-2008",)
 
 
@@ -114,6 +113,8 @@ class Pin:
         self.shapes = [(layer, db.Box(*box)) for layer, box in data["shapes"]]
 
 
+# odb stops the whole process on a parser error and its logger writes to stdout,
+# so every read runs in a forked child whose output goes to a log
 def odb_child(work, *args):
     sys.stdout.flush()
     sys.stderr.flush()
@@ -326,6 +327,11 @@ def box_region(left, bottom, right, top):
     return db.Region(db.Box(left, bottom, right, top))
 
 
+def bands(box, half_width):
+    return (box_region(0, -half_width, box.width(), half_width)
+            + box_region(0, box.height() - half_width, box.width(), box.height() + half_width))
+
+
 def check_outline(report, layout, top, macro, sites):
     boundary = shapes(layout, top, BOUNDARY)
     if boundary.is_empty():
@@ -414,11 +420,8 @@ def check_rails(report, layout, top, box):
 
 def check_side_edges(report, layout, top, box):
     width, height = box.width(), box.height()
-    rails = (box_region(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH)
-             + box_region(0, height - RAIL_HALF_WIDTH, width, height + RAIL_HALF_WIDTH))
-    strips = (box_region(0, -STRIP_HALF_WIDTH, width, STRIP_HALF_WIDTH)
-              + box_region(0, height - STRIP_HALF_WIDTH, width, height + STRIP_HALF_WIDTH))
-    exempt = {MET1: rails, LI1: strips}
+    rails = bands(box, RAIL_HALF_WIDTH)
+    exempt = {MET1: rails, LI1: bands(box, STRIP_HALF_WIDTH)}
 
     for name, layer, setback in SETBACKS:
         region = shapes(layout, top, layer)
@@ -527,8 +530,7 @@ def check_pins(report, layout, top, box, macro, site_width, pads):
     li1 = shapes(layout, top, LI1)
     met1 = shapes(layout, top, MET1)
     labels = texts(layout, top, LI1_LABEL)
-    rails = (box_region(0, -RAIL_HALF_WIDTH, width, RAIL_HALF_WIDTH)
-             + box_region(0, height - RAIL_HALF_WIDTH, width, height + RAIL_HALF_WIDTH))
+    rails = bands(box, RAIL_HALF_WIDTH)
 
     gds_pins = {}
     for polygon in shapes(layout, top, LI1_PIN).each():

@@ -261,6 +261,19 @@ def test_licon_0080(built):
     assert "licon 0.080 from the left edge" in check("base", gds=folder).stdout
 
 
+@pytest.mark.parametrize("name, layer", [("via2", (69, 44)), ("met3", (70, 20)), ("via3", (70, 44)),
+                                         ("met4", (71, 20)), ("via4", (71, 44)), ("met5", (72, 20))])
+def test_routing_layer(built, name, layer):
+    built()
+    layout = db.Layout()
+    layout.read(str(GDS / "base.gds"))
+    layout.cell("base").shapes(layout.layer(*layer)).insert(db.Box(300, 3000, 600, 3300))
+    folder = inputs(f"routing_{name}")
+    layout.write(str(folder / "base.gds"))
+    expect_faults("base", {"routing"}, gds=folder)
+    assert f"routing: {name} in the cell" in check("base", gds=folder).stdout
+
+
 def test_gds_missing(built):
     built()
     folder = inputs("gds_missing")
@@ -346,6 +359,23 @@ def test_lef_without_size(built):
     text = base_lef()
     assert "  SIZE 0.920 BY 5.100 ;\n" in text, "base.lef has no SIZE line"
     folder = inputs("lef_without_size", lef_text=text.replace("  SIZE 0.920 BY 5.100 ;\n", ""))
+    expect_faults("base", {"lef"}, lef=folder)
+
+
+@pytest.mark.parametrize("site", ["unithd", "nosite"])
+def test_lef_other_site(built, site):
+    built()
+    text = base_lef()
+    assert "  SITE ilde_15t ;\n" in text, "base.lef has no SITE line"
+    folder = inputs(f"lef_site_{site}", lef_text=text.replace("  SITE ilde_15t ;\n", f"  SITE {site} ;\n"))
+    expect_faults("base", {"site"}, lef=folder)
+
+
+def test_lef_origin(built):
+    built()
+    text = base_lef()
+    assert "  ORIGIN 0.000 0.000 ;\n" in text, "base.lef has no ORIGIN line"
+    folder = inputs("lef_origin", lef_text=text.replace("  ORIGIN 0.000 0.000 ;\n", "  ORIGIN 0.005 0.000 ;\n"))
     expect_faults("base", {"lef"}, lef=folder)
 
 
