@@ -146,11 +146,19 @@ def build_views():
     where = f"see {log.relative_to(ROOT)}"
     if result.returncode != 0:
         return f"magic exited with status {result.returncode}, {where}"
+    pattern = magic_errors()
     errors = [line for line in log.read_text(errors="replace").splitlines()
-              if re.match(r"\s*(error|.*format error)", line, re.IGNORECASE)]
+              if re.search(pattern, line, re.IGNORECASE)]
     if errors:
         return f"magic reported '{errors[0].strip()}', {where}"
     return ""
+
+
+# the same error lines that fail the views build in the Makefile
+def magic_errors():
+    found = re.search(r"^MAGIC_ERRORS = (.+)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    assert found, "the Makefile defines no MAGIC_ERRORS"
+    return found.group(1)
 
 
 @pytest.fixture(scope="session")
