@@ -5,6 +5,7 @@ import os
 import re
 import sys
 import tempfile
+from decimal import Decimal
 from pathlib import Path
 
 import klayout.db as db
@@ -269,6 +270,14 @@ def read_lef(path, tech, site_lef):
     words = re.sub(r"#[^\n]*", "", content).split()
     if words[-2:] != ["END", "LIBRARY"]:
         raise InputError(f"{path}: no END LIBRARY, the file is truncated")
+    # odb rounds coordinates to its database unit without a word
+    for line in content.splitlines():
+        fields = line.split("#", 1)[0].split()
+        if fields[:1] not in (["RECT"], ["POLYGON"], ["SIZE"], ["ORIGIN"]):
+            continue
+        for field in fields[1:]:
+            if re.fullmatch(r"-?\d*\.\d*", field) and Decimal(field) * DBU_PER_UM % 1:
+                raise InputError(f"{path}: {field} in '{line.strip()}' is off the 0.001 um grid")
     macros = {name: Macro(data) for name, data in lef["macros"].items()}
     for name, site in unknown_sites.items():
         if name in macros:

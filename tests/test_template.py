@@ -346,6 +346,15 @@ def test_lef_garbled_number(built):
     expect_faults("base", {"input"}, lef=folder)
 
 
+@pytest.mark.parametrize("number", ["0.9205", "0.9201"])
+def test_lef_off_grid(built, number):
+    built()
+    text = base_lef()
+    assert "SIZE 0.920 BY 5.100 ;" in text, "base.lef has no SIZE 0.920 BY 5.100"
+    folder = inputs("lef_off_grid", lef_text=text.replace("SIZE 0.920 ", f"SIZE {number} "))
+    expect_faults("base", {"input"}, lef=folder)
+
+
 def test_lef_garbled_line(built):
     built()
     text = base_lef().replace("    USE SIGNAL ;", "    U\x1bSE SIG\x7fNAL ; ;")
