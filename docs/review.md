@@ -7,7 +7,7 @@ The plan was read twice for faults before the library was drawn. The first readi
 | id | finding | covered by |
 |---|---|---|
 | R1 | Operands of rows 2 and 3 could change while those rows evaluate, leaving SUM and SUM_N both high | Not built yet. The strip bench and its spec row strip_rails come with the routed strip (scope:block:strip3, ilde:spec:strip_rails), and the hold of each data rail's rise to CLK's falling edge comes with the characterisation of ilde_dfa_1 (scope:cell:ilde_dfa_1). |
-| R2 | Pins on the grid rows next to the rails cannot be reached | The template check. Its tests `template.pin_row_051` and `template.pin_row_459` must fail and `template.pin_row_085` must pass, and every cell in cells/ is checked by a test of its own name (for example `template.ilde_ha_1`). |
+| R2 | Pins on the grid rows next to the rails cannot be reached | The template check, which counts a grid point only where the kit's via pad clears the rails and other met1 by 0.14 um, so the rows at 0.51 and 4.59 um follow from the rule. Its tests `template.case[pin_row_051]`, `template.case[pin_row_459]` and `template.case[access_rail_0135]` must fail, `template.case[pin_row_085]` and `template.case[access_rail_0140]` must pass, and every cell in cells/ is checked by a test of its own name (for example `template.cell[ilde_ha_1]`). |
 | R3 | The compressor fault cannot fail the multiplier's products | Not built yet. The fault cmp42_cin_x4_swap, which must fail logic only, comes with ilde_cmp42_1 (scope:fault:cmp42_cin_x4_swap). |
 | R4 | Faults and cells would land before the checks they need | Followed in the order of work. The tap and fills landed with the first adder and no fault entry exists yet. The functional Verilog and the first routed block come with ilde_fa_1 (ilde:logic, ilde:routed). |
 | R5 | Cells with no logic had no stated bench | signoff lvs matches ilde_tap_1 with VPWR and VGND as its only ports, and signoff logic reports the tap and fills as having no output to simulate (run of `make check`). The tap's ties are judged by signoff routed, which is open until the first block is routed (ilde:routed). |
@@ -16,7 +16,7 @@ The plan was read twice for faults before the library was drawn. The first readi
 | R8 | Each ngspice start costs about 7 s of model loading | Not built yet. One ngspice session per run folder, stepping with alter, comes with the characteriser. |
 | R9 | CI had no headroom | reports/ci-time.txt records the time of each CI part for the last run, and `.ci/run` prints them on every run. |
 | R10 | Issues were sized past three hours, and the budget was measured too early | Not built yet. The characteriser is timed on a two-adder stand-in and a dfa setup sweep when it is written. |
-| R11 | Abutment pairs exceed what signoff samples | Every cell keeps the common side-edge profile, held by the template check (`template.poly_0100`, `template.diff_0130` and the per-cell tests), and signoff abutment passes on the sampled junctions. |
+| R11 | Abutment pairs exceed what signoff samples | Every cell keeps the common side-edge profile, held by the template check for diffusion, tap, poly, licon, li1, mcon, met1, NPC and HVTP (for example `template.case[poly_0100]`, `template.case[npc_0130]`, `template.case[hvtp_0185]` and the per-cell tests), and signoff abutment passes on the sampled junctions. |
 
 ## Second round
 
@@ -28,3 +28,20 @@ Each case below held for the plan as read. None of the parts involved is built y
 | S2 | A bench that holds the 8 vectors as steady rails through precharge charges the internal nodes of the trees before each evaluation. In rows 2 and 3 those nodes can be left at 0 V by the previous evaluation, so the held node shares its charge with them, and the bench reports more hold margin than the strip has. | The dfa_discharge bench runs all 64 ordered pairs of vectors with every data rail low during precharge and rising just after CLK rises, and reports the lowest held node over all of them. | not built yet (dfa_discharge bench) |
 | S3 | A combinational Verilog model of ilde_dfa_1 recovers when an input is changed wrongly during evaluation, where the cell latches both outputs high until precharge. It also drops its outputs when the row before precharges, where the cell holds them. Gate-level simulation would then pass a block that breaks the rule of one rise per evaluation. | The Verilog model of ilde_dfa_1 holds state. Each output rail is set while CLK is high and its pull-down tree conducts, and is cleared only while CLK is low. | not built yet (ilde_dfa_1 Verilog) |
 | S4 | Nothing bounds CLK's high time. A row whose inputs fall one precharge delay after the row before precharges may lose them before its node has discharged, and both of its output rails then stay low. | ilde_dfa_1's Liberty gets a hold of each data rail's fall after CLK's rise and CLK's least high and low widths. STA checks them, and the block's CLK high time is set from them. | not built yet (ilde_dfa_1 characterisation, strip constraints) |
+
+## Repairs after the first landing
+
+A reading of the landed project, with probe layouts built by its own scripts, found the faults below. Each is now a test that fails on the code before the repair, shown by running the new test against that code.
+
+| repair | fault | covered by |
+|---|---|---|
+| lock | the locked limits changed (keeper configuration of kind cells, 64-pair discharge rows) | `signoff lock` passes, and signoff/pending carries dynamic:routed, dynamic:logic, dynamic:liberty and dynamic:arcs |
+| one cell list | the Makefile, signoff/ilde.toml and cells/ listed cells apart, so a cell could skip DRC | the Makefile reads signoff/ilde.toml through magic/cells.py, `make check` compares it with cells/ and lef/, tests `build.cell_missing_from_a_list_fails` and `build.check_fails_on_a_cell_left_out_of_the_config` |
+| every configuration | `make check` ran signoff/ilde.toml by name | target check-signoff runs every signoff/*.toml but the limits files, tests `build.every_configuration_runs`, `build.failed_configuration_does_not_stop_the_others`, `build.no_configuration_fails` |
+| safe view builds | a layout Magic could not read gave an empty GDS, and old views survived a failed run | magic/views.tcl deletes old views, loads under catch and exits 1, the Makefile and the template build fail on Magic's error lines, tests `build.unreadable_layout_fails`, `build.make_views_fails_on_a_truncated_layout` |
+| edge layers | licon, mcon, NPC and HVTP had no setback, and via and met2 were allowed | template cases `mcon_0090`, `rail_mcon_0030`, `npc_0130`, `npc_polycont_0105`, `hvtp_0185`, `hvtp_keeper`, `via_in_cell`, `met2_in_cell` and test `template.licon_0080` fail, their partners at the limit pass |
+| pin access | a grid point under or beside the cell's own met1 still counted | template cases `access_met1_over`, `access_met1_0135`, `access_rail_0135` fail, `access_met1_0140` and `pin_met1_strap` pass |
+| smaller points | limit cases two steps past their limit, no outer-reach cases, a signal pin with USE POWER skipped the pin rules, supply pins were not checked | partner cases one step past (for example `rail_065`, `well_2385`), reach cases (`well_top_0195`, `implant_top_0195`), supply cases (`pin_use_power`, `supply_without_vpb`, `tap_with_vpb`) |
+| LEF reader | the template check carried its own LEF reader | odb reads the kit's technology LEF, the site and the cell, tests `template.lef_truncated`, `template.lef_garbled_line`, `template.lef_off_grid`, `template.tech_lef_missing` |
+| CI time | the recorded times came from 8 cores | .ci/run names the core count it saw, reports/ci-time.txt is recorded from a clean clone under `taskset -c 0,1` |
+| test runner | a home-made runner | pytest with tests/conftest.py, where a `miss:test:NAME` row is a strict expected failure and a row naming no test fails the session, tests `runner.listed_pass_fails_the_run`, `runner.full_run_counts_and_stale_rows` |
