@@ -338,62 +338,29 @@ def test_lef_without_end_library(built):
     expect_faults("base", {"input"}, lef=folder)
 
 
-def test_lef_garbled_number(built):
+# each edit of base.lef and the rule it must trip
+LEF_EDITS = {
+    "garbled_number": ("  SIZE 0.920 BY 5.100 ;", "  SIZE 0.920 BY 5.1O0 ;", "input"),
+    "off_grid_0.9205": ("  SIZE 0.920 BY", "  SIZE 0.9205 BY", "input"),
+    "off_grid_0.9201": ("  SIZE 0.920 BY", "  SIZE 0.9201 BY", "input"),
+    "garbled_line": ("    USE SIGNAL ;", "    U\x1bSE SIG\x7fNAL ; ;", "input"),
+    "unknown_layer": ("      LAYER li1 ;\n        RECT 0.645", "      LAYER lix ;\n        RECT 0.645",
+                      "input"),
+    "without_size": ("  SIZE 0.920 BY 5.100 ;\n", "", "lef"),
+    "site_unithd": ("  SITE ilde_15t ;\n", "  SITE unithd ;\n", "site"),
+    "site_nosite": ("  SITE ilde_15t ;\n", "  SITE nosite ;\n", "site"),
+    "origin": ("  ORIGIN 0.000 0.000 ;\n", "  ORIGIN 0.005 0.000 ;\n", "lef"),
+}
+
+
+@pytest.mark.parametrize("edit", sorted(LEF_EDITS))
+def test_lef_edit(built, edit):
     built()
+    old, new, rule = LEF_EDITS[edit]
     text = base_lef()
-    assert "SIZE 0.920 BY 5.100 ;" in text, "base.lef has no SIZE 0.920 BY 5.100"
-    folder = inputs("lef_garbled_number", lef_text=text.replace("5.100 ;", "5.1O0 ;"))
-    expect_faults("base", {"input"}, lef=folder)
-
-
-@pytest.mark.parametrize("number", ["0.9205", "0.9201"])
-def test_lef_off_grid(built, number):
-    built()
-    text = base_lef()
-    assert "SIZE 0.920 BY 5.100 ;" in text, "base.lef has no SIZE 0.920 BY 5.100"
-    folder = inputs("lef_off_grid", lef_text=text.replace("SIZE 0.920 ", f"SIZE {number} "))
-    expect_faults("base", {"input"}, lef=folder)
-
-
-def test_lef_garbled_line(built):
-    built()
-    text = base_lef().replace("    USE SIGNAL ;", "    U\x1bSE SIG\x7fNAL ; ;")
-    folder = inputs("lef_garbled_line", lef_text=text)
-    expect_faults("base", {"input"}, lef=folder)
-
-
-def test_lef_unknown_layer(built):
-    built()
-    text = base_lef()
-    assert "      LAYER li1 ;\n        RECT 0.645" in text, "base.lef has no li1 port for A"
-    text = text.replace("      LAYER li1 ;\n        RECT 0.645", "      LAYER lix ;\n        RECT 0.645")
-    folder = inputs("lef_unknown_layer", lef_text=text)
-    expect_faults("base", {"input"}, lef=folder)
-
-
-def test_lef_without_size(built):
-    built()
-    text = base_lef()
-    assert "  SIZE 0.920 BY 5.100 ;\n" in text, "base.lef has no SIZE line"
-    folder = inputs("lef_without_size", lef_text=text.replace("  SIZE 0.920 BY 5.100 ;\n", ""))
-    expect_faults("base", {"lef"}, lef=folder)
-
-
-@pytest.mark.parametrize("site", ["unithd", "nosite"])
-def test_lef_other_site(built, site):
-    built()
-    text = base_lef()
-    assert "  SITE ilde_15t ;\n" in text, "base.lef has no SITE line"
-    folder = inputs(f"lef_site_{site}", lef_text=text.replace("  SITE ilde_15t ;\n", f"  SITE {site} ;\n"))
-    expect_faults("base", {"site"}, lef=folder)
-
-
-def test_lef_origin(built):
-    built()
-    text = base_lef()
-    assert "  ORIGIN 0.000 0.000 ;\n" in text, "base.lef has no ORIGIN line"
-    folder = inputs("lef_origin", lef_text=text.replace("  ORIGIN 0.000 0.000 ;\n", "  ORIGIN 0.005 0.000 ;\n"))
-    expect_faults("base", {"lef"}, lef=folder)
+    assert old in text, f"base.lef has no {old.strip()!r}"
+    folder = inputs(f"lef_{edit}", lef_text=text.replace(old, new, 1))
+    expect_faults("base", {rule}, lef=folder)
 
 
 def test_lef_without_signal_pin(built):

@@ -42,6 +42,6 @@ A reading of the landed project, with probe layouts built by its own scripts, fo
 | edge layers | licon, mcon, NPC and HVTP had no setback, and via and met2 were allowed | template cases `mcon_0090`, `rail_mcon_0030`, `npc_0130`, `npc_polycont_0105`, `hvtp_0185`, `hvtp_keeper`, `via_in_cell`, `met2_in_cell` and test `template.licon_0080` fail, their partners at the limit pass |
 | pin access | a grid point under or beside the cell's own met1 still counted | template cases `access_met1_over`, `access_met1_0135`, `access_rail_0135` fail, `access_met1_0140` and `pin_met1_strap` pass |
 | smaller points | limit cases two steps past their limit, no outer-reach cases, a signal pin with USE POWER skipped the pin rules, supply pins were not checked | partner cases one step past (for example `rail_065`, `well_2385`), reach cases (`well_top_0195`, `implant_top_0195`), supply cases (`pin_use_power`, `supply_without_vpb`, `tap_with_vpb`) |
-| LEF reader | the template check carried its own LEF reader | odb reads the kit's technology LEF, the site and the cell, tests `template.lef_truncated`, `template.lef_garbled_line`, `template.lef_off_grid`, `template.tech_lef_missing` |
+| LEF reader | the template check carried its own LEF reader | odb reads the kit's technology LEF, the site and the cell, tests `template.lef_truncated`, `template.lef_edit[garbled_line]`, `template.lef_edit[off_grid_0.9205]`, `template.tech_lef_missing` |
 | CI time | the recorded times came from 8 cores | .ci/run names the core count it saw, reports/ci-time.txt is recorded from a clean clone under `taskset -c 0,1` |
 | test runner | a home-made runner | pytest with tests/conftest.py, where a `miss:test:NAME` row is a strict expected failure and a row naming no test fails the session, tests `runner.listed_pass_fails_the_run`, `runner.full_run_counts_and_stale_rows` |
