@@ -387,35 +387,26 @@ def check_rails(report, layout, top, box):
     met1 = shapes(layout, top, MET1)
     li1 = shapes(layout, top, LI1)
     mcons = shapes(layout, top, MCON)
-    rail_width = um(2 * RAIL_HALF_WIDTH)
-    strip_width = um(2 * STRIP_HALF_WIDTH)
     columns = range(RAIL_MCON_FIRST, width - MCON_SIZE + 1, RAIL_MCON_PITCH)
 
     for name, centre in (("VGND", 0), ("VPWR", height)):
         rail = box_region(0, centre - RAIL_HALF_WIDTH, width, centre + RAIL_HALF_WIDTH)
-        strip = box_region(0, centre - STRIP_HALF_WIDTH, width, centre + STRIP_HALF_WIDTH)
         if centre:
             outward = box_region(-FAR, centre, FAR, FAR)
         else:
             outward = box_region(-FAR, -FAR, FAR, 0)
 
-        missing = rail - met1
-        if not missing.is_empty():
-            report.fault(f"{name} rail",
-                         f"met1 missing from the {rail_width} um rail on y = {um(centre)}", missing)
-        beyond = (met1 & outward) - cell - rail
-        if not beyond.is_empty():
-            report.fault(f"{name} rail",
-                         f"met1 outside the cell beyond the {rail_width} um rail", beyond)
-
-        missing = strip - li1
-        if not missing.is_empty():
-            report.fault(f"{name} rail",
-                         f"li1 missing from the {strip_width} um strip on y = {um(centre)}", missing)
-        beyond = (li1 & outward) - cell - strip
-        if not beyond.is_empty():
-            report.fault(f"{name} rail",
-                         f"li1 outside the cell beyond the {strip_width} um strip", beyond)
+        for layer, region, half_width, part in (("met1", met1, RAIL_HALF_WIDTH, "rail"),
+                                                ("li1", li1, STRIP_HALF_WIDTH, "strip")):
+            wanted = box_region(0, centre - half_width, width, centre + half_width)
+            missing = wanted - region
+            if not missing.is_empty():
+                report.fault(f"{name} rail", f"{layer} missing from the {um(2 * half_width)} um "
+                                             f"{part} on y = {um(centre)}", missing)
+            beyond = (region & outward) - cell - wanted
+            if not beyond.is_empty():
+                report.fault(f"{name} rail", f"{layer} outside the cell beyond the "
+                                             f"{um(2 * half_width)} um {part}", beyond)
 
         # rail mcons of abutting cells stay 0.29 apart only on these places
         places = {db.Box(x, centre - MCON_SIZE // 2, x + MCON_SIZE, centre + MCON_SIZE // 2)
