@@ -429,24 +429,21 @@ def check_side_edges(report, layout, top, box):
             region = region - exempt[layer]
         if layer == MCON:
             region = region.not_interacting(rails)
-        left = region & box_region(-FAR, -FAR, setback, FAR)
-        right = region & box_region(width - setback, -FAR, FAR, FAR)
-        if not left.is_empty():
-            report.fault("side edge", f"{name} {um(left.bbox().left)} from the left edge, "
-                                      f"the template's setback is {um(setback)}", left)
-        if not right.is_empty():
-            report.fault("side edge", f"{name} {um(width - right.bbox().right)} from the right edge, "
-                                      f"the template's setback is {um(setback)}", right)
 
         # rows that share a rail are mirrored, so the same setbacks hold at the top and bottom
-        lower = region & box_region(-FAR, -FAR, FAR, setback)
-        upper = region & box_region(-FAR, height - setback, FAR, FAR)
-        if not lower.is_empty():
-            report.fault("row edge", f"{name} {um(lower.bbox().bottom)} from the bottom edge, "
-                                     f"the template's setback is {um(setback)}", lower)
-        if not upper.is_empty():
-            report.fault("row edge", f"{name} {um(height - upper.bbox().top)} from the top edge, "
-                                     f"the template's setback is {um(setback)}", upper)
+        edges = (
+            ("side edge", "left", box_region(-FAR, -FAR, setback, FAR), lambda near: near.left),
+            ("side edge", "right", box_region(width - setback, -FAR, FAR, FAR),
+             lambda near: width - near.right),
+            ("row edge", "bottom", box_region(-FAR, -FAR, FAR, setback), lambda near: near.bottom),
+            ("row edge", "top", box_region(-FAR, height - setback, FAR, FAR),
+             lambda near: height - near.top),
+        )
+        for rule, edge, window, distance in edges:
+            near = region & window
+            if not near.is_empty():
+                report.fault(rule, f"{name} {um(distance(near.bbox()))} from the {edge} edge, "
+                                   f"the template's setback is {um(setback)}", near)
 
 
 def check_routing(report, layout, top):
