@@ -2,6 +2,7 @@ PDK ?= sky130A
 MAGICRC = $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 PYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC ?= magic
+TCLSH ?= tclsh
 PYTEST ?= $(PYTHON) -m pytest
 SIGNOFF ?= signoff
 SIGNOFF_DIR ?= signoff
@@ -13,13 +14,14 @@ ifneq ($(.SHELLSTATUS),0)
 $(error no cell list could be read from $(LIBRARY))
 endif
 MAGS = $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 
 # lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has technology
 
-.PHONY: all views update-views check check-signoff clean
+.PHONY: all views verilog update-views check check-signoff clean
 
-all: views
+all: views verilog
 
 views: build/views.stamp
 
@@ -34,8 +36,20 @@ build/views.stamp: $(MAGS) magic/views.tcl $(LIBRARY)
 		|| { echo "make: views of $$c were not written, see build/views.log" >&2; exit 1; }; done
 	touch $@
 
-update-views: views
+# models of a cell that was dropped from the list or failed are removed first,
+# so the rebuilt check never compares a stale one
+verilog: build/verilog.stamp
+
+build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/description.tcl $(LIBRARY)
+	mkdir -p build/verilog
+	rm -f build/verilog/*
+	$(TCLSH) characterise/verilog.tcl build/verilog $(DESCRIPTIONS)
+	touch $@
+
+update-views: views verilog
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
+	mkdir -p verilog
+	cp build/verilog/*.v verilog/
 
 clean:
 	rm -rf build
