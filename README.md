@@ -20,7 +20,7 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 | command | does |
 |---|---|
-| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts |
+| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, and Verilog models in build/verilog/ from the cell descriptions |
 | `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
@@ -29,7 +29,9 @@ Every signoff/*.toml except the included *.limits.toml files is a sign-off confi
 
 The views build fails when Magic cannot read a layout (a format error, or a technology other than sky130A), when a Tcl error stops the script, or when build/views.log holds an error line from Magic. The old GDS and LEF of every listed cell are deleted before the build starts, so a failed build never leaves views from an earlier run.
 
-After a layout change, `make update-views` copies the rebuilt LEF into lef/, where it is committed.
+Each cell with logic gets a functional Verilog model with no delays, written from cells/CELL/CELL.tcl by characterise/verilog.tcl. As in the kit's models, the supply pins are ports only when `USE_POWER_PINS` is defined.
+
+After a layout or description change, `make update-views` copies the rebuilt LEF into lef/ and the models into verilog/, where they are committed.
 
 ## Tools
 
