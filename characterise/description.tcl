@@ -8,18 +8,18 @@ proc description::fail {where message} {
     error "$where: $message"
 }
 
-# a dict of cell, class, pins {NAME {direction line}}, supplies {NAME kind},
-# functions {PIN tree}; pins and supplies keep the order of the file
+# returns a dict of cell, class, pins {NAME {direction line}}, supplies {NAME kind}
+# and functions {PIN tree}, with pins and supplies in the order of the file
 proc description::read {path} {
     variable classes
     variable directions
     variable kinds
 
     if {![file isfile $path]} {
-        return -code error "cannot read $path: no such file"
+        error "cannot read $path: no such file"
     }
     if {[catch {open $path r} channel]} {
-        return -code error "cannot read $path: $channel"
+        error "cannot read $path: $channel"
     }
     set text [::read $channel]
     close $channel
