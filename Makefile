@@ -6,6 +6,8 @@ TCLSH ?= tclsh
 PYTEST ?= $(PYTHON) -m pytest
 SIGNOFF ?= signoff
 SIGNOFF_DIR ?= signoff
+YOSYS ?= yosys
+OPENROAD ?= openroad
 
 # the one list of cells
 LIBRARY = signoff/ilde.toml
@@ -19,7 +21,7 @@ DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 # lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has technology
 
-.PHONY: all views verilog update-views check check-signoff clean
+.PHONY: all views verilog block update-views check check-signoff clean
 
 all: views verilog
 
@@ -45,6 +47,45 @@ build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/descr
 	rm -f build/verilog/*
 	$(TCLSH) characterise/verilog.tcl build/verilog $(DESCRIPTIONS)
 	touch $@
+
+# routed block
+BLOCK = build/block
+BLOCK_LEFS = lef/ilde_15t.lef $(wildcard lef/ilde_*_[0-9].lef)
+# magic prints this after every lef read and def read, and it is no error
+MAGIC_UNDO = This action cannot be undone.
+
+block: reports/block.md
+
+$(BLOCK)/ilde_block.synth.v: block/ilde_block.v block/synth.tcl build/verilog.stamp $(LIBRARY)
+	mkdir -p $(BLOCK)
+	CELLS="$(CELLS)" $(YOSYS) -q -l $(BLOCK)/synth.log -c block/synth.tcl </dev/null >/dev/null \
+		|| { tail -5 $(BLOCK)/synth.log >&2; echo "make: the block's netlist check failed, see $(BLOCK)/synth.log" >&2; exit 1; }
+
+$(BLOCK)/ilde_block.odb $(BLOCK)/ilde_block.def $(BLOCK)/ilde_block.v &: $(BLOCK)/ilde_block.synth.v block/flow.tcl $(BLOCK_LEFS)
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	@rm -f $(BLOCK)/flow.time; start=$$(date +%s); \
+	$(OPENROAD) -no_splash -exit block/flow.tcl </dev/null >$(BLOCK)/flow.log 2>&1 \
+		|| { tail -20 $(BLOCK)/flow.log >&2; echo "make: the block flow failed, see $(BLOCK)/flow.log" >&2; exit 1; }; \
+	echo "time: block flow $$(( $$(date +%s) - start )) s" | tee $(BLOCK)/flow.time
+
+$(BLOCK)/ilde_block.gds: $(BLOCK)/ilde_block.def block/gds.tcl $(MAGS)
+	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl </dev/null >$(BLOCK)/gds.log 2>&1 \
+		|| { tail -20 $(BLOCK)/gds.log >&2; echo "make: magic failed, see $(BLOCK)/gds.log" >&2; exit 1; }
+	@found=0; grep -iE '$(MAGIC_ERRORS)' $(BLOCK)/gds.log >$(BLOCK)/gds.errors || found=$$?; \
+		test $$found -le 1 || { echo "make: cannot read $(BLOCK)/gds.log" >&2; exit 1; }; \
+		found=0; grep -vxF '$(MAGIC_UNDO)' $(BLOCK)/gds.errors >&2 || found=$$?; \
+		test $$found -eq 1 || { rm -f $@; echo "make: magic reported errors, see $(BLOCK)/gds.log" >&2; exit 1; }
+	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
+
+# the log is kept only when the testbench passed
+$(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build/verilog.stamp
+	block/sim.sh $(BLOCK)/ilde_block.v build/verilog $(BLOCK)/sim >$@.part 2>&1 \
+		|| { cat $@.part >&2; rm -f $@.part; echo "make: the block's gate-level simulation failed" >&2; exit 1; }
+	@mv $@.part $@
+	@grep '^vectors:' $@
+
+reports/block.md: $(BLOCK)/sim.log $(BLOCK)/ilde_block.gds $(BLOCK)/ilde_block.odb block/report.py
+	$(PYTHON) block/report.py $(BLOCK) $@
 
 update-views: views verilog
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
