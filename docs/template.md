@@ -87,3 +87,17 @@ Cells contain no via and nothing above met1, because met2 and above belong to th
 Logic uses nfet_01v8 and pfet_01v8 at L = 0.15 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
 
 The static cells place their devices in one n row and one p row. ilde_ha_1 uses an n row from y = 0.60 to 1.25 um and a p row from y = 3.50 to 4.50 um. The li1 channel between them holds the internal nets on tracks that lie on the pin grid's rows.
+
+ilde_fa_1 uses two device rows in each well, all 0.42 um wide, with the carry stage and its inverter in the outer rows and the sum stage and its inverter in the inner rows. The inner rows hold eight gates and the outer rows six, so the two end columns pass beside the outer rows and every gate column runs unbroken through the rows it drives.
+
+| row or lane | y (um) | holds |
+|---|---|---|
+| n row, outer | 0.39 to 0.81 | carry pull-down and the COUT inverter |
+| li1 lanes | 0.92 to 1.09, 1.26 to 1.43 | routing; poly contacts on the upper lane |
+| n row, inner | 1.62 to 2.04 | sum pull-down and the SUM inverter |
+| li1 lane | 2.23 to 2.40 | poly contacts and routing |
+| p row, inner | 2.635 to 3.055 | sum pull-up and the SUM inverter |
+| li1 lanes | 3.29 to 3.46, 3.63 to 3.80, 3.97 to 4.14 | poly contacts and routing |
+| p row, outer | 4.375 to 4.795 | carry pull-up and the COUT inverter |
+
+A poly contact must stay 0.235 um from p diffusion (licon.9 with psdm.5a) but only 0.19 um from n diffusion (licon.14), so the p rows sit further from the lanes beside them than the n rows do. The lanes do not fall on the pin grid's rows, so each input pin reaches its access point through a vertical li1 piece between two lanes.
