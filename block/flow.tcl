@@ -102,7 +102,9 @@ initialize_floorplan -site $site \
 make_tracks
 
 # taps
-tapcell -distance 14 -tapcell_master $tap
+# tapcell puts its first tap one distance into a row, so a row shorter than
+# that would get none. The tap therefore also ends every row.
+tapcell -distance 14 -tapcell_master $tap -endcap_master $tap
 
 # supply
 add_global_connection -net VPWR -pin_pattern {^VPWR$} -power
