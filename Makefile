@@ -23,7 +23,7 @@ MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has tec
 
 .PHONY: all views verilog block update-views check check-signoff clean
 
-all: views verilog
+all: views verilog block
 
 views: build/views.stamp
 

@@ -21,7 +21,7 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 | command | does |
 |---|---|
-| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, and Verilog models in build/verilog/ from the cell descriptions |
+| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, and Verilog models in build/verilog/ from the cell descriptions, then places and routes the test block into build/block/ |
 | `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
@@ -33,6 +33,22 @@ The views build fails when Magic cannot read a layout (a format error, or a tech
 Each cell with logic gets a functional Verilog model with no delays, written from cells/CELL/CELL.tcl by characterise/verilog.tcl. As in the kit's models, the supply pins are ports only when `USE_POWER_PINS` is defined.
 
 After a layout or description change, `make update-views` copies the rebuilt LEF into lef/ and the models into verilog/, where they are committed.
+
+## Test block
+
+The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 and three ilde_fa_1. It grows into the multiplier and the dynamic strip as their cells are drawn, and it must hold every row cell of the library, because signoff's routed check wants each one in a routed block. `make block`, which `make` runs, writes these files into build/block/.
+
+| step | made by | output |
+|---|---|---|
+| netlist check | block/synth.tcl (Yosys) | ilde_block.synth.v |
+| placement and routing | block/flow.tcl (OpenROAD) | ilde_block.odb, ilde_block.def, routed netlist ilde_block.v |
+| GDS | block/gds.tcl (Magic) | ilde_block.gds |
+| gate-level simulation | block/sim.sh with block/tb_ilde_block.v (Icarus Verilog) | sim.log |
+| report | block/report.py | reports/block.md |
+
+The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone, because there is no Liberty yet. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
+
+The GDS step fails on the same Magic error lines as the views build. The testbench applies every combination of the 8 inputs (256 vectors) to the routed netlist with the cells' functional models, and fails on any mismatch of P with A + B, on an x or z output, and on a run of fewer vectors.
 
 ## Tools
 
