@@ -1,5 +1,4 @@
 #!/bin/sh
-# usage: block/sim.sh NETLIST MODELS WORK
 set -eu
 
 if [ $# -ne 3 ]; then
