@@ -9,7 +9,7 @@ The plan was read twice for faults before the library was drawn. The first readi
 | R1 | Operands of rows 2 and 3 could change while those rows evaluate, leaving SUM and SUM_N both high | Not built yet. The strip bench and its spec row strip_rails come with the routed strip (scope:block:strip3, ilde:spec:strip_rails), and the hold of each data rail's rise to CLK's falling edge comes with the characterisation of ilde_dfa_1 (scope:cell:ilde_dfa_1). |
 | R2 | Pins on the grid rows next to the rails cannot be reached | The template check, which counts a grid point only where the kit's via pad clears the rails and other met1 by 0.14 um, so the rows at 0.51 and 4.59 um follow from the rule. Its tests `template.case[pin_row_051]`, `template.case[pin_row_459]` and `template.case[access_rail_0135]` must fail, `template.case[pin_row_085]` and `template.case[access_rail_0140]` must pass, and every cell in cells/ is checked by a test of its own name (for example `template.cell[ilde_ha_1]`). |
 | R3 | The compressor fault cannot fail the multiplier's products | Not built yet. The fault cmp42_cin_x4_swap, which must fail logic only, comes with ilde_cmp42_1 (scope:fault:cmp42_cin_x4_swap). |
-| R4 | Faults and cells would land before the checks they need | Followed in the order of work. The tap and fills landed with the first adder and no fault entry exists yet. The functional Verilog and the first routed block come with ilde_fa_1 (ilde:logic, ilde:routed). |
+| R4 | Faults and cells would land before the checks they need | Followed in the order of work. The functional Verilog is written from each cell's description by characterise/verilog.tcl (tests/test_verilog.py), before any characterisation, and signoff's logic check passes on it for ilde_ha_1 and ilde_fa_1. Every row cell drawn so far (ilde_fa_1, ilde_ha_1, ilde_tap_1, ilde_fill_1, ilde_fill_4) is placed in the routed block, which signoff's routed check finds as now drawn (block/ilde_block.v, `make block`, tests/test_block.py). No fault entry exists yet. |
 | R5 | Cells with no logic had no stated bench | signoff lvs matches ilde_tap_1 with VPWR and VGND as its only ports, and signoff logic reports the tap and fills as having no output to simulate (run of `make check`). The tap's ties are judged by signoff routed, which is open until the first block is routed (ilde:routed). |
 | R6 | The keeper fault is invisible at the specified corner | Not built yet. signoff/dynamic.toml with keeper_hold at ss and sf, the schematic simulation without keepers at sf, and the fault dfa_no_keeper come with ilde_dfa_1 (dynamic:spec:keeper_hold, scope:fault:dfa_no_keeper). |
 | R7 | Characterisation would take about six times its budget | Not built yet. The corner-point search for the slowest side state and the count limit of 3,000 transients come with the characteriser (ilde:liberty, ilde:arcs). |
