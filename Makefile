@@ -54,7 +54,7 @@ BLOCK_LEFS = lef/ilde_15t.lef $(wildcard lef/ilde_*_[0-9].lef)
 # magic prints this after every lef read and def read, and it is no error
 MAGIC_UNDO = This action cannot be undone.
 
-block: reports/block.md
+block: $(BLOCK)/block.md
 
 $(BLOCK)/ilde_block.synth.v: block/ilde_block.v block/synth.tcl build/verilog.stamp $(LIBRARY)
 	mkdir -p $(BLOCK)
@@ -84,13 +84,15 @@ $(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build
 	@mv $@.part $@
 	@grep '^vectors:' $@
 
-reports/block.md: $(BLOCK)/sim.log $(BLOCK)/ilde_block.gds $(BLOCK)/ilde_block.odb block/report.py
+# the committed reports/block.md is a copy made by update-views, so a build leaves the tree clean
+$(BLOCK)/block.md: $(BLOCK)/sim.log $(BLOCK)/ilde_block.gds $(BLOCK)/ilde_block.odb block/report.py
 	$(PYTHON) block/report.py $(BLOCK) $@
 
-update-views: views verilog
+update-views: views verilog block
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
 	mkdir -p verilog
 	cp build/verilog/*.v verilog/
+	cp $(BLOCK)/block.md reports/block.md
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[
 | placement and routing | block/flow.tcl (OpenROAD) | ilde_block.odb, ilde_block.def, routed netlist ilde_block.v |
 | GDS | block/gds.tcl (Magic) | ilde_block.gds |
 | gate-level simulation | block/sim.sh with block/tb_ilde_block.v (Icarus Verilog) | sim.log |
-| report | block/report.py | reports/block.md |
+| report | block/report.py | block.md, which `make update-views` copies to reports/block.md |
 
 The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone, because there is no Liberty yet. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
 
