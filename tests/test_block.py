@@ -1,6 +1,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -8,14 +9,13 @@ CASES = ROOT / "tests" / "cases" / "block"
 SYNTH = ROOT / "block" / "synth.tcl"
 SIM = ROOT / "block" / "sim.sh"
 BUILT = ROOT / "build" / "block"
-CELLS = "ilde_ha_1 ilde_fa_1 ilde_tap_1 ilde_fill_1 ilde_fill_4"
+MODELS = ROOT / "verilog"
 VECTORS = 256
 
-# port lists of the cells that have logic, enough for a black box
-MODELS = {
-    "ilde_ha_1": "module ilde_ha_1 (A, B, SUM, COUT);\n  input A, B;\n  output SUM, COUT;\nendmodule\n",
-    "ilde_fa_1": "module ilde_fa_1 (A, B, CIN, SUM, COUT);\n  input A, B, CIN;\n  output SUM, COUT;\nendmodule\n",
-}
+sys.path.insert(0, str(ROOT / "magic"))
+from cells import library_cells  # noqa: E402
+
+CELLS = " ".join(library_cells(ROOT / "signoff" / "ilde.toml"))
 
 
 def output(result):
@@ -25,12 +25,8 @@ def output(result):
 # netlist check
 
 def check_netlist(tmp_path, source, cells=CELLS):
-    models = tmp_path / "models"
-    models.mkdir()
-    for cell, text in MODELS.items():
-        (models / f"{cell}.v").write_text(text)
     netlist = tmp_path / "ilde_block.synth.v"
-    environment = dict(os.environ, CELLS=cells, VERILOG_DIR=str(models),
+    environment = dict(os.environ, CELLS=cells, VERILOG_DIR=str(MODELS),
                        BLOCK_SOURCE=str(source), BLOCK_NETLIST=str(netlist))
     result = subprocess.run(["yosys", "-q", "-c", str(SYNTH)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
@@ -61,7 +57,7 @@ def test_verilog_gates_fail(tmp_path):
 
 def test_cell_missing_from_the_list_fails(tmp_path):
     result, netlist = check_netlist(tmp_path, ROOT / "block" / "ilde_block.v",
-                                    cells="ilde_ha_1 ilde_tap_1 ilde_fill_1 ilde_fill_4")
+                                    cells=CELLS.replace("ilde_fa_1", "").strip())
     assert result.returncode != 0, output(result)
     assert "ilde_fa_1" in result.stderr and "not part of the design" in result.stderr, output(result)
     assert not netlist.exists()
@@ -88,7 +84,7 @@ def vectors(result):
 
 
 def test_swapped_outputs_fail_the_simulation(tmp_path):
-    result = simulate(tmp_path, CASES / "ilde_block_swapped.v", ROOT / "verilog")
+    result = simulate(tmp_path, CASES / "ilde_block_swapped.v", MODELS)
     assert result.returncode != 0, output(result)
     applied, expected, mismatches = vectors(result)
     assert applied == expected == VECTORS, output(result)
