@@ -1,0 +1,556 @@
+# The characteriser of the static cells. Each command works in one run folder:
+# it writes an ngspice deck that steps through its points with alter in one
+# session with one thread, runs it, and measures what the deck wrote.
+#
+#   tclsh characterise/char.tcl search  DESCRIPTION NETLIST CORNER PIN ROOT
+#   tclsh characterise/char.tcl sweep   DESCRIPTION NETLIST CORNER PIN ROOT
+#   tclsh characterise/char.tcl leakage DESCRIPTION NETLIST CORNER ROOT
+#
+# ROOT is the cell's folder for one corner (build/char/CORNER/CELL); the
+# commands write ROOT/PIN.search, ROOT/PIN.sweep and ROOT/leakage. search runs
+# each edge of PIN in each side state that switches an output, at the four
+# corner points of the table; sweep runs the slowest side state of each arc
+# over the whole table. cell.tcl then gathers the folders into Liberty.
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here description.tcl]
+source [file join $here measure.tcl]
+source [file join $here library.tcl]
+
+namespace eval char {
+    # the four corner points of the table, as {transition load} indices
+    variable corner_points {{0 0} {0 6} {6 0} {6 6}}
+    # input edges start here, after the operating point
+    variable start 50e-12
+}
+
+# --- logic -----------------------------------------------------------------
+
+proc char::evaluate {tree values} {
+    switch -- [lindex $tree 0] {
+        pin { return [dict get $values [lindex $tree 1]] }
+        not { return [expr {![evaluate [lindex $tree 1] $values]}] }
+        op {
+            lassign $tree - operator terms
+            set result [evaluate [lindex $terms 0] $values]
+            foreach term [lrange $terms 1 end] {
+                set value [evaluate $term $values]
+                switch -- $operator {
+                    & { set result [expr {$result & $value}] }
+                    | { set result [expr {$result | $value}] }
+                    ^ { set result [expr {$result ^ $value}] }
+                }
+            }
+            return $result
+        }
+    }
+    error "not an expression tree: $tree"
+}
+
+proc char::inputs {description} {
+    return [dict keys [dict filter [dict get $description pins] script {name value} {
+        expr {[lindex $value 0] eq "input"}
+    }]]
+}
+
+# every assignment of the inputs other than pin, in binary order with the
+# first input as the most significant bit
+proc char::side_states {description pin} {
+    set others [lsearch -all -inline -not -exact [inputs $description] $pin]
+    set states {}
+    set count [llength $others]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set state [dict create]
+        set bit [expr {$count - 1}]
+        foreach name $others {
+            dict set state $name [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend states $state
+    }
+    return $states
+}
+
+# the sense in which each output follows pin in a side state: a dict
+# {OUTPUT positive|negative}, leaving out outputs that do not switch
+proc char::senses {description pin state} {
+    set result [dict create]
+    dict for {output tree} [dict get $description functions] {
+        set low [evaluate $tree [dict merge $state [list $pin 0]]]
+        set high [evaluate $tree [dict merge $state [list $pin 1]]]
+        if {$low == $high} { continue }
+        dict set result $output [expr {$high ? "positive" : "negative"}]
+    }
+    return $result
+}
+
+proc char::opposite {edge} {
+    return [expr {$edge eq "rise" ? "fall" : "rise"}]
+}
+
+# the output's edge for an input edge in a sense
+proc char::output_edge {sense edge} {
+    return [expr {$sense eq "positive" ? $edge : [opposite $edge]}]
+}
+
+# --- netlist and deck --------------------------------------------------------
+
+# the cell's subcircuit line: its name and ports, in order
+proc char::ports {netlist cell} {
+    if {![file isfile $netlist]} {
+        error "cannot read $netlist: no such file"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            return [lrange $fields 2 end]
+        }
+    }
+    error "$netlist: no subcircuit $cell"
+}
+
+proc char::node {port} {
+    return [string tolower $port]
+}
+
+# the deck's fixed part: models, netlist, supplies, one source on each input,
+# a load on each output and the cell
+proc char::header {description netlist corner} {
+    set cell [dict get $description cell]
+    set ports [ports $netlist $cell]
+    set pins [dict get $description pins]
+    set supplies [dict get $description supplies]
+    foreach port $ports {
+        if {![dict exists $pins $port] && ![dict exists $supplies $port]} {
+            error "$netlist: port $port of $cell is neither a pin nor a supply of its description"
+        }
+    }
+    foreach name [concat [dict keys $pins] [dict keys $supplies]] {
+        if {$name ni $ports} {
+            error "$netlist: $cell has no port $name, which its description declares"
+        }
+    }
+    set vdd [dict get $corner vdd]
+    lappend lines "* [dict get $description cell] at [dict get $corner name], written by characterise/char.tcl"
+    lappend lines ".lib [library::models] [dict get $corner process]"
+    lappend lines ".include [file normalize $netlist]"
+    lappend lines ".temp [dict get $corner temp]"
+    lappend lines ".option reltol=1e-4 method=gear"
+    lappend lines "v_vdd vdd 0 $vdd"
+    set nodes {}
+    foreach port $ports {
+        if {[dict exists $supplies $port]} {
+            lappend nodes [expr {[dict get $supplies $port] in {power nwell} ? "vdd" : "0"}]
+        } else {
+            lappend nodes [node $port]
+        }
+    }
+    foreach pin [inputs $description] {
+        lappend lines "v_[node $pin] [node $pin] 0 pwl(0 0 1 0)"
+    }
+    foreach pin [description::outputs $description] {
+        lappend lines "c_[node $pin] [node $pin] 0 1f"
+    }
+    lappend lines "x_cell [join $nodes] $cell"
+    return $lines
+}
+
+proc char::spiceinit {folder} {
+    set channel [open [file join $folder .spiceinit] w]
+    puts $channel "* written by characterise/char.tcl, so that nothing depends on HOME"
+    puts $channel "set ngbehavior=hsa"
+    puts $channel "set ng_nomodcheck"
+    puts $channel "set num_threads=1"
+    close $channel
+}
+
+# the time of the input's full swing for a 20% to 80% transition
+proc char::ramp {transition} {
+    return [expr {$transition / ($library::slew_high - $library::slew_low)}]
+}
+
+# simulated time, printing step and largest internal step of a run: the
+# ramp, then time for the output to settle within 2% of its rail under the
+# load at a slow corner (1.5 ns and 120 ns a pF). The step is small enough
+# that delays and transitions agree within 1.5 ps with runs at a tenth of it
+# (ilde_ha_1, pin A, search runs at tt_025C_1v80).
+proc char::timing {transition load} {
+    variable start
+    set ramp [ramp $transition]
+    set stop [expr {$start + $ramp + 1.5e-9 + $load * 1.2e5}]
+    set step [expr {max(0.5e-12, min(5e-12, $ramp / 20.0))}]
+    # a twentieth of the output's edge, which is about 20 ps and 8 ps a fF
+    # at the typical corner
+    set largest [expr {max(0.5e-12, min(20e-12, (20e-12 + $load * 8e3) / 20.0))}]
+    set step [expr {min($step, $largest)}]
+    return [list $stop $step $largest]
+}
+
+# the control lines of one transient run
+proc char::run_lines {description run vdd} {
+    variable start
+    set pin [dict get $run pin]
+    set edge [dict get $run edge]
+    set transition [expr {[lindex $library::transitions [dict get $run slew]] * 1e-9}]
+    set load [expr {[lindex $library::loads [dict get $run load]] * 1e-12}]
+    set ramp [ramp $transition]
+    lassign [timing $transition $load] stop step largest
+    set from [expr {$edge eq "rise" ? 0 : $vdd}]
+    set to [expr {$edge eq "rise" ? $vdd : 0}]
+    set lines {}
+    lappend lines "alter @v_[node $pin]\[pwl\] = \[ 0 $from $start $from [expr {$start + $ramp}] $to \]"
+    dict for {name value} [dict get $run state] {
+        set level [expr {$value ? $vdd : 0}]
+        lappend lines "alter @v_[node $name]\[pwl\] = \[ 0 $level 1 $level \]"
+    }
+    foreach output [description::outputs $description] {
+        lappend lines "alter c_[node $output] $load"
+    }
+    lappend lines "tran $step $stop 0 $largest"
+    set vectors [list "v([node $pin])"]
+    foreach output [description::outputs $description] {
+        lappend vectors "v([node $output])"
+    }
+    lappend vectors "i(v_vdd)" "i(v_[node $pin])"
+    lappend lines "wrdata [dict get $run file] [join $vectors]"
+    lappend lines "destroy all"
+    return $lines
+}
+
+proc char::write_file {path text} {
+    set partial $path.partial
+    set channel [open $partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $partial $path
+}
+
+# runs ngspice on deck.sp in folder; an error, a missing run file or an
+# error line in its log fails
+proc char::simulate {folder files} {
+    foreach file $files {
+        file delete -force [file join $folder $file]
+    }
+    set log [file join $folder ngspice.log]
+    set status [catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp >ngspice.log 2>&1"} message]
+    if {$status} {
+        error "ngspice failed in $folder: $message (see $log)"
+    }
+    check_log $log
+    foreach file $files {
+        if {![file isfile [file join $folder $file]]} {
+            error "ngspice wrote no $file in $folder (see $log)"
+        }
+    }
+}
+
+proc char::check_log {log} {
+    if {![file isfile $log]} {
+        error "cannot read $log: no such file"
+    }
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|timestep too small|singular matrix|no convergence} $line]} {
+            error "$log:$number: $line"
+        }
+    }
+    return $text
+}
+
+# --- runs ---------------------------------------------------------------------
+
+proc char::make_run {id pin edge state slew load} {
+    return [dict create id $id file [format run_%04d.txt $id] pin $pin edge $edge \
+        state $state slew $slew load $load]
+}
+
+proc char::search_runs {description pin} {
+    variable corner_points
+    set runs {}
+    set id 0
+    foreach edge {rise fall} {
+        foreach state [side_states $description $pin] {
+            if {[dict size [senses $description $pin $state]] == 0} { continue }
+            foreach point $corner_points {
+                lassign $point slew load
+                lappend runs [make_run [incr id] $pin $edge $state $slew $load]
+            }
+        }
+    }
+    return $runs
+}
+
+# measures one run: for each output that switches, its sense, delay and
+# transition, and the run's internal energy shared among them; and the
+# charge that the input source delivered
+proc char::measure_run {description folder run vdd} {
+    variable start
+    set waves [measure::read_wrdata [file join $folder [dict get $run file]]]
+    set pin [dict get $run pin]
+    set edge [dict get $run edge]
+    set load [expr {[lindex $library::loads [dict get $run load]] * 1e-12}]
+    set end [lindex [measure::vector $waves time] end]
+    set outputs [dict create]
+    set rising 0
+    dict for {output sense} [senses $description $pin [dict get $run state]] {
+        set out_edge [output_edge $sense $edge]
+        lassign [measure::edge $waves "v([node $pin])" $edge "v([node $output])" $out_edge $vdd \
+            $library::slew_low $library::slew_high] delay transition
+        dict set outputs $output [dict create sense $sense edge $out_edge delay $delay transition $transition]
+        if {$out_edge eq "rise"} { incr rising }
+    }
+    # outputs that do not switch must hold their level
+    set values [dict merge [dict get $run state] [list $pin [expr {$edge eq "rise"}]]]
+    dict for {output tree} [dict get $description functions] {
+        if {[dict exists $outputs $output]} { continue }
+        measure::settled $waves "v([node $output])" [expr {[evaluate $tree $values] ? "rise" : "fall"}] $vdd
+    }
+    set supply [measure::charge $waves i(v_vdd) $start $end]
+    set energy [expr {$supply * $vdd - $rising * $load * $vdd * $vdd}]
+    set charge [measure::charge $waves "i(v_[node $pin])" $start $end]
+    set share [expr {[dict size $outputs] ? $energy / [dict size $outputs] : 0.0}]
+    dict for {output figures} $outputs {
+        dict set outputs $output energy $share
+    }
+    return [dict merge $run [dict create outputs $outputs energy $energy charge $charge]]
+}
+
+proc char::run_folder {description netlist corner folder runs} {
+    file mkdir $folder
+    spiceinit $folder
+    set vdd [dict get $corner vdd]
+    set lines [header $description $netlist $corner]
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    set files {}
+    foreach run $runs {
+        lappend lines "* run [dict get $run id]: [dict get $run pin] [dict get $run edge] [dict get $run state] slew [dict get $run slew] load [dict get $run load]"
+        lappend lines {*}[run_lines $description $run $vdd]
+        lappend files [dict get $run file]
+    }
+    lappend lines ".endc" ".end"
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    simulate $folder $files
+    set results {}
+    foreach run $runs {
+        lappend results [measure_run $description $folder $run $vdd]
+    }
+    write_results $folder $results
+    # the waveforms are large and measured; only the figures stay, unless
+    # CHAR_KEEP_WAVES is set to 1 for a look at them
+    if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {
+        foreach file $files {
+            file delete [file join $folder $file]
+        }
+    }
+    return $results
+}
+
+proc char::write_results {folder results} {
+    set lines [list "# written by characterise/char.tcl: one measured run a line"]
+    foreach result $results {
+        lappend lines [list run $result]
+    }
+    write_file [file join $folder results.tcl] [join $lines \n]\n
+}
+
+proc char::read_results {folder} {
+    set path [file join $folder results.tcl]
+    if {![file isfile $path]} {
+        error "cannot read $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set results {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {![string is list $line] || [llength $line] != 2 || [lindex $line 0] ne "run"} {
+            error "$path:$number: not a run line"
+        }
+        lappend results [lindex $line 1]
+    }
+    if {$results eq ""} {
+        error "$path: no runs"
+    }
+    return $results
+}
+
+# --- side states ----------------------------------------------------------------
+
+# the arcs of pin: {OUTPUT SENSE OUTPUT_EDGE} for every output edge that some
+# side state makes
+proc char::arcs {description pin} {
+    set arcs {}
+    foreach state [side_states $description $pin] {
+        dict for {output sense} [senses $description $pin $state] {
+            foreach out_edge {rise fall} {
+                set arc [list $output $sense $out_edge]
+                if {$arc ni $arcs} { lappend arcs $arc }
+            }
+        }
+    }
+    return $arcs
+}
+
+# the slowest side state of each arc, from the search runs: the state whose
+# delays at the four corner points add up to the most. Ties go to the state
+# met first. Returns {ARC {state STATE edge INPUT_EDGE total SECONDS}}.
+proc char::slowest {description pin results} {
+    variable corner_points
+    set chosen [dict create]
+    foreach arc [arcs $description $pin] {
+        lassign $arc output sense out_edge
+        set edge [expr {$sense eq "positive" ? $out_edge : [opposite $out_edge]}]
+        set totals [dict create]
+        set counts [dict create]
+        foreach result $results {
+            if {[dict get $result edge] ne $edge} { continue }
+            if {![dict exists $result outputs $output]} { continue }
+            if {[dict get $result outputs $output sense] ne $sense} { continue }
+            set state [dict get $result state]
+            dict incr counts $state
+            if {![dict exists $totals $state]} { dict set totals $state 0.0 }
+            dict set totals $state [expr {[dict get $totals $state] + [dict get $result outputs $output delay]}]
+        }
+        if {[dict size $totals] == 0} {
+            error "no search run of $pin $edge makes $output $out_edge"
+        }
+        set best ""
+        dict for {state total} $totals {
+            if {[dict get $counts $state] != [llength $corner_points]} {
+                error "side state $state of $pin $edge has [dict get $counts $state] corner points, not [llength $corner_points]"
+            }
+            if {$best eq "" || $total > $best_total} {
+                set best $state
+                set best_total $total
+            }
+        }
+        dict set chosen $arc [dict create state $best edge $edge total $best_total]
+    }
+    return $chosen
+}
+
+proc char::sweep_runs {description pin chosen} {
+    set runs {}
+    set done {}
+    set id 0
+    dict for {arc choice} $chosen {
+        set key [list [dict get $choice edge] [dict get $choice state]]
+        if {$key in $done} { continue }
+        lappend done $key
+        for {set slew 0} {$slew < [llength $library::transitions]} {incr slew} {
+            for {set load 0} {$load < [llength $library::loads]} {incr load} {
+                lappend runs [make_run [incr id] $pin [dict get $choice edge] [dict get $choice state] $slew $load]
+            }
+        }
+    }
+    return $runs
+}
+
+# --- leakage ---------------------------------------------------------------------
+
+proc char::leakage_folder {description netlist corner folder} {
+    file mkdir $folder
+    spiceinit $folder
+    set vdd [dict get $corner vdd]
+    set pins [inputs $description]
+    set lines [header $description $netlist $corner]
+    lappend lines ".control"
+    set count [llength $pins]
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        set bit [expr {$count - 1}]
+        set state {}
+        foreach pin $pins {
+            set value [expr {($code >> $bit) & 1}]
+            incr bit -1
+            lappend state $pin $value
+            set level [expr {$value ? $vdd : 0}]
+            lappend lines "alter @v_[node $pin]\[pwl\] = \[ 0 $level 1 $level \]"
+        }
+        lappend lines "op" "echo \"leakage $code \$&i(v_vdd)\""
+    }
+    lappend lines ".endc" ".end"
+    write_file [file join $folder deck.sp] [join $lines \n]\n
+    simulate $folder {}
+    set text [check_log [file join $folder ngspice.log]]
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^leakage (\S+) (\S+)\s*$} $line - code current]} {
+            if {![string is double -strict $current]} {
+                error "$folder/ngspice.log: leakage of state $code is '$current'"
+            }
+            dict set found $code [expr {-$current * $vdd}]
+        }
+    }
+    set results {}
+    for {set code 0} {$code < (1 << $count)} {incr code} {
+        if {![dict exists $found $code]} {
+            error "$folder/ngspice.log: no leakage of state $code"
+        }
+        set bit [expr {$count - 1}]
+        set state {}
+        foreach pin $pins {
+            lappend state $pin [expr {($code >> $bit) & 1}]
+            incr bit -1
+        }
+        lappend results [dict create state $state power [dict get $found $code]]
+    }
+    set lines [list "# written by characterise/char.tcl: leakage power in W of each input state"]
+    foreach result $results {
+        lappend lines [list state [dict get $result state] [dict get $result power]]
+    }
+    write_file [file join $folder results.tcl] [join $lines \n]\n
+    return $results
+}
+
+# --- command line -----------------------------------------------------------------
+
+proc char::main {arguments} {
+    set usage "usage: char.tcl search|sweep DESCRIPTION NETLIST CORNER PIN ROOT\n       char.tcl leakage DESCRIPTION NETLIST CORNER ROOT"
+    set command [lindex $arguments 0]
+    switch -- $command {
+        search - sweep {
+            if {[llength $arguments] != 6} { error $usage }
+            lassign $arguments - path netlist corner_name pin root
+        }
+        leakage {
+            if {[llength $arguments] != 5} { error $usage }
+            lassign $arguments - path netlist corner_name root
+        }
+        default { error $usage }
+    }
+    set description [description::read $path]
+    set corner [library::corner $corner_name]
+    if {$command eq "leakage"} {
+        leakage_folder $description $netlist $corner [file join $root leakage]
+        return
+    }
+    if {$pin ni [inputs $description]} {
+        error "$pin is not an input of [dict get $description cell]"
+    }
+    set search [file join $root $pin.search]
+    if {$command eq "search"} {
+        set runs [search_runs $description $pin]
+        if {$runs eq ""} { error "$pin switches no output of [dict get $description cell]" }
+        run_folder $description $netlist $corner $search $runs
+    } else {
+        set chosen [slowest $description $pin [read_results $search]]
+        run_folder $description $netlist $corner [file join $root $pin.sweep] [sweep_runs $description $pin $chosen]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::main $argv} message]} {
+        puts stderr "char.tcl: $message"
+        exit 1
+    }
+}

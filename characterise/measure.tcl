@@ -1,0 +1,184 @@
+# Measurements on ngspice waveforms, as wrdata writes them with wr_singlescale
+# and wr_vecnames: a header of vector names, then one row of numbers per time
+# point, time first. Every procedure raises an error when it cannot measure;
+# none returns a zero or a guess in place of a figure.
+
+namespace eval measure {}
+
+# returns a dict: names {time v(a) ...} and data {NAME {values ...}}
+proc measure::read_wrdata {path} {
+    if {![file isfile $path]} {
+        error "cannot read $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set lines [split [string trimright $text \n] \n]
+    if {[llength $lines] < 3} {
+        error "$path: fewer than two time points"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
+        error "$path: the first line is no header of vector names starting with time"
+    }
+    set count [llength $names]
+    foreach name $names { set column($name) {} }
+    set number 1
+    set last -Inf
+    foreach line [lrange $lines 1 end] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} {
+            error "$path:$number: [llength $fields] fields where the header names $count"
+        }
+        foreach name $names field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path:$number: '$field' is not a number"
+            }
+            lappend column($name) $field
+        }
+        set time [lindex $fields 0]
+        if {$time < $last} {
+            error "$path:$number: time goes back from $last to $time"
+        }
+        set last $time
+    }
+    set data [dict create]
+    foreach name $names { dict set data $name $column($name) }
+    return [dict create path $path names $names data $data]
+}
+
+proc measure::vector {waves name} {
+    if {![dict exists $waves data $name]} {
+        error "[dict get $waves path]: no vector $name"
+    }
+    return [dict get $waves data $name]
+}
+
+# times at which a waveform crosses level, with the sense of each crossing,
+# by linear interpolation between time points: {{TIME rise|fall} ...}.
+# A point exactly on the level counts once, as the end of the segment that
+# reaches it from the other side.
+proc measure::crossings {times values level} {
+    set result {}
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    set side [expr {$previous_v < $level ? -1 : ($previous_v > $level ? 1 : 0)}]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set now [expr {$v < $level ? -1 : ($v > $level ? 1 : 0)}]
+        if {$now != 0 && $side != 0 && $now != $side} {
+            set at [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / double($v - $previous_v)}]
+            lappend result [list $at [expr {$now > 0 ? "rise" : "fall"}]]
+        } elseif {$now == 0 && $side != 0} {
+            lappend result [list $t [expr {$side < 0 ? "rise" : "fall"}]]
+        }
+        if {$now != 0} { set side $now }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $result
+}
+
+# the last crossing of level in the given sense; an error if there is none
+proc measure::last_crossing {waves name level sense} {
+    set times [vector $waves time]
+    set found ""
+    foreach crossing [crossings $times [vector $waves $name] $level] {
+        lassign $crossing at direction
+        if {$direction eq $sense} { set found $at }
+    }
+    if {$found eq ""} {
+        error "[dict get $waves path]: $name never [expr {$sense eq "rise" ? "rises" : "falls"}] through $level V"
+    }
+    return $found
+}
+
+# the waveform's last value must lie within share of vdd of the rail that its
+# edge ends at
+proc measure::settled {waves name sense vdd {share 0.02}} {
+    set final [lindex [vector $waves $name] end]
+    set target [expr {$sense eq "rise" ? $vdd : 0.0}]
+    if {abs($final - $target) > $share * $vdd} {
+        error "[dict get $waves path]: $name ends at $final V, not within [expr {100 * $share}]% of $target V"
+    }
+    return $final
+}
+
+# delay from the input's 50% crossing to the output's, and the output's
+# transition from its lower to its upper threshold (20% and 80% of vdd), both
+# taken on the output's last crossing of each level, so that a glitch before
+# the final edge does not count. Returns {delay transition} in seconds.
+proc measure::edge {waves input in_sense output out_sense vdd {low 0.2} {high 0.8}} {
+    settled $waves $input $in_sense $vdd
+    settled $waves $output $out_sense $vdd
+    set t_in [last_crossing $waves $input [expr {0.5 * $vdd}] $in_sense]
+    set t_mid [last_crossing $waves $output [expr {0.5 * $vdd}] $out_sense]
+    set t_low [last_crossing $waves $output [expr {$low * $vdd}] $out_sense]
+    set t_high [last_crossing $waves $output [expr {$high * $vdd}] $out_sense]
+    if {$out_sense eq "rise"} {
+        set transition [expr {$t_high - $t_low}]
+    } else {
+        set transition [expr {$t_low - $t_high}]
+    }
+    if {$transition <= 0} {
+        error "[dict get $waves path]: $output crosses [expr {$low * 100}]% and [expr {$high * 100}]% out of order"
+    }
+    return [list [expr {$t_mid - $t_in}] $transition]
+}
+
+# trapezoidal integral of a vector over [from, to], which must lie inside
+# the waveform
+proc measure::integral {waves name from to} {
+    set times [vector $waves time]
+    set values [vector $waves $name]
+    if {$from < [lindex $times 0] || $to > [lindex $times end] || $from >= $to} {
+        error "[dict get $waves path]: cannot integrate $name from $from to $to s"
+    }
+    set sum 0.0
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t [lrange $times 1 end] v [lrange $values 1 end] {
+        set a [expr {max($previous_t, $from)}]
+        set b [expr {min($t, $to)}]
+        if {$b > $a && $t > $previous_t} {
+            set slope [expr {($v - $previous_v) / ($t - $previous_t)}]
+            set va [expr {$previous_v + $slope * ($a - $previous_t)}]
+            set vb [expr {$previous_v + $slope * ($b - $previous_t)}]
+            set sum [expr {$sum + 0.5 * ($va + $vb) * ($b - $a)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return $sum
+}
+
+# the value of a vector at a time, by linear interpolation
+proc measure::at {waves name time} {
+    set times [vector $waves time]
+    set values [vector $waves $name]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "[dict get $waves path]: $name has no value at $time s"
+    }
+    set previous_t [lindex $times 0]
+    set previous_v [lindex $values 0]
+    foreach t $times v $values {
+        if {$t >= $time} {
+            if {$t == $previous_t} { return $v }
+            return [expr {$previous_v + ($v - $previous_v) * ($time - $previous_t) / ($t - $previous_t)}]
+        }
+        set previous_t $t
+        set previous_v $v
+    }
+    return [lindex $values end]
+}
+
+# charge that a source delivers into the circuit over [from, to], less its
+# static current, which is taken as the mean of its values at from and to.
+# ngspice counts a source's current positive from its + node through the
+# source, so the charge delivered is the negative integral.
+proc measure::charge {waves current from to} {
+    set static [expr {0.5 * ([at $waves $current $from] + [at $waves $current $to])}]
+    set total [integral $waves $current $from $to]
+    return [expr {-($total - $static * ($to - $from))}]
+}
