@@ -1,0 +1,1 @@
+# written by characterise/char.tcl: one measured run a line

@@ -1,0 +1,507 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "characterise"
+PROBE = ROOT / "tests" / "characterise_probe.tcl"
+HALF_ADDER = "cells/ilde_ha_1/ilde_ha_1.tcl"
+FULL_ADDER = "cells/ilde_fa_1/ilde_fa_1.tcl"
+VDD = 1.8
+PS = 1e-12
+
+# The stored waveforms are straight between their points, so interpolation is
+# exact. Their last samples lie about 3 fs past a crossing, and 0.1 fs tells
+# an interpolated time from a sample's.
+TIME = 1e-16
+FAILURE = re.compile(r"error: (?P<message>.*)\ncode: (?P<code>.*)\nraised in: (?P<raised>.*)\n\Z", re.S)
+
+
+def output(result):
+    return " | ".join((result.stdout + result.stderr).strip().splitlines()[-15:]) or "no output"
+
+
+def probe(script):
+    return subprocess.run(["tclsh", str(PROBE), script], cwd=ROOT, capture_output=True, text=True)
+
+
+def value(script):
+    result = probe(script)
+    assert result.returncode == 0, output(result)
+    return result.stdout.strip()
+
+
+def numbers(script):
+    return [float(word) for word in value(script).split()]
+
+
+def fails(script, procedure, message):
+    result = probe(script)
+    assert result.returncode == 1, output(result)
+    found = FAILURE.search(result.stderr)
+    assert found, output(result)
+
+    # an error command in the product, not a Tcl fault in it or in the script
+    assert found["code"] == "NONE", output(result)
+    assert found["raised"].split("::")[-1] == procedure, output(result)
+    assert message in found["message"], output(result)
+
+
+def instant(hand):
+    return pytest.approx(hand, rel=0, abs=TIME)
+
+
+# pytest.approx also allows 1e-12 absolute by default, which would pass any
+# figure in femtojoules or picoseconds, so only the relative tolerance counts
+def near(hand, share):
+    return pytest.approx(hand, rel=share, abs=0)
+
+
+def waves(name):
+    return f"[measure::read_wrdata {{{CASES / 'waves' / name}}}]"
+
+
+def level(share):
+    return f"[expr {{{share} * {VDD}}}]"
+
+
+# threshold crossings
+
+SHARES = {"20": "$library::slew_low", "50": "$library::delay_level", "80": "$library::slew_high"}
+
+# last two samples of each waveform that ends just past its level, and the level
+PAST = {
+    ("rise", "50"): (0.6, 0.9001, 0.9),
+    ("rise", "20"): (0.2, 0.3601, 0.36),
+    ("rise", "80"): (1.2, 1.4401, 1.44),
+    ("fall", "50"): (1.2, 0.8999, 0.9),
+    ("fall", "20"): (0.5, 0.3599, 0.36),
+    ("fall", "80"): (1.6, 1.4399, 1.44),
+}
+
+
+def interpolated(before, after, crossed, start=30 * PS, step=10 * PS):
+    return start + (crossed - before) / (after - before) * step
+
+
+@pytest.mark.parametrize("sense", ["rise", "fall"])
+def test_delay_to_an_output_that_ends_just_past_half_supply(sense):
+    half = level(SHARES["50"])
+    delay = numbers(f"set w {waves(f'thresholds_{sense}.txt')}\n"
+                    f"expr {{[measure::last_crossing $w v(past50) {half} {sense}]"
+                    f" - [measure::last_crossing $w v(a) {half} {sense}]}}")[0]
+
+    # input 0.45 V and 1.35 V at 10 ps and 20 ps, so it crosses 0.9 V at 15 ps
+    # output 0.6 V (or 1.2 V) at 30 ps and 0.9 V +- 0.1 mV at 40 ps
+    hand = 30 * PS + 0.3 / 0.3001 * 10 * PS - 15 * PS
+    assert delay == instant(hand)
+    assert abs(delay - 25 * PS) > 30 * TIME
+
+
+@pytest.mark.parametrize("sense, percent", list(PAST), ids=[f"{sense}-{percent}" for sense, percent in PAST])
+def test_crossing_just_past_a_threshold(sense, percent):
+    before, after, crossed = PAST[(sense, percent)]
+    time = numbers(f"measure::last_crossing {waves(f'thresholds_{sense}.txt')} v(past{percent})"
+                   f" {level(SHARES[percent])} {sense}")[0]
+    assert time == instant(interpolated(before, after, crossed))
+
+
+@pytest.mark.parametrize("sense, percent", list(PAST), ids=[f"{sense}-{percent}" for sense, percent in PAST])
+def test_edge_that_stops_just_short_of_a_threshold_fails(sense, percent):
+    verb = "rises" if sense == "rise" else "falls"
+    fails(f"measure::last_crossing {waves(f'thresholds_{sense}.txt')} v(short{percent})"
+          f" {level(SHARES[percent])} {sense}",
+          "last_crossing", f"v(short{percent}) never {verb} through")
+
+
+# input 50% at 65 ps on every whole edge; output crossings worked out from
+# the neighbouring samples of each file
+EDGES = {
+    "rise": ("edge_rise.txt", "rise", "rise", 92 * PS, 81.2 * PS, 100 * PS + 0.14 / 0.3 * 10 * PS),
+    "fall": ("edge_fall.txt", "fall", "fall", 94 * PS, 108 * PS, 83.2 * PS),
+    "negative": ("edge_negative.txt", "fall", "rise", 98 * PS, 80 * PS + 0.16 / 0.3 * 10 * PS, 108.8 * PS),
+}
+
+
+@pytest.mark.parametrize("case", list(EDGES))
+def test_delay_and_transition_of_a_whole_edge(case):
+    name, in_sense, out_sense, middle, low, high = EDGES[case]
+    delay, transition = numbers(f"measure::edge {waves(name)} v(a) {in_sense} v(sum) {out_sense} {VDD}")
+    assert delay == instant(middle - 65 * PS)
+    assert transition == instant(abs(high - low))
+
+
+def test_edge_with_the_input_sense_swapped_fails():
+    fails(f"measure::edge {waves('edge_negative.txt')} v(a) rise v(sum) rise {VDD}",
+          "settled", "v(a) ends at")
+
+
+# glitch
+
+def test_glitch_before_the_final_edge_is_not_measured():
+    sum_figures = numbers(f"measure::edge {waves('glitch.txt')} v(a) rise v(sum) rise {VDD}")
+    cout_figures = numbers(f"measure::edge {waves('glitch.txt')} v(a) rise v(cout) fall {VDD}")
+
+    # both outputs pass half supply at 76.25 ps, turn back at 85 ps and make
+    # their final edge from 111.2 ps (20% or 80%) through 122 ps to 134.67 ps
+    final = (122 - 65) * PS
+    transition = (130 + 0.14 / 0.3 * 10 - 111.2) * PS
+    for delay, slew in (sum_figures, cout_figures):
+        assert delay == instant(final)
+        assert slew == instant(transition)
+
+
+# settled
+
+SETTLED = [
+    ("v(high_in)", "rise", "1.76410000e+00"),
+    ("v(high_out)", "rise", None),
+    ("v(low_in)", "fall", "3.59000000e-02"),
+    ("v(low_out)", "fall", None),
+]
+
+
+@pytest.mark.parametrize("name, sense, final", SETTLED, ids=[row[0][2:-1] for row in SETTLED])
+def test_settled_within_two_percent_of_the_rail(name, sense, final):
+    script = f"measure::settled {waves('settled.txt')} {name} {sense} {VDD}"
+    if final is None:
+        fails(script, "settled", f"{name} ends at")
+    else:
+        assert value(script) == final
+
+
+def test_unsettled_output_fails_its_edge():
+    fails(f"measure::edge {waves('settled.txt')} v(a) rise v(high_out) rise {VDD}",
+          "settled", "v(high_out) ends at 1.76390000e+00 V, not within 2")
+
+
+# integral and charge
+
+# triangle: 0 A at 20 ps, -2 mA at 40 ps, 0 A at 60 ps
+# offset: the triangle less a static 5 uA
+# trapezoid: 0 A at 10 ps, 1 mA from 30 ps to 60 ps, 0 A at 70 ps
+INTEGRALS = [
+    ("integral", "i(v_triangle)", 0, 100, -0.5 * 40 * PS * 2e-3),
+    ("integral", "i(v_triangle)", 25, 45,
+     -(0.5 * (0.5e-3 + 1e-3) * 5 * PS + 0.5 * (1e-3 + 2e-3) * 10 * PS + 0.5 * (2e-3 + 1.5e-3) * 5 * PS)),
+    ("integral", "i(v_offset)", 0, 100, -0.5 * 40 * PS * 2e-3 - 5e-6 * 100 * PS),
+    ("integral", "i(v_trapezoid)", 0, 100, 0.5 * (30 + 60) * PS * 1e-3),
+    ("charge", "i(v_triangle)", 0, 100, 0.5 * 40 * PS * 2e-3),
+    ("charge", "i(v_offset)", 0, 100, 0.5 * 40 * PS * 2e-3),
+    ("charge", "i(v_offset)", 10, 90, 0.5 * 40 * PS * 2e-3),
+    ("charge", "i(v_trapezoid)", 0, 100, -0.5 * (30 + 60) * PS * 1e-3),
+]
+
+
+@pytest.mark.parametrize("procedure, name, start, stop, hand", INTEGRALS,
+                         ids=[f"{row[0]}-{row[1][4:-1]}-{row[2]}-{row[3]}" for row in INTEGRALS])
+def test_integral_and_charge_of_a_current(procedure, name, start, stop, hand):
+    figure = numbers(f"measure::{procedure} {waves('current.txt')} {name} {start}e-12 {stop}e-12")[0]
+    assert figure == near(hand, 1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(-1, 100), (0, 101), (50, 50), (60, 40)])
+def test_integral_outside_the_waveform_fails(start, stop):
+    fails(f"measure::integral {waves('current.txt')} i(v_triangle) {start}e-12 {stop}e-12",
+          "integral", "cannot integrate i(v_triangle)")
+
+
+# reading wrdata
+
+BAD_WRDATA = [
+    ("missing.txt", "no such file"),
+    ("empty.txt", "fewer than two time points"),
+    ("no_header.txt", "no header of vector names starting with time"),
+    ("scale_last.txt", "no header of vector names starting with time"),
+    ("missing_field.txt", ":3: 2 fields where the header names 3"),
+    ("nan.txt", ":3: 'nan' is not a number"),
+    ("not_a_number.txt", ":3: 'abc' is not a number"),
+    ("time_backwards.txt", ":4: time goes back"),
+]
+
+
+@pytest.mark.parametrize("name, message", BAD_WRDATA, ids=[row[0].removesuffix(".txt") for row in BAD_WRDATA])
+def test_bad_wrdata_fails(name, message):
+    path = CASES / "wrdata" / name
+    fails(f"measure::read_wrdata {{{path}}}", "read_wrdata", message)
+
+
+def test_good_wrdata_parses():
+    path = CASES / "wrdata" / "good.txt"
+    lines = value(f"set w [measure::read_wrdata {{{path}}}]\n"
+                  "join [list [dict get $w names] [measure::vector $w time]"
+                  " [measure::vector $w i(v_vdd)]] \\n"
+                  ).splitlines()
+    assert lines[0].split() == ["time", "v(a)", "v(sum)", "i(v_vdd)", "i(v_a)"]
+    assert [float(word) for word in lines[1].split()] == [0, 1e-11, 2e-11, 3e-11]
+    assert [float(word) for word in lines[2].split()] == [-1.2e-9, -3.5e-5, -2.1e-4, -1.2e-9]
+
+
+# the comment on measure::crossings has a point exactly on the level count
+# once, as the end of the segment that reaches it
+@pytest.mark.parametrize("values", [[0, 0.9, 1.8], [0, 0.9, 0.9, 1.8]], ids=["one", "two"])
+def test_crossing_through_a_sample_on_the_level_counts_once(values):
+    times = " ".join(str(number) for number in range(len(values)))
+    levels = " ".join(str(number) for number in values)
+    crossings = value(f"join [measure::crossings {{{times}}} {{{levels}}} 0.9] \\n").splitlines()
+    assert [line.split() for line in crossings] == [["1", "rise"]], crossings
+
+
+# side states of the search runs
+
+FULL_ADDER_FUNCTIONS = {
+    "SUM": lambda a, b, cin: a ^ b ^ cin,
+    "COUT": lambda a, b, cin: int(a + b + cin >= 2),
+}
+
+
+def full_adder_senses(pin, state):
+    outputs = {}
+    for name, function in FULL_ADDER_FUNCTIONS.items():
+        low = function(**{key.lower(): bit for key, bit in {**state, pin: 0}.items()})
+        high = function(**{key.lower(): bit for key, bit in {**state, pin: 1}.items()})
+        if low != high:
+            outputs[name] = "positive" if high else "negative"
+    return outputs
+
+
+STATES = [{"B": b, "CIN": cin} for b in (0, 1) for cin in (0, 1)]
+CORNER_POINTS = [(0, 0), (0, 6), (6, 0), (6, 6)]
+
+
+def tcl_state(state):
+    return " ".join(f"{key} {bit}" for key, bit in state.items())
+
+
+# search runs of pin A of ilde_fa_1 in the form of char::write_results, with
+# delays in ps at the four corner points by (output, edge of A, B, CIN)
+def search_results(delays, order=STATES, skip=lambda edge, state, point: False):
+    lines = ["# written by characterise/char.tcl: one measured run a line"]
+    number = 0
+    for edge in ("rise", "fall"):
+        for state in order:
+            senses = full_adder_senses("A", state)
+            for index, (slew, load) in enumerate(CORNER_POINTS):
+                number += 1
+                if skip(edge, state, (slew, load)):
+                    continue
+                outputs = []
+                for output, sense in senses.items():
+                    out_edge = edge if sense == "positive" else ("fall" if edge == "rise" else "rise")
+                    delay = delays.get((output, edge, state["B"], state["CIN"]), [20, 300, 60, 400])[index]
+                    outputs.append(f"{output} {{sense {sense} edge {out_edge} delay {delay}e-12"
+                                   f" transition 30e-12 energy 1e-15}}")
+                lines.append(f"run {{id {number} file run_{number:04d}.txt pin A edge {edge}"
+                             f" state {{{tcl_state(state)}}} slew {slew} load {load}"
+                             f" outputs {{{' '.join(outputs)}}} energy 2e-15 charge 1.9e-15}}")
+    return "\n".join(lines) + "\n"
+
+
+# SUM rising on A rising (positive, B = CIN): B = CIN = 1 is slower.
+# COUT falling on A falling (positive, B != CIN): B = 0, CIN = 1 adds up to
+# more, though B = 1, CIN = 0 has the slowest single point.
+SLOW = {
+    ("SUM", "rise", 0, 0): [30, 210, 70, 330],
+    ("SUM", "rise", 1, 1): [42, 250, 90, 360],
+    ("COUT", "fall", 0, 1): [50, 200, 100, 300],
+    ("COUT", "fall", 1, 0): [40, 150, 80, 320],
+}
+
+
+def slowest(folder, arc):
+    line = value(f"set chosen [char::slowest [description::read {FULL_ADDER}] A"
+                 f" [char::read_results {{{folder}}}]]\n"
+                 f"set choice [dict get $chosen {{{arc}}}]\n"
+                 "join [list [dict get $choice edge] [dict get $choice total] {*}[dict get $choice state]]")
+    edge, total, *state = line.split()
+    return edge, float(total), dict(zip(state[::2], map(int, state[1::2])))
+
+
+@pytest.mark.parametrize("order", [STATES, STATES[::-1]], ids=["binary", "reversed"])
+def test_slowest_side_state_wins_in_either_order(tmp_path, order):
+    folder = tmp_path / "A.search"
+    folder.mkdir()
+    (folder / "results.tcl").write_text(search_results(SLOW, order))
+
+    assert slowest(folder, "SUM positive rise") == ("rise", near(742 * PS, 1e-9), {"B": 1, "CIN": 1})
+    assert slowest(folder, "COUT positive fall") == ("fall", near(650 * PS, 1e-9), {"B": 0, "CIN": 1})
+
+
+def test_side_state_short_of_a_corner_point_fails(tmp_path):
+    folder = tmp_path / "A.search"
+    folder.mkdir()
+    results = search_results(SLOW, skip=lambda *run: run == ("rise", STATES[3], (6, 6)))
+    (folder / "results.tcl").write_text(results)
+    fails(f"char::slowest [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
+          "slowest", "side state B 1 CIN 1 of A rise has 3 corner points, not 4")
+
+
+def test_arc_without_a_search_run_fails(tmp_path):
+    folder = tmp_path / "A.search"
+    folder.mkdir()
+
+    # no rising A with B != CIN, which SUM falls and COUT rises on
+    results = search_results(SLOW, skip=lambda edge, state, _: edge == "rise" and state["B"] != state["CIN"])
+    (folder / "results.tcl").write_text(results)
+    fails(f"char::slowest [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
+          "slowest", "no search run of A rise makes SUM fall")
+
+
+# reading results
+
+BAD_RESULTS = [
+    ("missing", "results.tcl: no such file"),
+    ("truncated", "results.tcl:3: not a run line"),
+    ("keyword", "results.tcl:3: not a run line"),
+    ("extra_field", "results.tcl:2: not a run line"),
+    ("empty", "results.tcl: no runs"),
+    ("comment_only", "results.tcl: no runs"),
+]
+
+
+@pytest.mark.parametrize("case, message", BAD_RESULTS, ids=[row[0] for row in BAD_RESULTS])
+def test_bad_results_fail(case, message):
+    fails(f"char::read_results {{{CASES / 'results' / case}}}", "read_results", message)
+
+
+def test_good_results_read_back():
+    lines = value(f"set runs [char::read_results {{{CASES / 'results' / 'good'}}}]\n"
+                  "join [lmap run $runs {list [dict get $run id] [dict get $run state]"
+                  " [dict keys [dict get $run outputs]]}] \\n").splitlines()
+    assert lines == ["1 {B 0} SUM", "2 {B 0} SUM", "5 {B 1} {SUM COUT}"]
+
+
+# ngspice logs
+
+def test_clean_log_passes():
+    assert value(f"char::check_log {{{CASES / 'logs' / 'clean.log'}}}; list clean") == "clean"
+
+
+BAD_LOGS = [
+    ("error.log", ":26: Error: no such vector v(cout)"),
+    ("timestep.log", ":25: doAnalyses: TRAN:  Timestep too small"),
+    ("interrupted.log", ":28: Simulation interrupted due to error!"),
+    ("aborted.log", ":19: op simulation(s) aborted"),
+    ("missing.log", "no such file"),
+]
+
+
+@pytest.mark.parametrize("name, message", BAD_LOGS, ids=[row[0].removesuffix(".log") for row in BAD_LOGS])
+def test_log_of_a_failed_run_fails(name, message):
+    fails(f"char::check_log {{{CASES / 'logs' / name}}}", "check_log", message)
+
+
+# corners
+
+CORNERS = [
+    ("tt_025C_1v80", "tt", 25, 1.8),
+    ("ss_100C_1v80", "ss", 100, 1.8),
+    ("ff_n40C_1v95", "ff", -40, 1.95),
+]
+
+
+@pytest.mark.parametrize("name, process, temp, vdd", CORNERS, ids=[row[0] for row in CORNERS])
+def test_corner_name(name, process, temp, vdd):
+    figures = value(f"set c [library::corner {name}]\n"
+                    "list [dict get $c process] [dict get $c temp] [dict get $c vdd]").split()
+    assert figures[0] == process
+    assert int(figures[1]) == temp
+    assert float(figures[2]) == pytest.approx(vdd, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["nokit", "xx_025C_1v80", "tt_025C_1v8", "tt_025C", "tt_025K_1v80",
+                                  "tt_025C_1.80", "TT_025C_1V80"])
+def test_bad_corner_name_fails(name):
+    fails(f"library::corner {name}", "corner", f"{name} is not a corner name")
+
+
+# senses, side states and search runs of the adders
+
+def test_half_adder_senses():
+    lines = value(f"set d [description::read {HALF_ADDER}]\n"
+                  "join [lmap state [char::side_states $d A] {list $state [char::senses $d A $state]}] \\n"
+                  ).splitlines()
+    assert lines == ["{B 0} {SUM positive}", "{B 1} {SUM negative COUT positive}"]
+
+
+@pytest.mark.parametrize("pin", ["A", "B", "CIN"])
+def test_full_adder_senses(pin):
+    lines = value(f"set d [description::read {FULL_ADDER}]\n"
+                  f"join [lmap state [char::side_states $d {pin}] {{"
+                  f"list {{*}}$state {{*}}[char::senses $d {pin} $state]}}] \\n"
+                  ).splitlines()
+    others = [name for name in ("A", "B", "CIN") if name != pin]
+    expected = []
+    for first in (0, 1):
+        for second in (0, 1):
+            state = {others[0]: first, others[1]: second}
+            senses = full_adder_senses(pin, state)
+            words = [f"{key} {bit}" for key, bit in state.items()]
+            words += [f"{key} {sense}" for key, sense in senses.items()]
+            expected.append(" ".join(words))
+    assert lines == expected
+
+
+@pytest.mark.parametrize("cell, pin, count", [
+    (HALF_ADDER, "A", 16), (HALF_ADDER, "B", 16),
+    (FULL_ADDER, "A", 32), (FULL_ADDER, "B", 32), (FULL_ADDER, "CIN", 32),
+])
+def test_search_run_count(cell, pin, count):
+    lines = value(f"join [lmap run [char::search_runs [description::read {cell}] {pin}] {{"
+                  "list [dict get $run id] [dict get $run file] [dict get $run pin] [dict get $run edge]"
+                  " [dict get $run slew] [dict get $run load] {*}[dict get $run state]}] \\n").splitlines()
+    assert len(lines) == count
+    runs = [line.split() for line in lines]
+    assert [int(run[0]) for run in runs] == list(range(1, count + 1))
+    assert [run[1] for run in runs] == [f"run_{number:04d}.txt" for number in range(1, count + 1)]
+    assert {run[2] for run in runs} == {pin}
+
+    # each edge and side state at the four corner points of the table
+    groups = {}
+    for run in runs:
+        groups.setdefault((run[3], tuple(run[6:])), []).append((int(run[4]), int(run[5])))
+    assert len(groups) == count // 4
+    assert all(points == CORNER_POINTS for points in groups.values()), groups
+
+
+# measuring a stored run of ilde_ha_1: A rises with B low at slew 0, load 2
+
+LOAD_2 = 0.0033953e-12
+
+
+def measure_run(case):
+    folder = CASES / "runs" / case
+    return (f"set run [char::make_run 1 A rise {{B 0}} 0 2]\n"
+            "set corner [library::corner tt_025C_1v80]\n"
+            f"set result [char::measure_run [description::read {HALF_ADDER}] {{{folder}}} $run"
+            " [dict get $corner vdd]]\n")
+
+
+def test_measured_run_of_the_half_adder():
+    words = value(measure_run("ha_a_rise") +
+                  "set sum [dict get $result outputs SUM]\n"
+                  "list [dict keys [dict get $result outputs]] [dict get $sum sense] [dict get $sum edge]"
+                  " [dict get $sum delay] [dict get $sum transition] [dict get $sum energy]"
+                  " [dict get $result energy] [dict get $result charge]").split()
+    assert words[:3] == ["SUM", "positive", "rise"]
+    delay, transition, share, energy, charge = map(float, words[3:])
+
+    # A: 0.54 V at 55 ps, 1.08 V at 60 ps. SUM: 0.2, 0.6, 1.2 and 1.6 V at
+    # 80, 90, 100 and 110 ps.
+    assert delay == instant((95 - (55 + 0.36 / 0.54 * 5)) * PS)
+    assert transition == instant((106 - 84) * PS)
+
+    # supply pulse of 0.4 mA, rising over 20 ps, flat 20 ps, falling over 40 ps
+    supply = 0.5 * 20 * PS * 0.4e-3 + 20 * PS * 0.4e-3 + 0.5 * 40 * PS * 0.4e-3
+    hand = VDD * supply - LOAD_2 * VDD ** 2
+    assert energy == near(hand, 0.01)
+    assert share == near(hand, 0.01)
+
+    # input source: a 0.2 mA triangle 20 ps wide
+    assert charge == near(0.5 * 20 * PS * 0.2e-3, 0.01)
+
+
+def test_run_whose_held_output_moves_fails():
+    fails(measure_run("ha_a_rise_cout_moves"), "settled", "v(cout) ends at 1.80000000e+00 V")
