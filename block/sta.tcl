@@ -1,0 +1,182 @@
+proc setting {name default} {
+    if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
+    return $default
+}
+
+proc fail {message} {
+    puts stderr "sta: $message"
+    exit 1
+}
+
+# runs a script with the tool's messages captured, echoes them, and stops on
+# any warning or error, because OpenSTA goes on after a black box or an
+# unknown SPEF pin and would report a path that is too fast
+proc checked {what script} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $script} message]
+    set text [sta::redirect_string_end]
+    if {$text ne ""} { puts -nonewline $text }
+    if {$failed} { fail "$what: $message" }
+    set complaints [regexp -all -inline -line {^(?:Warning|Error).*$} $text]
+    if {[llength $complaints]} { fail "$what: [join $complaints {; }]" }
+    return $text
+}
+
+proc captured {script} {
+    sta::redirect_string_begin
+    set failed [catch {uplevel 1 $script} message]
+    set text [sta::redirect_string_end]
+    if {$failed} { fail $message }
+    return $text
+}
+
+# the worst path from one edge of the start pins to one edge of the end pins,
+# as {delay start end}, or {} when there is none
+proc worst {from from_edge to to_edge} {
+    set ends [find_timing_paths -path_delay max -group_path_count 1 \
+                  -${from_edge}_from $from -${to_edge}_to $to]
+    if {[llength $ends] == 0} { return {} }
+    set end [lindex $ends 0]
+    set points [get_property $end points]
+    set arrival [get_property [lindex $points end] arrival]
+    return [list $arrival [get_full_name [get_property $end startpoint]] [get_full_name [get_property $end endpoint]]]
+}
+
+set top ilde_block
+set corner [setting CORNER tt_025C_1v80]
+set liberty [setting LIBERTY lib/ilde__$corner.lib]
+set netlist [setting BLOCK_NETLIST build/block/$top.v]
+set spef [setting BLOCK_SPEF build/block/$top.spef]
+set report [setting STA_REPORT build/block/sta_$corner.txt]
+set input_transition [setting STA_INPUT_TRANSITION 0.0531329]
+set output_load [setting STA_OUTPUT_LOAD 0.0033953]
+set chain_from [setting STA_CHAIN_FROM {A[0] B[0]}]
+set chain_to [setting STA_CHAIN_TO {P[4]}]
+# port=value pairs held by case analysis, e.g. {B[0]=1 A[1]=1 B[1]=0}
+set cases [setting STA_CASE ""]
+# ports that carry no signal and have no parasitics
+set supplies {VPWR VGND}
+
+foreach {what file} [list Liberty $liberty netlist $netlist SPEF $spef] {
+    if {![file isfile $file]} { fail "no $what file $file" }
+}
+file delete $report
+
+# design
+checked "reading $liberty" { read_liberty $liberty }
+checked "reading $netlist" { read_verilog $netlist }
+checked "linking $top" { link_design $top }
+checked "reading $spef" { read_spef $spef }
+
+# every signal driver annotated
+set annotation [checked "parasitic annotation" { report_parasitic_annotation -report_unannotated }]
+set unannotated {}
+set listing 0
+foreach line [split $annotation \n] {
+    if {[regexp {^Found (\d+) (partially )?unannotated drivers\.$} $line]} {
+        set listing 1
+    } elseif {$listing && [regexp {^\s+(\S+)$} $line -> name] && $name ni $supplies} {
+        lappend unannotated $name
+    }
+}
+if {![regexp {Found \d+ unannotated drivers} $annotation]} {
+    fail "cannot read the parasitic annotation report"
+}
+if {[llength $unannotated]} { fail "nets without parasitics: [join $unannotated {, }]" }
+
+# every instance a library cell with an arc from each input its function reads
+set missing {}
+foreach instance [get_cells *] {
+    set cell [get_lib_cells -quiet -of_objects $instance]
+    if {$cell eq ""} {
+        lappend missing "[get_full_name $instance] has no library cell"
+        continue
+    }
+    foreach pin [get_pins -of_objects $instance] {
+        if {[get_property $pin direction] ne "output"} { continue }
+        set port [get_lib_pins -quiet [get_full_name $cell]/[get_property $pin lib_pin_name]]
+        set function [expr {$port eq "" ? "" : [$port function]}]
+        if {$function eq ""} {
+            lappend missing "[get_full_name $pin] has no function"
+            continue
+        }
+        foreach input [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]] {
+            set from [get_pins -quiet [get_full_name $instance]/$input]
+            if {$from eq "" || [llength [get_timing_edges -from $from -to $pin]] == 0} {
+                lappend missing "no arc [get_full_name $instance]/$input to [get_full_name $pin]"
+            }
+        }
+    }
+}
+if {[llength $missing]} { fail [join $missing {; }] }
+
+# constraints
+# a virtual clock with zero input and output delays makes every arrival at
+# an output the path delay from its input
+create_clock -name virtual -period 100
+set inputs [all_inputs]
+set outputs [all_outputs]
+set_input_delay 0 -clock virtual $inputs
+set_output_delay 0 -clock virtual $outputs
+set_input_transition $input_transition $inputs
+set_load $output_load $outputs
+set held {}
+foreach pair $cases {
+    if {![regexp {^([^=]+)=([01])$} $pair -> name value]} { fail "STA_CASE holds $pair, not PORT=0 or PORT=1" }
+    set port [get_ports -quiet $name]
+    if {$port eq "" || [get_property $port direction] ne "input"} { fail "STA_CASE names $name, which is no input port" }
+    set_case_analysis $value $port
+    lappend held $name
+}
+
+# paths
+set lines {}
+set texts {}
+set best {}
+foreach from_edge {rise fall} {
+    foreach to_edge {rise fall} {
+        set path [worst $inputs $from_edge $outputs $to_edge]
+        if {$path eq ""} { continue }
+        lassign $path delay start end
+        if {$best eq "" || $delay > [lindex $best 0]} { set best [list $delay $start $from_edge $end $to_edge] }
+    }
+}
+if {$best eq ""} { fail "no path from an input to an output" }
+lassign $best delay start from_edge end to_edge
+lappend lines [format "path: worst %s %s %s %s %.6f ns" $start $from_edge $end $to_edge $delay]
+lappend texts [captured { report_checks -${from_edge}_from [get_ports $start] -${to_edge}_to [get_ports $end] \
+    -fields {slew cap input_pins} -digits 4 }]
+
+# the carry chain is positive unate, so each edge of its input reaches its end with the same edge
+foreach edge {rise fall} {
+    set found 0
+    foreach name $chain_from {
+        if {$name in $held} { continue }
+        set path [worst [get_ports $name] $edge [get_ports $chain_to] $edge]
+        if {$path eq ""} { fail "no $edge path from $name to $chain_to" }
+        lassign $path delay start end
+        lappend lines [format "path: chain %s %s %s %s %.6f ns" $start $edge $end $edge $delay]
+        lappend texts [captured { report_checks -${edge}_from [get_ports $name] -${edge}_to [get_ports $chain_to] \
+            -fields {slew cap input_pins} -digits 4 }]
+        incr found
+    }
+    if {$found == 0} { fail "every start of the carry chain ($chain_from) is held by STA_CASE" }
+}
+
+# report
+set heading [list \
+    "sta: $top at $corner" \
+    "liberty: $liberty" \
+    "netlist: $netlist" \
+    "spef: $spef" \
+    "input transition: $input_transition ns" \
+    "output load: $output_load pF" \
+    "case analysis: [expr {[llength $cases] ? $cases : "none"}]"]
+file mkdir [file dirname $report]
+set channel [open $report w]
+puts $channel [join [concat $heading $lines] \n]
+puts $channel ""
+puts -nonewline $channel [join $texts ""]
+close $channel
+puts [join $lines \n]
+puts "sta: report in $report"

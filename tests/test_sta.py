@@ -1,0 +1,294 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "sta"
+BUILT = ROOT / "build" / "block"
+CHAIN = ROOT / "block" / "chain"
+TT = "tt_025C_1v80"
+SLOW_FALL = "A[0]=1 A[1]=1 B[1]=0 A[2]=1 B[2]=0 A[3]=1 B[3]=0"
+SLOW_RISE = "A[0]=1 A[1]=0 B[1]=1 A[2]=0 B[2]=1 A[3]=0 B[3]=1"
+
+sys.path.insert(0, str(CHAIN))
+import chain  # noqa: E402
+import compare  # noqa: E402
+import spef  # noqa: E402
+
+HALF_ADDER = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+
+
+def text(name):
+    return (CASES / name).read_text()
+
+
+def half_deck(parasitics_file, chosen=(("A[0]", {"B[0]": 1}),)):
+    netlist = chain.read_netlist(text("half.v"))
+    parasitics = spef.read(CASES / parasitics_file)
+    return chain.deck(chain.corner(TT), netlist, parasitics, {"ilde_ha_1": HALF_ADDER},
+                      "models.spice", ["ilde_ha_1.spice"], list(chosen), target="P[1]")
+
+
+def card(deck, name):
+    found = [line.split() for line in deck.splitlines() if line.split()[:1] == [name]]
+    assert len(found) == 1, f"{name} appears {len(found)} times in the deck"
+    return found[0]
+
+
+# SPEF
+
+def test_spef_nets_units_and_names():
+    parasitics = spef.read(CASES / "half.spef")
+    assert parasitics.design == "ilde_block"
+    assert sorted(parasitics.nets) == ["A[0]", "B[0]", "P[0]", "P[1]"]
+    assert parasitics.cells == {"add0": "ilde_ha_1"}
+    net = parasitics.nets["P[1]"]
+    assert net.ports == ["P[1]"] and net.pins == [("add0:COUT", "O")]
+    assert net.total == pytest.approx(0.9e-15)
+    assert net.resistors == [("add0:COUT", "P[1]:1", pytest.approx(10.0)), ("P[1]:1", "P[1]", pytest.approx(15.0))]
+    assert parasitics.couplings() == {("add0:A", "add0:B"): pytest.approx(0.2e-15)}
+
+
+def test_spef_truncated_fails():
+    with pytest.raises(spef.SpefError, match="ends inside the net P\\[0\\]"):
+        spef.read(CASES / "half_truncated.spef")
+
+
+def test_spef_couplings_that_disagree_fail():
+    parasitics = spef.read(CASES / "half_coupling.spef")
+    with pytest.raises(spef.SpefError, match="add0:A to add0:B"):
+        parasitics.couplings()
+
+
+def test_spef_missing_fails(tmp_path):
+    with pytest.raises(spef.SpefError, match="cannot read"):
+        spef.read(tmp_path / "ilde_block.spef")
+
+
+def test_netlist_that_is_no_spef_fails():
+    with pytest.raises(spef.SpefError, match="does not begin with a \\*SPEF line"):
+        spef.parse(text("half.v"), "half.v")
+
+
+# deck
+
+def test_deck_carries_the_wires_as_the_spef_gives_them():
+    deck = half_deck("half.spef")
+    assert card(deck, "x_add0") == ["x_add0", "add0_A", "add0_B", "0", "0", "vdd", "vdd",
+                                    "add0_COUT", "add0_SUM", "ilde_ha_1"]
+    assert card(deck, "r_A_0_0")[1:] == ["A_0", "add0_A", "20"]
+    assert card(deck, "r_P_1_1")[1:] == ["P_1_1", "P_1", "15"]
+    assert card(deck, "c_P_1_1")[1:] == ["P_1_1", "0", "3e-16"]
+    assert card(deck, "cc_0")[1:] == ["add0_A", "add0_B", "2e-16"]
+    assert not any(line.startswith("cc_1 ") for line in deck.splitlines())
+    assert card(deck, "c_load_P_1")[1:] == ["P_1", "0", "3.3953e-15"]
+    assert card(deck, "v_A_0")[1:3] == ["A_0", "0"]
+    assert ".lib models.spice tt" in deck and ".temp 25" in deck
+
+
+def test_deck_ramp_and_held_inputs():
+    deck = half_deck("half.spef")
+    ramp = chain.TRANSITION / 0.6
+    assert ramp == pytest.approx(88.5548e-12, rel=1e-5)
+    switched = [line.split() for line in deck.splitlines() if line.startswith("alter @v_A_0[pwl]")][0]
+    times = [float(value) for value in switched[4:-1:2]]
+    assert times[2] - times[1] == pytest.approx(ramp, rel=1e-5)
+    assert "alter @v_B_0[pwl] = [ 0 1.8 1 1.8 ]" in deck
+    assert "meas tran delay_rise trig v(A_0) val=0.9 rise=1 targ v(P_1) val=0.9 rise=1" in deck
+
+
+def test_deck_of_a_spef_with_swapped_outputs_fails():
+    with pytest.raises(chain.ChainError, match="the net P\\[1\\] joins P\\[1\\], add0:COUT in the netlist and P\\[1\\], add0:SUM in the SPEF"):
+        half_deck("half_swapped.spef")
+
+
+def test_deck_with_an_input_neither_switched_nor_held_fails():
+    with pytest.raises(chain.ChainError, match="B\\[0\\] is neither switched nor held"):
+        half_deck("half.spef", chosen=[("A[0]", {})])
+
+
+def test_vectors_ripple_the_whole_chain():
+    found = chain.vectors()
+    assert len(found) == 16
+    for start, case in found:
+        assert (chain.expected(start, case, 0), chain.expected(start, case, 1)) == (15, 16), (start, case)
+
+
+def test_corner_of_no_kit_fails():
+    with pytest.raises(chain.ChainError, match="nokit"):
+        chain.corner("nokit")
+
+
+# ngspice output
+
+def outputs():
+    return [f"P[{bit}]" for bit in range(4, -1, -1)]
+
+
+def test_ngspice_output_gives_both_delays():
+    chosen = [chain.vectors()[0], chain.vectors()[15]]
+    delays = chain.read_output(text("ngspice_ok.log"), chosen, outputs(), 1.8)
+    assert [(start, rise, fall) for start, _, rise, fall in delays] == [
+        ("A[0]", 8.49637e-10, 1.10206e-09), ("B[0]", 8.55724e-10, 1.05306e-09)]
+
+
+def test_ngspice_output_without_a_delay_fails():
+    chosen = [chain.vectors()[0], chain.vectors()[15]]
+    with pytest.raises(chain.ChainError, match="run 1 measured no delay"):
+        chain.read_output(text("ngspice_no_delay.log"), chosen, outputs(), 1.8)
+
+
+def test_ngspice_output_with_a_wrong_sum_fails():
+    chosen = [chain.vectors()[0], chain.vectors()[15]]
+    with pytest.raises(chain.ChainError, match="P\\[4\\] is 0.800 V where the sum 16 wants 1.8 V"):
+        chain.read_output(text("ngspice_wrong_sum.log"), chosen, outputs(), 1.8)
+
+
+def test_ngspice_output_missing_a_run_fails():
+    chosen = [chain.vectors()[0], chain.vectors()[15], chain.vectors()[3]]
+    with pytest.raises(chain.ChainError, match="no result of run 2"):
+        chain.read_output(text("ngspice_ok.log"), chosen, outputs(), 1.8)
+
+
+# slowest state
+
+def test_slowest_state_of_each_edge_in_either_order():
+    delays = chain.read_results(text("chain_order.txt"))
+    for order in (delays, delays[::-1]):
+        worst = chain.slowest(order)
+        assert worst["rise"][0] == "B[0]" and chain.case_text(worst["rise"][1]) == SLOW_RISE
+        assert worst["rise"][2] == pytest.approx(0.855724e-9)
+        assert chain.case_text(worst["fall"][1]) == SLOW_FALL
+        assert worst["fall"][2] == pytest.approx(1.111830e-9)
+
+
+def test_results_round_trip():
+    delays = chain.read_results(text("chain_order.txt"))
+    written = chain.results_text(chain.corner(TT), delays, "chain.log")
+    assert chain.read_results(written) == delays
+    assert f"slowest: fall B[0] 1.111830 ns case {SLOW_FALL}" in written
+
+
+def test_garbled_results_fail():
+    with pytest.raises(chain.ChainError, match="cannot read"):
+        chain.read_results(text("chain_garbled.txt"))
+
+
+def test_results_without_vectors_fail():
+    with pytest.raises(chain.ChainError, match="no vector"):
+        chain.read_results(text("sta_within.txt"))
+
+
+# comparison
+
+def comparison(report):
+    slowest = chain.slowest(chain.read_results(text("chain_limit.txt")))
+    reports = {("B[0]", SLOW_FALL): compare.read_sta(text(report))}
+    return compare.rows(slowest, reports)
+
+
+def test_sta_report_paths():
+    paths = compare.read_sta(text("sta_within.txt"))
+    assert paths[("worst", "B[0]", "fall")] == ("P[3]", pytest.approx(2.1e-9))
+    assert paths[("chain", "B[0]", "rise")] == ("P[4]", pytest.approx(1.0999e-9))
+
+
+def test_within_the_limit_on_both_sides_passes():
+    rows = comparison("sta_within.txt")
+    assert [round(row[5] * 100, 2) for row in rows] == [9.99, -9.99]
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert passed, report
+
+
+def test_just_over_the_limit_fails():
+    rows = comparison("sta_over.txt")
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert not passed
+    assert "worst: rise +10.01% against a limit of 10%, fail" in report
+
+
+def test_just_under_the_limit_fails():
+    rows = comparison("sta_under.txt")
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert not passed
+    assert "worst: fall -10.01% against a limit of 10%, fail" in report
+
+
+def test_worst_difference_in_either_order():
+    rows = comparison("sta_over.txt") + comparison("sta_within.txt")
+    for order in (rows, rows[::-1]):
+        assert compare.worst(order)[5] == pytest.approx(0.1001)
+    assert compare.relative(1.8e-9, 2e-9) == pytest.approx(-0.1)
+
+
+def test_garbled_sta_report_fails():
+    with pytest.raises(compare.CompareError, match="'1.8O0000' is not a delay"):
+        compare.read_sta(text("sta_garbled.txt"))
+
+
+def test_sta_report_without_the_chain_fails():
+    with pytest.raises(compare.CompareError, match="no carry-chain path"):
+        compare.read_sta(text("sta_no_chain.txt"))
+
+
+def test_sta_run_with_another_state_fails():
+    slowest = chain.slowest(chain.read_results(text("chain_limit.txt")))
+    reports = {("B[0]", SLOW_RISE): compare.read_sta(text("sta_within.txt"))}
+    with pytest.raises(compare.CompareError, match="no STA run"):
+        compare.rows(slowest, reports)
+
+
+def run_compare(tmp_path, *arguments):
+    return subprocess.run([sys.executable, str(CHAIN / "compare.py"), *arguments, "--work", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_compare_without_a_liberty_fails(tmp_path):
+    (tmp_path / f"chain_{TT}.txt").write_text(text("chain_limit.txt"))
+    result = run_compare(tmp_path, TT, "--liberty", str(tmp_path / "ilde__nokit.lib"))
+    assert result.returncode == 1
+    assert "no Liberty file" in result.stderr
+
+
+def test_compare_without_ngspice_results_fails(tmp_path):
+    liberty = tmp_path / "ilde.lib"
+    liberty.write_text("library (ilde) { }\n")
+    result = run_compare(tmp_path, TT, "--liberty", str(liberty))
+    assert result.returncode == 1
+    assert "cannot read the ngspice results" in result.stderr
+
+
+def test_chain_without_a_spef_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(CHAIN / "chain.py"), TT, "--netlist", str(CASES / "half.v"),
+                             "--spef", str(tmp_path / "ilde_block.spef"), "--work", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "cannot read" in result.stderr and not (tmp_path / TT).exists()
+
+
+# end to end: OpenROAD extracts the routed block and the deck is built from it
+
+def test_end_to_end_spef_of_the_routed_block(tmp_path):
+    odb, netlist = BUILT / "ilde_block.odb", BUILT / "ilde_block.v"
+    assert odb.is_file() and netlist.is_file(), "no routed block in build/block: run make first"
+    written = tmp_path / "ilde_block.spef"
+    environment = dict(os.environ, BLOCK_ODB=str(odb), BLOCK_SPEF=str(written))
+    result = subprocess.run(["openroad", "-no_splash", "-exit", str(ROOT / "block" / "parasitics.tcl")],
+                            cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
+
+    parasitics = spef.read(written)
+    ports, instances = chain.read_netlist(netlist.read_text())
+    nets = {net for _, _, pins in instances for net in pins.values()}
+    assert nets <= set(parasitics.nets)
+    subcircuits = {}
+    for cell in {cell for cell, _, _ in instances}:
+        extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+        assert extracted.is_file(), f"no {extracted}: run signoff extract first"
+        subcircuits[cell] = chain.subckt_ports(extracted.read_text(), cell, str(extracted))
+    deck = chain.deck(chain.corner(TT), (ports, instances), parasitics, subcircuits,
+                      "models.spice", [], chain.vectors())
+    assert deck.count("\ntran ") == 16
