@@ -41,7 +41,7 @@ def card(deck, name):
 # SPEF
 
 def test_spef_nets_units_and_names():
-    parasitics = spef.read(CASES / "half.spef")
+    parasitics = spef.read(CASES / "half.spef.txt")
     assert parasitics.design == "ilde_block"
     assert sorted(parasitics.nets) == ["A[0]", "B[0]", "P[0]", "P[1]"]
     assert parasitics.cells == {"add0": "ilde_ha_1"}
@@ -54,11 +54,11 @@ def test_spef_nets_units_and_names():
 
 def test_spef_truncated_fails():
     with pytest.raises(spef.SpefError, match="ends inside the net P\\[0\\]"):
-        spef.read(CASES / "half_truncated.spef")
+        spef.read(CASES / "half_truncated.spef.txt")
 
 
 def test_spef_couplings_that_disagree_fail():
-    parasitics = spef.read(CASES / "half_coupling.spef")
+    parasitics = spef.read(CASES / "half_coupling.spef.txt")
     with pytest.raises(spef.SpefError, match="add0:A to add0:B"):
         parasitics.couplings()
 
@@ -76,7 +76,7 @@ def test_netlist_that_is_no_spef_fails():
 # deck
 
 def test_deck_carries_the_wires_as_the_spef_gives_them():
-    deck = half_deck("half.spef")
+    deck = half_deck("half.spef.txt")
     assert card(deck, "x_add0") == ["x_add0", "add0_A", "add0_B", "0", "0", "vdd", "vdd",
                                     "add0_COUT", "add0_SUM", "ilde_ha_1"]
     assert card(deck, "r_A_0_0")[1:] == ["A_0", "add0_A", "20"]
@@ -90,7 +90,7 @@ def test_deck_carries_the_wires_as_the_spef_gives_them():
 
 
 def test_deck_ramp_and_held_inputs():
-    deck = half_deck("half.spef")
+    deck = half_deck("half.spef.txt")
     ramp = chain.TRANSITION / 0.6
     assert ramp == pytest.approx(88.5548e-12, rel=1e-5)
     switched = [line.split() for line in deck.splitlines() if line.startswith("alter @v_A_0[pwl]")][0]
@@ -102,12 +102,12 @@ def test_deck_ramp_and_held_inputs():
 
 def test_deck_of_a_spef_with_swapped_outputs_fails():
     with pytest.raises(chain.ChainError, match="the net P\\[1\\] joins P\\[1\\], add0:COUT in the netlist and P\\[1\\], add0:SUM in the SPEF"):
-        half_deck("half_swapped.spef")
+        half_deck("half_swapped.spef.txt")
 
 
 def test_deck_with_an_input_neither_switched_nor_held_fails():
     with pytest.raises(chain.ChainError, match="B\\[0\\] is neither switched nor held"):
-        half_deck("half.spef", chosen=[("A[0]", {})])
+        half_deck("half.spef.txt", chosen=[("A[0]", {})])
 
 
 def test_vectors_ripple_the_whole_chain():
@@ -130,7 +130,7 @@ def outputs():
 
 def test_ngspice_output_gives_both_delays():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
-    delays = chain.read_output(text("ngspice_ok.log"), chosen, outputs(), 1.8)
+    delays = chain.read_output(text("ngspice_ok.out"), chosen, outputs(), 1.8)
     assert [(start, rise, fall) for start, _, rise, fall in delays] == [
         ("A[0]", 8.49637e-10, 1.10206e-09), ("B[0]", 8.55724e-10, 1.05306e-09)]
 
@@ -138,19 +138,19 @@ def test_ngspice_output_gives_both_delays():
 def test_ngspice_output_without_a_delay_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
     with pytest.raises(chain.ChainError, match="run 1 measured no delay"):
-        chain.read_output(text("ngspice_no_delay.log"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_no_delay.out"), chosen, outputs(), 1.8)
 
 
 def test_ngspice_output_with_a_wrong_sum_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
     with pytest.raises(chain.ChainError, match="P\\[4\\] is 0.800 V where the sum 16 wants 1.8 V"):
-        chain.read_output(text("ngspice_wrong_sum.log"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_wrong_sum.out"), chosen, outputs(), 1.8)
 
 
 def test_ngspice_output_missing_a_run_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15], chain.vectors()[3]]
     with pytest.raises(chain.ChainError, match="no result of run 2"):
-        chain.read_output(text("ngspice_ok.log"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_ok.out"), chosen, outputs(), 1.8)
 
 
 # slowest state
