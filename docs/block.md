@@ -1,0 +1,99 @@
+# Block timing
+
+The test block ilde_block is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 (add0) and three ilde_fa_1 (add1 to add3). Its longest path is the carry chain, which starts at A[0] or B[0], runs through the nets carry[0], carry[1] and carry[2] and ends at P[4]. The block's timing is found twice on the routed layout. OpenSTA reads the project's Liberty, the routed netlist and the wire parasitics that OpenRCX extracts. ngspice simulates the extracted transistor netlists of the four cells, joined by the same wires. The two delays of the carry chain must agree within 10% at tt_025C_1v80.
+
+Both methods drive the inputs with the same edge and load the outputs with the same capacitance. These are grid points of the Liberty tables.
+
+| setting | value |
+|---|---|
+| input transition | 0.0531329 ns from 20% to 80%, a straight ramp of 88.55 ps over the full swing |
+| output load | 0.0033953 pF on every output port |
+| delay | from 50% of the switching input to 50% of the output |
+
+## Parasitics
+
+block/parasitics.tcl reads build/block/ilde_block.odb into OpenROAD and extracts the routed signal wires with `extract_parasitics`. The RC rules are the sky130hd rules of OpenROAD-flow-scripts, read where they lie at `$FLOW_HOME/platforms/sky130hd/rcx_patterns.rules` (`RCX_RULES` overrides the path). The result is build/block/ilde_block.spef. Only the routed wires are in it, because the wiring inside each cell is already in the cell's extracted netlist. OpenRCX grounds coupling capacitances below 0.1 fF and keeps the larger ones as coupling between the two nets.
+
+The script fails when the database or the rules file is missing, when the SPEF is empty, or when a signal net that joins two or more terminals has no `*D_NET` in it. The SPEF is first written beside its final name and moved into place only after these checks.
+
+```
+openroad -no_splash -exit block/parasitics.tcl
+```
+
+## Static timing
+
+block/sta.tcl runs in OpenSTA (`sta -no_splash -exit block/sta.tcl`) and is set up by the environment.
+
+| variable | default | meaning |
+|---|---|---|
+| CORNER | tt_025C_1v80 | corner name, used in the default paths |
+| LIBERTY | lib/ilde__CORNER.lib | Liberty file |
+| BLOCK_NETLIST | build/block/ilde_block.v | routed netlist |
+| BLOCK_SPEF | build/block/ilde_block.spef | parasitics |
+| STA_REPORT | build/block/sta_CORNER.txt | report |
+| STA_CASE | empty | inputs held by `set_case_analysis`, as PORT=0 or PORT=1 pairs |
+| STA_CHAIN_FROM, STA_CHAIN_TO | A[0] B[0], P[4] | ends of the carry chain |
+
+Every input and output is constrained against a virtual clock of 100 ns with zero input and output delays, so the arrival time at an output is the path delay. The report gives the worst path from any input to any output, taken over the four pairs of start and end edges, and the carry chain from each of its starts for a rising and for a falling input. The chain is positive unate, so a rising input gives a rising P[4]. The lines that begin with `path:` hold the figures, and the full path reports follow them.
+
+The script exits with status 1 in these cases.
+
+- The Liberty file, the netlist or the SPEF is missing.
+- OpenSTA prints any warning or error while it reads the files or links the design. A cell that the Liberty lacks becomes a black box with a warning, and a SPEF pin that the netlist lacks is also only a warning.
+- A driver has no parasitics. The block's VPWR and VGND ports are exempt, because the routed netlist carries them without a driver.
+- An instance has no library cell, or an output lacks a timing arc from an input that its Liberty function reads.
+- No path is found from an input to an output, or the chain has no path for either edge.
+
+## Carry-chain deck
+
+block/chain/chain.py writes and runs the transistor-level deck of the whole block at one corner.
+
+```
+python3 block/chain/chain.py tt_025C_1v80
+```
+
+The deck is generated from the files of the routed block, so nothing in it is typed by hand.
+
+| part | source |
+|---|---|
+| cells | build/extracted/ilde_ha_1.spice and ilde_fa_1.spice, included, with their ports joined as in build/block/ilde_block.v |
+| wires | every resistor, grounded capacitor and coupling capacitor of build/block/ilde_block.spef, at the nodes that the SPEF names |
+| models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt or ss, with the corner's temperature and supply |
+| inputs | an ideal source at each input port, ahead of the port's wire resistance |
+| outputs | the output load at each output port |
+
+Before it writes the deck, the script checks that every net joins exactly the same terminals in the netlist and in the SPEF. A coupling capacitor is written once, although the SPEF lists it under both of its nets. The run folder build/block/chain/CORNER/ holds the deck, the ngspice log and its own .spiceinit. ngspice runs in batch mode with one thread, and it loads the models once for all runs, which step through the input states with `alter`. The largest time step is 5 ps, at which the delays agree within 0.5 ps with runs at 2 ps. The script takes about 65 s at either corner.
+
+Each run raises the switching input and lowers it again 4 ns later. After each edge every output must settle to the sum's level within 10% of the supply, so a run whose carry did not ripple, or a deck with crossed wires, stops the script. The figures go to build/block/chain/chain_CORNER.txt, one `vector:` line for each input state and one `slowest:` line for each edge.
+
+## Sensitising vectors
+
+A change of A[0] reaches P[4] only when B[0] is 1 and every higher bit propagates, that is when A[i] and B[i] differ for i = 1 to 3. A change of B[0] needs A[0] = 1 in the same way. With either input the sum moves between 15 and 16, so all five outputs switch. The deck runs all 16 such states, both choices of the switching input and both ways of propagating in each of the three higher bits, and the chain delay of each edge is the slowest of them. At both corners the slowest states are these.
+
+| edge | switching input | held inputs |
+|---|---|---|
+| rise | B[0] | A[0] = 1, and B[3:1] = 111, A[3:1] = 000 |
+| fall | B[0] | A[0] = 1, and A[3:1] = 111, B[3:1] = 000 |
+
+At tt_025C_1v80 the rise delay varies by less than 1% over the 16 states, and the fall delay by 7%. B[0] is 5 to 10 ps slower than A[0], and each full adder whose A is high rather than its B adds about 20 ps to the falling carry.
+
+## Comparison
+
+block/chain/compare.py reads build/block/chain/chain_CORNER.txt and runs block/sta.tcl once for each slowest state, with that state's held inputs set by `set_case_analysis` and the chain started at its switching input. STA therefore reports the same path with the same edges and the same side inputs as ngspice. The difference is (STA - ngspice) / ngspice for each edge. The script writes build/block/chain/compare_CORNER.txt and exits with status 1 when either difference exceeds 10% in size, or when any input or STA run fails.
+
+```
+python3 block/chain/compare.py tt_025C_1v80
+```
+
+The two methods differ in known ways. STA grounds every coupling capacitor, while ngspice sees the coupling between carry nets that switch together. Each Liberty arc holds the slowest side state that its `when` allows, and its table is interpolated between grid points.
+
+The ngspice figures were made by `python3 block/chain/chain.py CORNER` on commit d1a3dbe. The STA figures were made by `python3 block/chain/compare.py CORNER` on the same commit with Liberty files in lib/ that were not committed yet, so they must be made again once lib/ is committed.
+
+| corner | edge | ngspice (ns) | STA (ns) | difference |
+|---|---|---|---|---|
+| tt_025C_1v80 | rise | 0.8557 | 0.8412 | -1.70% |
+| tt_025C_1v80 | fall | 1.1118 | 1.1158 | +0.35% |
+| ss_100C_1v80 | rise | 1.1067 | 1.0824 | -2.19% |
+| ss_100C_1v80 | fall | 1.3683 | 1.3684 | +0.00% |
+
+Without case analysis, and with the same Liberty files, the worst path of the block is B[0] falling to P[3] rising, 1.2787 ns at tt_025C_1v80 and 1.5790 ns at ss_100C_1v80.
