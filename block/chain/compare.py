@@ -112,6 +112,9 @@ def main():
 
     work = Path(arguments.work)
     results = work / f"chain_{arguments.corner}.txt"
+    # the table is kept only when the delays agree, so make never takes a failed comparison as done
+    kept = work / f"compare_{arguments.corner}.txt"
+    kept.unlink(missing_ok=True)
     liberty = Path(arguments.liberty or f"lib/ilde__{arguments.corner}.lib")
     try:
         chain.corner(arguments.corner)
@@ -137,9 +140,11 @@ def main():
         print(f"compare: {error}", file=sys.stderr)
         return 1
     header = f"compare: {chain.TOP} carry chain at {arguments.corner}, {liberty} against {results}\n"
-    chain.write(work / f"compare_{arguments.corner}.txt", header + text)
     print(header + text, end="")
-    return 0 if passed else 1
+    if not passed:
+        return 1
+    chain.write(kept, header + text)
+    return 0
 
 
 if __name__ == "__main__":

@@ -79,7 +79,7 @@ At tt_025C_1v80 the rise delay varies by less than 1% over the 16 states, and th
 
 ## Comparison
 
-block/chain/compare.py reads build/block/chain/chain_CORNER.txt and runs block/sta.tcl once for each slowest state, with that state's held inputs set by `set_case_analysis` and the chain started at its switching input. STA therefore reports the same path with the same edges and the same side inputs as ngspice. The difference is (STA - ngspice) / ngspice for each edge. The script writes build/block/chain/compare_CORNER.txt and exits with status 1 when either difference exceeds 10% in size, or when any input or STA run fails.
+block/chain/compare.py reads build/block/chain/chain_CORNER.txt and runs block/sta.tcl once for each slowest state, with that state's held inputs set by `set_case_analysis` and the chain started at its switching input. STA therefore reports the same path with the same edges and the same side inputs as ngspice. The difference is (STA - ngspice) / ngspice for each edge. The script prints both delays and the difference of each edge. It exits with status 1 when either difference exceeds 10% in size, or when an input is missing or an STA run fails, and it writes the table to build/block/chain/compare_CORNER.txt only when it passes.
 
 ```
 python3 block/chain/compare.py tt_025C_1v80
