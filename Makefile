@@ -21,9 +21,9 @@ DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 # lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has technology
 
-.PHONY: all views verilog block update-views check check-signoff clean
+.PHONY: all views extract characterise liberty standin verilog block sta chain update-views check check-signoff clean
 
-all: views verilog block
+all: views liberty verilog block sta chain
 
 views: build/views.stamp
 
@@ -38,14 +38,52 @@ build/views.stamp: $(MAGS) magic/views.tcl $(LIBRARY)
 		|| { echo "make: views of $$c were not written, see build/views.log" >&2; exit 1; }; done
 	touch $@
 
+# extracted netlists, the ones that signoff simulates
+extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
+
+build/extracted/%.spice: build/views.stamp
+	$(SIGNOFF) extract $(LIBRARY) $*
+	@test -s $@ || { echo "make: signoff extract wrote no $@" >&2; exit 1; }
+
+# characterisation, one rule a run folder
+CORNERS = tt_025C_1v80 ss_100C_1v80
+SPECIFY_CORNER = tt_025C_1v80
+CHAR_RULES = build/char/rules.mk
+
+# the models go too, so that a description that fails here leaves none behind
+$(CHAR_RULES): $(DESCRIPTIONS) characterise/rules.tcl characterise/char.tcl characterise/library.tcl characterise/description.tcl $(LIBRARY)
+	rm -f build/verilog/* build/verilog.stamp
+	mkdir -p build/char
+	$(TCLSH) characterise/rules.tcl "$(CORNERS)" $(DESCRIPTIONS) >$@.part
+	mv $@.part $@
+
+include $(CHAR_RULES)
+
+characterise liberty: $(CHAR_LIBS)
+
+# stand-in of the largest planned cell, for the characteriser's budget; not
+# part of make, because it takes about as long as the whole library
+STANDIN = characterise/standin/cmp42_standin
+
+standin: build/standin/cmp42_standin.spice $(STANDIN)/cmp42_standin.tcl $(STANDIN)/cmp42_standin.lef
+	$(TCLSH) characterise/rules.tcl -netlists build/standin -char build/standin/char -lib build/standin/lib \
+		-lef $(STANDIN) "$(CORNERS)" $(STANDIN)/cmp42_standin.tcl >build/standin/rules.mk
+	@start=$$(date +%s); \
+	$(MAKE) --no-print-directory -f build/standin/rules.mk TCLSH=$(TCLSH) characterise-all || exit 1; \
+	echo "time: characterise stand-in, both corners $$(( $$(date +%s) - start )) s"
+
+build/standin/cmp42_standin.spice: build/extracted/ilde_fa_1.spice $(STANDIN)/cmp42_standin.spice
+	mkdir -p build/standin
+	cat $^ >$@
+
 # models of a cell that was dropped from the list or failed are removed first,
 # so the rebuilt check never compares a stale one
 verilog: build/verilog.stamp
 
-build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/description.tcl $(LIBRARY)
+build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/description.tcl characterise/library.tcl $(LIBRARY) $(CHAR_SPECIFY_$(SPECIFY_CORNER))
 	mkdir -p build/verilog
 	rm -f build/verilog/*
-	$(TCLSH) characterise/verilog.tcl build/verilog $(DESCRIPTIONS)
+	$(TCLSH) characterise/verilog.tcl -specify build/char/$(SPECIFY_CORNER) build/verilog $(DESCRIPTIONS)
 	touch $@
 
 # routed block
@@ -84,14 +122,44 @@ $(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build
 	@mv $@.part $@
 	@grep '^vectors:' $@
 
+# block timing, with the parasitics of the routed wires
+STA ?= sta
+CHAIN_CORNER = tt_025C_1v80
+CHAIN_CELLS = ilde_ha_1 ilde_fa_1
+
+sta: $(foreach c,$(CORNERS),$(BLOCK)/sta_$(c).txt)
+
+$(BLOCK)/ilde_block.spef: $(BLOCK)/ilde_block.odb block/parasitics.tcl
+	$(OPENROAD) -no_splash -exit block/parasitics.tcl </dev/null >$(BLOCK)/parasitics.log 2>&1 \
+		|| { tail -20 $(BLOCK)/parasitics.log >&2; echo "make: the block's extraction failed, see $(BLOCK)/parasitics.log" >&2; exit 1; }
+
+$(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef block/sta.tcl
+	CORNER=$* LIBERTY=build/lib/ilde__$*.lib $(STA) -no_splash -exit block/sta.tcl </dev/null >$(BLOCK)/sta_$*.log 2>&1 \
+		|| { tail -20 $(BLOCK)/sta_$*.log >&2; echo "make: STA at $* failed, see $(BLOCK)/sta_$*.log" >&2; exit 1; }
+	@grep '^path: ' $@
+
+# the carry chain in ngspice against STA, at one corner because it takes about a minute
+chain: $(BLOCK)/chain/compare_$(CHAIN_CORNER).txt
+
+.PRECIOUS: $(BLOCK)/chain/chain_%.txt
+
+$(BLOCK)/chain/chain_%.txt: $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef $(foreach c,$(CHAIN_CELLS),build/extracted/$(c).spice) \
+		block/chain/chain.py block/chain/spef.py
+	$(PYTHON) block/chain/chain.py $*
+
+$(BLOCK)/chain/compare_%.txt: $(BLOCK)/chain/chain_%.txt build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef \
+		block/sta.tcl block/chain/compare.py block/chain/chain.py
+	$(PYTHON) block/chain/compare.py --liberty build/lib/ilde__$*.lib $*
+
 # the committed reports/block.md is a copy made by update-views, so a build leaves the tree clean
 $(BLOCK)/block.md: $(BLOCK)/sim.log $(BLOCK)/ilde_block.gds $(BLOCK)/ilde_block.odb block/report.py
 	$(PYTHON) block/report.py $(BLOCK) $@
 
-update-views: views verilog block
+update-views: views liberty verilog block
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
-	mkdir -p verilog
+	mkdir -p verilog lib
 	cp build/verilog/*.v verilog/
+	cp $(CHAR_LIBS) lib/
 	cp $(BLOCK)/block.md reports/block.md
 
 clean:

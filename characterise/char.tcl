@@ -257,7 +257,7 @@ proc char::check_log {log} {
     set number 0
     foreach line [split $text \n] {
         incr number
-        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|timestep too small|singular matrix|no convergence} $line]} {
+        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
             error "$log:$number: $line"
         }
     }
@@ -323,6 +323,7 @@ proc char::measure_run {description folder run vdd} {
 }
 
 proc char::run_folder {description netlist corner folder runs} {
+    set begun [clock milliseconds]
     file mkdir $folder
     spiceinit $folder
     set vdd [dict get $corner vdd]
@@ -341,7 +342,7 @@ proc char::run_folder {description netlist corner folder runs} {
     foreach run $runs {
         lappend results [measure_run $description $folder $run $vdd]
     }
-    write_results $folder $results
+    write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}]
     # the waveforms are large and measured; only the figures stay, unless
     # CHAR_KEEP_WAVES is set to 1 for a look at them
     if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {
@@ -352,8 +353,9 @@ proc char::run_folder {description netlist corner folder runs} {
     return $results
 }
 
-proc char::write_results {folder results} {
-    set lines [list "# written by characterise/char.tcl: one measured run a line"]
+proc char::write_results {folder results seconds} {
+    set lines [list "# written by characterise/char.tcl: one measured run a line" \
+        "# [llength $results] transient runs in $seconds s"]
     foreach result $results {
         lappend lines [list run $result]
     }
@@ -384,6 +386,22 @@ proc char::read_results {folder} {
     return $results
 }
 
+# the run count and time that a results file gives in its second line
+proc char::read_time {folder} {
+    set path [file join $folder results.tcl]
+    if {![file isfile $path]} {
+        error "cannot read $path: no such file"
+    }
+    set channel [open $path r]
+    gets $channel
+    set line [gets $channel]
+    close $channel
+    if {![regexp {^# ([0-9]+) transient runs in ([0-9.]+) s$} $line - count seconds]} {
+        error "$path: no line of transient runs and time"
+    }
+    return [list $count $seconds]
+}
+
 # --- side states ----------------------------------------------------------------
 
 # the arcs of pin: {OUTPUT SENSE OUTPUT_EDGE} for every output edge that some
@@ -403,7 +421,9 @@ proc char::arcs {description pin} {
 
 # the slowest side state of each arc, from the search runs: the state whose
 # delays at the four corner points add up to the most. Ties go to the state
-# met first. Returns {ARC {state STATE edge INPUT_EDGE total SECONDS}}.
+# met first. A state that is slowest at some other corner point is swept as
+# well, because the slowest state can change across the table. Returns
+# {ARC {state STATE states {STATE ...} edge INPUT_EDGE total SECONDS}}.
 proc char::slowest {description pin results} {
     variable corner_points
     set chosen [dict create]
@@ -411,30 +431,45 @@ proc char::slowest {description pin results} {
         lassign $arc output sense out_edge
         set edge [expr {$sense eq "positive" ? $out_edge : [opposite $out_edge]}]
         set totals [dict create]
-        set counts [dict create]
+        set delays [dict create]
         foreach result $results {
             if {[dict get $result edge] ne $edge} { continue }
             if {![dict exists $result outputs $output]} { continue }
             if {[dict get $result outputs $output sense] ne $sense} { continue }
             set state [dict get $result state]
-            dict incr counts $state
+            set delay [dict get $result outputs $output delay]
+            dict set delays $state [list [dict get $result slew] [dict get $result load]] $delay
             if {![dict exists $totals $state]} { dict set totals $state 0.0 }
-            dict set totals $state [expr {[dict get $totals $state] + [dict get $result outputs $output delay]}]
+            dict set totals $state [expr {[dict get $totals $state] + $delay}]
         }
         if {[dict size $totals] == 0} {
             error "no search run of $pin $edge makes $output $out_edge"
         }
         set best ""
         dict for {state total} $totals {
-            if {[dict get $counts $state] != [llength $corner_points]} {
-                error "side state $state of $pin $edge has [dict get $counts $state] corner points, not [llength $corner_points]"
+            set points [dict get $delays $state]
+            foreach point $corner_points {
+                if {![dict exists $points $point]} {
+                    error "side state $state of $pin $edge has [dict size $points] corner points, not [llength $corner_points]"
+                }
             }
             if {$best eq "" || $total > $best_total} {
                 set best $state
                 set best_total $total
             }
         }
-        dict set chosen $arc [dict create state $best edge $edge total $best_total]
+        set states [list $best]
+        foreach point $corner_points {
+            set winner ""
+            dict for {state points} $delays {
+                if {$winner eq "" || [dict get $points $point] > $winner_delay} {
+                    set winner $state
+                    set winner_delay [dict get $points $point]
+                }
+            }
+            if {$winner ni $states} { lappend states $winner }
+        }
+        dict set chosen $arc [dict create state $best states $states edge $edge total $best_total]
     }
     return $chosen
 }
@@ -444,12 +479,14 @@ proc char::sweep_runs {description pin chosen} {
     set done {}
     set id 0
     dict for {arc choice} $chosen {
-        set key [list [dict get $choice edge] [dict get $choice state]]
-        if {$key in $done} { continue }
-        lappend done $key
-        for {set slew 0} {$slew < [llength $library::transitions]} {incr slew} {
-            for {set load 0} {$load < [llength $library::loads]} {incr load} {
-                lappend runs [make_run [incr id] $pin [dict get $choice edge] [dict get $choice state] $slew $load]
+        foreach state [dict get $choice states] {
+            set key [list [dict get $choice edge] $state]
+            if {$key in $done} { continue }
+            lappend done $key
+            for {set slew 0} {$slew < [llength $library::transitions]} {incr slew} {
+                for {set load 0} {$load < [llength $library::loads]} {incr load} {
+                    lappend runs [make_run [incr id] $pin [dict get $choice edge] $state $slew $load]
+                }
             }
         }
     }

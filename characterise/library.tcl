@@ -22,11 +22,11 @@ namespace eval library {
 # a corner's process, temperature and supply from its name, as the kit spells
 # them: tt_025C_1v80, ss_100C_1v80, ff_n40C_1v95
 proc library::corner {name} {
-    if {![regexp {^(tt|ss|ff|sf|fs)_(n?)([0-9]{3})C_([0-9])v([0-9]{2})$} $name - process minus temp volts hundredths]} {
+    if {![regexp {^(tt|ss|ff|sf|fs)_(n[0-9]{2}|[0-9]{3})C_([0-9])v([0-9]{2})$} $name - process degrees volts hundredths]} {
         error "$name is not a corner name such as tt_025C_1v80"
     }
-    set temp [scan $temp %d]
-    if {$minus eq "n"} { set temp [expr {-$temp}] }
+    set temp [scan [string trimleft $degrees n] %d]
+    if {[string index $degrees 0] eq "n"} { set temp [expr {-$temp}] }
     return [dict create name $name process $process temp $temp vdd [expr {$volts + [scan $hundredths %d] / 100.0}]]
 }
 

@@ -67,10 +67,10 @@ proc measure::crossings {times values level} {
     set side [expr {$previous_v < $level ? -1 : ($previous_v > $level ? 1 : 0)}]
     foreach t [lrange $times 1 end] v [lrange $values 1 end] {
         set now [expr {$v < $level ? -1 : ($v > $level ? 1 : 0)}]
-        if {$now != 0 && $side != 0 && $now != $side} {
+        if {$now != 0 && $side != 0 && $now != $side && $previous_v != $level} {
             set at [expr {$previous_t + ($level - $previous_v) * ($t - $previous_t) / double($v - $previous_v)}]
             lappend result [list $at [expr {$now > 0 ? "rise" : "fall"}]]
-        } elseif {$now == 0 && $side != 0} {
+        } elseif {$now == 0 && $side != 0 && $previous_v != $level} {
             lappend result [list $t [expr {$side < 0 ? "rise" : "fall"}]]
         }
         if {$now != 0} { set side $now }
