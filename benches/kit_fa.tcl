@@ -1,0 +1,668 @@
+# ilde_fa_1 beside the kit's sky130_fd_sc_hd__fa_1, both extracted, in one
+# ngspice session for each corner.
+#
+#   tclsh benches/kit_fa.tcl                  both corners, then the report
+#   tclsh benches/kit_fa.tcl run CORNER       one corner into build/kit_fa/CORNER
+#   tclsh benches/kit_fa.tcl report           reports/kit_fa.md from the stored results
+
+namespace eval kit_fa {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable extracted [file join $root build extracted]
+    variable runs [file join $root build kit_fa]
+    variable libraries [file join $root build lib]
+    variable report [file join $root reports kit_fa.md]
+    # the kit's Liberty folder; empty for the one under PDK_ROOT
+    variable kit_libraries ""
+    variable cells {ilde ilde_fa_1 kit sky130_fd_sc_hd__fa_1}
+    variable pins {A B CIN}
+    variable outputs {SUM COUT}
+    variable corners {tt_025C_1v80 ss_100C_1v80}
+    # the kit quotes fa_1 at this point of its grid: 53 ps and 3.4 fF
+    variable point {2 2}
+    variable start 50e-12
+    # Every run lasts 4 ns after the ramp. The outputs settle within about
+    # 1 ns at ss, but the supply current has a slow tail that still adds
+    # about 0.5% to an event's charge after 2 ns.
+    variable settle 4e-9
+    variable largest 1e-12
+    # share by which the bench's worst delay may differ from ilde's own Liberty
+    variable agreement 0.05
+}
+
+source [file join $kit_fa::root characterise measure.tcl]
+source [file join $kit_fa::root characterise library.tcl]
+
+# logic
+
+proc kit_fa::logic {values} {
+    set a [dict get $values A]
+    set b [dict get $values B]
+    set c [dict get $values CIN]
+    return [dict create SUM [expr {$a ^ $b ^ $c}] COUT [expr {($a & $b) | ($a & $c) | ($b & $c)}]]
+}
+
+# every input edge in every state of the other two inputs, first input of the
+# pair as the more significant bit
+proc kit_fa::events {} {
+    variable pins
+    set events {}
+    set id 0
+    foreach pin $pins {
+        set others [lsearch -all -inline -not -exact $pins $pin]
+        foreach edge {rise fall} {
+            for {set code 0} {$code < 4} {incr code} {
+                set state [dict create [lindex $others 0] [expr {$code >> 1}] [lindex $others 1] [expr {$code & 1}]]
+                lappend events [dict create id [incr id] file [format run_%02d.txt $id] \
+                    pin $pin edge $edge state $state]
+            }
+        }
+    }
+    return $events
+}
+
+# outputs that switch in an event, each with its edge
+proc kit_fa::switching {event} {
+    set state [dict get $event state]
+    set before [logic [dict merge $state [list [dict get $event pin] [expr {[dict get $event edge] eq "fall"}]]]]
+    set after [logic [dict merge $state [list [dict get $event pin] [expr {[dict get $event edge] eq "rise"}]]]]
+    set result [dict create]
+    dict for {output value} $after {
+        if {$value != [dict get $before $output]} {
+            dict set result $output [expr {$value ? "rise" : "fall"}]
+        }
+    }
+    return $result
+}
+
+proc kit_fa::state_name {state} {
+    set words {}
+    dict for {pin value} $state { lappend words $pin=$value }
+    return [join $words ,]
+}
+
+# netlist and deck
+
+proc kit_fa::ports {netlist cell} {
+    if {![file isfile $netlist]} {
+        error "cannot read $netlist: no such file (signoff extract signoff/ilde.toml $cell writes it)"
+    }
+    set channel [open $netlist r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
+            return [lrange $fields 2 end]
+        }
+    }
+    error "$netlist: no subcircuit $cell"
+}
+
+proc kit_fa::node {tag port} {
+    switch -- $port {
+        VPWR - VPB { return ${tag}_vdd }
+        VGND - VNB { return 0 }
+    }
+    return ${tag}_[string tolower $port]
+}
+
+proc kit_fa::ramp {} {
+    variable point
+    set transition [expr {[lindex $library::transitions [lindex $point 0]] * 1e-9}]
+    return [format %.6g [expr {$transition / ($library::slew_high - $library::slew_low)}]]
+}
+
+proc kit_fa::load {} {
+    variable point
+    return [format %.6g [expr {[lindex $library::loads [lindex $point 1]] * 1e-12}]]
+}
+
+proc kit_fa::netlist {cell} {
+    variable extracted
+    return [file join $extracted $cell.spice]
+}
+
+proc kit_fa::deck {corner} {
+    variable cells
+    variable pins
+    variable outputs
+    variable start
+    variable settle
+    variable largest
+    set vdd [dict get $corner vdd]
+    set lines [list "* ilde_fa_1 and sky130_fd_sc_hd__fa_1 at [dict get $corner name], written by benches/kit_fa.tcl"]
+    lappend lines ".lib [library::models] [dict get $corner process]"
+    foreach {tag cell} $cells {
+        lappend lines ".include [netlist $cell]"
+    }
+    lappend lines ".temp [dict get $corner temp]" ".option reltol=1e-4 method=gear"
+
+    # each cell has its own supply, input sources and loads
+    foreach {tag cell} $cells {
+        set ports [ports [netlist $cell] $cell]
+        foreach port [concat $pins $outputs VPWR VPB VGND VNB] {
+            if {$port ni $ports} { error "[netlist $cell]: $cell has no port $port" }
+        }
+        lappend lines "v_vdd_$tag ${tag}_vdd 0 $vdd"
+        foreach pin $pins {
+            lappend lines "v_[node $tag $pin] [node $tag $pin] 0 pwl(0 0 1 0)"
+        }
+        foreach output $outputs {
+            lappend lines "c_[node $tag $output] [node $tag $output] 0 [load]"
+        }
+        set nodes {}
+        foreach port $ports { lappend nodes [node $tag $port] }
+        lappend lines "x_$tag [join $nodes] $cell"
+    }
+
+    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+
+    # leakage in the 8 input states
+    for {set code 0} {$code < 8} {incr code} {
+        set bit 2
+        foreach pin $pins {
+            set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+            incr bit -1
+            foreach {tag cell} $cells {
+                lappend lines "alter @v_[node $tag $pin]\[pwl\] = \[ 0 $level 1 $level \]"
+            }
+        }
+        lappend lines "op"
+        foreach {tag cell} $cells {
+            lappend lines "echo \"leakage $code $tag \$&i(v_vdd_$tag)\""
+        }
+        lappend lines "destroy all"
+    }
+
+    # one transient for each input edge
+    set ramp [ramp]
+    set stop [expr {$start + $ramp + $settle}]
+    foreach event [events] {
+        set pin [dict get $event pin]
+        set from [expr {[dict get $event edge] eq "rise" ? 0 : $vdd}]
+        set to [expr {[dict get $event edge] eq "rise" ? $vdd : 0}]
+        lappend lines "* run [dict get $event id]: $pin [dict get $event edge] [state_name [dict get $event state]]"
+        set vectors {}
+        foreach {tag cell} $cells {
+            lappend lines "alter @v_[node $tag $pin]\[pwl\] = \[ 0 $from $start $from [expr {$start + $ramp}] $to \]"
+            dict for {name value} [dict get $event state] {
+                set level [expr {$value ? $vdd : 0}]
+                lappend lines "alter @v_[node $tag $name]\[pwl\] = \[ 0 $level 1 $level \]"
+            }
+            lappend vectors "v([node $tag $pin])"
+            foreach output $outputs { lappend vectors "v([node $tag $output])" }
+            lappend vectors "i(v_vdd_$tag)" "i(v_[node $tag $pin])"
+        }
+        lappend lines "tran $largest $stop 0 $largest"
+        lappend lines "wrdata [dict get $event file] [join $vectors]" "destroy all"
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+proc kit_fa::write_file {path text} {
+    set channel [open $path.partial w]
+    puts -nonewline $channel $text
+    close $channel
+    file rename -force $path.partial $path
+}
+
+proc kit_fa::read_file {path} {
+    if {![file isfile $path]} {
+        error "cannot read $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# ngspice runs
+
+proc kit_fa::check_log {log} {
+    set text [read_file $log]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
+            error "$log:$number: $line"
+        }
+    }
+    return $text
+}
+
+proc kit_fa::simulate {folder} {
+    foreach event [events] {
+        file delete -force [file join $folder [dict get $event file]]
+    }
+    set log [file join $folder ngspice.log]
+    file delete -force $log
+    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp >ngspice.log 2>&1"} message]} {
+        error "ngspice failed in $folder: $message (see $log)"
+    }
+    check_log $log
+}
+
+# leakage power of each cell in each input state, from the echo lines of the
+# log: {TAG {POWER ...}} with the states in binary order
+proc kit_fa::leakage {log vdd} {
+    variable cells
+    set text [check_log $log]
+    set found [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {![regexp {^leakage\M} $line]} { continue }
+        if {![regexp {^leakage ([0-7]) (\w+) (\S+)\s*$} $line - code tag current]
+                || ![string is double -strict $current] || [string match -nocase *nan* $current]} {
+            error "$log:$number: not a leakage line: $line"
+        }
+        if {[dict exists $found $tag $code]} {
+            error "$log:$number: a second leakage of $tag in state $code"
+        }
+        dict set found $tag $code [expr {-$current * $vdd}]
+    }
+    set result [dict create]
+    foreach {tag cell} $cells {
+        for {set code 0} {$code < 8} {incr code} {
+            if {![dict exists $found $tag $code]} {
+                error "$log: no leakage of $tag in state $code"
+            }
+            dict lappend result $tag [dict get $found $tag $code]
+        }
+    }
+    return $result
+}
+
+# supply energy of an event, whole and less the CV2 of each rising output
+proc kit_fa::energy {charge vdd load rising} {
+    set total [expr {$charge * $vdd}]
+    return [list $total [expr {$total - $rising * $load * $vdd * $vdd}]]
+}
+
+# the figures of one event for one cell: arcs {OUTPUT {edge delay
+# transition}}, energies in J and the input pin's capacitance in F
+proc kit_fa::measure_cell {waves event tag vdd} {
+    variable start
+    set pin [dict get $event pin]
+    set edge [dict get $event edge]
+    set input "v([node $tag $pin])"
+    set arcs [dict create]
+    set rising 0
+    set moves [switching $event]
+    dict for {output out_edge} $moves {
+        lassign [measure::edge $waves $input $edge "v([node $tag $output])" $out_edge $vdd \
+            $library::slew_low $library::slew_high] delay transition
+        dict set arcs $output [dict create edge $out_edge delay $delay transition $transition]
+        if {$out_edge eq "rise"} { incr rising }
+    }
+
+    # an output that does not switch must hold its level
+    set after [logic [dict merge [dict get $event state] [list $pin [expr {$edge eq "rise"}]]]]
+    dict for {output value} $after {
+        if {![dict exists $moves $output]} {
+            measure::settled $waves "v([node $tag $output])" [expr {$value ? "rise" : "fall"}] $vdd
+        }
+    }
+
+    set end [lindex [measure::vector $waves time] end]
+    set supply [measure::charge $waves "i(v_vdd_$tag)" $start $end]
+    lassign [energy $supply $vdd [load] $rising] total internal
+    set swing [expr {$edge eq "rise" ? $vdd : -$vdd}]
+    set charge [measure::charge $waves "i(v_[node $tag $pin])" $start $end]
+    return [dict create arcs $arcs total $total internal $internal capacitance [expr {$charge / $swing}]]
+}
+
+proc kit_fa::measure_event {folder event vdd} {
+    variable cells
+    set waves [measure::read_wrdata [file join $folder [dict get $event file]]]
+    set result [dict create]
+    foreach {tag cell} $cells {
+        dict set result $tag [measure_cell $waves $event $tag $vdd]
+    }
+    return [dict merge $event [dict create cells $result]]
+}
+
+proc kit_fa::run {corner_name} {
+    variable runs
+    set corner [library::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set folder [file join $runs $corner_name]
+    file mkdir $folder
+    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    write_file [file join $folder deck.sp] [deck $corner]
+    set begun [clock milliseconds]
+    simulate $folder
+    set lines [list "# written by benches/kit_fa.tcl from $folder/deck.sp"]
+    lappend lines [list leakage [leakage [file join $folder ngspice.log] $vdd]]
+    foreach event [events] {
+        lappend lines [list run [measure_event $folder $event $vdd]]
+    }
+    lappend lines "# [llength [events]] transient runs in [expr {([clock milliseconds] - $begun) / 1000.0}] s"
+    write_file [file join $folder results.tcl] [join $lines \n]\n
+}
+
+# stored results
+
+proc kit_fa::read_results {path} {
+    variable cells
+    set text [read_file $path]
+    set runs {}
+    set leakage ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
+        if {![string is list $line] || [llength $line] != 2 || [lindex $line 0] ni {run leakage}} {
+            error "$path:$number: neither a run nor a leakage line"
+        }
+        if {[lindex $line 0] eq "leakage"} {
+            set leakage [lindex $line 1]
+        } else {
+            lappend runs [lindex $line 1]
+        }
+    }
+    if {[llength $runs] != [llength [events]]} {
+        error "$path: [llength $runs] runs, not [llength [events]]"
+    }
+    foreach {tag cell} $cells {
+        if {![dict exists $leakage $tag] || [llength [dict get $leakage $tag]] != 8} {
+            error "$path: no leakage of $tag in all 8 states"
+        }
+    }
+    return [dict create runs $runs leakage $leakage]
+}
+
+# the slowest of a list of arcs {delay ...}; ties go to the first
+proc kit_fa::worst {arcs} {
+    set best ""
+    foreach arc $arcs {
+        if {$best eq "" || [dict get $arc delay] > [dict get $best delay]} {
+            set best $arc
+        }
+    }
+    if {$best eq ""} { error "no arcs to choose the worst from" }
+    return $best
+}
+
+proc kit_fa::mean {values} {
+    if {[llength $values] == 0} { error "no values to average" }
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# one cell's figures at one corner
+proc kit_fa::summary {results tag} {
+    variable pins
+    set arcs {}
+    set totals {}
+    set internals {}
+    foreach pin $pins { set capacitance($pin) {} }
+    foreach run [dict get $results runs] {
+        set figures [dict get $run cells $tag]
+        dict for {output arc} [dict get $figures arcs] {
+            lappend arcs [dict merge $arc [dict create pin [dict get $run pin] \
+                in_edge [dict get $run edge] state [dict get $run state] output $output]]
+        }
+        lappend totals [dict get $figures total]
+        lappend internals [dict get $figures internal]
+        lappend capacitance([dict get $run pin]) [dict get $figures capacitance]
+    }
+    set result [dict create worst [worst $arcs] \
+        total_mean [mean $totals] total_max [tcl::mathfunc::max {*}$totals] \
+        internal_mean [mean $internals] internal_max [tcl::mathfunc::max {*}$internals] \
+        leakage [mean [dict get $results leakage $tag]]]
+    foreach pin $pins {
+        dict set result capacitance $pin [mean $capacitance($pin)]
+    }
+    return $result
+}
+
+# Liberty
+
+# the text of a group that opens at the brace at index open
+proc kit_fa::group {text open} {
+    set depth 0
+    set at $open
+    while {1} {
+        set next_open [string first "\{" $text $at]
+        set next_close [string first "\}" $text $at]
+        if {$next_close < 0} { error "a Liberty group that opens at character $open never closes" }
+        if {$next_open >= 0 && $next_open < $next_close} {
+            incr depth
+            set at [expr {$next_open + 1}]
+        } else {
+            incr depth -1
+            set at [expr {$next_close + 1}]
+            if {$depth == 0} { return [string range $text $open $next_close] }
+        }
+    }
+}
+
+# every group of a kind inside text, at any depth below it: {NAME BODY ...}
+proc kit_fa::groups {text kind {name {[^")]*}}} {
+    set pattern [format {\m%s\s*\(\s*"?(%s)"?\s*\)\s*\{} $kind $name]
+    set result {}
+    set at 0
+    while {[regexp -indices -start $at $pattern $text match found]} {
+        set body [group $text [lindex $match 1]]
+        lappend result [string range $text {*}$found] $body
+        set at [expr {[lindex $match 1] + [string length $body]}]
+    }
+    return $result
+}
+
+proc kit_fa::numbers {text path} {
+    set result {}
+    foreach word [split $text ,] {
+        set word [string trim $word]
+        if {![string is double -strict $word]} { error "$path: '$word' in a table is not a number" }
+        lappend result $word
+    }
+    return $result
+}
+
+# the largest cell_rise or cell_fall of cell at the grid point over all its
+# timing groups: {delay NS pin OUTPUT related INPUT table KIND}
+proc kit_fa::liberty_worst {path cell} {
+    variable point
+    lassign $point row column
+    set text [read_file $path]
+    set cells [groups $text cell $cell]
+    if {![dict exists $cells $cell]} { error "$path: no cell $cell" }
+    set best ""
+    foreach {pin body} [groups [dict get $cells $cell] pin] {
+        foreach {- timing} [groups $body timing] {
+            if {![regexp {related_pin\s*:\s*"?(\w+)"?} $timing - related]} {
+                error "$path: a timing group of $cell pin $pin has no related_pin"
+            }
+            foreach kind {cell_rise cell_fall} {
+                foreach {- table} [groups $timing $kind] {
+                    if {![regexp {index_1\s*\(\s*"([^"]*)"} $table - index_1]
+                            || ![regexp {index_2\s*\(\s*"([^"]*)"} $table - index_2]
+                            || ![regexp {values\s*\(([^)]*)\)} $table - values]} {
+                        error "$path: a $kind table of $cell $related to $pin lacks its indices or values"
+                    }
+                    set slew [lindex [numbers $index_1 $path] $row]
+                    set load [lindex [numbers $index_2 $path] $column]
+                    if {abs($slew / [lindex $library::transitions $row] - 1) > 0.01
+                            || abs($load / [lindex $library::loads $column] - 1) > 0.01} {
+                        error "$path: $cell $related to $pin has $slew ns and $load pF at index $row $column"
+                    }
+                    set rows [regexp -all -inline {"[^"]*"} $values]
+                    set delay [lindex [numbers [string trim [lindex $rows $row] \"] $path] $column]
+                    if {$delay eq ""} { error "$path: a $kind table of $cell $related to $pin is too small" }
+                    if {$best eq "" || $delay > [dict get $best delay]} {
+                        set best [dict create delay $delay pin $pin related $related table $kind]
+                    }
+                }
+            }
+        }
+    }
+    if {$best eq ""} { error "$path: $cell has no cell_rise or cell_fall table" }
+    return $best
+}
+
+proc kit_fa::kit_liberty {corner_name} {
+    variable kit_libraries
+    set folder $kit_libraries
+    if {$folder eq ""} {
+        if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+        set folder [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib]
+    }
+    return [file join $folder sky130_fd_sc_hd__$corner_name.lib]
+}
+
+# report
+
+proc kit_fa::describe {arc} {
+    return "[dict get $arc pin] [dict get $arc in_edge] ([state_name [dict get $arc state]]) to [dict get $arc output] [dict get $arc edge]"
+}
+
+proc kit_fa::difference {bench liberty} {
+    return [expr {($bench - $liberty) / $liberty}]
+}
+
+proc kit_fa::commit {} {
+    variable root
+    set hash [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain -- benches/kit_fa.tcl] ne ""} {
+        append hash " with benches/kit_fa.tcl changed"
+    }
+    return $hash
+}
+
+# the table's rows: a label and the figure in each column
+proc kit_fa::rows {columns} {
+    variable pins
+    set labels [list "worst delay (ns)" "worst arc" "its transition (ns)" \
+        "Liberty worst at the point (ns)" "bench against Liberty" \
+        "energy per input change, mean (fJ)" "energy per input change, max (fJ)" \
+        "internal energy, mean (fJ)" "internal energy, max (fJ)"]
+    foreach pin $pins { lappend labels "$pin capacitance, mean (fF)" }
+    lappend labels "leakage, mean of 8 states (pW)"
+    set values {}
+    foreach figures $columns {
+        set column [list \
+            [format %.3f [expr {[dict get $figures worst delay] * 1e9}]] \
+            [describe [dict get $figures worst]] \
+            [format %.3f [expr {[dict get $figures worst transition] * 1e9}]] \
+            [dict get $figures liberty] [dict get $figures apart]]
+        foreach name {total_mean total_max internal_mean internal_max} {
+            lappend column [format %.2f [expr {[dict get $figures $name] * 1e15}]]
+        }
+        foreach pin $pins {
+            lappend column [format %.2f [expr {[dict get $figures capacitance $pin] * 1e15}]]
+        }
+        lappend column [format %.1f [expr {[dict get $figures leakage] * 1e12}]]
+        lappend values $column
+    }
+    set rows {}
+    for {set index 0} {$index < [llength $labels]} {incr index} {
+        set row [list [lindex $labels $index]]
+        foreach column $values { lappend row [lindex $column $index] }
+        lappend rows $row
+    }
+    return $rows
+}
+
+# a cell's worst delay beside the Liberty's at the same point: the figures
+# with liberty and apart added, and the share by which they differ
+proc kit_fa::compare {figures library cell} {
+    set quoted [liberty_worst $library $cell]
+    set share [difference [expr {[dict get $figures worst delay] * 1e9}] [dict get $quoted delay]]
+    dict set figures liberty [format "%.3f (%s to %s %s)" [dict get $quoted delay] \
+        [dict get $quoted related] [dict get $quoted pin] [string range [dict get $quoted table] 5 end]]
+    dict set figures apart [format "%+.1f%%" [expr {100 * $share}]]
+    return [list $figures $share]
+}
+
+proc kit_fa::report {} {
+    variable runs
+    variable libraries
+    variable report
+    variable corners
+    variable cells
+    variable agreement
+    set names {}
+    set columns {}
+    set failures {}
+    set missing {}
+    foreach corner $corners {
+        set results [read_results [file join $runs $corner results.tcl]]
+        foreach {tag cell} $cells {
+            set figures [summary $results $tag]
+            if {$tag eq "ilde"} {
+                lassign [compare $figures [file join $libraries ilde__$corner.lib] $cell] figures share
+                if {abs($share) > $agreement} {
+                    lappend failures "$cell at $corner is [dict get $figures apart] from its Liberty"
+                }
+            } elseif {[file isfile [kit_liberty $corner]]} {
+                lassign [compare $figures [kit_liberty $corner] $cell] figures share
+            } else {
+                dict set figures liberty none
+                dict set figures apart none
+                lappend missing $corner
+            }
+            lappend names "$cell $corner"
+            lappend columns $figures
+        }
+    }
+
+    set percent [expr {round(100 * $agreement)}]
+    set lines [list "<!-- generated by benches/kit_fa.tcl from build/kit_fa/; do not edit -->" \
+        "# ilde_fa_1 beside sky130_fd_sc_hd__fa_1" ""]
+    lappend lines "Both cells are simulated from their extracted netlists (build/extracted, written by `signoff extract signoff/ilde.toml CELL`) in one ngspice deck, each with its own supply, input sources and loads. Every input edge is a straight ramp of [transition_ns] ns from 20% to 80%, and each output carries [load_ff] fF, which is grid point (2, 2) of the kit's fa_1 tables. Each of the 3 inputs rises and falls in each of the 4 states of the other two, so every figure is taken over 24 transient runs a cell and corner. Energy is drawn from the cell's VPWR and VPB source less its static current, and internal energy also leaves out CV2 of the load for each rising output. Capacitance is the charge of the input source over the swing, averaged over rise and fall. Leakage is the supply power at the operating point of each input state."
+    lappend lines "" "The figures were made by `tclsh benches/kit_fa.tcl` on commit [commit]." ""
+    lappend lines "| figure | [join $names { | }] |"
+    lappend lines "|---|[string repeat ---| [llength $names]]"
+    foreach row [rows $columns] {
+        lappend lines "| [join $row { | }] |"
+    }
+    lappend lines "" "The Liberty figure is the largest cell_rise or cell_fall entry of the cell at the same grid point over all its timing groups, read from build/lib for ilde_fa_1 and from the kit's own Liberty for sky130_fd_sc_hd__fa_1. The bench must agree with ilde's Liberty within $percent%, because both simulate the same netlist. The kit's Liberty was not made from this extraction, so its difference is reported and not judged. ilde's Liberty gives the pin capacitance of the largest side state at the fastest transition and least load, which lies above the means given here."
+    if {$missing ne ""} {
+        lappend lines "" "The kit has no Liberty at [join $missing { or }]."
+    }
+    write_file $report [join $lines \n]\n
+    if {$failures ne ""} {
+        error "bench and Liberty differ by more than $percent%: [join $failures {; }]"
+    }
+}
+
+proc kit_fa::transition_ns {} {
+    variable point
+    return [lindex $library::transitions [lindex $point 0]]
+}
+
+proc kit_fa::load_ff {} {
+    return [format %.4g [expr {[load] * 1e15}]]
+}
+
+# command line
+
+proc kit_fa::main {arguments} {
+    variable corners
+    set usage "usage: kit_fa.tcl \[run CORNER | report\]"
+    switch -- [lindex $arguments 0] {
+        "" {
+            if {[llength $arguments] != 0} { error $usage }
+            foreach corner $corners { run $corner }
+            report
+        }
+        run {
+            if {[llength $arguments] != 2} { error $usage }
+            run [lindex $arguments 1]
+        }
+        report {
+            if {[llength $arguments] != 1} { error $usage }
+            report
+        }
+        default { error $usage }
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {kit_fa::main $argv} message]} {
+        puts stderr "kit_fa.tcl: $message"
+        exit 1
+    }
+}
