@@ -8,8 +8,8 @@ The row template is described in [docs/template.md](docs/template.md).
 
 | cell | function | state |
 |---|---|---|
-| ilde_fa_1 | SUM = A ^ B ^ CIN, COUT = MAJ(A, B, CIN) | drawn, 9 sites |
-| ilde_ha_1 | SUM = A ^ B, COUT = A & B | drawn, 10 sites |
+| ilde_fa_1 | SUM = A ^ B ^ CIN, COUT = MAJ(A, B, CIN) | drawn, 9 sites, characterised at tt and ss |
+| ilde_ha_1 | SUM = A ^ B, COUT = A & B | drawn, 10 sites, characterised at tt and ss |
 | ilde_tap_1 | ties VPB to VPWR and VNB to VGND | drawn, 1 site |
 | ilde_fill_1, ilde_fill_4 | row fill | drawn, 1 and 4 sites |
 
@@ -21,7 +21,7 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 | command | does |
 |---|---|
-| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, and Verilog models in build/verilog/ from the cell descriptions, then places and routes the test block into build/block/ |
+| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
 | `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
@@ -30,9 +30,11 @@ Every signoff/*.toml except the included *.limits.toml files is a sign-off confi
 
 The views build fails when Magic cannot read a layout (a format error, or a technology other than sky130A), when a Tcl error stops the script, or when build/views.log holds an error line from Magic. The old GDS and LEF of every listed cell are deleted before the build starts, so a failed build never leaves views from an earlier run.
 
-Each cell with logic gets a functional Verilog model with no delays, written from cells/CELL/CELL.tcl by characterise/verilog.tcl. As in the kit's models, the supply pins are ports only when `USE_POWER_PINS` is defined.
+Each cell with logic gets a Verilog model, written from cells/CELL/CELL.tcl by characterise/verilog.tcl, whose specify delays are Liberty entries at tt_025C_1v80. As in the kit's models, the supply pins are ports only when `USE_POWER_PINS` is defined.
 
-After a layout or description change, `make update-views` copies the rebuilt LEF into lef/ and the models into verilog/, where they are committed.
+The characteriser in characterise/ runs ngspice on the extracted netlists at tt_025C_1v80 and ss_100C_1v80 and writes the Liberty files. [docs/characterisation.md](docs/characterisation.md) describes its runs and figures. `make liberty` runs only this part.
+
+After a layout, description or circuit change, `make update-views` copies the rebuilt LEF into lef/, the Liberty files into lib/ and the models into verilog/, where they are committed.
 
 ## Test block
 
@@ -46,13 +48,15 @@ The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[
 | gate-level simulation | block/sim.sh with block/tb_ilde_block.v (Icarus Verilog) | sim.log |
 | report | block/report.py | block.md, which `make update-views` copies to reports/block.md |
 
-The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone, because there is no Liberty yet. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
+The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
+
+The block is timed by OpenSTA with the project's Liberty and the parasitics of its routed wires, and its carry chain is simulated in ngspice on the extracted cells and wires for comparison (`make sta chain`, which `make` runs). [docs/block.md](docs/block.md) describes both.
 
 The GDS step fails on the same Magic error lines as the views build. The testbench applies every combination of the 8 inputs (256 vectors) to the routed netlist with the cells' functional models, and fails on any mismatch of P with A + B, on an x or z output, and on a run of fewer vectors.
 
 ## Tools
 
-The flow needs Magic, Netgen, ngspice, OpenROAD, Yosys, Icarus Verilog, KLayout's Python module, pytest 9.2.0 and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
+The flow needs Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog, KLayout's Python module, pytest 9.2.0 and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
 The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result.
 

@@ -1,0 +1,52 @@
+# Characterisation
+
+The static cells are characterised in ngspice on the netlists that `signoff extract` writes, with the kit's combined models (libs.tech/combined/sky130.lib.spice). The results are lib/ilde__tt_025C_1v80.lib and lib/ilde__ss_100C_1v80.lib, and the specify delays of the Verilog models in verilog/. The tap and fill cells have no signal pins and no Liberty, as in the kit.
+
+## Conditions
+
+| item | value |
+|---|---|
+| corners | tt_025C_1v80 (tt, 25 C, 1.80 V) and ss_100C_1v80 (ss, 100 C, 1.80 V), read from the corner name |
+| input edge | a straight ramp; its 20% to 80% time is the table's input transition, so the full swing takes that time over 0.6 |
+| input transition index | 0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428 and 1.5 ns |
+| load index | 0.0005, 0.0013029, 0.0033953, 0.0088477, 0.0230561, 0.0600815 and 0.1565651 pF |
+| delay | 50% of the input to 50% of the output, on the output's last crossing |
+| transition | 20% to 80% of the output, on its last crossings |
+| units and thresholds | as in the kit's sky130_fd_sc_hd Liberty: ns, pF, V, mA, nW, kohm |
+| integration | Gear, reltol 1e-4 |
+
+The index is that of sky130_fd_sc_hd__fa_1 in the kit's Liberty, so the library's adders and the kit's can be read at the same points. The kit's fa_1 is quoted at index (2, 2), 53 ps and 3.4 fF, and the Verilog models take their specify delays from the same entry.
+
+Trapezoidal integration rings on the current of an ideal source after a fast edge. The charge integrals of the supplies and inputs then came out wrong by up to a third, so the decks integrate with Gear. Against runs at a tenth of the step, delays and transitions agree within 1.5 ps (ilde_ha_1, pin A, the search runs at tt).
+
+## Run folders
+
+Each cell, corner and input pin has two run folders under build/char/CORNER/CELL/, and each folder is one ngspice session with one thread that steps through its runs with `alter`. Every run drives one input edge with the other inputs held, and loads every output with the grid point's capacitance.
+
+| folder | runs |
+|---|---|
+| PIN.search | each edge of the pin in each side state that switches an output, at the four corner points of the table |
+| PIN.sweep | the chosen side states over all 49 points |
+| leakage | an operating point in every input state |
+
+The slowest side state of an arc is the one whose delays at the four corner points add up to the most. Where another state is slower at one of the corner points, it is swept as well, and each grid point of the arc's tables takes the state with the larger delay there. This happens in ilde_fa_1 on B and CIN to SUM, where the state with both other inputs high is faster with slow edges and slower with fast ones. Each arc is written as a timing group for each sense (positive_unate and negative_unate) without a `when`, as the kit writes its adders.
+
+The runs of one folder are measured from ngspice's wrdata output by characterise/measure.tcl. A run fails when an output does not settle within 2% of its rail, when an output that must hold moves, or when a crossing is missing. The simulated time is the ramp, 1.5 ns and 120 ns a pF of load, which covers the slow corner.
+
+## Figures
+
+| figure | method |
+|---|---|
+| delay and transition tables | the runs of the sweep, in ns |
+| internal energy | charge from the supply over the event times the supply, less the static current over the same window, less C times V squared for each output that rises; shared equally among the outputs that switch, and the larger of the two senses |
+| pin capacitance | charge from the input's source over the swing, at 10 ps and 0.5 fF, the largest side state, rise and fall apart |
+| leakage | the supply current times the supply in every input state; cell_leakage_power is their mean |
+| max_capacitance | the load at which the slowest transition table reaches 1.5 ns, or the last load |
+
+## Make
+
+`make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
+
+Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 978 transients 480 s`, which .ci/run collects into reports/ci-time.txt.
+
+`make standin` characterises cmp42_standin in characterise/standin/, two extracted ilde_fa_1 joined as in ilde_cmp42_1, at both corners. It is the budget's stand-in for the largest planned cell and is not part of `make`.
