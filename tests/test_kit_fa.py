@@ -313,7 +313,7 @@ def test_report_table(tmp_path):
     assert rows["worst delay (ns)"] == ["0.400", "0.350", "0.400", "0.350"]
     assert rows["worst arc"][1] == "A fall (B=1,CIN=0) to COUT fall"
     assert rows["Liberty worst at the point (ns)"][:2] == ["0.404 (B to SUM rise)", "0.300 (A to SUM rise)"]
-    assert rows["bench against Liberty"] == ["-1.0%", "+16.7%", "-1.0%", "none"]
+    assert rows["bench against Liberty"] == ["-0.99%", "+16.67%", "-0.99%", "none"]
     assert rows["energy per input change, mean (fJ)"] == ["12.50", "25.00", "12.50", "25.00"]
     assert rows["internal energy, max (fJ)"] == ["23.00", "45.00", "23.00", "45.00"]
     assert rows["CIN capacitance, mean (fF)"] == ["3.00", "4.50", "3.00", "4.50"]
@@ -324,8 +324,8 @@ def test_report_table(tmp_path):
 def test_report_fails_when_bench_and_liberty_disagree(tmp_path):
     result, out, rows = report(tmp_path, "apart")
     assert result.returncode == 1
-    assert "ilde_fa_1 at ss_100C_1v80 is -20.0% from its Liberty" in result.stderr
-    assert rows["bench against Liberty"][2] == "-20.0%"
+    assert "ilde_fa_1 at ss_100C_1v80 is -20.00% from its Liberty" in result.stderr
+    assert rows["bench against Liberty"][2] == "-20.00%"
 
 
 def test_report_fails_without_ilde_liberty(tmp_path):
