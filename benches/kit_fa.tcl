@@ -618,7 +618,7 @@ proc kit_fa::report {} {
     foreach row [rows $columns] {
         lappend lines "| [join $row { | }] |"
     }
-    lappend lines "" "The Liberty figure is the largest cell_rise or cell_fall entry of the cell at the same grid point over all its timing groups, read from build/lib for ilde_fa_1 and from the kit's own Liberty for sky130_fd_sc_hd__fa_1. The bench must agree with ilde's Liberty within $percent%, because both simulate the same netlist. The kit's Liberty was not made from this extraction, so its difference is reported and not judged. ilde's Liberty gives the pin capacitance of the largest side state at the fastest transition and least load, which lies above the means given here."
+    lappend lines "" "The Liberty figure is the largest cell_rise or cell_fall entry of the cell at the same grid point over all its timing groups, read from build/lib for ilde_fa_1 and from the kit's own Liberty for sky130_fd_sc_hd__fa_1. The bench must agree with ilde's Liberty within $percent%, because both simulate the same netlist. The kit's Liberty need not match an extraction by this project's flow, so its difference is reported and not judged. ilde's Liberty gives the pin capacitance of the largest side state at the fastest transition and least load, which lies above the means given here."
     if {$missing ne ""} {
         lappend lines "" "The kit has no Liberty at [join $missing { or }]."
     }
