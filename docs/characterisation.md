@@ -50,3 +50,20 @@ The runs of one folder are measured from ngspice's wrdata output by characterise
 Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 978 transients 480 s`, which .ci/run collects into reports/ci-time.txt.
 
 `make standin` characterises cmp42_standin in characterise/standin/, two extracted ilde_fa_1 joined as in ilde_cmp42_1, at both corners. It is the budget's stand-in for the largest planned cell and is not part of `make`.
+
+## Figures
+
+The run of `make -j2 liberty` on commit e603158 gave these counts. Its times are the sum of the run folders' wall times on two cores with two folders at a time, so they add up to about twice the elapsed time.
+
+| cell | corner | transient runs | time |
+|---|---|---|---|
+| ilde_fa_1 | tt_025C_1v80 | 978 | 512 s |
+| ilde_fa_1 | ss_100C_1v80 | 978 | 511 s |
+| ilde_ha_1 | tt_025C_1v80 | 424 | 138 s |
+| ilde_ha_1 | ss_100C_1v80 | 424 | 139 s |
+
+The make run took 696 s in all, extraction included. ilde_fa_1 needs 96 search runs and 882 sweep runs, 18 states of 49 points, because six of its arcs at tt (five at ss) sweep a second state.
+
+reports/kit_fa.md puts ilde_fa_1 beside the kit's sky130_fd_sc_hd__fa_1 on one bench (`tclsh benches/kit_fa.tcl`), at the grid point where the kit quotes its cell. Its worst delay agrees with the Liberty entry within 0.01% at both corners, which is the second simulation of the delay tables.
+
+The output transition of ilde_fa_1 can be checked by hand. Its output inverters have 0.42/0.15 um pfet_01v8 pull-ups. Operating points of one such device at tt and 25 C, with its gate and source 1.8 V apart, give 71.3, 61.0 and 33.6 uA at a drain-source voltage of 1.44, 0.90 and 0.36 V (a one-device ngspice deck with the combined models, not kept in the project). Their Simpson mean over the 20% to 80% swing is 58.2 uA, so 1.08 V of swing takes 18.6 ps a fF. The SUM rise_transition table of lib/ilde__tt_025C_1v80.lib rises from 1.177 ns at 60.1 fF to 3.041 ns at 156.6 fF, which is 19.3 ps a fF. The same two entries reach 1.5 ns at 76.8 fF by linear interpolation, and max_capacitance of SUM is 76.5 fF, the least over the rows of all its tables.
