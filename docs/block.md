@@ -87,13 +87,13 @@ python3 block/chain/compare.py tt_025C_1v80
 
 The two methods differ in known ways. STA grounds every coupling capacitor, while ngspice sees the coupling between carry nets that switch together. Each Liberty arc holds the slowest side state that its `when` allows, and its table is interpolated between grid points.
 
-The ngspice figures were made by `python3 block/chain/chain.py CORNER` on commit d1a3dbe. The STA figures were made by `python3 block/chain/compare.py CORNER` on the same commit with Liberty files in lib/ that were not committed yet, so they must be made again once lib/ is committed.
+The ngspice figures were made by `python3 block/chain/chain.py CORNER`, and the STA figures by `python3 block/chain/compare.py CORNER`, on commit f146b41 with the Liberty files committed in bdc3406.
 
 | corner | edge | ngspice (ns) | STA (ns) | difference |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.8557 | 0.8412 | -1.70% |
+| tt_025C_1v80 | rise | 0.8557 | 0.8418 | -1.63% |
 | tt_025C_1v80 | fall | 1.1118 | 1.1158 | +0.35% |
 | ss_100C_1v80 | rise | 1.1067 | 1.0824 | -2.19% |
 | ss_100C_1v80 | fall | 1.3683 | 1.3684 | +0.00% |
 
-Without case analysis, and with the same Liberty files, the worst path of the block is B[0] falling to P[3] rising, 1.2787 ns at tt_025C_1v80 and 1.5790 ns at ss_100C_1v80.
+Without case analysis, and with the same Liberty files, the worst path of the block is B[0] falling to P[3] rising, 1.2787 ns at tt_025C_1v80 and 1.5790 ns at ss_100C_1v80 (`make sta`). `make` runs the comparison at tt_025C_1v80 only.
