@@ -29,8 +29,7 @@ namespace eval kit_fa {
     variable agreement 0.05
 }
 
-source [file join $kit_fa::root characterise measure.tcl]
-source [file join $kit_fa::root characterise library.tcl]
+source [file join $kit_fa::root characterise char.tcl]
 
 # logic
 
@@ -82,22 +81,6 @@ proc kit_fa::state_name {state} {
 
 # netlist and deck
 
-proc kit_fa::ports {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "cannot read $netlist: no such file (signoff extract signoff/ilde.toml $cell writes it)"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
-    foreach line [split $text \n] {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
-            return [lrange $fields 2 end]
-        }
-    }
-    error "$netlist: no subcircuit $cell"
-}
-
 proc kit_fa::node {tag port} {
     switch -- $port {
         VPWR - VPB { return ${tag}_vdd }
@@ -139,7 +122,7 @@ proc kit_fa::deck {corner} {
 
     # each cell has its own supply, input sources and loads
     foreach {tag cell} $cells {
-        set ports [ports [netlist $cell] $cell]
+        set ports [char::ports [netlist $cell] $cell]
         foreach port [concat $pins $outputs VPWR VPB VGND VNB] {
             if {$port ni $ports} { error "[netlist $cell]: $cell has no port $port" }
         }
@@ -200,13 +183,6 @@ proc kit_fa::deck {corner} {
     return [join $lines \n]\n
 }
 
-proc kit_fa::write_file {path text} {
-    set channel [open $path.partial w]
-    puts -nonewline $channel $text
-    close $channel
-    file rename -force $path.partial $path
-}
-
 proc kit_fa::read_file {path} {
     if {![file isfile $path]} {
         error "cannot read $path: no such file"
@@ -219,35 +195,15 @@ proc kit_fa::read_file {path} {
 
 # ngspice runs
 
-proc kit_fa::check_log {log} {
-    set text [read_file $log]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[regexp -nocase {^\s*error|\merror:|simulation interrupted|simulation\(s\) aborted|timestep too small|singular matrix|no convergence} $line]} {
-            error "$log:$number: $line"
-        }
-    }
-    return $text
-}
-
 proc kit_fa::simulate {folder} {
-    foreach event [events] {
-        file delete -force [file join $folder [dict get $event file]]
-    }
-    set log [file join $folder ngspice.log]
-    file delete -force $log
-    if {[catch {exec sh -c "cd '$folder' && exec ngspice -b deck.sp >ngspice.log 2>&1"} message]} {
-        error "ngspice failed in $folder: $message (see $log)"
-    }
-    check_log $log
+    char::simulate $folder [lmap event [events] { dict get $event file }]
 }
 
 # leakage power of each cell in each input state, from the echo lines of the
 # log: {TAG {POWER ...}} with the states in binary order
 proc kit_fa::leakage {log vdd} {
     variable cells
-    set text [check_log $log]
+    set text [char::check_log $log]
     set found [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -329,8 +285,8 @@ proc kit_fa::run {corner_name} {
     set vdd [dict get $corner vdd]
     set folder [file join $runs $corner_name]
     file mkdir $folder
-    write_file [file join $folder .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    write_file [file join $folder deck.sp] [deck $corner]
+    char::spiceinit $folder
+    char::write_file [file join $folder deck.sp] [deck $corner]
     set begun [clock milliseconds]
     simulate $folder
     set lines [list "# written by benches/kit_fa.tcl from $folder/deck.sp"]
@@ -339,7 +295,7 @@ proc kit_fa::run {corner_name} {
         lappend lines [list run [measure_event $folder $event $vdd]]
     }
     lappend lines "# [llength [events]] transient runs in [expr {([clock milliseconds] - $begun) / 1000.0}] s"
-    write_file [file join $folder results.tcl] [join $lines \n]\n
+    char::write_file [file join $folder results.tcl] [join $lines \n]\n
 }
 
 # stored results
@@ -622,7 +578,7 @@ proc kit_fa::report {} {
     if {$missing ne ""} {
         lappend lines "" "The kit has no Liberty at [join $missing { or }]."
     }
-    write_file $report [join $lines \n]\n
+    char::write_file $report [join $lines \n]\n
     if {$failures ne ""} {
         error "bench and Liberty differ by more than $percent%: [join $failures {; }]"
     }

@@ -1,12 +1,11 @@
-import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
+from probe import Probe, output
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
-PROBE = ROOT / "tests" / "characterise_probe.tcl"
 HALF_ADDER = "cells/ilde_ha_1/ilde_ha_1.tcl"
 FULL_ADDER = "cells/ilde_fa_1/ilde_fa_1.tcl"
 VDD = 1.8
@@ -16,37 +15,15 @@ PS = 1e-12
 # exact. Their last samples lie about 3 fs past a crossing, and 0.1 fs tells
 # an interpolated time from a sample's.
 TIME = 1e-16
-FAILURE = re.compile(r"error: (?P<message>.*)\ncode: (?P<code>.*)\nraised in: (?P<raised>.*)\n\Z", re.S)
 
 
-def output(result):
-    return " | ".join((result.stdout + result.stderr).strip().splitlines()[-15:]) or "no output"
-
-
-def probe(script):
-    return subprocess.run(["tclsh", str(PROBE), script], cwd=ROOT, capture_output=True, text=True)
-
-
-def value(script):
-    result = probe(script)
-    assert result.returncode == 0, output(result)
-    return result.stdout.strip()
+PROBE = Probe()
+value = PROBE.value
+fails = PROBE.fails
 
 
 def numbers(script):
     return [float(word) for word in value(script).split()]
-
-
-def fails(script, procedure, message):
-    result = probe(script)
-    assert result.returncode == 1, output(result)
-    found = FAILURE.search(result.stderr)
-    assert found, output(result)
-
-    # an error command in the product, not a Tcl fault in it or in the script
-    assert found["code"] == "NONE", output(result)
-    assert found["raised"].split("::")[-1] == procedure, output(result)
-    assert message in found["message"], output(result)
 
 
 def instant(hand):

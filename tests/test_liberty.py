@@ -4,9 +4,10 @@ from pathlib import Path
 
 import pytest
 
+from probe import Probe, output
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty"
-PROBE = ROOT / "tests" / "characterise_probe.tcl"
 LIBERTY = ROOT / "characterise" / "liberty.tcl"
 LEF = CASES / "cells.lef"
 HALF_ADDER = "cells/ilde_ha_1/ilde_ha_1.tcl"
@@ -22,35 +23,9 @@ MAX_TRANSITION = 1.5 * NS
 SPECIFY_POINT = (2, 2)
 CORNER_POINTS = [(0, 0), (0, 6), (6, 0), (6, 6)]
 
-FAILURE = re.compile(r"error: (?P<message>.*)\ncode: (?P<code>.*)\nraised in: (?P<raised>.*)\n\Z", re.S)
-
-
-def output(result):
-    return " | ".join((result.stdout + result.stderr).strip().splitlines()[-15:]) or "no output"
-
-
-# characterise_probe.tcl loads char.tcl, and liberty.tcl is sourced on top
-def probe(script):
-    return subprocess.run(["tclsh", str(PROBE), f"source {{{LIBERTY}}}\n{script}"], cwd=ROOT,
-                          capture_output=True, text=True)
-
-
-def value(script):
-    result = probe(script)
-    assert result.returncode == 0, output(result)
-    return result.stdout.strip()
-
-
-def fails(script, procedure, message):
-    result = probe(script)
-    assert result.returncode == 1, output(result)
-    found = FAILURE.search(result.stderr)
-    assert found, output(result)
-
-    # an error command in the product, not a Tcl fault in it or in the script
-    assert found["code"] == "NONE", output(result)
-    assert found["raised"].split("::")[-1] == procedure, output(result)
-    assert message in found["message"], output(result)
+PROBE = Probe(f"source {{{LIBERTY}}}\n")
+value = PROBE.value
+fails = PROBE.fails
 
 
 def tcl_table(table):
