@@ -151,6 +151,8 @@ def test_unusable_config_fails(tmp_path, text, message):
 def project_tree(root, cells):
     shutil.copy(ROOT / "Makefile", root)
     shutil.copytree(ROOT / "magic", root / "magic", ignore=shutil.ignore_patterns("__pycache__"))
+    # the Makefile includes the characterisation rules, which characterise/ writes
+    shutil.copytree(ROOT / "characterise", root / "characterise")
     write_config(root, cells)
     shutil.copy(ROOT / "signoff" / "pending", root / "signoff")
     (root / "lef").mkdir()
@@ -488,7 +490,8 @@ def test_ci_names_the_cores_it_ran_on(tmp_path):
     result = run_ci(tmp_path, stubs)
     assert result.returncode == 0, output(result)
     python = stubs / "python"
-    assert calls(stubs, "make") == [f"-j1 PYTHON={python}", f"-j1 PYTHON={python} check"], output(result)
+    assert calls(stubs, "make") == [f"-j1 PYTHON={python} liberty", f"-j1 PYTHON={python}",
+                                    f"-j1 PYTHON={python} check"], output(result)
     report = (tmp_path / "build" / "ci-time.txt").read_text().splitlines()
     assert ", 1 cores, verdict pass" in report[0], report
     assert report[-4:-1] == ["  tests 3 s", "  signoff dynamic 4 s", "  signoff ilde 5 s"], report
@@ -499,7 +502,7 @@ def test_ci_installs_a_missing_pytest(tmp_path):
     result = run_ci(tmp_path, stubs)
     assert result.returncode == 0, output(result)
     assert "-m pip install -q pytest==9.2.0" in calls(stubs, "python"), output(result)
-    assert len(calls(stubs, "make")) == 2, output(result)
+    assert len(calls(stubs, "make")) == 3, output(result)
 
 
 def test_ci_stops_when_pytest_cannot_be_installed(tmp_path):
