@@ -3,7 +3,7 @@
 
 Both cells are simulated from their extracted netlists (build/extracted, written by `signoff extract signoff/ilde.toml CELL`) in one ngspice deck, each with its own supply, input sources and loads. Every input edge is a straight ramp of 0.0531329 ns from 20% to 80%, and each output carries 3.3953 fF. This is the third transition and the third load of the kit's fa_1 tables, where the kit's Liberty quotes the cell. Each of the 3 inputs rises and falls in each of the 4 states of the other two, so every figure is taken over 24 transient runs a cell and corner. Energy is drawn from the cell's VPWR and VPB source less its static current, and internal energy also leaves out CV2 of the load for each rising output. Capacitance is the charge of the input source over the swing, averaged over rise and fall. Leakage is the supply power at the operating point of each input state.
 
-The figures were made by `tclsh benches/kit_fa.tcl` on commit d4f1bc7.
+The figures were made by `tclsh benches/kit_fa.tcl` on commit 141baf5.
 
 | figure | ilde_fa_1 tt_025C_1v80 | sky130_fd_sc_hd__fa_1 tt_025C_1v80 | ilde_fa_1 ss_100C_1v80 | sky130_fd_sc_hd__fa_1 ss_100C_1v80 |
 |---|---|---|---|---|
