@@ -183,16 +183,6 @@ proc kit_fa::deck {corner} {
     return [join $lines \n]\n
 }
 
-proc kit_fa::read_file {path} {
-    if {![file isfile $path]} {
-        error "cannot read $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # ngspice runs
 
 proc kit_fa::simulate {folder} {
@@ -302,7 +292,7 @@ proc kit_fa::run {corner_name} {
 
 proc kit_fa::read_results {path} {
     variable cells
-    set text [read_file $path]
+    set text [library::read_text $path]
     set runs {}
     set leakage ""
     set number 0
@@ -422,7 +412,7 @@ proc kit_fa::numbers {text path} {
 proc kit_fa::liberty_worst {path cell} {
     variable point
     lassign $point row column
-    set text [read_file $path]
+    set text [library::read_text $path]
     set cells [groups $text cell $cell]
     if {![dict exists $cells $cell]} { error "$path: no cell $cell" }
     set best ""

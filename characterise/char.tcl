@@ -97,12 +97,7 @@ proc char::output_edge {sense edge} {
 
 # the cell's subcircuit line: its name and ports, in order
 proc char::ports {netlist cell} {
-    if {![file isfile $netlist]} {
-        error "cannot read $netlist: no such file"
-    }
-    set channel [open $netlist r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $netlist]
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string tolower [lindex $fields 0]] eq ".subckt" && [lindex $fields 1] eq $cell} {
@@ -248,12 +243,7 @@ proc char::simulate {folder files} {
 }
 
 proc char::check_log {log} {
-    if {![file isfile $log]} {
-        error "cannot read $log: no such file"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $log]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -364,12 +354,7 @@ proc char::write_results {folder results seconds} {
 
 proc char::read_results {folder} {
     set path [file join $folder results.tcl]
-    if {![file isfile $path]} {
-        error "cannot read $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $path]
     set results {}
     set number 0
     foreach line [split $text \n] {
@@ -389,13 +374,7 @@ proc char::read_results {folder} {
 # the run count and time that a results file gives in its second line
 proc char::read_time {folder} {
     set path [file join $folder results.tcl]
-    if {![file isfile $path]} {
-        error "cannot read $path: no such file"
-    }
-    set channel [open $path r]
-    gets $channel
-    set line [gets $channel]
-    close $channel
+    set line [lindex [split [library::read_text $path] \n] 1]
     if {![regexp {^# ([0-9]+) transient runs in ([0-9.]+) s$} $line - count seconds]} {
         error "$path: no line of transient runs and time"
     }

@@ -137,12 +137,7 @@ proc liberty::max_capacitance {transition_tables} {
 }
 
 proc liberty::area {lef cell} {
-    if {![file isfile $lef]} {
-        error "cannot read $lef: no such file"
-    }
-    set channel [open $lef r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $lef]
     if {![regexp "MACRO $cell\\s.*?\\mSIZE\\s+(\\S+)\\s+BY\\s+(\\S+)\\s*;" $text - width height]
             || ![string is double -strict $width] || ![string is double -strict $height]} {
         error "$lef: no SIZE of $cell"
@@ -234,20 +229,14 @@ proc liberty::cell {path lef corner_name root} {
     # leakage of every input state
     set leakage {}
     set path_leakage [file join $root leakage results.tcl]
-    if {![file isfile $path_leakage]} {
-        error "cannot read $path_leakage: no such file"
-    }
-    set channel [open $path_leakage r]
-    foreach line [split [read $channel] \n] {
+    foreach line [split [library::read_text $path_leakage] \n] {
         if {[string trim $line] eq "" || [string index $line 0] eq "#"} { continue }
         if {![string is list $line] || [llength $line] != 3 || [lindex $line 0] ne "state"
                 || ![string is double -strict [lindex $line 2]]} {
-            close $channel
             error "$path_leakage: not a leakage line: $line"
         }
         lappend leakage [lrange $line 1 2]
     }
-    close $channel
     if {[llength $leakage] != (1 << [llength $inputs])} {
         error "$path_leakage: [llength $leakage] states where [llength $inputs] inputs make [expr {1 << [llength $inputs]}]"
     }
@@ -418,13 +407,7 @@ proc liberty::library {corner_name output roots} {
     set corner [library::corner $corner_name]
     set lines [header $corner]
     foreach root $roots {
-        set path [file join $root cell.lib]
-        if {![file isfile $path]} {
-            error "cannot read $path: no such file"
-        }
-        set channel [open $path r]
-        lappend lines [string trimright [read $channel] \n]
-        close $channel
+        lappend lines [string trimright [library::read_text [file join $root cell.lib]] \n]
     }
     lappend lines "\}"
     char::write_file $output [join $lines \n]\n

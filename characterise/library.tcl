@@ -30,6 +30,17 @@ proc library::corner {name} {
     return [dict create name $name process $process temp $temp vdd [expr {$volts + [scan $hundredths %d] / 100.0}]]
 }
 
+# a whole file; a missing one is the caller's error
+proc library::read_text {path} {
+    if {![file isfile $path]} {
+        return -code error "cannot read $path: no such file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
 proc library::models {} {
     variable models
     if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {

@@ -3,16 +3,13 @@
 # point, time first. Every procedure raises an error when it cannot measure;
 # none returns a zero or a guess in place of a figure.
 
+source [file join [file dirname [info script]] library.tcl]
+
 namespace eval measure {}
 
 # returns a dict: names {time v(a) ...} and data {NAME {values ...}}
 proc measure::read_wrdata {path} {
-    if {![file isfile $path]} {
-        error "cannot read $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[llength $lines] < 3} {
         error "$path: fewer than two time points"

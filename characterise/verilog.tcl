@@ -19,12 +19,7 @@ proc operand {tree} {
 
 # specify delays in ns, as liberty.tcl writes them: {PIN OUTPUT RISE FALL} a line
 proc read_specify {path description} {
-    if {![file isfile $path]} {
-        error "cannot read $path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [library::read_text $path]
     set pins [dict get $description pins]
     set paths {}
     set number 0
