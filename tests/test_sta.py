@@ -117,6 +117,23 @@ def test_vectors_ripple_the_whole_chain():
         assert (chain.expected(start, case, 0), chain.expected(start, case, 1)) == (15, 16), (start, case)
 
 
+@pytest.mark.parametrize("name, process, temperature, vdd", [
+    ("tt_025C_1v80", "tt", 25, 1.8),
+    ("ss_100C_1v80", "ss", 100, 1.8),
+    ("ff_n40C_1v95", "ff", -40, 1.95),
+])
+def test_corner_names_as_the_kit_spells_them(name, process, temperature, vdd):
+    conditions = chain.corner(name)
+    assert (conditions["process"], conditions["temp"]) == (process, temperature)
+    assert conditions["vdd"] == pytest.approx(vdd, rel=0, abs=1e-12)
+
+
+@pytest.mark.parametrize("name", ["ff_n040C_1v95", "tt_25C_1v80"])
+def test_corner_names_the_kit_does_not_write_fail(name):
+    with pytest.raises(chain.ChainError, match="is not a corner name"):
+        chain.corner(name)
+
+
 def test_corner_of_no_kit_fails():
     with pytest.raises(chain.ChainError, match="nokit"):
         chain.corner("nokit")

@@ -34,11 +34,12 @@ class ChainError(Exception):
 # corners
 
 def corner(name):
-    found = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n?)(\d{3})C_(\d)v(\d{2})", name)
+    # the kit writes n40C below zero and 025C above it
+    found = re.fullmatch(r"(tt|ss|ff|sf|fs)_(n\d{2}|\d{3})C_(\d)v(\d{2})", name)
     if not found:
         raise ChainError(f"{name} is not a corner name such as tt_025C_1v80")
-    process, minus, temperature, volts, hundredths = found.groups()
-    temperature = -int(temperature) if minus else int(temperature)
+    process, degrees, volts, hundredths = found.groups()
+    temperature = -int(degrees[1:]) if degrees.startswith("n") else int(degrees)
     return {"name": name, "process": process, "temp": temperature, "vdd": int(volts) + int(hundredths) / 100}
 
 
