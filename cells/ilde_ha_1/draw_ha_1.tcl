@@ -1,9 +1,10 @@
-# draws cells/ilde_ha_1/ilde_ha_1.mag from the coordinates below; run from
-# the project root:
+# draws cells/ilde_ha_1/ilde_ha_1.mag (or OUT/ilde_ha_1.mag) from the
+# coordinates below; run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/ilde_ha_1/draw_ha_1.tcl
 # coordinates are in um, on the 0.005 um grid
 
 set cell ilde_ha_1
+if {[info exists env(OUT)]} { set folder $env(OUT) } else { set folder cells/$cell }
 set width 2.76
 set height 5.10
 
@@ -48,7 +49,8 @@ proc row_of {name} {
 tech unlock *
 units internal
 snap internal
-if {[file exists cells/$cell/$cell.mag]} { file delete cells/$cell/$cell.mag }
+file mkdir $folder
+if {[file exists $folder/$cell.mag]} { file delete $folder/$cell.mag }
 load $cell -silent
 cellname writeable $cell true
 
@@ -209,11 +211,11 @@ foreach {why places} $errors {
     puts "drc: $why ([llength $places])"
     foreach place $places { puts "  $place" }
 }
-save cells/$cell/$cell
+save $folder/$cell
 
 # magic 8.3 drops mask hints given through the property command, and a
 # fixed timestamp keeps the layout the same from run to run
-set path cells/$cell/$cell.mag
+set path $folder/$cell.mag
 set file [open $path r]
 set text [read $file]
 close $file

@@ -86,7 +86,22 @@ Cells contain no via and nothing above met1, because met2 and above belong to th
 
 Logic uses nfet_01v8 and pfet_01v8 at L = 0.15 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
 
-The static cells place their devices in one n row and one p row. ilde_ha_1 uses an n row from y = 0.60 to 1.25 um and a p row from y = 3.50 to 4.50 um. The li1 channel between them holds the internal nets on tracks that lie on the pin grid's rows.
+The static cells place two device rows in each well. Every gate column runs unbroken through the rows it drives, and its poly contact lies in a lane between rows, because a poly contact needs 0.19 um to n diffusion and 0.235 um to p diffusion and fits in no gap narrower than 0.595 um.
+
+ilde_ha_1 is 6 sites wide. Its four gate columns carry A, B, n1 (the nand2 output) and xn (the oai21 output) at x = 0.485, 0.965, 1.445 and 2.06 um. The inner rows hold the nand2 and the COUT inverter, and the outer rows the oai21 and the SUM inverter, so every row is one unbroken diffusion. The inner rows end after COUT, and the xn column passes beside them. All four poly contacts share the lane between the inner rows. Their 0.27 um poly pads need 0.21 um between them, which sets the column pitch of 0.48 um.
+
+| row or lane | y (um) | holds |
+|---|---|---|
+| n row, outer | 0.235 to 0.885 | x2, NOA, xn, NOB, x2, NO, VGND, NS, SUM |
+| li1 lane | 0.255 to 0.425 | x2, joining its two contacts under the row |
+| li1 lane | 1.015 to 1.185 | VGND of the inner n row |
+| n row, inner | 1.315 to 1.965 | n1, NA, x1, NB, VGND, NC, COUT |
+| li1 lane | 2.155 to 2.325 | poly contacts, A and B pins |
+| p row, inner | 2.56 to 3.56 | VPWR, PA, n1, PB, VPWR, PC, COUT |
+| li1 lanes | 3.12 to 3.29, 3.46 to 3.63 | VPWR of the inner p row, xn |
+| p row, outer | 3.865 to 4.865 | VPWR, POA, x3, POB, xn, PO, VPWR, PS, SUM |
+
+n1 and xn each cross a row on met1. n1 joins the inner n row's left contact, the inner p row's n1 contact and the n1 poly contact. xn runs over the outer n row from its contact there to the li1 stripe beside the inner rows. The layout is written by cells/ilde_ha_1/draw_ha_1.tcl, which Magic runs from the project root.
 
 ilde_fa_1 uses two device rows in each well, all 0.42 um wide, with the carry stage and its inverter in the outer rows and the sum stage and its inverter in the inner rows. The inner rows hold eight gates and the outer rows six, so the two end columns pass beside the outer rows and every gate column runs unbroken through the rows it drives.
 
