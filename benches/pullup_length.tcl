@@ -59,7 +59,7 @@ proc pullup_length::device_folder {} {
     return [file join $runs devices]
 }
 
-proc pullup_length::description {} {
+proc pullup_length::cell_description {} {
     variable description_path
     return [description::read $description_path]
 }
@@ -347,7 +347,7 @@ proc pullup_length::run_length {corner_name length} {
     variable schematic
     variable cell
     set begun [clock milliseconds]
-    set description [description]
+    set description [cell_description]
     set corner [library::corner $corner_name]
     set vdd [dict get $corner vdd]
     set folder [length_folder $corner_name $length]
@@ -355,8 +355,8 @@ proc pullup_length::run_length {corner_name length} {
     char::spiceinit $folder
     set netlist [file join $folder $cell.cdl]
     set text [schematic_at [library::read_text $schematic] $length]
-    set source [string range $schematic [string length $root/] end]
-    char::write_file $netlist "* written by benches/pullup_length.tcl: $source with pull-ups at l=$length\n$text"
+    set origin [string range $schematic [string length $root/] end]
+    char::write_file $netlist "* written by benches/pullup_length.tcl: $origin with pull-ups at l=$length\n$text"
     char::write_file [file join $folder deck.sp] [cell_deck $description $netlist $corner $length]
     set events [events $description]
     char::simulate $folder [lmap event $events { dict get $event file }]
@@ -427,7 +427,7 @@ proc pullup_length::stored_cell {path} {
             dict set leakage [dict get $value gmin] $value
         }
     }
-    set expected [llength [events [description]]]
+    set expected [llength [events [cell_description]]]
     if {[llength $runs] != $expected} {
         error "$path: [llength $runs] runs, not $expected"
     }
@@ -555,6 +555,11 @@ proc pullup_length::percent {share} {
     return $text
 }
 
+proc pullup_length::change {share} {
+    set words [expr {$share < 0 ? "falls" : "rises"}]
+    return "$words by [format %.1f [expr {abs(100 * $share)}]]%"
+}
+
 proc pullup_length::state_name {state} {
     set words {}
     dict for {pin value} $state { lappend words $pin=$value }
@@ -612,7 +617,7 @@ proc pullup_length::device_section {devices} {
     foreach gmin $gmins { lappend header "off, gmin $gmin S (pA)" }
     lappend header "on (uA)"
     lappend lines {*}[table $header [device_rows $devices]]
-    lappend lines "" "ngspice places gmin across every junction, so an off device at the default of $default_gmin S carries another [significant [expr {$default_gmin * [dict get $corner vdd] * 1e12}]] pA through its drain junction. That is most of what an off nfet_01v8 or pfet_01v8_hvt appears to leak at the default. The figures at $low S are the devices' own, and the choice below rests on them."
+    lappend lines "" "ngspice places a conductance of gmin across every junction, so an off device at the default of $default_gmin S carries another [significant [expr {$default_gmin * [dict get $corner vdd] * 1e12}]] pA through its drain junction. That is most of what an off nfet_01v8 or pfet_01v8_hvt appears to leak at the default. The figures at $low S are the devices' own, and the choice below rests on them."
     return $lines
 }
 
@@ -724,7 +729,7 @@ proc pullup_length::check_section {devices results} {
     set vdd [dict get [library::corner $device_corner] vdd]
     set limit [expr {round(100 * $check_tolerance)}]
     set lines [list "## Hand check of the leakage" ""]
-    lappend lines "In state [state_name $check_state] at $device_corner the leakage flows through the off devices that have the full supply across them: [join $check_devices {, }]. The other off devices have both terminals at one rail. The sum of their off currents, each taken from the 1 um device of its model and length and scaled by its width, must lie within $limit% of the cell's supply current in that state."
+    lappend lines "In state [state_name $check_state] at $device_corner the leakage flows through the off devices that have the full supply across them: [join $check_devices {, }]. The other off devices have no voltage across them. The sum of their off currents, each taken from the 1 um device of its model and length and scaled by its width, must lie within $limit% of the cell's supply current in that state."
     lappend lines ""
     set rows {}
     set failures {}
@@ -769,7 +774,7 @@ proc pullup_length::choice_section {devices summaries} {
     set base [dict get $summaries $corner $reference]
     set off [dict get [device_at $devices $pullup $chosen $low] off]
     set nfet [dict get [device_at $devices $pulldown $reference $low] off]
-    lappend lines "The pull-ups of the static cells are to be drawn at L = $chosen um, $rule. A pull-up there leaks [significant [expr {$off * 1e12}]] pA a um, still [significant [expr {$off / $nfet}]] times as much as [short $pulldown] at $reference um, so the pull-ups remain the larger part of a static cell's leakage. At $corner $cell then leaks [significant [expr {[dict get $figures leakage $low] * 1e12}]] pW in the mean of its states, [percent [relative [dict get $figures leakage $low] [dict get $base leakage $low]]] against L = $reference um, for [percent [relative [dict get $figures worst delay] [dict get $base worst delay]]] worst delay and [percent [relative [dict get $figures energy] [dict get $base energy]]] energy per input change."
+    lappend lines "The pull-ups of the static cells are to be drawn at L = $chosen um, $rule. A pull-up there leaks [significant [expr {$off * 1e12}]] pA a um, still [significant [expr {$off / $nfet}]] times as much as [short $pulldown] at $reference um, so the pull-ups remain the larger part of a static cell's leakage. At $corner $cell then leaks [significant [expr {[dict get $figures leakage $low] * 1e12}]] pW in the mean of its states against [significant [expr {[dict get $base leakage $low] * 1e12}]] pW at L = $reference um, while its worst delay [change [relative [dict get $figures worst delay] [dict get $base worst delay]]] and its energy per input change [change [relative [dict get $figures energy] [dict get $base energy]]]."
     return $lines
 }
 

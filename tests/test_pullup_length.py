@@ -120,7 +120,7 @@ def test_device_deck_measures_at_both_gmins():
 
 
 def test_events_of_the_half_adder():
-    events = value("join [lmap e [pullup_length::events [pullup_length::description]] "
+    events = value("join [lmap e [pullup_length::events [pullup_length::cell_description]] "
                    "{list [dict get $e file] [dict get $e pin] [dict get $e edge] [dict get $e state] "
                    "[dict get $e slew] [dict get $e load]}] \\n").splitlines()
     assert events == [
@@ -132,7 +132,7 @@ def test_events_of_the_half_adder():
 
 
 def cell_deck():
-    return value(f"pullup_length::cell_deck [pullup_length::description] {{{SCHEMATIC}}} "
+    return value(f"pullup_length::cell_deck [pullup_length::cell_description] {{{SCHEMATIC}}} "
                  "[library::corner ss_100C_1v80] 0.17").splitlines()
 
 
@@ -226,8 +226,8 @@ def test_leakage_log_with_fewer_states_than_asked_fails():
 # stored waveforms
 
 def measured(folder, first, last, script):
-    return value(f"set r [pullup_length::measure_runs [pullup_length::description] {case('runs', folder)} "
-                 f"[lrange [pullup_length::events [pullup_length::description]] {first} {last}] {VDD}]\n"
+    return value(f"set r [pullup_length::measure_runs [pullup_length::cell_description] {case('runs', folder)} "
+                 f"[lrange [pullup_length::events [pullup_length::cell_description]] {first} {last}] {VDD}]\n"
                  f"{script}")
 
 
@@ -253,14 +253,14 @@ def test_run_with_two_outputs():
 
 
 def test_missing_run_fails():
-    fails(f"pullup_length::measure_runs [pullup_length::description] {case('runs', 'good')} "
-          f"[lrange [pullup_length::events [pullup_length::description]] 0 2] {VDD}",
+    fails(f"pullup_length::measure_runs [pullup_length::cell_description] {case('runs', 'good')} "
+          f"[lrange [pullup_length::events [pullup_length::cell_description]] 0 2] {VDD}",
           "read_wrdata", "run_0003.txt: no such file")
 
 
 def test_garbled_run_fails():
-    fails(f"pullup_length::measure_runs [pullup_length::description] {case('runs', 'garbled')} "
-          f"[lrange [pullup_length::events [pullup_length::description]] 0 0] {VDD}",
+    fails(f"pullup_length::measure_runs [pullup_length::cell_description] {case('runs', 'garbled')} "
+          f"[lrange [pullup_length::events [pullup_length::cell_description]] 0 0] {VDD}",
           "read_wrdata", "'1.8.0000000e+00' is not a number")
 
 
@@ -310,6 +310,11 @@ def test_three_significant_figures(value_in, text):
 @pytest.mark.parametrize("share, text", [(0.2034, "+20.3%"), (-0.989, "-98.9%"), (-0.0004, "0.0%"), (0.0004, "0.0%")])
 def test_percent(share, text):
     assert value(f"pullup_length::percent {share}") == text
+
+
+@pytest.mark.parametrize("share, text", [(0.203, "rises by 20.3%"), (-0.989, "falls by 98.9%")])
+def test_change_in_words(share, text):
+    assert value(f"pullup_length::change {share}") == text
 
 
 def device(model, length, gmin, off, width=1, on=1e-4):
@@ -390,13 +395,13 @@ def cell_results(delays, energies, powers, runs=8):
     return "\n".join(lines) + "\n"
 
 
-def device_results(offs=OFFS):
+def device_results(hvt=1.5):
     lines = ["# written by benches/pullup_length.tcl from a test"]
-    for length, off in offs.items():
+    for length, off in OFFS.items():
         for gmin, shunt in (("1e-12", SHUNT), ("1e-15", 0)):
             lines.append(f"device {device(PFET, length, gmin, (off + shunt) * PA, on=150e-6)}")
     for gmin, shunt in (("1e-12", SHUNT), ("1e-15", 0)):
-        lines.append(f"device {device(HVT, '0.15', gmin, (1.5 + shunt) * PA, on=130e-6)}")
+        lines.append(f"device {device(HVT, '0.15', gmin, (hvt + shunt) * PA, on=130e-6)}")
     for gmin, shunt in (("1e-12", SHUNT), ("1e-15", 0)):
         lines.append(f"device {device(NFET, '0.15', gmin, (0.2 + shunt) * PA, on=470e-6)}")
     return "\n".join(lines) + "\n"
@@ -407,10 +412,10 @@ def hand(length, shunt=0.0):
     return 3 * (OFFS[length] + shunt) + 2 * 0.65 * (0.2 + shunt)
 
 
-def study(tmp_path, miss=0.0, slow_run=7, runs=8):
+def study(tmp_path, miss=0.0, slow_run=7, runs=8, hvt=1.5):
     root = tmp_path / "runs"
     (root / "devices").mkdir(parents=True)
-    (root / "devices" / "results.tcl").write_text(device_results())
+    (root / "devices" / "results.tcl").write_text(device_results(hvt))
     for corner, scale in (("tt_025C_1v80", 1.0), ("ss_100C_1v80", 1.2)):
         for step, length in enumerate(OFFS):
             folder = root / corner / f"L{length}"
@@ -469,6 +474,14 @@ def test_report_device_table_and_choice(tmp_path):
     assert rows(text, "nfet_01v8")[0] == ["nfet_01v8", "1/0.15", "2.00", "0.200", "470"]
     assert "drawn at L = 0.18 um" in text
     assert "15.0 times as much as nfet_01v8" in text
+    assert "its worst delay rises by 20.0% and its energy per input change rises by 22.2%" in text
+
+
+def test_report_when_no_length_meets_the_rule(tmp_path):
+    # 3 pA at 0.18 um is just past three times 0.999 pA
+    result, out = report(tmp_path, hvt=0.999)
+    assert result.returncode == 0, output(result)
+    assert "No studied length meets the rule" in out.read_text()
 
 
 @pytest.mark.parametrize("slow_run", [0, 7])
