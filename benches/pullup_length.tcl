@@ -28,8 +28,8 @@ namespace eval pullup_length {
     # grid point (2, 2): 53 ps and 3.4 fF
     variable point {2 2}
     # ngspice puts gmin across every junction, 1.8 pA at a reverse bias of
-    # 1.8 V, which is as much as an off nfet itself leaks. Leakage is
-    # measured at ngspice's default, as the characteriser runs, and at 1e-15 S.
+    # 1.8 V, several times what an off nfet itself leaks. Leakage is measured
+    # at ngspice's default, as the characteriser runs, and at 1e-15 S.
     variable gmins {1e-12 1e-15}
     variable default_gmin 1e-12
     # off devices that carry the leakage of state A=1, B=1, each with the
@@ -174,7 +174,9 @@ proc pullup_length::device_deck {corner} {
 }
 
 # the drain currents of every device from the log, as magnitudes in A:
-# {DEVICE... gmin GMIN off OFF on ON} in the order of devices and gmins
+# {DEVICE... gmin GMIN off OFF on ON} in the order of devices and gmins.
+# ngspice counts a current positive into the drain source's + node, which a
+# pfet's drain current enters and an nfet's leaves.
 proc pullup_length::read_devices {log} {
     variable devices
     variable gmins
@@ -191,7 +193,7 @@ proc pullup_length::read_devices {log} {
         if {[dict exists $found $index $gmin]} {
             error "$log:$number: a second line of device $index at gmin $gmin"
         }
-        dict set found $index $gmin [list [expr {abs($off)}] [expr {abs($on)}]]
+        dict set found $index $gmin [list $off $on]
     }
     set result {}
     set index 0
@@ -202,7 +204,11 @@ proc pullup_length::read_devices {log} {
                 error "$log: no currents of device $index ([device_name $device]) at gmin $gmin"
             }
             lassign [dict get $found $index $gmin] off on
-            lappend result [dict merge $device [dict create gmin $gmin off $off on $on]]
+            set sign [expr {[polarity [dict get $device model]] eq "p" ? 1 : -1}]
+            if {$sign * $off <= 0 || $sign * $on <= 0} {
+                error "$log: device $index ([device_name $device]) at gmin $gmin has currents $off and $on, of the wrong sign"
+            }
+            lappend result [dict merge $device [dict create gmin $gmin off [expr {abs($off)}] on [expr {abs($on)}]]]
         }
     }
     return $result
@@ -311,6 +317,9 @@ proc pullup_length::read_leakage {log vdd states} {
         for {set code 0} {$code < $states} {incr code} {
             if {![dict exists $found $gmin $code]} {
                 error "$log: no leakage of state $code at gmin $gmin"
+            }
+            if {[dict get $found $gmin $code] <= 0} {
+                error "$log: the supply takes power in state $code at gmin $gmin"
             }
             dict lappend result $gmin [dict get $found $gmin $code]
         }

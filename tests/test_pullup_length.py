@@ -189,6 +189,7 @@ def test_device_currents_are_magnitudes():
     ("devices_cut.log", "read_devices", "not a device line: device 3 1e-15 1.21029E-11"),
     ("devices_nan.log", "read_devices", "not a device line: device 5 1e-12 nan"),
     ("devices_twice.log", "read_devices", "a second line of device 2 at gmin 1e-12"),
+    ("devices_sign.log", "read_devices", "device 6 (nfet_01v8 1/0.15) at gmin 1e-15 has currents 2.17316E-13"),
     ("devices_error.log", "check_log", "Error: no such vector"),
     ("absent.log", "check_log", "no such file"),
 ])
@@ -212,6 +213,7 @@ def test_leakage_of_every_state_at_both_gmins():
 @pytest.mark.parametrize("log, procedure, message", [
     ("leakage_missing.log", "read_leakage", "no leakage of state 2 at gmin 1e-15"),
     ("leakage_garbled.log", "read_leakage", "not a leakage line: leakage 1e-12 1 -1.84.182E-11"),
+    ("leakage_sign.log", "read_leakage", "the supply takes power in state 3 at gmin 1e-15"),
     ("absent.log", "check_log", "no such file"),
 ])
 def test_bad_leakage_log_fails(log, procedure, message):

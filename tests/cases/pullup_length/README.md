@@ -9,6 +9,6 @@ These files stand in for what benches/pullup_length.tcl reads, so that tests/tes
 | runs/good | run_0001.txt and run_0002.txt of the cell deck (A rises with B low and with B high) |
 | runs/garbled | run_0001.txt with a field that is not a number |
 
-The two good logs are the bench's own output from the run on commit 80c78aa. Each damaged log differs from its good one in exactly one line, which its name describes: a line missing, cut short, holding nan, given twice or followed by an ngspice error.
+The two good logs are what ngspice printed for the bench's device deck and for its cell deck at tt_025C_1v80 and L = 0.18 um. Each damaged log differs from its good one in exactly one line, which its name describes: a line missing, cut short, holding nan, given twice, with a current of the wrong sign or followed by an ngspice error.
 
 The waveforms in runs are straight between their points, so the delays, transitions and energies that the tests expect can be worked out by hand from neighbouring rows. In run_0001.txt A crosses half supply at 100 ps and SUM rises from 150 to 200 ps, while the supply draws a triangle of 200 uA peak over 100 ps above 1 nA. In run_0002.txt SUM falls from 120 to 160 ps and COUT rises from 150 to 250 ps, with a triangle of 300 uA over 200 ps above 2 nA.
