@@ -84,7 +84,11 @@ Cells contain no via and nothing above met1, because met2 and above belong to th
 
 ## Devices
 
-Logic uses nfet_01v8 and pfet_01v8 at L = 0.15 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
+Logic uses nfet_01v8 at L = 0.15 um and pfet_01v8 at L = 0.18 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide.
+
+Every pull-up of a static cell is 0.18 um long. A 1 um pfet_01v8 at tt and 25 C leaks 280 pA at L = 0.15 um and 3.1 pA at 0.18 um, against 1.5 pA for the kit's pfet_01v8_hvt at 0.15 um, and its on-current falls from 183 to 146 uA. On the schematic of ilde_ha_1 at tt the longer pull-ups cut the mean leakage from 1315 to 15 pW for 20% more worst delay (139 to 168 ps) and 5% more energy per input change. At 0.17 um the cell still leaks 58 pW, and 0.18 um is the shortest length studied at which a pull-up leaks less than three times the hvt device. The figures are from reports/pullup_length.md, where ngspice's gmin is set to 1e-15 S so that it does not hide the devices' own leakage.
+
+Contacted gates in a p row are therefore at least 0.45 um apart (0.18 um of gate, 0.05 um to the licon on each side, licon.11a), against 0.42 um in an n row. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
 
 The static cells place two device rows in each well. Every gate column runs unbroken through the rows it drives, and its poly contact lies in a lane between rows, because a poly contact needs 0.19 um to n diffusion and 0.235 um to p diffusion and fits in no gap narrower than 0.595 um.
 
