@@ -7,260 +7,266 @@ rect -38 476 866 1058
 << pwell >>
 rect 29 34 63 68
 << scnmos >>
-rect 86 324 116 408
-rect 184 324 214 408
-rect 270 324 300 408
-rect 356 324 386 408
-rect 442 324 472 408
-rect 528 324 558 408
-rect 614 324 644 408
-rect 712 324 742 408
-rect 184 78 214 162
-rect 270 78 300 162
-rect 356 78 386 162
-rect 442 78 472 162
-rect 528 78 558 162
-rect 614 78 644 162
+rect 84 324 114 408
+rect 174 324 204 408
+rect 264 324 294 408
+rect 354 324 384 408
+rect 444 324 474 408
+rect 534 324 564 408
+rect 624 324 654 408
+rect 714 324 744 408
+rect 174 78 204 162
+rect 264 78 294 162
+rect 354 78 384 162
+rect 444 78 474 162
+rect 534 78 564 162
+rect 624 78 654 162
 << scpmos >>
-rect 184 875 214 959
-rect 270 875 300 959
-rect 356 875 386 959
-rect 442 875 472 959
-rect 528 875 558 959
-rect 614 875 644 959
-rect 86 527 116 611
-rect 184 527 214 611
-rect 270 527 300 611
-rect 356 527 386 611
-rect 442 527 472 611
-rect 528 527 558 611
-rect 614 527 644 611
-rect 712 527 742 611
+rect 171 875 207 959
+rect 261 875 297 959
+rect 351 875 387 959
+rect 441 875 477 959
+rect 531 875 567 959
+rect 621 875 657 959
+rect 81 527 117 611
+rect 171 527 207 611
+rect 261 527 297 611
+rect 351 527 387 611
+rect 441 527 477 611
+rect 531 527 567 611
+rect 621 527 657 611
+rect 711 527 747 611
 << ndiff >>
-rect 33 383 86 408
-rect 33 349 41 383
-rect 75 349 86 383
-rect 33 324 86 349
-rect 116 324 184 408
-rect 214 324 270 408
-rect 300 383 356 408
-rect 300 349 311 383
-rect 345 349 356 383
-rect 300 324 356 349
-rect 386 383 442 408
-rect 386 349 397 383
-rect 431 349 442 383
-rect 386 324 442 349
-rect 472 383 528 408
-rect 472 349 483 383
-rect 517 349 528 383
-rect 472 324 528 349
-rect 558 383 614 408
-rect 558 349 569 383
-rect 603 349 614 383
-rect 558 324 614 349
-rect 644 383 712 408
-rect 644 349 655 383
-rect 689 349 712 383
-rect 644 324 712 349
-rect 742 383 795 408
-rect 742 349 753 383
-rect 787 349 795 383
-rect 742 324 795 349
-rect 131 134 184 162
-rect 131 100 139 134
-rect 173 100 184 134
-rect 131 78 184 100
-rect 214 134 270 162
-rect 214 100 225 134
-rect 259 100 270 134
-rect 214 78 270 100
-rect 300 134 356 162
-rect 300 100 311 134
-rect 345 100 356 134
-rect 300 78 356 100
-rect 386 134 442 162
-rect 386 100 397 134
-rect 431 100 442 134
-rect 386 78 442 100
-rect 472 78 528 162
-rect 558 134 614 162
-rect 558 100 569 134
-rect 603 100 614 134
-rect 558 78 614 100
-rect 644 134 697 162
-rect 644 100 655 134
-rect 689 100 697 134
-rect 644 78 697 100
+rect 29 383 84 408
+rect 29 349 37 383
+rect 71 349 84 383
+rect 29 324 84 349
+rect 114 324 174 408
+rect 204 324 264 408
+rect 294 383 354 408
+rect 294 349 307 383
+rect 341 349 354 383
+rect 294 324 354 349
+rect 384 383 444 408
+rect 384 349 397 383
+rect 431 349 444 383
+rect 384 324 444 349
+rect 474 383 534 408
+rect 474 349 487 383
+rect 521 349 534 383
+rect 474 324 534 349
+rect 564 383 624 408
+rect 564 349 577 383
+rect 611 349 624 383
+rect 564 324 624 349
+rect 654 383 714 408
+rect 654 349 667 383
+rect 701 349 714 383
+rect 654 324 714 349
+rect 744 383 799 408
+rect 744 349 757 383
+rect 791 349 799 383
+rect 744 324 799 349
+rect 119 134 174 162
+rect 119 100 127 134
+rect 161 100 174 134
+rect 119 78 174 100
+rect 204 134 264 162
+rect 204 100 217 134
+rect 251 100 264 134
+rect 204 78 264 100
+rect 294 134 354 162
+rect 294 100 307 134
+rect 341 100 354 134
+rect 294 78 354 100
+rect 384 134 444 162
+rect 384 100 397 134
+rect 431 100 444 134
+rect 384 78 444 100
+rect 474 78 534 162
+rect 564 134 624 162
+rect 564 100 577 134
+rect 611 100 624 134
+rect 564 78 624 100
+rect 654 134 709 162
+rect 654 100 667 134
+rect 701 100 709 134
+rect 654 78 709 100
 << pdiff >>
-rect 131 934 184 959
-rect 131 900 139 934
-rect 173 900 184 934
-rect 131 875 184 900
-rect 214 934 270 959
-rect 214 900 225 934
-rect 259 900 270 934
-rect 214 875 270 900
-rect 300 934 356 959
-rect 300 900 311 934
-rect 345 900 356 934
-rect 300 875 356 900
-rect 386 934 442 959
-rect 386 900 397 934
-rect 431 900 442 934
-rect 386 875 442 900
-rect 472 875 528 959
-rect 558 934 614 959
-rect 558 900 569 934
-rect 603 900 614 934
-rect 558 875 614 900
-rect 644 934 697 959
-rect 644 900 655 934
-rect 689 900 697 934
-rect 644 875 697 900
-rect 33 586 86 611
-rect 33 552 41 586
-rect 75 552 86 586
-rect 33 527 86 552
-rect 116 527 184 611
-rect 214 527 270 611
-rect 300 586 356 611
-rect 300 552 311 586
-rect 345 552 356 586
-rect 300 527 356 552
-rect 386 586 442 611
-rect 386 552 397 586
-rect 431 552 442 586
-rect 386 527 442 552
-rect 472 586 528 611
-rect 472 552 483 586
-rect 517 552 528 586
-rect 472 527 528 552
-rect 558 586 614 611
-rect 558 552 569 586
-rect 603 552 614 586
-rect 558 527 614 552
-rect 644 586 712 611
-rect 644 552 655 586
-rect 689 552 712 586
-rect 644 527 712 552
-rect 742 586 795 611
-rect 742 552 753 586
-rect 787 552 795 586
-rect 742 527 795 552
+rect 119 934 171 959
+rect 119 900 127 934
+rect 161 900 171 934
+rect 119 875 171 900
+rect 207 934 261 959
+rect 207 900 217 934
+rect 251 900 261 934
+rect 207 875 261 900
+rect 297 934 351 959
+rect 297 900 307 934
+rect 341 900 351 934
+rect 297 875 351 900
+rect 387 934 441 959
+rect 387 900 397 934
+rect 431 900 441 934
+rect 387 875 441 900
+rect 477 875 531 959
+rect 567 934 621 959
+rect 567 900 577 934
+rect 611 900 621 934
+rect 567 875 621 900
+rect 657 934 709 959
+rect 657 900 667 934
+rect 701 900 709 934
+rect 657 875 709 900
+rect 29 586 81 611
+rect 29 552 37 586
+rect 71 552 81 586
+rect 29 527 81 552
+rect 117 527 171 611
+rect 207 527 261 611
+rect 297 586 351 611
+rect 297 552 307 586
+rect 341 552 351 586
+rect 297 527 351 552
+rect 387 586 441 611
+rect 387 552 397 586
+rect 431 552 441 586
+rect 387 527 441 552
+rect 477 586 531 611
+rect 477 552 487 586
+rect 521 552 531 586
+rect 477 527 531 552
+rect 567 586 621 611
+rect 567 552 577 586
+rect 611 552 621 586
+rect 567 527 621 552
+rect 657 586 711 611
+rect 657 552 667 586
+rect 701 552 711 586
+rect 657 527 711 552
+rect 747 586 799 611
+rect 747 552 757 586
+rect 791 552 799 586
+rect 747 527 799 552
 << ndiffc >>
-rect 41 349 75 383
-rect 311 349 345 383
+rect 37 349 71 383
+rect 307 349 341 383
 rect 397 349 431 383
-rect 483 349 517 383
-rect 569 349 603 383
-rect 655 349 689 383
-rect 753 349 787 383
-rect 139 100 173 134
-rect 225 100 259 134
-rect 311 100 345 134
+rect 487 349 521 383
+rect 577 349 611 383
+rect 667 349 701 383
+rect 757 349 791 383
+rect 127 100 161 134
+rect 217 100 251 134
+rect 307 100 341 134
 rect 397 100 431 134
-rect 569 100 603 134
-rect 655 100 689 134
+rect 577 100 611 134
+rect 667 100 701 134
 << pdiffc >>
-rect 139 900 173 934
-rect 225 900 259 934
-rect 311 900 345 934
+rect 127 900 161 934
+rect 217 900 251 934
+rect 307 900 341 934
 rect 397 900 431 934
-rect 569 900 603 934
-rect 655 900 689 934
-rect 41 552 75 586
-rect 311 552 345 586
+rect 577 900 611 934
+rect 667 900 701 934
+rect 37 552 71 586
+rect 307 552 341 586
 rect 397 552 431 586
-rect 483 552 517 586
-rect 569 552 603 586
-rect 655 552 689 586
-rect 753 552 787 586
+rect 487 552 521 586
+rect 577 552 611 586
+rect 667 552 701 586
+rect 757 552 791 586
 << poly >>
-rect 184 959 214 985
-rect 270 959 300 985
-rect 356 959 386 985
-rect 442 959 472 985
-rect 528 959 558 985
-rect 614 959 644 985
-rect 86 611 116 637
-rect 184 611 214 875
-rect 270 844 300 875
-rect 258 828 312 844
-rect 258 794 268 828
-rect 302 794 312 828
-rect 258 778 312 794
-rect 270 611 300 778
-rect 356 708 386 875
-rect 442 844 472 875
-rect 430 828 484 844
-rect 430 794 440 828
-rect 474 794 484 828
-rect 430 778 484 794
-rect 344 692 398 708
-rect 344 658 354 692
-rect 388 658 398 692
-rect 344 642 398 658
-rect 356 611 386 642
-rect 442 611 472 778
-rect 528 708 558 875
-rect 516 692 570 708
-rect 516 658 526 692
-rect 560 658 570 692
-rect 516 642 570 658
-rect 528 611 558 642
-rect 614 611 644 875
-rect 712 611 742 637
-rect 86 496 116 527
-rect 74 480 128 496
-rect 74 446 84 480
-rect 118 446 128 480
-rect 74 430 128 446
-rect 86 408 116 430
-rect 184 408 214 527
-rect 270 408 300 527
-rect 356 408 386 527
-rect 442 408 472 527
-rect 528 408 558 527
-rect 614 496 644 527
-rect 602 480 656 496
-rect 602 446 612 480
-rect 646 446 656 480
-rect 602 430 656 446
-rect 614 408 644 430
-rect 712 408 742 527
-rect 86 298 116 324
-rect 184 302 214 324
-rect 172 286 226 302
-rect 172 252 182 286
-rect 216 252 226 286
-rect 172 236 226 252
-rect 184 162 214 236
-rect 270 162 300 324
-rect 356 162 386 324
-rect 442 162 472 324
-rect 528 162 558 324
-rect 614 162 644 324
-rect 712 302 742 324
-rect 700 286 754 302
-rect 700 252 710 286
-rect 744 252 754 286
-rect 700 236 754 252
-rect 184 52 214 78
-rect 270 52 300 78
-rect 356 52 386 78
-rect 442 52 472 78
-rect 528 52 558 78
-rect 614 52 644 78
+rect 171 959 207 985
+rect 261 959 297 985
+rect 351 959 387 985
+rect 441 959 477 985
+rect 531 959 567 985
+rect 621 959 657 985
+rect 81 611 117 637
+rect 171 611 207 875
+rect 261 844 297 875
+rect 252 828 306 844
+rect 252 794 262 828
+rect 296 794 306 828
+rect 252 778 306 794
+rect 261 611 297 778
+rect 351 708 387 875
+rect 441 844 477 875
+rect 432 828 486 844
+rect 432 794 442 828
+rect 476 794 486 828
+rect 432 778 486 794
+rect 342 692 396 708
+rect 342 658 352 692
+rect 386 658 396 692
+rect 342 642 396 658
+rect 351 611 387 642
+rect 441 611 477 778
+rect 531 708 567 875
+rect 522 692 576 708
+rect 522 658 532 692
+rect 566 658 576 692
+rect 522 642 576 658
+rect 531 611 567 642
+rect 621 611 657 875
+rect 711 611 747 637
+rect 81 496 117 527
+rect 72 480 126 496
+rect 72 446 82 480
+rect 116 446 126 480
+rect 171 476 207 527
+rect 261 476 297 527
+rect 351 476 387 527
+rect 441 476 477 527
+rect 531 476 567 527
+rect 621 496 657 527
+rect 612 480 666 496
+rect 72 430 126 446
+rect 84 408 114 430
+rect 174 408 204 476
+rect 264 408 294 476
+rect 354 408 384 476
+rect 444 408 474 476
+rect 534 408 564 476
+rect 612 446 622 480
+rect 656 446 666 480
+rect 711 476 747 527
+rect 612 430 666 446
+rect 624 408 654 430
+rect 714 408 744 476
+rect 84 298 114 324
+rect 174 302 204 324
+rect 162 286 216 302
+rect 162 252 172 286
+rect 206 252 216 286
+rect 162 236 216 252
+rect 174 162 204 236
+rect 264 162 294 324
+rect 354 162 384 324
+rect 444 162 474 324
+rect 534 162 564 324
+rect 624 162 654 324
+rect 714 302 744 324
+rect 702 286 756 302
+rect 702 252 712 286
+rect 746 252 756 286
+rect 702 236 756 252
+rect 174 52 204 78
+rect 264 52 294 78
+rect 354 52 384 78
+rect 444 52 474 78
+rect 534 52 564 78
+rect 624 52 654 78
 << polycont >>
-rect 268 794 302 828
-rect 440 794 474 828
-rect 354 658 388 692
-rect 526 658 560 692
-rect 84 446 118 480
-rect 612 446 646 480
-rect 182 252 216 286
-rect 710 252 744 286
+rect 262 794 296 828
+rect 442 794 476 828
+rect 352 658 386 692
+rect 532 658 566 692
+rect 82 446 116 480
+rect 622 446 656 480
+rect 172 252 206 286
+rect 712 252 746 286
 << locali >>
 rect 0 1003 29 1037
 rect 63 1003 121 1037
@@ -272,82 +278,82 @@ rect 523 1003 581 1037
 rect 615 1003 673 1037
 rect 707 1003 765 1037
 rect 799 1003 828 1037
-rect 41 586 75 1003
-rect 139 934 173 950
-rect 225 934 259 1003
-rect 225 884 259 900
-rect 311 934 345 950
+rect 37 586 71 1003
+rect 127 934 161 950
+rect 217 934 251 1003
+rect 217 884 251 900
+rect 307 934 341 950
 rect 397 934 431 950
-rect 569 934 603 1003
-rect 225 794 268 828
-rect 302 794 318 828
-rect 424 794 440 828
-rect 474 794 483 828
-rect 225 760 259 794
-rect 483 726 517 794
-rect 569 760 603 900
-rect 655 934 691 950
-rect 689 900 691 934
-rect 655 828 691 900
-rect 655 794 710 828
-rect 569 726 689 760
-rect 139 658 354 692
-rect 388 658 404 692
-rect 517 658 526 692
-rect 560 658 576 692
-rect 139 602 173 658
-rect 41 536 75 552
-rect 137 480 173 602
-rect 311 586 345 602
-rect 68 446 84 480
-rect 118 446 173 480
-rect 41 383 75 399
-rect 41 17 75 349
-rect 225 286 259 446
-rect 166 252 182 286
-rect 216 252 259 286
-rect 311 383 345 552
+rect 577 934 611 1003
+rect 217 794 262 828
+rect 296 794 312 828
+rect 426 794 442 828
+rect 476 794 487 828
+rect 217 760 251 794
+rect 487 726 521 794
+rect 577 760 611 900
+rect 667 934 703 950
+rect 701 900 703 934
+rect 667 828 703 900
+rect 667 794 712 828
+rect 577 726 701 760
+rect 133 658 352 692
+rect 386 658 402 692
+rect 521 658 532 692
+rect 566 658 582 692
+rect 133 602 167 658
+rect 37 536 71 552
+rect 131 480 167 602
+rect 307 586 341 602
+rect 66 446 82 480
+rect 116 446 167 480
+rect 37 383 71 399
+rect 37 17 71 349
+rect 217 286 251 446
+rect 156 252 172 286
+rect 206 252 251 286
+rect 307 383 341 552
 rect 397 586 431 602
 rect 397 536 431 552
-rect 483 586 517 602
-rect 311 286 345 349
+rect 487 586 521 602
+rect 307 286 341 349
 rect 397 383 431 399
 rect 397 286 431 349
-rect 483 383 517 552
-rect 569 586 603 602
-rect 569 536 603 552
-rect 655 586 689 726
-rect 655 536 689 552
-rect 753 586 787 602
-rect 603 446 612 480
-rect 646 446 662 480
-rect 483 333 517 349
-rect 569 383 603 399
-rect 569 286 603 349
-rect 655 383 689 399
-rect 655 333 689 349
-rect 753 383 787 552
-rect 753 333 787 349
-rect 397 252 603 286
-rect 689 252 710 286
-rect 744 252 760 286
-rect 139 184 345 218
-rect 474 184 517 218
-rect 139 134 173 184
-rect 139 84 173 100
-rect 225 134 259 150
-rect 225 17 259 100
-rect 311 134 345 184
-rect 311 84 345 100
+rect 487 383 521 552
+rect 577 586 611 602
+rect 577 536 611 552
+rect 667 586 701 726
+rect 667 536 701 552
+rect 757 586 791 602
+rect 611 446 622 480
+rect 656 446 672 480
+rect 487 333 521 349
+rect 577 383 611 399
+rect 577 286 611 349
+rect 667 383 701 399
+rect 667 333 701 349
+rect 757 383 791 552
+rect 757 333 791 349
+rect 397 252 611 286
+rect 701 252 712 286
+rect 746 252 762 286
+rect 127 184 341 218
+rect 476 184 521 218
+rect 127 134 161 184
+rect 127 84 161 100
+rect 217 134 251 150
+rect 217 17 251 100
+rect 307 134 341 184
+rect 307 84 341 100
 rect 397 134 431 150
 rect 397 84 431 100
-rect 483 134 517 184
-rect 483 84 517 100
-rect 569 134 603 184
-rect 569 17 603 100
-rect 655 184 753 218
-rect 655 134 689 184
-rect 655 84 689 100
+rect 487 134 521 184
+rect 487 84 521 100
+rect 577 134 611 184
+rect 577 17 611 100
+rect 667 184 757 218
+rect 667 134 701 184
+rect 667 84 701 100
 rect 0 -17 29 17
 rect 63 -17 121 17
 rect 155 -17 213 17
@@ -368,29 +374,29 @@ rect 489 1003 523 1037
 rect 581 1003 615 1037
 rect 673 1003 707 1037
 rect 765 1003 799 1037
-rect 139 900 173 918
-rect 139 884 173 900
-rect 311 900 345 918
-rect 311 884 345 900
+rect 127 900 161 918
+rect 127 884 161 900
+rect 307 900 341 918
+rect 307 884 341 900
 rect 397 900 431 918
 rect 397 884 431 900
-rect 483 794 517 828
-rect 225 726 259 760
-rect 710 794 744 828
-rect 483 658 517 692
-rect 225 446 259 480
+rect 487 794 521 828
+rect 217 726 251 760
+rect 712 794 746 828
+rect 487 658 521 692
+rect 217 446 251 480
 rect 397 552 431 586
-rect 311 252 345 286
-rect 569 552 603 586
-rect 569 446 603 480
-rect 483 349 517 383
-rect 655 349 689 383
-rect 655 252 689 286
-rect 440 184 474 218
+rect 307 252 341 286
+rect 577 552 611 586
+rect 577 446 611 480
+rect 487 349 521 383
+rect 667 349 701 383
+rect 667 252 701 286
+rect 442 184 476 218
 rect 397 100 431 134
-rect 483 100 517 134
-rect 569 184 603 218
-rect 753 184 787 218
+rect 487 100 521 134
+rect 577 184 611 218
+rect 757 184 791 218
 rect 29 -17 63 17
 rect 121 -17 155 17
 rect 213 -17 247 17
@@ -413,105 +419,105 @@ rect 615 1003 673 1037
 rect 707 1003 765 1037
 rect 799 1003 828 1037
 rect 0 954 828 1003
-rect 127 918 185 924
-rect 299 918 357 924
-rect 127 884 139 918
-rect 173 884 311 918
-rect 345 884 357 918
-rect 127 878 185 884
-rect 299 878 357 884
+rect 115 918 173 924
+rect 295 918 353 924
+rect 115 884 127 918
+rect 161 884 307 918
+rect 341 884 353 918
+rect 115 878 173 884
+rect 295 878 353 884
 rect 385 918 443 924
 rect 385 884 397 918
 rect 431 884 443 918
 rect 385 878 443 884
 rect 397 828 431 878
-rect 41 794 431 828
-rect 471 828 529 834
-rect 471 794 483 828
-rect 517 794 529 828
-rect 41 218 75 794
-rect 471 788 529 794
-rect 698 828 756 834
-rect 698 794 710 828
-rect 744 794 756 828
-rect 698 788 756 794
-rect 213 760 271 766
-rect 483 760 517 788
-rect 213 726 225 760
-rect 259 726 517 760
-rect 213 720 271 726
-rect 471 692 529 698
-rect 710 692 744 788
-rect 311 658 483 692
-rect 517 658 529 692
-rect 311 586 345 658
-rect 471 652 529 658
-rect 655 658 744 692
-rect 225 552 345 586
+rect 37 794 431 828
+rect 475 828 533 834
+rect 475 794 487 828
+rect 521 794 533 828
+rect 37 218 71 794
+rect 475 788 533 794
+rect 700 828 758 834
+rect 700 794 712 828
+rect 746 794 758 828
+rect 700 788 758 794
+rect 205 760 263 766
+rect 487 760 521 788
+rect 205 726 217 760
+rect 251 726 521 760
+rect 205 720 263 726
+rect 475 692 533 698
+rect 712 692 746 788
+rect 307 658 487 692
+rect 521 658 533 692
+rect 307 586 341 658
+rect 475 652 533 658
+rect 667 658 746 692
+rect 217 552 341 586
 rect 385 586 443 592
-rect 557 586 615 592
+rect 565 586 623 592
 rect 385 552 397 586
-rect 431 552 569 586
-rect 603 552 615 586
-rect 225 486 259 552
+rect 431 552 577 586
+rect 611 552 623 586
+rect 217 486 251 552
 rect 385 546 443 552
-rect 557 546 615 552
-rect 213 480 271 486
-rect 557 480 615 486
-rect 213 446 225 480
-rect 259 446 271 480
-rect 213 440 271 446
-rect 311 446 569 480
-rect 603 446 615 480
-rect 655 480 689 658
-rect 655 446 787 480
-rect 311 383 345 446
-rect 557 440 615 446
-rect 471 383 529 389
-rect 643 383 701 389
-rect 225 349 345 383
-rect 397 349 483 383
-rect 517 349 529 383
-rect 225 218 259 349
-rect 299 286 357 292
-rect 299 252 311 286
-rect 345 252 357 286
-rect 299 246 357 252
-rect 41 184 259 218
-rect 311 218 345 246
+rect 565 546 623 552
+rect 205 480 263 486
+rect 565 480 623 486
+rect 205 446 217 480
+rect 251 446 263 480
+rect 205 440 263 446
+rect 307 446 577 480
+rect 611 446 623 480
+rect 667 480 701 658
+rect 667 446 791 480
+rect 307 383 341 446
+rect 565 440 623 446
+rect 475 383 533 389
+rect 655 383 713 389
+rect 217 349 341 383
+rect 397 349 487 383
+rect 521 349 533 383
+rect 217 218 251 349
+rect 295 286 353 292
+rect 295 252 307 286
+rect 341 252 353 286
+rect 295 246 353 252
+rect 37 184 251 218
+rect 307 218 341 246
 rect 397 224 431 349
-rect 471 343 529 349
-rect 569 349 655 383
-rect 689 349 701 383
-rect 569 224 603 349
-rect 643 343 701 349
-rect 643 286 701 292
-rect 643 252 655 286
-rect 689 252 701 286
-rect 643 246 701 252
-rect 397 218 486 224
-rect 311 184 440 218
-rect 474 184 486 218
-rect 225 134 259 184
-rect 428 178 486 184
-rect 557 218 615 224
-rect 557 184 569 218
-rect 603 184 615 218
-rect 557 178 615 184
+rect 475 343 533 349
+rect 577 349 667 383
+rect 701 349 713 383
+rect 577 224 611 349
+rect 655 343 713 349
+rect 655 286 713 292
+rect 655 252 667 286
+rect 701 252 713 286
+rect 655 246 713 252
+rect 397 218 488 224
+rect 307 184 442 218
+rect 476 184 488 218
+rect 217 134 251 184
+rect 430 178 488 184
+rect 565 218 623 224
+rect 565 184 577 218
+rect 611 184 623 218
+rect 565 178 623 184
 rect 385 134 443 140
-rect 225 100 397 134
+rect 217 100 397 134
 rect 431 100 443 134
 rect 385 94 443 100
-rect 471 134 529 140
-rect 655 134 689 246
-rect 753 224 787 446
-rect 741 218 799 224
-rect 741 184 753 218
-rect 787 184 799 218
-rect 741 178 799 184
-rect 471 100 483 134
-rect 517 100 689 134
-rect 471 94 529 100
+rect 475 134 533 140
+rect 667 134 701 246
+rect 757 224 791 446
+rect 745 218 803 224
+rect 745 184 757 218
+rect 791 184 803 218
+rect 745 178 803 184
+rect 475 100 487 134
+rect 521 100 701 134
+rect 475 94 533 100
 rect 0 17 828 66
 rect 0 -17 29 17
 rect 63 -17 121 17
