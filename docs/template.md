@@ -101,3 +101,5 @@ ilde_fa_1 uses two device rows in each well, all 0.42 um wide, with the carry st
 | p row, outer | 4.375 to 4.795 | carry pull-up and the COUT inverter |
 
 A poly contact must stay 0.235 um from p diffusion (licon.9 with psdm.5a) but only 0.19 um from n diffusion (licon.14), so the p rows sit further from the lanes beside them than the n rows do. The lanes do not fall on the pin grid's rows, so each input pin reaches its access point through a vertical li1 piece between two lanes.
+
+The pfets of ilde_fa_1 are 0.18 um long and its nfets 0.15 um. Each gate column is 0.15 um wide below the n-well edge and 0.18 um wide inside the n-well, where its p gates and their endcaps lie. Where a licon lies between two p gates, the gates stand 0.45 um apart, because inside areaid.standardc a licon may come within 0.05 um of a gate (licon.11a in the KLayout deck, and the same 0.05 um for scpfet in Magic's rules). The cell stays 9 sites wide. Its layout is written by `python3 cells/ilde_fa_1/draw_fa_1.py` from cells/ilde_fa_1/ilde_fa_1_l015.mag, the earlier layout with all gates at 0.15 um, by moving each gate and contact column to its new place and widening the gates in the n-well. The script fails, and leaves the layout untouched, when Magic finds a DRC error.
