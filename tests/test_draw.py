@@ -1,11 +1,12 @@
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SCRIPTS = sorted(ROOT.glob("cells/*/draw_*.tcl"))
+SCRIPTS = sorted([*ROOT.glob("cells/*/draw_*.tcl"), *ROOT.glob("cells/*/draw_*.py")])
 
 
 def magicrc():
@@ -20,8 +21,11 @@ def magicrc():
 
 def draw(script, out):
     environment = dict(os.environ, OUT=str(out))
-    return subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                          cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
+    if script.suffix == ".py":
+        command = [sys.executable, str(script)]
+    else:
+        command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)]
+    return subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL,
                           capture_output=True, text=True, timeout=300)
 
 
@@ -30,7 +34,7 @@ def tail(result):
 
 
 def test_every_drawn_cell_has_its_script_found():
-    assert SCRIPTS, "no cells/*/draw_*.tcl found"
+    assert SCRIPTS, "no cells/*/draw_* script found"
 
 
 @pytest.mark.parametrize("script", SCRIPTS, ids=[script.parent.name for script in SCRIPTS])

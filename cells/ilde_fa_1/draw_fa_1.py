@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 # reads cells/ilde_fa_1/ilde_fa_1_l015.mag (all gates 0.15 um) and writes cells/ilde_fa_1/ilde_fa_1.mag
-# with every pfet at 0.18 um; the intermediate layout and magic's log go to build/draw_fa_1/.
+# (or OUT/ilde_fa_1.mag when OUT is set) with every pfet at 0.18 um; the intermediate layout and
+# magic's log go to build/draw_fa_1/ (or OUT/work/).
 # run from the project root with PDK_ROOT set: python3 cells/ilde_fa_1/draw_fa_1.py
 import os
 import re
@@ -10,8 +11,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 SOURCE = ROOT / "cells/ilde_fa_1/ilde_fa_1_l015.mag"
-TARGET = ROOT / "cells/ilde_fa_1/ilde_fa_1.mag"
-WORK = ROOT / "build/draw_fa_1"
+if os.environ.get("OUT"):
+    TARGET = Path(os.environ["OUT"]).resolve() / "ilde_fa_1.mag"
+    WORK = TARGET.parent / "work"
+else:
+    TARGET = ROOT / "cells/ilde_fa_1/ilde_fa_1.mag"
+    WORK = ROOT / "build/draw_fa_1"
 
 # magic internal units of 0.005 um throughout
 
@@ -248,7 +253,7 @@ def run_magic(layout, target):
         if line.startswith(("drc: ", "draw: ")):
             print(line)
     if status != 0:
-        raise DrawError(f"magic failed, see {log.relative_to(ROOT)}")
+        raise DrawError(f"magic failed, see {log}")
 
 
 def main():
@@ -263,7 +268,7 @@ def main():
     # magic stamps the time of the save, so the source's stamp is put back to keep reruns identical
     stamp = next(line for line in header if line.startswith("timestamp "))
     TARGET.write_text(re.sub(r"^timestamp \d+$", stamp, TARGET.read_text(), count=1, flags=re.M))
-    print(f"draw: wrote {TARGET.relative_to(ROOT)}")
+    print(f"draw: wrote {TARGET}")
 
 
 if __name__ == "__main__":
