@@ -34,12 +34,12 @@ module ilde_fa_1 (A, B, CIN, SUM, COUT
 
     // Liberty's delays at 0.0531329 ns and 0.0033953 pF, the slower sense
     specify
-        (A => SUM) = (0.499393, 0.462274);
-        (A => COUT) = (0.193189, 0.335922);
-        (B => SUM) = (0.506041, 0.460167);
-        (B => COUT) = (0.196755, 0.342784);
-        (CIN => SUM) = (0.457329, 0.430382);
-        (CIN => COUT) = (0.184708, 0.300606);
+        (A => SUM) = (0.589089, 0.535017);
+        (A => COUT) = (0.213796, 0.399267);
+        (B => SUM) = (0.598377, 0.531648);
+        (B => COUT) = (0.217218, 0.408715);
+        (CIN => SUM) = (0.539061, 0.498795);
+        (CIN => COUT) = (0.205186, 0.35595);
     endspecify
 endmodule
 `endcelldefine

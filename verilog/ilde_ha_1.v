@@ -33,10 +33,10 @@ module ilde_ha_1 (A, B, SUM, COUT
 
     // Liberty's delays at 0.0531329 ns and 0.0033953 pF, the slower sense
     specify
-        (A => SUM) = (0.169319, 0.163645);
-        (A => COUT) = (0.11809, 0.107426);
-        (B => SUM) = (0.188873, 0.15934);
-        (B => COUT) = (0.12332, 0.117059);
+        (A => SUM) = (0.206053, 0.191367);
+        (A => COUT) = (0.122902, 0.1186);
+        (B => SUM) = (0.225744, 0.195916);
+        (B => COUT) = (0.127144, 0.129682);
     endspecify
 endmodule
 `endcelldefine

@@ -66,6 +66,6 @@ The make run took 696 s in all, extraction included. ilde_fa_1 needs 96 search r
 
 reports/kit_fa.md puts ilde_fa_1 beside the kit's sky130_fd_sc_hd__fa_1 on one bench (`tclsh benches/kit_fa.tcl`), at the grid point where the kit quotes its cell. Its worst delay agrees with the Liberty entry within 0.01% at both corners, which is the second simulation of the delay tables.
 
-The output transition of ilde_fa_1 can be checked by hand. Its output inverters have 0.42/0.15 um pfet_01v8 pull-ups. Operating points of one such device at tt and 25 C, with its gate and source 1.8 V apart, give 71.3, 61.0 and 33.6 uA at a drain-source voltage of 1.44, 0.90 and 0.36 V (a one-device ngspice deck with the combined models, not kept in the project). Their Simpson mean over the 20% to 80% swing is 58.2 uA, so 1.08 V of swing takes 18.6 ps a fF. The SUM rise_transition table of lib/ilde__tt_025C_1v80.lib rises from 1.177 ns at 60.1 fF to 3.041 ns at 156.6 fF, which is 19.3 ps a fF. The same two entries reach 1.5 ns at 76.8 fF by linear interpolation, and max_capacitance of SUM is 76.5 fF, the least over the rows of all its tables.
+The output transition of ilde_fa_1 can be checked by hand. Its output inverters have 0.42/0.18 um pfet_01v8 pull-ups. Operating points of one such device at tt and 25 C, with its gate and source 1.8 V apart, give 59.3, 52.2 and 29.6 uA at a drain-source voltage of 1.44, 0.90 and 0.36 V (a one-device ngspice deck with the combined models, not kept in the project). Their Simpson mean over the 20% to 80% swing is 49.6 uA, so 1.08 V of swing takes 21.8 ps a fF. The SUM rise_transition table of lib/ilde__tt_025C_1v80.lib, made by `make` on commit a5b1c2e, rises from 1.372 ns at 60.1 fF to 3.543 ns at 156.6 fF, which is 22.5 ps a fF. The same two entries reach 1.5 ns at 65.8 fF by linear interpolation, and max_capacitance of SUM is 65.5 fF, the least over the rows of all its tables. With the earlier 0.15 um pull-ups the hand figure was 18.6 ps a fF against 19.3 in the table.
 
 reports/pullup_length.md holds the study of the static cells' pull-up length (`tclsh benches/pullup_length.tcl`, about one minute on one core). It runs the schematic of ilde_ha_1 with every pfet_01v8 at 0.15, 0.16, 0.17 and 0.18 um at both corners, with the characteriser's decks and measurements, and chooses 0.18 um. ngspice places its gmin of 1e-12 S across every junction, which adds 1.8 pA for each junction reverse-biased by the supply. The leakage of the Liberty files includes these shunts. They make up 1.4% of ilde_ha_1's mean leakage at tt with its pull-ups at 0.15 um, but more than half of it at 0.18 um (34.8 against 15.0 pW at 1e-15 S), so the study gives leakage at both values.
