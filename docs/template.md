@@ -84,13 +84,15 @@ Cells contain no via and nothing above met1, because met2 and above belong to th
 
 ## Devices
 
-Logic uses nfet_01v8 at L = 0.15 um and pfet_01v8 at L = 0.18 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide.
+Logic uses nfet_01v8 at L = 0.15 um and pfet_01v8 at L = 0.18 um, drawn in Magic as `scnfet` and `scpfet`. These types put areaid.standardc over the cell, which lets an nfet_01v8 be 0.36 um wide and lets a diffusion licon come within 0.05 um of a gate (licon.11a in the KLayout deck, and the same in Magic's rules for scnfet and scpfet). Contacted gates therefore stand at least 0.42 um apart in an n row and 0.45 um apart in a p row. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
+
+### Pull-up length
 
 Every pull-up of a static cell is 0.18 um long. A 1 um pfet_01v8 at tt and 25 C leaks 280 pA at L = 0.15 um and 3.1 pA at 0.18 um, against 1.5 pA for the kit's pfet_01v8_hvt at 0.15 um, and its on-current falls from 183 to 146 uA. On the schematic of ilde_ha_1 at tt the longer pull-ups cut the mean leakage from 1315 to 15 pW for 20% more worst delay (139 to 168 ps) and 5% more energy per input change. At 0.17 um the cell still leaks 58 pW, and 0.18 um is the shortest length studied at which a pull-up leaks less than three times the hvt device. The figures are from reports/pullup_length.md, where ngspice's gmin is set to 1e-15 S so that it does not hide the devices' own leakage.
 
-Contacted gates in a p row are therefore at least 0.45 um apart (0.18 um of gate, 0.05 um to the licon on each side, licon.11a), against 0.42 um in an n row. Keepers of dynamic nodes use pfet_01v8_hvt (`scpfethvt`). Cells are tapless and rely on `ilde_tap_1`, which OpenROAD's tapcell places every 14 um to keep every device within the kit's 15 um latch-up distance.
+### Static cells
 
-The static cells place two device rows in each well. Every gate column runs unbroken through the rows it drives, and its poly contact lies in a lane between rows, because a poly contact needs 0.19 um to n diffusion and 0.235 um to p diffusion and fits in no gap narrower than 0.595 um.
+The static cells place two device rows in each well. Every gate column runs unbroken through the rows it drives. A gate column is 0.15 um wide below the n-well edge and 0.18 um wide where it forms a p gate. Its poly contact lies in a lane between rows, because a poly contact needs 0.19 um to n diffusion and 0.235 um to p diffusion and fits in no gap narrower than 0.595 um.
 
 ilde_ha_1 is 6 sites wide. Its four gate columns carry A, B, n1 (the nand2 output) and xn (the oai21 output) at x = 0.485, 0.965, 1.445 and 2.06 um. The inner rows hold the nand2 and the COUT inverter, and the outer rows the oai21 and the SUM inverter, so every row is one unbroken diffusion. The inner rows end after COUT, and the xn column passes beside them. All four poly contacts share the lane between the inner rows. Their 0.27 um poly pads need 0.21 um between them, which sets the column pitch of 0.48 um.
 
@@ -107,7 +109,7 @@ ilde_ha_1 is 6 sites wide. Its four gate columns carry A, B, n1 (the nand2 outpu
 
 n1 and xn each cross a row on met1. n1 joins the inner n row's left contact, the inner p row's n1 contact and the n1 poly contact. xn runs over the outer n row from its contact there to the li1 stripe beside the inner rows. The layout is written by cells/ilde_ha_1/draw_ha_1.tcl, which Magic runs from the project root.
 
-ilde_fa_1 uses two device rows in each well, all 0.42 um wide, with the carry stage and its inverter in the outer rows and the sum stage and its inverter in the inner rows. The inner rows hold eight gates and the outer rows six, so the two end columns pass beside the outer rows and every gate column runs unbroken through the rows it drives.
+ilde_fa_1 is 9 sites wide, all its devices 0.42 um wide, with the carry stage and its inverter in the outer rows and the sum stage and its inverter in the inner rows. The inner rows hold eight gates and the outer rows six, so the two end columns pass beside the outer rows.
 
 | row or lane | y (um) | holds |
 |---|---|---|
@@ -119,6 +121,4 @@ ilde_fa_1 uses two device rows in each well, all 0.42 um wide, with the carry st
 | li1 lanes | 3.29 to 3.46, 3.63 to 3.80, 3.97 to 4.14 | poly contacts and routing |
 | p row, outer | 4.375 to 4.795 | carry pull-up and the COUT inverter |
 
-A poly contact must stay 0.235 um from p diffusion (licon.9 with psdm.5a) but only 0.19 um from n diffusion (licon.14), so the p rows sit further from the lanes beside them than the n rows do. The lanes do not fall on the pin grid's rows, so each input pin reaches its access point through a vertical li1 piece between two lanes.
-
-The pfets of ilde_fa_1 are 0.18 um long and its nfets 0.15 um. Each gate column is 0.15 um wide below the n-well edge and 0.18 um wide inside the n-well, where its p gates and their endcaps lie. Where a licon lies between two p gates, the gates stand 0.45 um apart, because inside areaid.standardc a licon may come within 0.05 um of a gate (licon.11a in the KLayout deck, and the same 0.05 um for scpfet in Magic's rules). The cell stays 9 sites wide. Its layout is written by `python3 cells/ilde_fa_1/draw_fa_1.py` from cells/ilde_fa_1/ilde_fa_1_l015.mag, the earlier layout with all gates at 0.15 um, by moving each gate and contact column to its new place and widening the gates in the n-well. The script fails, and leaves the layout untouched, when Magic finds a DRC error.
+The p rows sit further from the lanes beside them than the n rows do, because of the larger clearance of a poly contact to p diffusion. The lanes do not fall on the pin grid's rows, so each input pin reaches its access point through a vertical li1 piece between two lanes. Its gate columns stand 0.45 um apart. The layout is written by `python3 cells/ilde_fa_1/draw_fa_1.py` from cells/ilde_fa_1/ilde_fa_1_l015.mag, the earlier layout with all gates at 0.15 um, by moving each gate and contact column to its new place and widening the gates in the n-well. Both scripts stop without saving when Magic finds a DRC error, and tests/test_draw.py checks that each gives the committed layout.
