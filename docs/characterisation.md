@@ -66,4 +66,6 @@ The make run took 696 s in all, extraction included. ilde_fa_1 needs 96 search r
 
 reports/kit_fa.md puts ilde_fa_1 beside the kit's sky130_fd_sc_hd__fa_1 on one bench (`tclsh benches/kit_fa.tcl`), at the grid point where the kit quotes its cell. Its worst delay agrees with the Liberty entry within 0.01% at both corners, which is the second simulation of the delay tables.
 
+reports/kit_ha.md does the same for ilde_ha_1 (`tclsh benches/kit_ha.tcl`), with the layout of commit d551337 beside the current one and the kit's sky130_fd_sc_hd__ha_1. The bench extracts the old layout itself, under the name ilde_ha_1_old, through a signoff configuration in build/kit_ha/ that includes signoff/ilde.toml. Both benches take their deck, measurements and Liberty reader from benches/kit.tcl.
+
 The output transition of ilde_fa_1 can be checked by hand. Its output inverters have 0.42/0.15 um pfet_01v8 pull-ups. Operating points of one such device at tt and 25 C, with its gate and source 1.8 V apart, give 71.3, 61.0 and 33.6 uA at a drain-source voltage of 1.44, 0.90 and 0.36 V (a one-device ngspice deck with the combined models, not kept in the project). Their Simpson mean over the 20% to 80% swing is 58.2 uA, so 1.08 V of swing takes 18.6 ps a fF. The SUM rise_transition table of lib/ilde__tt_025C_1v80.lib rises from 1.177 ns at 60.1 fF to 3.041 ns at 156.6 fF, which is 19.3 ps a fF. The same two entries reach 1.5 ns at 76.8 fF by linear interpolation, and max_capacitance of SUM is 76.5 fF, the least over the rows of all its tables.
