@@ -1,0 +1,3 @@
+# stand-in for build/kit_ha/netlists.tcl without the kit's line
+old {cell ilde_ha_1_old commit d551337 lengths 0.15}
+new {cell ilde_ha_1 commit 899b1a4 lengths 0.18}
