@@ -9,7 +9,8 @@ from probe import Probe, output
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "pullup_length.tcl"
 CASES = ROOT / "tests" / "cases" / "pullup_length"
-SCHEMATIC = ROOT / "cells" / "ilde_ha_1" / "ilde_ha_1.cdl"
+# the schematic the study was run on, before the pull-ups were drawn at 0.18 um
+SCHEMATIC = ROOT / "tests" / "cases" / "pullup_length" / "schematics" / "ilde_ha_1_l015.cdl"
 VDD = 1.8
 LOAD = 3.3953e-15
 PS = 1e-12
