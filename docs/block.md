@@ -68,14 +68,15 @@ Each run raises the switching input and lowers it again 4 ns later. After each e
 
 ## Sensitising vectors
 
-A change of A[0] reaches P[4] only when B[0] is 1 and every higher bit propagates, that is when A[i] and B[i] differ for i = 1 to 3. A change of B[0] needs A[0] = 1 in the same way. With either input the sum moves between 15 and 16, so all five outputs switch. The deck runs all 16 such states, both choices of the switching input and both ways of propagating in each of the three higher bits, and the chain delay of each edge is the slowest of them. At both corners the slowest states are these.
+A change of A[0] reaches P[4] only when B[0] is 1 and every higher bit propagates, that is when A[i] and B[i] differ for i = 1 to 3. A change of B[0] needs A[0] = 1 in the same way. With either input the sum moves between 15 and 16, so all five outputs switch. The deck runs all 16 such states, both choices of the switching input and both ways of propagating in each of the three higher bits, and the chain delay of each edge is the slowest of them. The slowest states are these.
 
-| edge | switching input | held inputs |
-|---|---|---|
-| rise | B[0] | A[0] = 1, and B[3:1] = 111, A[3:1] = 000 |
-| fall | B[0] | A[0] = 1, and A[3:1] = 111, B[3:1] = 000 |
+| edge | corner | switching input | held inputs |
+|---|---|---|---|
+| rise | tt_025C_1v80 | B[0] | A[0] = 1, A[3:1] = 001, B[3:1] = 110 |
+| rise | ss_100C_1v80 | B[0] | A[0] = 1, A[3:1] = 000, B[3:1] = 111 |
+| fall | both | B[0] | A[0] = 1, A[3:1] = 111, B[3:1] = 000 |
 
-At tt_025C_1v80 the rise delay varies by less than 1% over the 16 states, and the fall delay by 7%. B[0] is 5 to 10 ps slower than A[0], and each full adder whose A is high rather than its B adds about 20 ps to the falling carry.
+At tt_025C_1v80 the rise delay varies by 0.5% over the 16 states and the fall delay by 7.4%, and at ss_100C_1v80 by 1.1% and 5.9%. The rise delays lie so close together that the slowest state differs between the corners. Each full adder whose A is high rather than its B adds about 20 ps to the falling carry.
 
 ## Comparison
 
@@ -87,13 +88,13 @@ python3 block/chain/compare.py tt_025C_1v80
 
 The two methods differ in known ways. STA grounds every coupling capacitor, while ngspice sees the coupling between carry nets that switch together. Each Liberty arc holds the slowest side state that its `when` allows, and its table is interpolated between grid points.
 
-The ngspice figures were made by `python3 block/chain/chain.py CORNER`, and the STA figures by `python3 block/chain/compare.py CORNER`, on commit f146b41 with the Liberty files committed in bdc3406.
+The ngspice figures were made by `python3 block/chain/chain.py CORNER`, and the STA figures by `python3 block/chain/compare.py CORNER`, at tt_025C_1v80 by `make` on commit a5b1c2e and at ss_100C_1v80 on commit 4bb9fc0, with the cells and the Liberty files that c01f6d0 commits.
 
 | corner | edge | ngspice (ns) | STA (ns) | difference |
 |---|---|---|---|---|
-| tt_025C_1v80 | rise | 0.8557 | 0.8418 | -1.63% |
-| tt_025C_1v80 | fall | 1.1118 | 1.1158 | +0.35% |
-| ss_100C_1v80 | rise | 1.1067 | 1.0824 | -2.19% |
-| ss_100C_1v80 | fall | 1.3683 | 1.3684 | +0.00% |
+| tt_025C_1v80 | rise | 0.9524 | 0.9355 | -1.77% |
+| tt_025C_1v80 | fall | 1.2994 | 1.3023 | +0.23% |
+| ss_100C_1v80 | rise | 1.2149 | 1.1862 | -2.36% |
+| ss_100C_1v80 | fall | 1.5677 | 1.5663 | -0.09% |
 
-Without case analysis, and with the same Liberty files, the worst path of the block is B[0] falling to P[3] rising, 1.2787 ns at tt_025C_1v80 and 1.5790 ns at ss_100C_1v80 (`make sta`). `make` runs the comparison at tt_025C_1v80 only.
+Without case analysis, and with the same Liberty files, the worst path of the block is B[0] falling to P[3] rising, 1.5031 ns at tt_025C_1v80 and 1.8192 ns at ss_100C_1v80 (`make sta`). `make` runs the comparison at tt_025C_1v80 only.

@@ -3,23 +3,23 @@
 
 Both cells are simulated from their extracted netlists (build/extracted, written by `signoff extract signoff/ilde.toml CELL`) in one ngspice deck, each with its own supply, input sources and loads. Every input edge is a straight ramp of 0.0531329 ns from 20% to 80%, and each output carries 3.3953 fF. This is the third transition and the third load of the kit's fa_1 tables, where the kit's Liberty quotes the cell. Each of the 3 inputs rises and falls in each of the 4 states of the other two, so every figure is taken over 24 transient runs a cell and corner. Energy is drawn from the cell's VPWR and VPB source less its static current, and internal energy also leaves out CV2 of the load for each rising output. Capacitance is the charge of the input source over the swing, averaged over rise and fall. Leakage is the supply power at the operating point of each input state.
 
-The figures were made by `tclsh benches/kit_fa.tcl` on commit 141baf5.
+The figures were made by `tclsh benches/kit_fa.tcl` on commit 4bb9fc0.
 
 | figure | ilde_fa_1 tt_025C_1v80 | sky130_fd_sc_hd__fa_1 tt_025C_1v80 | ilde_fa_1 ss_100C_1v80 | sky130_fd_sc_hd__fa_1 ss_100C_1v80 |
 |---|---|---|---|---|
-| worst delay (ns) | 0.506 | 0.599 | 0.634 | 0.788 |
+| worst delay (ns) | 0.598 | 0.599 | 0.733 | 0.788 |
 | worst arc | B fall (A=0,CIN=1) to SUM rise | A fall (B=0,CIN=1) to SUM rise | B fall (A=0,CIN=1) to SUM rise | A fall (B=0,CIN=1) to SUM rise |
-| its transition (ns) | 0.090 | 0.067 | 0.112 | 0.083 |
-| Liberty worst at the point (ns) | 0.506 (B to SUM rise) | 0.534 (A to SUM rise) | 0.634 (B to SUM rise) | none |
-| bench against Liberty | -0.01% | +12.10% | -0.00% | none |
-| energy per input change, mean (fJ) | 30.19 | 28.71 | 30.93 | 29.38 |
-| energy per input change, max (fJ) | 48.79 | 49.97 | 49.80 | 50.96 |
-| internal energy, mean (fJ) | 21.94 | 20.46 | 22.68 | 21.13 |
-| internal energy, max (fJ) | 37.79 | 38.97 | 38.80 | 39.96 |
-| A capacitance, mean (fF) | 5.45 | 7.36 | 5.41 | 7.31 |
-| B capacitance, mean (fF) | 5.82 | 6.39 | 5.78 | 6.34 |
-| CIN capacitance, mean (fF) | 3.96 | 4.88 | 3.93 | 4.85 |
-| leakage, mean of 8 states (pW) | 102.7 | 37.0 | 749.8 | 55.0 |
+| its transition (ns) | 0.104 | 0.067 | 0.125 | 0.083 |
+| Liberty worst at the point (ns) | 0.598 (B to SUM rise) | 0.534 (A to SUM rise) | 0.733 (B to SUM rise) | none |
+| bench against Liberty | -0.00% | +12.10% | -0.00% | none |
+| energy per input change, mean (fJ) | 30.72 | 28.71 | 31.58 | 29.38 |
+| energy per input change, max (fJ) | 50.07 | 49.97 | 51.26 | 50.96 |
+| internal energy, mean (fJ) | 22.47 | 20.46 | 23.33 | 21.13 |
+| internal energy, max (fJ) | 39.07 | 38.97 | 40.26 | 39.96 |
+| A capacitance, mean (fF) | 5.69 | 7.36 | 5.66 | 7.31 |
+| B capacitance, mean (fF) | 6.09 | 6.39 | 6.07 | 6.34 |
+| CIN capacitance, mean (fF) | 4.15 | 4.88 | 4.12 | 4.85 |
+| leakage, mean of 8 states (pW) | 62.5 | 37.0 | 310.6 | 55.0 |
 
 The Liberty figure is the largest cell_rise or cell_fall entry of the cell at the same grid point over all its timing groups, read from build/lib for ilde_fa_1 and from the kit's own Liberty for sky130_fd_sc_hd__fa_1. The bench must agree with ilde's Liberty within 5%, because both simulate the same netlist. The kit's Liberty need not match an extraction by this project's flow, so its difference is reported and not judged. ilde's Liberty gives the pin capacitance of the largest side state at the fastest transition and least load, which lies above the means given here.
 

@@ -7,7 +7,7 @@ All three netlists are written by `signoff extract`. The new cell and the kit's 
 
 The three cells share one ngspice deck for each corner, each with its own supply, input sources and loads. Every input edge is a straight ramp of 0.0531329 ns from 20% to 80%, and each output carries 3.3953 fF, the third transition and third load of the kit's fa_1 tables, as in reports/kit_fa.md. Both A and B rise and fall in both states of the other input, which gives 8 transient runs a cell and corner. The figures are measured by the procedures of benches/kit.tcl, which benches/kit_fa.tcl also uses. Energy is drawn from the cell's VPWR and VPB source less its static current, and internal energy also leaves out CV2 of the load for each rising output. Leakage is the supply power at the operating point of each of the 4 input states.
 
-The figures were made by `tclsh benches/kit_ha.tcl` on commit f275d5a.
+The figures were made by `tclsh benches/kit_ha.tcl` on commit 4bb9fc0.
 
 | cell | netlist | area (um2) | pfet length (um) |
 |---|---|---|---|
@@ -35,10 +35,10 @@ The new cell takes 0.60 of the old cell's area and 1.12 of the kit's.
 | A capacitance, mean (fF) | 5.35 | 4.30 | 3.24 | 0.80 | 1.33 |
 | B capacitance, mean (fF) | 5.48 | 4.25 | 3.03 | 0.78 | 1.40 |
 | leakage, mean of 4 states (pW) | 1334.3 | 36.4 | 28.3 | 0.03 | 1.29 |
-| Liberty worst at the point (ns) | 0.189 (B to SUM rise) | none | none |  |  |
-| bench against Liberty | -0.02% | none | none |  |  |
+| Liberty worst at the point (ns) | none | 0.226 (B to SUM rise) | none |  |  |
+| bench against Liberty | none | -0.01% | none |  |  |
 
-lib/ilde__tt_025C_1v80.lib still holds the Liberty of the old layout (area 23.46 um2), so the new cell is compared with no Liberty, and the old cell is compared with its own.
+lib/ilde__tt_025C_1v80.lib holds the Liberty of the new layout (area 14.076 um2), so the new cell is compared with it.
 
 Every arc, as delay and in parentheses output transition, in ns:
 
@@ -84,10 +84,10 @@ Supply power in each input state, in pW:
 | A capacitance, mean (fF) | 5.38 | 4.33 | 3.22 | 0.81 | 1.35 |
 | B capacitance, mean (fF) | 5.48 | 4.25 | 3.01 | 0.78 | 1.41 |
 | leakage, mean of 4 states (pW) | 11171.8 | 455.6 | 43.9 | 0.04 | 10.39 |
-| Liberty worst at the point (ns) | 0.221 (B to SUM rise) | none | none |  |  |
-| bench against Liberty | -0.01% | none | none |  |  |
+| Liberty worst at the point (ns) | none | 0.269 (B to SUM rise) | none |  |  |
+| bench against Liberty | none | -0.00% | none |  |  |
 
-lib/ilde__ss_100C_1v80.lib still holds the Liberty of the old layout (area 23.46 um2), so the new cell is compared with no Liberty, and the old cell is compared with its own.
+lib/ilde__ss_100C_1v80.lib holds the Liberty of the new layout (area 14.076 um2), so the new cell is compared with it.
 
 Every arc, as delay and in parentheses output transition, in ns:
 
