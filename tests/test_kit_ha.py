@@ -1,8 +1,9 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from bench import Bench, near
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "kit_ha.tcl"
@@ -14,36 +15,12 @@ FJ = 1e-15
 FF = 1e-15
 
 
-def tcl(script):
-    program = (f"source {{{BENCH}}}\n"
-               f"if {{[catch {{{script}}} result]}} {{ puts stderr \"error: $result\"; exit 1 }}\n"
-               "puts $result\n")
-    return subprocess.run(["tclsh"], input=program, cwd=ROOT, capture_output=True, text=True)
-
-
-def value(script):
-    result = tcl(script)
-    assert result.returncode == 0, result.stderr
-    return result.stdout.strip()
-
-
-def numbers(script):
-    return [float(word) for word in value(script).split()]
-
-
-def fails(script, message):
-    result = tcl(script)
-    assert result.returncode == 1, result.stdout + result.stderr
-    assert result.stderr.startswith("error: "), result.stderr
-    assert message in result.stderr, result.stderr
-
-
-def near(hand, share=1e-9):
-    return pytest.approx(hand, rel=share, abs=0)
-
-
-def case(*parts):
-    return "{" + str(CASES.joinpath(*parts)) + "}"
+BENCH_RUN = Bench(BENCH, CASES)
+tcl = BENCH_RUN.tcl
+value = BENCH_RUN.value
+numbers = BENCH_RUN.numbers
+fails = BENCH_RUN.fails
+case = BENCH_RUN.case
 
 
 # events
