@@ -8,8 +8,9 @@ proc description::fail {where message} {
     error "$where: $message"
 }
 
-# returns a dict of cell, class, pins {NAME {direction line}}, supplies {NAME kind}
-# and functions {PIN tree}, with pins and supplies in the order of the file
+# returns a dict of cell, class, pins {NAME {direction line}}, supplies {NAME kind},
+# functions {PIN tree}, precharge (the clock pin of a dynamic cell, or empty) and
+# legal {{RAIL RAIL} ...}, with pins and supplies in the order of the file
 proc description::read {path} {
     variable classes
     variable directions
@@ -34,6 +35,10 @@ proc description::read {path} {
     set pins [dict create]
     set supplies [dict create]
     set functions [dict create]
+    set function_lines [dict create]
+    set precharge ""
+    set legal {}
+    set legal_line 0
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -88,6 +93,40 @@ proc description::read {path} {
                     fail $where "function of $pin {$expression}: $tree"
                 }
                 dict set functions $pin $tree
+                dict set function_lines $pin $number
+            }
+            precharge {
+                if {$count != 2} { fail $where "expected: precharge PIN" }
+                if {$precharge ne ""} { fail $where "a second precharge line" }
+                set pin [lindex $line 1]
+                if {![dict exists $pins $pin]} { fail $where "precharge pin $pin is not a declared pin" }
+                if {[lindex [dict get $pins $pin] 0] ne "input"} { fail $where "precharge pin $pin is not an input" }
+                set precharge $pin
+            }
+            legal {
+                if {$count < 2} { fail $where "expected: legal {RAIL RAIL} ..." }
+                if {$legal_line} { fail $where "a second legal line" }
+                set paired {}
+                foreach pair [lrange $line 1 end] {
+                    if {![string is list $pair] || [llength $pair] != 2} {
+                        fail $where "legal pair {$pair} does not name two rails"
+                    }
+                    if {[lindex $pair 0] eq [lindex $pair 1]} {
+                        fail $where "legal pair {$pair} names [lindex $pair 0] twice"
+                    }
+                    foreach rail $pair {
+                        if {![dict exists $pins $rail]} {
+                            fail $where "legal pair {$pair} names $rail, which is not a declared pin"
+                        }
+                        if {[lindex [dict get $pins $rail] 0] ne "input"} {
+                            fail $where "legal pair {$pair} names $rail, which is not an input"
+                        }
+                        if {$rail in $paired} { fail $where "$rail is in two legal pairs" }
+                        lappend paired $rail
+                    }
+                }
+                set legal [lrange $line 1 end]
+                set legal_line $number
             }
             default {
                 fail $where "unknown keyword $keyword"
@@ -107,7 +146,43 @@ proc description::read {path} {
     if {$class eq "core" && $outputs == 0} { fail $path "a core cell without an output" }
     if {$class ne "core" && [dict size $pins] > 0} { fail $path "a $class cell with signal pins" }
 
-    return [dict create cell $cell class $class pins $pins supplies $supplies functions $functions]
+    # dynamic cells
+    if {$legal_line && $precharge eq ""} {
+        fail $path:$legal_line "legal pairs in a cell without a precharge line"
+    }
+    if {$precharge ne ""} {
+        set rails [concat {*}$legal]
+        if {$precharge in $rails} {
+            fail $path:$legal_line "legal pairs name $precharge, the precharge pin"
+        }
+        dict for {pin tree} $functions {
+            set where $path:[dict get $function_lines $pin]
+            set symbols [symbols $tree]
+            if {$precharge in $symbols} {
+                fail $where "function of $pin uses $precharge, the precharge pin"
+            }
+            foreach {operator name} {! {a negation} ^ ^} {
+                if {$operator in $symbols} {
+                    fail $where "function of $pin uses $name, and a dynamic cell allows only & and |"
+                }
+            }
+        }
+        if {$legal_line} {
+            dict for {pin value} $pins {
+                lassign $value direction number
+                if {$direction eq "input" && $pin ne $precharge && $pin ni $rails} {
+                    fail $path:$number "input $pin is in no legal pair"
+                }
+            }
+        }
+    }
+
+    return [dict create cell $cell class $class pins $pins supplies $supplies functions $functions \
+        precharge $precharge legal $legal]
+}
+
+proc description::dynamic {description} {
+    return [expr {[dict get $description precharge] ne ""}]
 }
 
 proc description::outputs {description} {
@@ -118,6 +193,20 @@ proc description::outputs {description} {
 
 # expression trees
 #   {pin NAME}  {not TREE}  {op OPERATOR {TREE TREE ...}}
+
+# pins and operators of a tree, with ! for a negation
+proc description::symbols {tree} {
+    switch -- [lindex $tree 0] {
+        pin { return [list [lindex $tree 1]] }
+        not { return [list ! {*}[symbols [lindex $tree 1]]] }
+        op {
+            lassign $tree - operator terms
+            set found [list $operator]
+            foreach term $terms { lappend found {*}[symbols $term] }
+            return $found
+        }
+    }
+}
 
 proc description::tokens {expression} {
     set tokens {}
