@@ -49,6 +49,34 @@ proc read_specify {path description} {
     return $paths
 }
 
+# Outputs of a dynamic cell are regs, because a discharged node stays low until
+# the next precharge. A combinational model would recover from an input that
+# changes during evaluation, where the cell keeps both rails high.
+proc dynamic_outputs {description} {
+    set clock [dict get $description precharge]
+    set lines [list \
+        "    // each rail is set while $clock is high and its tree conducts, and is cleared" \
+        "    // only while $clock is low, so it holds when the inputs change or fall during" \
+        "    // evaluation. An unknown $clock or tree gives x wherever the rail could move."]
+    dict for {pin tree} [dict get $description functions] {
+        lappend lines "    reg $pin;"
+    }
+    dict for {pin tree} [dict get $description functions] {
+        lappend lines "    wire tree_$pin = [expression $tree];"
+    }
+    dict for {pin tree} [dict get $description functions] {
+        lappend lines "" \
+            "    always @($clock or tree_$pin)" \
+            "        case ($clock)" \
+            "            1'b0: $pin = 1'b0;" \
+            "            1'b1: if (tree_$pin === 1'b1) $pin = 1'b1;" \
+            "                  else if (tree_$pin !== 1'b0 && $pin !== 1'b1) $pin = 1'bx;" \
+            "            default: if (tree_$pin !== 1'b0 || $pin !== 1'b0) $pin = 1'bx;" \
+            "        endcase"
+    }
+    return $lines
+}
+
 proc model {path description {specify {}} {source {}}} {
     set cell [dict get $description cell]
     set guard [string toupper $cell]_V
@@ -90,8 +118,13 @@ proc model {path description {specify {}} {source {}}} {
     }
 
     lappend lines ""
-    dict for {pin tree} [dict get $description functions] {
-        lappend lines "    assign $pin = [expression $tree];"
+    if {[description::dynamic $description]} {
+        lappend lines {*}[dynamic_outputs $description] "" \
+            "    // no specify block, because dynamic cells are not characterised yet"
+    } else {
+        dict for {pin tree} [dict get $description functions] {
+            lappend lines "    assign $pin = [expression $tree];"
+        }
     }
     if {$specify ne ""} {
         lassign $library::specify_point row column
@@ -160,11 +193,12 @@ if {[catch {file mkdir $folder} message]} {
     puts stderr "verilog: cannot make $folder: $message"
     exit 1
 }
-# and every specify file too
+# and every specify file too; dynamic cells have none
 set timings [dict create]
 dict for {cell entry} $descriptions {
     lassign $entry path description
     if {[dict get $description class] ne "core" || $timing eq ""} { continue }
+    if {[description::dynamic $description]} { continue }
     set source [file join $timing $cell specify.tcl]
     if {[catch {read_specify $source $description} specify]} {
         puts stderr "verilog: $specify"
