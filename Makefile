@@ -60,6 +60,8 @@ $(CHAR_RULES): $(DESCRIPTIONS) characterise/rules.tcl characterise/char.tcl char
 include $(CHAR_RULES)
 
 characterise liberty: $(CHAR_LIBS)
+	@for cell in $(CHAR_DYNAMIC); do \
+		echo "note: $$cell is dynamic and is left out of characterisation and Liberty"; done
 
 # stand-in of the largest planned cell, for the characteriser's budget; not
 # part of make, because it takes about as long as the whole library
