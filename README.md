@@ -10,6 +10,7 @@ The row template is described in [docs/template.md](docs/template.md).
 |---|---|---|
 | ilde_fa_1 | SUM = A ^ B ^ CIN, COUT = MAJ(A, B, CIN) | drawn, 9 sites, characterised at tt and ss |
 | ilde_ha_1 | SUM = A ^ B, COUT = A & B | drawn, 6 sites, characterised at tt and ss |
+| ilde_dfa_1 | dual-rail SUM, SUM_N, COUT, COUT_N, all low while CLK is low | described, with a functional Verilog model; not drawn or characterised |
 | ilde_tap_1 | ties VPB to VPWR and VNB to VGND | drawn, 1 site |
 | ilde_fill_1, ilde_fill_4 | row fill | drawn, 1 and 4 sites |
 
@@ -31,6 +32,8 @@ Every signoff/*.toml except the included *.limits.toml files is a sign-off confi
 The views build fails when Magic cannot read a layout (a format error, or a technology other than sky130A), when a Tcl error stops the script, or when build/views.log holds an error line from Magic. The old GDS and LEF of every listed cell are deleted before the build starts, so a failed build never leaves views from an earlier run.
 
 Each cell with logic gets a Verilog model, written from cells/CELL/CELL.tcl by characterise/verilog.tcl, whose specify delays are Liberty entries at tt_025C_1v80. As in the kit's models, the supply pins are ports only when `USE_POWER_PINS` is defined.
+
+A dynamic cell's model holds state as the cell does. Each output rail is set while the precharge clock is high and its pull-down tree conducts, and is cleared only while the clock is low, so a rail that is set stays high when the inputs change or fall. Dynamic cells are left out of the static characterisation and the Liberty files, and `make liberty` prints a note for each one. Their models therefore carry no specify delays.
 
 The characteriser in characterise/ runs ngspice on the extracted netlists at tt_025C_1v80 and ss_100C_1v80 and writes the Liberty files. [docs/characterisation.md](docs/characterisation.md) describes its runs and figures. `make liberty` runs only this part.
 

@@ -19,6 +19,22 @@ The index is that of sky130_fd_sc_hd__fa_1 in the kit's Liberty, so the library'
 
 Trapezoidal integration rings on the current of an ideal source after a fast edge. The charge integrals of the supplies and inputs then came out wrong by up to a third, so the decks integrate with Gear. Against runs at a tenth of the step, delays and transitions agree within 1.5 ps (ilde_ha_1, pin A, the search runs at tt).
 
+## Cell descriptions
+
+Each cell is described in cells/CELL/CELL.tcl, one statement a line, and `#` starts a comment line. A pin must be declared before a line names it.
+
+| line | meaning |
+|---|---|
+| `cell NAME` | the cell, which must match its folder |
+| `class core\|welltap\|spacer` | only core cells have signal pins |
+| `pin NAME input\|output` | a signal pin |
+| `supply NAME power\|ground\|nwell\|pwell` | a supply pin |
+| `function PIN {EXPRESSION}` | an output's function of the inputs, with `!`, `&`, `\|`, `^` and parentheses |
+| `precharge PIN` | the input whose low level precharges a dynamic cell and holds every output low |
+| `legal {RAIL RAIL} ...` | the rail pairs of a dual-rail dynamic cell |
+
+Operators may be mixed only inside parentheses, because Liberty and Verilog rank `^` and `&` differently. A cell with a precharge line is dynamic. Its functions are those of the pull-down trees and must not name the precharge pin, and they may use only `&` and `|`, because a tree can only start to conduct as its rails rise. When a legal line is given, every other input must be in exactly one pair, and a legal line needs a precharge line. Errors name the file and, where there is one, the line.
+
 ## Run folders
 
 Each cell, corner and input pin has two run folders under build/char/CORNER/CELL/, and each folder is one ngspice session with one thread that steps through its runs with `alter`. Every run drives one input edge with the other inputs held, and loads every output with the grid point's capacitance.
@@ -45,7 +61,7 @@ The runs of one folder are measured from ngspice's wrdata output by characterise
 
 ## Make
 
-`make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
+`make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. Dynamic cells get no rules, because the static characteriser drives one input edge with the others held and cannot time a clocked cell. They are left out of the Liberty files, and `make liberty` prints a line such as `note: ilde_dfa_1 is dynamic and is left out of characterisation and Liberty` for each. `make verilog` still writes their models, without specify delays. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
 
 Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 978 transients 480 s`, which .ci/run collects into reports/ci-time.txt.
 

@@ -20,13 +20,13 @@ The plan was read twice for faults before the library was drawn. The first readi
 
 ## Second round
 
-Each case below held for the plan as read. None of the parts involved is built yet, so each case is recorded here as a rule for the part that will carry it, and in the reason of that part's row in signoff/pending.
+Each case below held for the plan as read. Each is recorded here as a rule for the part that will carry it, and in the reason of that part's row in signoff/pending. Only the Verilog model of S3 is built so far.
 
 | id | case | rule for the part | status |
 |---|---|---|---|
 | S1 | An operand of row 1 that rises just before row 1's clock meets its rise setup, but its complement comes through ilde_inv_2 and falls one inverter delay after the foot turns on. Both rails are then high during evaluation, both sum nodes discharge, and no check sees it, because only rising data is constrained and the strip bench moves operands only at the start of the window. | ilde_dfa_1's Liberty gets a setup of each data rail's fall to CLK's rise. The strip's operand window ends earlier by that setup plus the inverter delay, and the strip bench also moves operands at the latest instant of the window. | not built yet (ilde_dfa_1, ilde_inv_2, strip) |
 | S2 | A bench that holds the 8 vectors as steady rails through precharge charges the internal nodes of the trees before each evaluation. In rows 2 and 3 those nodes can be left at 0 V by the previous evaluation, so the held node shares its charge with them, and the bench reports more hold margin than the strip has. | The dfa_discharge bench runs all 64 ordered pairs of vectors with every data rail low during precharge and rising just after CLK rises, and reports the lowest held node over all of them. | not built yet (dfa_discharge bench) |
-| S3 | A combinational Verilog model of ilde_dfa_1 recovers when an input is changed wrongly during evaluation, where the cell latches both outputs high until precharge. It also drops its outputs when the row before precharges, where the cell holds them. Gate-level simulation would then pass a block that breaks the rule of one rise per evaluation. | The Verilog model of ilde_dfa_1 holds state. Each output rail is set while CLK is high and its pull-down tree conducts, and is cleared only while CLK is low. | not built yet (ilde_dfa_1 Verilog) |
+| S3 | A combinational Verilog model of ilde_dfa_1 recovers when an input is changed wrongly during evaluation, where the cell latches both outputs high until precharge. It also drops its outputs when the row before precharges, where the cell holds them. Gate-level simulation would then pass a block that breaks the rule of one rise per evaluation. | The Verilog model of ilde_dfa_1 holds state. Each output rail is set while CLK is high and its pull-down tree conducts, and is cleared only while CLK is low. | The model written from cells/ilde_dfa_1/ilde_dfa_1.tcl holds state, and tests/test_dynamic.py checks the case, the held outputs when every rail falls and all 8 vectors in Icarus Verilog. The planted fault tests/faults/dfa_combinational_model.patch makes the writer combinational and must fail the case. The cell is not drawn yet. |
 | S4 | Nothing bounds CLK's high time. A row whose inputs fall one precharge delay after the row before precharges may lose them before its node has discharged, and both of its output rails then stay low. | ilde_dfa_1's Liberty gets a hold of each data rail's fall after CLK's rise and CLK's least high and low widths. STA checks them, and the block's CLK high time is set from them. | not built yet (ilde_dfa_1 characterisation, strip constraints) |
 
 ## Repairs after the first landing
