@@ -3,6 +3,8 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc cells/ilde_ha_1/draw_ha_1.tcl
 # coordinates are in um, on the 0.005 um grid
 
+source magic/draw.tcl
+
 set cell ilde_ha_1
 if {[info exists env(OUT)]} { set folder $env(OUT) } else { set folder cells/$cell }
 set width 2.76
@@ -33,38 +35,11 @@ set columns {
 set n_length 0.15
 set p_length 0.18
 
-proc internal {value} {
-    return [expr {int(round($value * 200.0))}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    paint $layer
-}
-
 proc row_of {name} {
     return [dict get $::rows $name]
 }
 
-tech unlock *
-units internal
-snap internal
-file mkdir $folder
-if {[file exists $folder/$cell.mag]} { file delete $folder/$cell.mag }
-load $cell -silent
-cellname writeable $cell true
-
-# wells, rails and their li1 strips
-rect nwell -0.19 2.38 [expr {$width + 0.19}] 5.29
-rect pwell 0.145 0.17 0.315 0.34
-rect metal1 0 -0.33 $width 0.33
-rect metal1 0 4.77 $width 5.43
-rect locali 0 -0.085 $width 0.085
-rect locali 0 5.015 $width 5.185
-for {set x 0.145} {$x + 0.17 <= $width} {set x [expr {$x + 0.46}]} {
-    rect viali $x -0.085 [expr {$x + 0.17}] 0.085
-    rect viali $x 5.015 [expr {$x + 0.17}] 5.185
-}
+begin_cell $cell $folder $width
 
 # diffusion
 dict for {name span} $rows {
@@ -97,21 +72,12 @@ foreach {name column} $columns {
 }
 
 # gate contacts, all in the lane between the inner rows
-proc gate_contact {x1 x2} {
-    rect poly [expr {$x1 - 0.05}] 2.075 [expr {$x2 + 0.05}] 2.405
-    rect polycont $x1 2.155 $x2 2.325
-}
-gate_contact 0.40 0.57
-gate_contact 0.88 1.05
-gate_contact 1.36 1.53
-gate_contact 2.04 2.21
+gate_contact 0.40 2.155
+gate_contact 0.88 2.155
+gate_contact 1.36 2.155
+gate_contact 2.04 2.155
 
 # diffusion contacts
-proc contact {layer x1 bottoms} {
-    foreach y $bottoms {
-        rect $layer $x1 $y [expr {$x1 + 0.17}] [expr {$y + 0.17}]
-    }
-}
 # outer n row: x2 | NOA | xn | NOB | x2 | NO | VGND | NS | SUM
 contact ndiffc 0.175 {0.335}
 contact ndiffc 0.64 {0.675}
@@ -179,57 +145,11 @@ rect viali 2.04 0.675 2.21 0.845
 rect metal1 0.58 0.645 2.27 0.875
 
 # ports, in the schematic's order
-proc pin {name number layer x1 y1 x2 y2 use class {shape ""}} {
-    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
-    label $name FreeSans 200 0 0 0 c $layer
-    port make $number
-    port use $use
-    port class $class
-    if {$shape ne ""} { port shape $shape }
-}
 pin A 1 locali 0.145 2.155 0.315 2.325 signal input
 pin B 2 locali 0.98 1.785 1.15 1.955 signal input
-pin VGND 3 metal1 0.145 -0.085 0.315 0.085 ground bidirectional abutment
-pin VNB 4 pwell 0.145 0.17 0.315 0.34 ground bidirectional
-pin VPB 5 nwell 0.145 4.76 0.315 4.93 power bidirectional
-pin VPWR 6 metal1 0.145 5.015 0.315 5.185 power bidirectional abutment
+supply_pins 3
 pin COUT 7 locali 1.525 1.445 1.695 1.615 signal output
 pin SUM 8 locali 2.38 2.125 2.55 2.295 signal output
 
-property FIXED_BBOX "0 0 [internal $width] [internal $height]"
-property LEFclass CORE
-property LEFsite ilde_15t
-property LEFsymmetry "X Y"
-
-# drc, then save
-select top cell
-box values [internal -0.5] [internal -0.5] [internal [expr {$width + 0.5}]] [internal 5.6]
-drc check
-drc catchup
-set errors [drc listall why]
-foreach {why places} $errors {
-    puts "drc: $why ([llength $places])"
-    foreach place $places { puts "  $place" }
-}
-save $folder/$cell
-
-# magic 8.3 drops mask hints given through the property command, and a
-# fixed timestamp keeps the layout the same from run to run
-set path $folder/$cell.mag
-set file [open $path r]
-set text [read $file]
-close $file
-regsub -line {^timestamp .*$} $text "timestamp 1766178000" text
-set hints "string MASKHINTS_NSDM 0 [internal -0.19] [internal $width] [internal 2.38]\n"
-append hints "string MASKHINTS_PSDM 0 [internal 2.38] [internal $width] [internal 5.29]\n"
-regsub -all -line {^string MASKHINTS_.*\n} $text "" text
-set text [string map [list "<< end >>" "$hints<< end >>"] $text]
-set file [open $path w]
-puts -nonewline $file $text
-close $file
-if {[llength $errors]} {
-    puts "draw: $cell has drc errors"
-    exit 1
-}
-puts "draw: $cell written"
+finish_cell $cell $folder $width
 quit -noprompt
