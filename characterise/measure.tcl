@@ -7,16 +7,17 @@ source [file join [file dirname [info script]] library.tcl]
 
 namespace eval measure {}
 
-# returns a dict: names {time v(a) ...} and data {NAME {values ...}}
-proc measure::read_wrdata {path} {
+# returns a dict: names {time v(a) ...} and data {NAME {values ...}}; a dc
+# sweep's file starts with scale v-sweep instead of time
+proc measure::read_wrdata {path {scale time}} {
     set text [library::read_text $path]
     set lines [split [string trimright $text \n] \n]
     if {[llength $lines] < 3} {
         error "$path: fewer than two time points"
     }
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    if {[lindex $names 0] ne "time" || [llength $names] < 2} {
-        error "$path: the first line is no header of vector names starting with time"
+    if {[lindex $names 0] ne $scale || [llength $names] < 2} {
+        error "$path: the first line is no header of vector names starting with $scale"
     }
     set count [llength $names]
     foreach name $names { set column($name) {} }
@@ -37,7 +38,7 @@ proc measure::read_wrdata {path} {
         }
         set time [lindex $fields 0]
         if {$time < $last} {
-            error "$path:$number: time goes back from $last to $time"
+            error "$path:$number: $scale goes back from $last to $time"
         }
         set last $time
     }
