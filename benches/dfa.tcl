@@ -803,7 +803,7 @@ proc dfa::cycle_figures {waves vdd} {
             } else {
                 set peak [extreme $waves $name $from $to max]
                 if {$peak > 0.1 * $vdd} {
-                    error "[dict get $waves path]: $output reaches $peak V in cycle $k, where it must stay low"
+                    error "[dict get $waves path]: $output reaches [format %.3f $peak] V in cycle $k, where it must stay low"
                 }
                 dict set held $output [extreme $waves "v(x_cell.$node)" $clock_rise $clock_fall min]
             }

@@ -10,12 +10,14 @@ source [file join [file dirname [file normalize [info script]]] dfa.tcl]
 namespace eval dfa_keeper_study {
     variable runs [file join $dfa::root build dfa_keeper_study]
     variable report [file join $dfa::root reports dfa_keeper_study.md]
-    # CASE {corner CORNER keepers 0|1}
+    # CASE {corner CORNER keepers 0|1 ?spec VARIANT?}, the variant as in
+    # dfa::variant
     variable cases {
         no_keeper_sf_125C {corner sf_125C_1v80 keepers 0}
         keeper_sf_125C {corner sf_125C_1v80 keepers 1}
         no_keeper_ss_125C {corner ss_125C_1v80 keepers 0}
         keeper_ss_125C {corner ss_125C_1v80 keepers 1}
+        no_keeper_precharge_0.15_sf_125C {corner sf_125C_1v80 keepers 0 spec {precharge 0.15}}
     }
     variable required no_keeper_sf_125C
     variable clock_rise 1e-9
@@ -124,10 +126,14 @@ proc dfa_keeper_study::run_case {name} {
     set schematic [dfa::read_schematic $dfa::schematic]
     set ports [dict get $schematic ports]
     set instances [dict get $schematic instances]
+    set how [expr {[dict get $cases $name keepers] ? "as drawn" : "without its keepers"}]
+    if {[dict exists $cases $name spec]} {
+        set instances [dfa::variant $instances [dict get $cases $name spec]]
+        append how ", variant [dict get $cases $name spec]"
+    }
     set keepers [dict get $cases $name keepers]
     if {!$keepers} { set instances [dfa::without_keepers $instances] }
     set netlist [file join $folder $dfa::cell.cdl]
-    set how [expr {$keepers ? "as drawn" : "without its keepers"}]
     char::write_file $netlist "* written by benches/dfa_keeper_study.tcl: cells/ilde_dfa_1/ilde_dfa_1.cdl $how\n[dfa::subckt $dfa::cell $ports $instances]\n"
     char::write_file [file join $probe probe.cdl] [dfa::probe_netlist $ports $instances $name]
 
@@ -177,6 +183,10 @@ proc dfa_keeper_study::report {} {
         dict for {output figures} [dict get $stored probes] { dict set switching $output [dict get $figures switching] }
         set worst [worst [dict get $stored holds] $switching]
         set keepers [expr {[dict get $case keepers] ? "with keepers" : "without keepers"}]
+        if {[dict exists $case spec]} {
+            set lengths [lmap {key value} [dict get $case spec] { string cat "$key L $value" }]
+            append keepers ", [join $lengths {, }]"
+        }
         lappend lines "" "## [dict get $case corner], $keepers" ""
         set rows {}
         dict for {output figures} $worst {

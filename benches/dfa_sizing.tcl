@@ -166,6 +166,70 @@ proc dfa_sizing::summary {stored} {
     return $result
 }
 
+# the shortest long device whose least ratio reaches least_ratio at every
+# corner; candidates {LENGTH {CORNER RATIO ...}}, empty when none does
+proc dfa_sizing::keeper_choice {candidates} {
+    variable least_ratio
+    set chosen ""
+    dict for {length ratios} $candidates {
+        if {[tcl::mathfunc::min {*}[dict values $ratios]] < $least_ratio} { continue }
+        if {$chosen eq "" || $length < $chosen} { set chosen $length }
+    }
+    return $chosen
+}
+
+# the least ratio of every stacked keeper length over the variants that
+# have it: {LENGTH {CORNER RATIO}}
+proc dfa_sizing::keeper_candidates {stored summaries} {
+    variable corners
+    variable variants
+    set candidates [dict create]
+    foreach corner $corners {
+        dict for {name spec} $variants {
+            set long ""
+            foreach instance [dict get $stored $corner $name instances] {
+                if {[dfa::role $instance] eq "long"} { set long [dict get $instance l] }
+            }
+            if {$long eq ""} { continue }
+            set ratio [dict get $summaries $corner $name ratio]
+            if {![dict exists $candidates $long $corner] || $ratio < [dict get $candidates $long $corner]} {
+                dict set candidates $long $corner $ratio
+            }
+        }
+    }
+    return $candidates
+}
+
+proc dfa_sizing::keeper_section {stored summaries} {
+    variable corners
+    variable least_ratio
+    set candidates [keeper_candidates $stored $summaries]
+    set lines [list "## Keeper length" ""]
+    lappend lines "The long device of the stacked keeper is the shortest studied length at which the weakest tree still sinks at least $least_ratio times the keeper's current at the switching point, at every corner."
+    lappend lines ""
+    set rows {}
+    foreach length [lsort -real [dict keys $candidates]] {
+        set row [list $length]
+        foreach corner $corners { lappend row [format %.2f [dict get $candidates $length $corner]] }
+        lappend rows $row
+    }
+    lappend lines {*}[dfa::table [concat {"long device L (um)"} $corners] $rows]
+    set chosen [keeper_choice $candidates]
+    set committed ""
+    foreach instance [dict get $stored [lindex $corners 0] schematic instances] {
+        if {[dfa::role $instance] eq "long"} { set committed [dict get $instance l] }
+    }
+    lappend lines ""
+    if {$chosen eq ""} {
+        lappend lines "No studied length reaches a ratio of $least_ratio at every corner."
+    } elseif {$committed ne "" && $chosen == $committed} {
+        lappend lines "The rule gives L = $chosen um, which the committed schematic has."
+    } else {
+        lappend lines "The rule gives L = $chosen um, but the committed schematic has [expr {$committed eq "" ? "no stacked keeper" : "L = $committed um"}]."
+    }
+    return $lines
+}
+
 # report
 
 proc dfa_sizing::ps {seconds} { return [format %.1f [expr {$seconds * 1e12}]] }
@@ -299,6 +363,7 @@ proc dfa_sizing::report {} {
     lappend lines "" "The switching point is where the output inverter's output equals its input, on a copy of the cell whose node is driven and whose pull-ups on that node are removed. The tree current is read on the same copy with CLK high, at the switching point, in the vector that sinks least of those that discharge the node. The keeper current is read on a copy without the node's tree, with the node at the switching point and the output held at 0 V, so the keeper is fully on as it is before the output moves."
     lappend lines "" "Leakage is the VPWR and VPB current times the supply in each vector. With CLK low it is an operating point. With CLK high it is read [format %g [expr {$dfa::hold_time * 1e9 / 2}]] to [format %g [expr {$dfa::hold_time * 1e9}]] ns after CLK rises, because the held nodes make the operating point ambiguous."
     lappend lines "" {*}[variant_section $stored $summaries]
+    lappend lines "" {*}[keeper_section $stored $summaries]
     lappend lines "" "## Committed schematic" ""
     foreach corner $corners {
         lappend lines {*}[corner_section $corner [dict get $stored $corner schematic] [dict get $summaries $corner schematic]] ""
