@@ -10,6 +10,7 @@ The row template is described in [docs/template.md](docs/template.md).
 |---|---|---|
 | ilde_fa_1 | SUM = A ^ B ^ CIN, COUT = MAJ(A, B, CIN) | drawn, 9 sites, characterised at tt and ss |
 | ilde_ha_1 | SUM = A ^ B, COUT = A & B | drawn, 6 sites, characterised at tt and ss |
+| ilde_dfa_1 | dual-rail SUM and COUT, low while CLK is low | schematic sized, not drawn ([docs/ilde_dfa_1.md](docs/ilde_dfa_1.md)) |
 | ilde_tap_1 | ties VPB to VPWR and VNB to VGND | drawn, 1 site |
 | ilde_fill_1, ilde_fill_4 | row fill | drawn, 1 and 4 sites |
 

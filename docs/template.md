@@ -90,6 +90,10 @@ Logic uses nfet_01v8 at L = 0.15 um and pfet_01v8 at L = 0.18 um, drawn in Magic
 
 Every pull-up of a static cell is 0.18 um long. A 1 um pfet_01v8 at tt and 25 C leaks 280 pA at L = 0.15 um and 3.1 pA at 0.18 um, against 1.5 pA for the kit's pfet_01v8_hvt at 0.15 um, and its on-current falls from 183 to 146 uA. On the schematic of ilde_ha_1 at tt the longer pull-ups cut the mean leakage from 1315 to 15 pW for 20% more worst delay (139 to 168 ps) and 5% more energy per input change. At 0.17 um the cell still leaks 58 pW, and 0.18 um is the shortest length studied at which a pull-up leaks less than three times the hvt device. The figures are from reports/pullup_length.md, where ngspice's gmin is set to 1e-15 S so that it does not hide the devices' own leakage.
 
+### Precharge and keepers
+
+The precharge devices of ilde_dfa_1 are pfet_01v8 at 0.42/0.18 um. Against 0.15 um they cut the cell's leakage with CLK high by 24% at tt and 58% at fs, and with 0.15 um devices a carry node without its keeper holds above its switching point at sf and 125 C, so the keeper fault could not be seen through it. Each keeper is a pfet_01v8_hvt switch of 0.42/0.15 um on the node, gated by the node's output, under a pfet_01v8_hvt of 0.42/0.75 um whose gate is on VGND. The long device is the shortest studied length at which the weakest tree sinks three times the keeper's current at the output inverter's switching point at tt, ss and fs. The figures are in docs/ilde_dfa_1.md.
+
 ### Static cells
 
 The static cells place two device rows in each well. Every gate column runs unbroken through the rows it drives. A gate column is 0.15 um wide below the n-well edge and 0.18 um wide where it forms a p gate. Its poly contact lies in a lane between rows, because a poly contact needs 0.19 um to n diffusion and 0.235 um to p diffusion and fits in no gap narrower than 0.595 um.

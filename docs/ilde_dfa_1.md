@@ -1,0 +1,156 @@
+# ilde_dfa_1
+
+ilde_dfa_1 is a dual-rail full adder in differential cascode voltage switch (DCVS) logic, made for the carry-save rows of a multiplier with delayed evaluation. Every row precharges while its clock is low and evaluates when its clock rises, one tap of a four-inverter delay line after the row before, so a row evaluates only once its inputs are final (Low-Power Multiplier Design Using Delayed Evaluation, section IV). The sum is a DCVS tree with true and complement outputs, because a domino gate cannot form a three-way XOR (same paper, section III). The schematic is cells/ilde_dfa_1/ilde_dfa_1.cdl. The cell is not drawn yet.
+
+## Circuit
+
+The cell has four dynamic nodes, one behind each output. Each node is precharged to VPWR while CLK is low, is pulled down by its tree after CLK rises, and drives its output through an inverter.
+
+| node | output | pulled down when | tree |
+|---|---|---|---|
+| sum_node | SUM | A ^ B ^ CIN | sum tree, on foot sfoot |
+| sum_n_node | SUM_N | !(A ^ B ^ CIN) | sum tree, on foot sfoot |
+| cout_node | COUT | MAJ(A, B, CIN) | carry tree, on foot cfoot |
+| cout_n_node | COUT_N | MAJ(A_N, B_N, CIN_N) | complement carry tree, on foot cfoot |
+
+The sum tree is one DCVS XOR3 of ten nfets shared by both sum nodes. CIN and CIN_N connect sfoot to sc1 and sc0. The B level joins them to sx1, which conducts when B ^ CIN, and to sx0, which conducts otherwise. The A level joins sx1 and sx0 to the two nodes. Each carry tree has five nfets: A in series with B, in parallel with CIN in series with A or B (XC1 to XC5, and XCN1 to XCN5 on the complement rails). The two carry trees share one foot, because only one of them conducts in an evaluation. Each foot is an nfet gated by CLK, drawn as two fingers.
+
+Each node has a pfet_01v8 precharge device gated by CLK and a stacked keeper of two pfet_01v8_hvt devices. The switch (XKS, XKSN, XKC, XKCN) lies on the node and is gated by the node's own output. The long device above it (XLS, XLSN, XLC, XLCN) has its gate on VGND, so it is always on and only sets the keeper's strength. The internal nets of the keepers are ks, ksn, kc and kcn.
+
+## Pins
+
+| pin | direction | meaning |
+|---|---|---|
+| A, A_N, B, B_N, CIN, CIN_N | input | dual-rail operands |
+| CLK | input | low precharges, high evaluates |
+| SUM, SUM_N, COUT, COUT_N | output | dual-rail results, low while CLK is low |
+| VPWR, VGND | supply | power and ground |
+| VPB, VNB | body | n-well and p-well |
+
+The subcircuit's port order is A A_N B B_N CIN CIN_N CLK VGND VNB VPB VPWR COUT COUT_N SUM SUM_N.
+
+## Operation
+
+While CLK is low the feet are off, every node is held at VPWR by its precharge device and all four outputs are low. The rails may change during this time. After CLK rises, the tree of exactly one node in each pair conducts, that node falls and its output rises. The other node of the pair is held high by its keeper. When CLK falls, the nodes are precharged again and the outputs fall.
+
+While CLK is high each rail may rise at most once, and only to its final value, so a pair is either low on both rails or high on exactly one. A rail that rises wrongly discharges a node that must hold, and no keeper can restore it. A rail may fall once the row that reads it has evaluated.
+
+The standing state is CLK low. A stopped clock is held low, so every node is held by its precharge device and does not depend on its keeper, and every output rail is low, as the next row expects during precharge.
+
+## Devices
+
+| instances | device | W/L (um) | count | reason |
+|---|---|---|---|---|
+| XS1 to XS10, XC1 to XC5, XCN1 to XCN5 | nfet_01v8 | 0.42/0.15 | 20 | the narrowest nfet_01v8 with a model, for the least node capacitance; the weakest tree still sinks 3.55 times the keeper's current at fs |
+| XFS1, XFS2, XFC1, XFC2 | nfet_01v8 | 0.42/0.15 | 4 | two fingers a foot, 0.84 um in all, because the foot carries every discharge of its tree; the size of the schematic study in the design review (R14), not varied here |
+| XPS, XPSN, XPC, XPCN | pfet_01v8 | 0.42/0.18 | 4 | precharge; the longer gate cuts leakage with CLK high and lets a node without its keeper fall at sf, see below |
+| XKS, XKSN, XKC, XKCN | pfet_01v8_hvt | 0.42/0.15 | 4 | keeper switch, a small gate load on the output |
+| XLS, XLSN, XLC, XLCN | pfet_01v8_hvt | 0.42/0.75 | 4 | keeper strength, chosen by the ratio rule below |
+| XOPS, XOPSN, XOPC, XOPCN | pfet_01v8 | 1/0.18 | 4 | output rise, which sets the evaluation delay into 3.4 fF; L = 0.18 um as every static pull-up |
+| XONS, XONSN, XONC, XONCN | nfet_01v8 | 0.42/0.15 | 4 | output fall in precharge |
+
+The cell has 44 devices, or 42 with each foot counted once.
+
+## Sizing
+
+The sizing bench (`tclsh benches/dfa_sizing.tcl`) runs the schematic and six variants of it at tt_025C_1v80, ss_100C_1v80 and fs_100C_1v80. Every edge is a ramp of 53.1 ps from 20% to 80% and every output carries 3.40 fF, the point where the kit quotes its adders. The eight vectors run in sequence on a 4 ns clock, with the rails rising during precharge and falling after CLK falls. The figures below are from the run on commit f6e68fd, and reports/dfa_sizing.md holds every table.
+
+The tree-to-keeper ratio of a node is read at its output inverter's switching point. The tree's current is taken with CLK high, in the vector that sinks least of those that discharge the node, on a copy of the cell without the node's pull-ups. The keeper's current is taken on a copy without the node's tree, with the output held at 0 V, so the keeper is fully on as it is before the output moves.
+
+| figure | tt_025C_1v80 | ss_100C_1v80 | fs_100C_1v80 |
+|---|---|---|---|
+| CLK to SUM and SUM_N rising (ps) | 154.8 | 210.7 | 195.3 |
+| CLK to COUT and COUT_N rising (ps) | 136.4 | 179.3 | 162.1 |
+| CLK falling to an output falling, slowest (ps) | 197.0 | 229.5 | 175.7 |
+| switching point of the output inverters (V) | 0.847 | 0.902 | 0.980 |
+| tree-to-keeper ratio, sum nodes | 5.80 | 4.63 | 3.55 |
+| tree-to-keeper ratio, carry nodes | 7.83 | 6.33 | 4.88 |
+| lowest held node in an evaluation (V) | 1.771 | 1.763 | 1.756 |
+| energy per cycle from VPWR (fJ) | 67.3 | 67.7 | 70.6 |
+| energy per cycle at CLK (fJ) | 14.5 | 14.4 | 15.0 |
+| mean leakage, CLK low (pW) | 142 | 731 | 19060 |
+| mean leakage, CLK high (pW) | 93.8 | 556 | 17647 |
+
+CLK takes 18% of the energy of a cycle at tt (14.5 of 81.7 fJ). The VPWR figure includes the charge of the two 3.4 fF loads that rise in every cycle, 22.0 fJ. Leakage is given at ngspice's default gmin of 1e-12 S, as the kit's cell was measured. At gmin 1e-15 S the cell leaks 23.1 pW with CLK low and 35.4 pW with CLK high at tt, so most of the tt figure is gmin's shunts across the junctions.
+
+### Keeper form and length
+
+The keeper is stacked, as the first choice of the design review (R14). With both keepers 1.0 um long, the stacked form is 19.0 ps faster at tt (25.7 ps at ss) and draws 11.9 fJ less a cycle than a single 0.42/1.0 keeper, because the output then drives a 0.15 um gate instead of a 1.0 um one, and its worst ratio is higher (4.58 against 4.06 at fs). A minimum single keeper of 0.42/0.15 reaches a ratio of only 0.75 at fs, and its nodes do not discharge there.
+
+The long device is the shortest studied length at which the weakest tree sinks at least three times the keeper's current at the switching point, at every corner. The ratio is least at fs.
+
+| long device L (um) | tt ratio | ss ratio | fs ratio | p row taken by four keepers (um) |
+|---|---|---|---|---|
+| 0.5 | 4.35 | 2.93 | 2.63 | about 4.6 |
+| 0.75 | 5.80 | 4.63 | 3.55 | about 5.6 |
+| 1.0 | 7.35 | 5.96 | 4.58 | about 6.6 |
+
+The rule gives 0.75 um. Between neighbouring lengths of the stacked form the delay at tt changes by less than 1 ps and the energy by at most 0.3 fJ, so the cost of a longer keeper is row length. The row figures assume a contacted p gate of length L takes L + 0.3 um of its row and each switch another 0.36 um beside its long device. They are estimates for the layout, not drawn. A single 1.0 um keeper would take about 5.2 um.
+
+### Precharge and pull-up lengths
+
+| change (at tt unless named) | L = 0.15 um | L = 0.18 um |
+|---|---|---|
+| output pull-ups: CLK to output (ps) | 154.8 | 174.1 |
+| output pull-ups: mean leakage, CLK low, gmin 1e-15 S (pW) | 2019 | 23.1 |
+| output pull-ups: the same at ss and at fs (pW) | 16816, 280692 | 611, 18940 |
+| precharge: mean leakage, CLK high (pW) | 124 | 93.8 |
+| precharge: the same at ss and at fs (pW) | 863, 41999 | 556, 17647 |
+| precharge: CLK energy per cycle (fJ) | 13.6 | 14.5 |
+| precharge: CLK falling to an output falling (ps) | 172.0 | 197.0 |
+| precharge: carry nodes without keepers at sf 125 C, lowest level (V) | 0.878 | 0.378 |
+
+The pull-up rows compare two variants with single 1.0 um keepers and precharge at 0.15 um, and the precharge rows compare the committed schematic with the same cell at 0.15 um. The output pull-ups are 0.18 um long, as every static pull-up of the library. With CLK low all four outputs are low and their pull-ups carry most of the leakage, which falls 87 times at tt for 19.3 ps more delay.
+
+The precharge devices are 0.18 um long. This cuts the leakage with CLK high by 24% at tt, 36% at ss and 58% at fs, for 0.9 fJ more at CLK and 25 ps more precharge time, which lengthens CLK's least low width. It also decides whether the keeper fault can be seen through the carry nodes (see the keeper study).
+
+## Keeper study
+
+The keeper study (`tclsh benches/dfa_keeper_study.tcl`, run on commit f6e68fd, reports/dfa_keeper_study.md) holds CLK high for 100 us at sf_125C_1v80 on the schematic without its keepers, with every rail at its legal level, in each of the eight vectors. A node's leakiest vector is the one of its four holding vectors in which it falls lowest.
+
+| node | leakiest vector (A B CIN) | lowest level (V) | switching point (V) | below it after (us) |
+|---|---|---|---|---|
+| sum_node | 000 | 0.101 | 0.794 | 12.7 |
+| sum_n_node | 111 | 0.101 | 0.794 | 12.7 |
+| cout_node | 001 | 0.378 | 0.794 | 27.5 |
+| cout_n_node | 110 | 0.378 | 0.794 | 27.5 |
+
+Every node falls below its switching point, so the planted fault dfa_no_keeper can be caught at sf and 125 C. The sum nodes fall alike in all four holding vectors. A carry node holds at 1.19 V in the vector with all three of its rails low, where its tree is off in two stacked devices, and falls lowest when only CIN is on. The tree's leakage at the supply ranks 010 first for cout_node (198 against 175 pA), but 001 takes the node lowest.
+
+The study also runs these cases.
+
+| case | result |
+|---|---|
+| sf_125C_1v80, keepers | every node stays at 1.799 V, 1.005 V above its switching point |
+| ss_125C_1v80, no keepers | every node stays at or above 1.791 V, as the design review found (R6), because the slow nfets leak far less than the precharge devices |
+| ss_125C_1v80, keepers | every node stays at 1.800 V |
+| sf_125C_1v80, no keepers, precharge at 0.15 um | the sum nodes fall to 0.487 V after 16.6 us, but the carry nodes hold at 0.878 V, above the switching point |
+
+With precharge devices at 0.15 um, dfa_no_keeper could be caught only through the sum nodes, so the carry keepers would be untested. The 0.18 um precharge length chosen for leakage removes that miss.
+
+## Constraints
+
+One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl`, run on commit f6e68fd, reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
+
+| figure | value |
+|---|---|
+| setup of A rising | -32.8 ps (A may rise up to 32.8 ps after CLK), within 2.3 ps |
+| transient runs | 11 (reference, two bracket ends, eight steps) |
+| time | 6.4 s, of which 4.1 s loading the models, 0.20 s a run |
+| searches a corner for the whole set | 218 (four kinds on six rails at 3 x 3 points, and two CLK widths) |
+| transient runs a corner | 2398, 80% of the 3000 allowed a cell and corner |
+| transient runs, three corners | 7194, about 12 minutes on two cores at the cost of these runs |
+
+The whole set counts setup of each rail's rise and fall and hold of its fall against CLK rising, and hold of its rise against CLK falling, with one side state a table. At 11 runs a search it leaves 602 runs a corner for the 18 data arcs and 4 clock arcs, fewer than one side state of the data arcs needs over 49 points (882). The runs of the bisection are short (1.4 ns, no settling window for energy), so a constraint run of the characteriser may cost more than 0.20 s.
+
+## Targets
+
+The targets compare the cell at tt_025C_1v80 with the kit's sky130_fd_sc_hd__fa_1 on the project's bench (reports/kit_fa.md): a worst delay of 0.599 ns, 28.71 fJ mean energy per input change and 37.0 pW mean leakage.
+
+| figure | ilde_dfa_1 | target | result |
+|---|---|---|---|
+| CLK to output, slowest (ps) | 154.8 | at most 0.35 x 599 = 209.7 | met |
+| energy per cycle, VPWR and CLK (fJ) | 81.7 | at most 3 x 28.71 = 86.1 | met |
+| mean leakage, CLK low (pW) | 142 | at most 5 x 37.0 = 185 | met |
+
+The energy target is met with 4.4 fJ to spare, because the stacked keeper draws 11.9 fJ less a cycle than a single 1.0 um keeper (92.9 fJ with 0.18 um pull-ups). All three figures are from the schematic, and the layout will add wire and junction capacitance to each.
