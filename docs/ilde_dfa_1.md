@@ -13,7 +13,7 @@ The cell has four dynamic nodes, one behind each output. Each node is precharged
 | cout_node | COUT | MAJ(A, B, CIN) | carry tree, on foot cfoot |
 | cout_n_node | COUT_N | MAJ(A_N, B_N, CIN_N) | complement carry tree, on foot cfoot |
 
-The sum tree is one DCVS XOR3 of ten nfets shared by both sum nodes. CIN and CIN_N connect sfoot to sc1 and sc0. The B level joins them to sx1, which conducts when B ^ CIN, and to sx0, which conducts otherwise. The A level joins sx1 and sx0 to the two nodes. Each carry tree has five nfets: A in series with B, in parallel with CIN in series with A or B (XC1 to XC5, and XCN1 to XCN5 on the complement rails). The two carry trees share one foot, because only one of them conducts in an evaluation. Each foot is an nfet gated by CLK, drawn as two fingers.
+The sum tree is one DCVS XOR3 of ten nfets shared by both sum nodes. CIN and CIN_N connect sfoot to sc1 and sc0. The B level joins them to sx1, which conducts when B ^ CIN, and to sx0, which conducts otherwise. The A level joins sx1 and sx0 to the two nodes. Each carry tree has five nfets: A and B in series, beside CIN in series with A and B in parallel (XC1 to XC5, and XCN1 to XCN5 on the complement rails). The two carry trees share one foot, because only one of them conducts in an evaluation. Each foot is an nfet gated by CLK, drawn as two fingers.
 
 Each node has a pfet_01v8 precharge device gated by CLK and a stacked keeper of two pfet_01v8_hvt devices. The switch (XKS, XKSN, XKC, XKCN) lies on the node and is gated by the node's own output. The long device above it (XLS, XLSN, XLC, XLCN) has its gate on VGND, so it is always on and only sets the keeper's strength. The internal nets of the keepers are ks, ksn, kc and kcn.
 
@@ -53,7 +53,7 @@ The cell has 44 devices, or 42 with each foot counted once.
 
 ## Sizing
 
-The sizing bench (`tclsh benches/dfa_sizing.tcl`) runs the schematic and six variants of it at tt_025C_1v80, ss_100C_1v80 and fs_100C_1v80. Every edge is a ramp of 53.1 ps from 20% to 80% and every output carries 3.40 fF, the point where the kit quotes its adders. The eight vectors run in sequence on a 4 ns clock, with the rails rising during precharge and falling after CLK falls. The figures below are from the run on commit f6e68fd, and reports/dfa_sizing.md holds every table.
+The sizing bench (`tclsh benches/dfa_sizing.tcl`) runs the schematic and six variants of it at tt_025C_1v80, ss_100C_1v80 and fs_100C_1v80. Every edge is a ramp of 53.1 ps from 20% to 80% and every output carries 3.40 fF, the point where the kit quotes its adders. The eight vectors run in sequence on a 4 ns clock, with the rails rising during precharge and falling after CLK falls. The figures below are from `tclsh benches/dfa_sizing.tcl run CORNER` at each corner on commit f6e68fd, and reports/dfa_sizing.md, written by `tclsh benches/dfa_sizing.tcl report`, holds every table.
 
 The tree-to-keeper ratio of a node is read at its output inverter's switching point. The tree's current is taken with CLK high, in the vector that sinks least of those that discharge the node, on a copy of the cell without the node's pull-ups. The keeper's current is taken on a copy without the node's tree, with the output held at 0 V, so the keeper is fully on as it is before the output moves.
 
@@ -65,13 +65,13 @@ The tree-to-keeper ratio of a node is read at its output inverter's switching po
 | switching point of the output inverters (V) | 0.847 | 0.902 | 0.980 |
 | tree-to-keeper ratio, sum nodes | 5.80 | 4.63 | 3.55 |
 | tree-to-keeper ratio, carry nodes | 7.83 | 6.33 | 4.88 |
-| lowest held node in an evaluation (V) | 1.771 | 1.763 | 1.756 |
+| lowest held node in the eight-vector sequence (V) | 1.771 | 1.763 | 1.756 |
 | energy per cycle from VPWR (fJ) | 67.3 | 67.7 | 70.6 |
 | energy per cycle at CLK (fJ) | 14.5 | 14.4 | 15.0 |
 | mean leakage, CLK low (pW) | 142 | 731 | 19060 |
 | mean leakage, CLK high (pW) | 93.8 | 556 | 17647 |
 
-CLK takes 18% of the energy of a cycle at tt (14.5 of 81.7 fJ). The VPWR figure includes the charge of the two 3.4 fF loads that rise in every cycle, 22.0 fJ. Leakage is given at ngspice's default gmin of 1e-12 S, as the kit's cell was measured. At gmin 1e-15 S the cell leaks 23.1 pW with CLK low and 35.4 pW with CLK high at tt, so most of the tt figure is gmin's shunts across the junctions.
+CLK takes 18% of the energy of a cycle at tt (14.5 of 81.7 fJ). The lowest held node comes from one sequence of the eight vectors, not from the 64 ordered pairs that the discharge bench will run (design review, case S2). The VPWR figure includes the charge of the two 3.4 fF loads that rise in every cycle, 22.0 fJ. Leakage is given at ngspice's default gmin of 1e-12 S, as the kit's cell was measured. At gmin 1e-15 S the cell leaks 23.1 pW with CLK low and 35.4 pW with CLK high at tt, so most of the tt figure is gmin's shunts across the junctions.
 
 ### Keeper form and length
 
@@ -106,7 +106,7 @@ The precharge devices are 0.18 um long. This cuts the leakage with CLK high by 2
 
 ## Keeper study
 
-The keeper study (`tclsh benches/dfa_keeper_study.tcl`, run on commit f6e68fd, reports/dfa_keeper_study.md) holds CLK high for 100 us at sf_125C_1v80 on the schematic without its keepers, with every rail at its legal level, in each of the eight vectors. A node's leakiest vector is the one of its four holding vectors in which it falls lowest.
+The keeper study (`tclsh benches/dfa_keeper_study.tcl run no_keeper_sf_125C` on commit f6e68fd, reported in reports/dfa_keeper_study.md) holds CLK high for 100 us at sf_125C_1v80 on the schematic without its keepers, with every rail at its legal level, in each of the eight vectors. A node's leakiest vector is the one of its four holding vectors in which it falls lowest.
 
 | node | leakiest vector (A B CIN) | lowest level (V) | switching point (V) | below it after (us) |
 |---|---|---|---|---|
@@ -130,7 +130,7 @@ With precharge devices at 0.15 um, dfa_no_keeper could be caught only through th
 
 ## Constraints
 
-One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl`, run on commit f6e68fd, reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
+One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl run` on commit f6e68fd, reported in reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
 
 | figure | value |
 |---|---|
@@ -142,6 +142,10 @@ One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl
 | transient runs, three corners | 7194, about 12 minutes on two cores at the cost of these runs |
 
 The whole set counts setup of each rail's rise and fall and hold of its fall against CLK rising, and hold of its rise against CLK falling, with one side state a table. At 11 runs a search it leaves 602 runs a corner for the 18 data arcs and 4 clock arcs, fewer than one side state of the data arcs needs over 49 points (882). The runs of the bisection are short (1.4 ns, no settling window for energy), so a constraint run of the characteriser may cost more than 0.20 s.
+
+## Layout notes
+
+The cell is to be drawn on the template with two device rows in each well, at most 16 sites (7.36 um) wide. The n rows hold 28 gates, all 0.42/0.15 um: the 20 tree devices, the four foot fingers and the four output pull-downs. The p rows hold 16 gates: four precharge devices, four keeper switches, four long devices and the four output pull-ups, which are 1 um wide and need a row of that height or two fingers of 0.5 um. By the estimate above, the keepers take about 5.6 um of p row and the precharge devices and pull-ups about 0.45 um each, about 9.2 um of the two p rows together. Each long device's gate must reach VGND.
 
 ## Targets
 
