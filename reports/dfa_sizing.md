@@ -7,7 +7,7 @@ Each cycle lasts 4 ns. The rails of the vector rise 0.6 ns into precharge, CLK r
 
 The switching point is where the output inverter's output equals its input, on a copy of the cell whose node is driven and whose pull-ups on that node are removed. The tree current is read on the same copy with CLK high, at the switching point, in the vector that sinks least of those that discharge the node. The keeper current is read on a copy without the node's tree, with the node at the switching point and the output held at 0 V, so the keeper is fully on as it is before the output moves.
 
-Leakage is the VPWR and VPB current times the supply in each vector. With CLK low it is an operating point. With CLK high it is read 100 to 200 ns after CLK rises, because the held nodes make the operating point ambiguous.
+Leakage is the VPWR and VPB current times the supply in each vector. CLK low is the cell's standing state, because a stopped clock is held low, and the leakage target is judged there. With CLK low it is an operating point. With CLK high it is read 100 to 200 ns after CLK rises, because the held nodes make the operating point ambiguous.
 
 ## Variants
 
