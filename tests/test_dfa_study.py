@@ -385,6 +385,13 @@ def test_node_levels_of_each_leakage_state(tmp_path, clock, index, value, passes
         SIZING.fails(script, message)
 
 
+def test_supply_that_takes_power_fails(tmp_path):
+    def change(line):
+        return replace_field(line, 4, f"{-float(line.split()[4]):.6e}")
+    path = damaged_log(tmp_path, lambda lines: edit(lines, "leakage 1e-15 low 6 ", change))
+    SIZING.fails(f"dfa::read_leakage {{{path}}} {VDD}", "the supply takes power with CLK low in vector 6")
+
+
 def test_missing_leakage_log_fails(tmp_path):
     SIZING.fails(f"dfa::read_leakage {{{tmp_path / 'cycle.log'}}} {VDD}", "no such file")
 
@@ -642,9 +649,13 @@ def test_worst_vector_is_the_lowest_first_or_last(tmp_path, codes):
     assert KEEPER.value(f"dict get [dfa_keeper_study::worst [{holds(folder)}] {SWITCHING}] SUM code") == "6"
 
 
-def test_node_that_does_not_discharge_fails(tmp_path):
-    folder = write_holds(tmp_path / "hold", {}, discharge=0.19)
-    KEEPER.fails(holds(folder), "sum_n_node does not discharge in vector 000")
+@pytest.mark.parametrize("discharge, passes", [(0.179, True), (0.181, False)])
+def test_node_that_does_not_discharge_fails(tmp_path, discharge, passes):
+    folder = write_holds(tmp_path / "hold", {}, discharge=discharge)
+    if passes:
+        KEEPER.value(holds(folder))
+    else:
+        KEEPER.fails(holds(folder), "sum_n_node does not discharge in vector 000")
 
 
 def test_missing_or_garbled_hold_fails(tmp_path):
