@@ -16,13 +16,13 @@ XFS1 sfoot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XFS2 sfoot CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * carry trees: cout_node falls on MAJ(A, B, CIN), cout_n_node on MAJ(A_N, B_N, CIN_N)
-XC1 cout_node A ca VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XC2 ca B cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XC1 cout_node B ca VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XC2 ca A cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XC3 cout_node CIN cc VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XC4 cc A cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XC5 cc B cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCN1 cout_n_node A_N can VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCN2 can B_N cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCN1 cout_n_node B_N can VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCN2 can A_N cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCN3 cout_n_node CIN_N ccn VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCN4 ccn A_N cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCN5 ccn B_N cfoot VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
