@@ -135,7 +135,8 @@ $(BLOCK)/ilde_block.spef: $(BLOCK)/ilde_block.odb block/parasitics.tcl
 	$(OPENROAD) -no_splash -exit block/parasitics.tcl </dev/null >$(BLOCK)/parasitics.log 2>&1 \
 		|| { tail -20 $(BLOCK)/parasitics.log >&2; echo "make: the block's extraction failed, see $(BLOCK)/parasitics.log" >&2; exit 1; }
 
-$(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef block/sta.tcl
+$(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef block/sta.tcl \
+		characterise/description.tcl $(DESCRIPTIONS)
 	CORNER=$* LIBERTY=build/lib/ilde__$*.lib $(STA) -no_splash -exit block/sta.tcl </dev/null >$(BLOCK)/sta_$*.log 2>&1 \
 		|| { tail -20 $(BLOCK)/sta_$*.log >&2; echo "make: STA at $* failed, see $(BLOCK)/sta_$*.log" >&2; exit 1; }
 	@grep '^path: ' $@
@@ -150,7 +151,7 @@ $(BLOCK)/chain/chain_%.txt: $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef $(for
 	$(PYTHON) block/chain/chain.py $*
 
 $(BLOCK)/chain/compare_%.txt: $(BLOCK)/chain/chain_%.txt build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef \
-		block/sta.tcl block/chain/compare.py block/chain/chain.py
+		block/sta.tcl characterise/description.tcl $(DESCRIPTIONS) block/chain/compare.py block/chain/chain.py
 	$(PYTHON) block/chain/compare.py --liberty build/lib/ilde__$*.lib $*
 
 # the committed reports/block.md is a copy made by update-views, so a build leaves the tree clean

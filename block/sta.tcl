@@ -10,16 +10,42 @@ proc fail {message} {
 
 # runs a script with the tool's messages captured, echoes them, and stops on
 # any warning or error, because OpenSTA goes on after a black box or an
-# unknown SPEF pin and would report a path that is too fast
+# unknown SPEF pin and would report a path that is too fast. The one
+# exception is the black box of a dynamic cell, which is kept in ::untimed
 proc checked {what script} {
     sta::redirect_string_begin
     set failed [catch {uplevel 1 $script} message]
     set text [sta::redirect_string_end]
     if {$text ne ""} { puts -nonewline $text }
     if {$failed} { fail "$what: $message" }
-    set complaints [regexp -all -inline -line {^(?:Warning|Error).*$} $text]
+    set complaints {}
+    foreach line [regexp -all -inline -line {^(?:Warning|Error).*$} $text] {
+        set cell [black_box $line]
+        if {$cell ne "" && [dynamic $cell]} {
+            if {$cell ni $::untimed} { lappend ::untimed $cell }
+            continue
+        }
+        lappend complaints $line
+    }
     if {[llength $complaints]} { fail "$what: [join $complaints {; }]" }
     return $text
+}
+
+# the cell named by a black-box warning, or "" for any other line
+proc black_box {line} {
+    if {[regexp {^Warning(?: \d+)?: .*\ymodule (\S+) not found\. Creating black box for \S+\.$} $line -> cell]} {
+        return $cell
+    }
+    return ""
+}
+
+# whether a cell's description gives it a precharge pin; a cell without a
+# description is taken as static
+proc dynamic {cell} {
+    set path $::descriptions/$cell/$cell.tcl
+    if {![file isfile $path]} { return 0 }
+    if {[catch {description::read $path} description]} { fail "cannot tell whether $cell is dynamic: $description" }
+    return [description::dynamic $description]
 }
 
 proc captured {script} {
@@ -42,6 +68,8 @@ proc worst {from from_edge to to_edge} {
     return [list $arrival [get_full_name [get_property $end startpoint]] [get_full_name [get_property $end endpoint]]]
 }
 
+source [file join [file dirname [file normalize [info script]]] .. characterise description.tcl]
+
 set top ilde_block
 set corner [setting CORNER tt_025C_1v80]
 set liberty [setting LIBERTY lib/ilde__$corner.lib]
@@ -56,6 +84,8 @@ set chain_to [setting STA_CHAIN_TO {P[4]}]
 set cases [setting STA_CASE ""]
 # ports that carry no signal and have no parasitics
 set supplies {VPWR VGND}
+set descriptions [setting CELL_DESCRIPTIONS cells]
+set untimed {}
 
 foreach {what file} [list Liberty $liberty netlist $netlist SPEF $spef] {
     if {![file isfile $file]} { fail "no $what file $file" }
@@ -84,11 +114,14 @@ if {![regexp {Found \d+ unannotated drivers} $annotation]} {
 }
 if {[llength $unannotated]} { fail "nets without parasitics: [join $unannotated {, }]" }
 
-# every instance a library cell with an arc from each input its function reads
+# every instance a library cell with an arc from each input its function
+# reads, or a dynamic cell that the Liberty lacks. OpenSTA gives a black box
+# the library cell NULL
 set missing {}
 foreach instance [get_cells *] {
     set cell [get_lib_cells -quiet -of_objects $instance]
-    if {$cell eq ""} {
+    if {$cell eq "" || $cell eq "NULL"} {
+        if {[get_property $instance ref_name] in $untimed} { continue }
         lappend missing "[get_full_name $instance] has no library cell"
         continue
     }
@@ -172,6 +205,7 @@ set heading [list \
     "input transition: $input_transition ns" \
     "output load: $output_load pF" \
     "case analysis: [expr {[llength $cases] ? $cases : "none"}]"]
+foreach cell [lsort $untimed] { lappend heading "not timed: $cell (no Liberty yet)" }
 file mkdir [file dirname $report]
 set channel [open $report w]
 puts $channel [join [concat $heading $lines] \n]
@@ -179,4 +213,5 @@ puts $channel ""
 puts -nonewline $channel [join $texts ""]
 close $channel
 puts [join $lines \n]
+foreach cell [lsort $untimed] { puts "sta: not timed: $cell (no Liberty yet)" }
 puts "sta: report in $report"

@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,6 +20,8 @@ import compare  # noqa: E402
 import spef  # noqa: E402
 
 HALF_ADDER = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+LIBERTY = ROOT / "lib" / f"ilde__{TT}.lib"
+NOT_TIMED = "not timed: ilde_dfa_1 (no Liberty yet)"
 
 
 def text(name):
@@ -309,3 +312,77 @@ def test_end_to_end_spef_of_the_routed_block(tmp_path):
     deck = chain.deck(chain.corner(TT), (ports, instances), parasitics, subcircuits,
                       "models.spice", [], chain.vectors())
     assert deck.count("\ntran ") == 16
+
+
+# STA of a block that holds a dynamic cell without Liberty
+
+def run_sta(tmp_path, netlist="half_dfa.v", parasitics=None, liberty=LIBERTY, descriptions=None):
+    report = tmp_path / "sta.txt"
+    environment = dict(os.environ, LIBERTY=str(liberty), BLOCK_NETLIST=str(CASES / netlist),
+                       BLOCK_SPEF=str(parasitics or CASES / netlist.replace(".v", ".spef.txt")),
+                       STA_REPORT=str(report), STA_CHAIN_TO="P[1]")
+    if descriptions is not None:
+        environment["CELL_DESCRIPTIONS"] = str(descriptions)
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=ROOT,
+                            env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return result, report
+
+
+def sta_output(result):
+    return (result.stdout + result.stderr)[-2000:]
+
+
+def path_lines(report, start):
+    return [line for line in report.read_text().splitlines() if line.startswith("path: ") and f" {start} " in line]
+
+
+def test_sta_names_the_dynamic_cell_as_not_timed(tmp_path):
+    result, report = run_sta(tmp_path)
+    assert result.returncode == 0, sta_output(result)
+    assert f"sta: {NOT_TIMED}" in result.stdout
+    assert NOT_TIMED in report.read_text().splitlines()
+
+    # the half adder's B input has the same wires with or without the dynamic cell
+    alone, _ = run_sta(tmp_path / "alone", netlist="half.v")
+    assert alone.returncode == 0, sta_output(alone)
+    assert NOT_TIMED not in alone.stdout
+    assert path_lines(report, "B[0]") == path_lines(tmp_path / "alone" / "sta.txt", "B[0]")
+    assert len(path_lines(report, "B[0]")) == 3
+
+
+def test_sta_of_a_static_cell_without_liberty_fails(tmp_path):
+    library = re.sub(r'\n    cell \("ilde_ha_1"\) \{\n.*?\n    \}\n', "\n", LIBERTY.read_text(), flags=re.S)
+    assert 'cell ("ilde_ha_1")' not in library and 'cell ("ilde_fa_1")' in library
+    liberty = tmp_path / "ilde_no_ha.lib"
+    liberty.write_text(library)
+    result, report = run_sta(tmp_path, liberty=liberty)
+    assert result.returncode == 1, sta_output(result)
+    assert "module ilde_ha_1 not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_without_the_dynamic_cell_description_fails(tmp_path):
+    result, report = run_sta(tmp_path, descriptions=tmp_path)
+    assert result.returncode == 1, sta_output(result)
+    assert "module ilde_dfa_1 not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_with_a_garbled_dynamic_cell_description_fails(tmp_path):
+    folder = tmp_path / "ilde_dfa_1"
+    folder.mkdir()
+    source = (ROOT / "cells" / "ilde_dfa_1" / "ilde_dfa_1.tcl").read_text()
+    (folder / "ilde_dfa_1.tcl").write_text(source.replace("precharge CLK", "precharge CLK CLK"))
+    result, report = run_sta(tmp_path, descriptions=tmp_path)
+    assert result.returncode == 1, sta_output(result)
+    assert "cannot tell whether ilde_dfa_1 is dynamic" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_with_a_spef_pin_the_dynamic_cell_lacks_fails(tmp_path):
+    parasitics = tmp_path / "half_dfa.spef"
+    parasitics.write_text(text("half_dfa.spef.txt").replace("*6:CLK", "*6:CLOCK"))
+    result, report = run_sta(tmp_path, parasitics=parasitics)
+    assert result.returncode == 1, sta_output(result)
+    assert "pin dadd:CLOCK not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
