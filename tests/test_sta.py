@@ -28,8 +28,8 @@ def text(name):
     return (CASES / name).read_text()
 
 
-def half_deck(parasitics_file, chosen=(("A[0]", {"B[0]": 1}),)):
-    netlist = chain.read_netlist(text("half.v"))
+def half_deck(parasitics_file, chosen=(("A[0]", {"B[0]": 1}),), netlist_file="half.v"):
+    netlist = chain.read_netlist(text(netlist_file))
     parasitics = spef.read(CASES / parasitics_file)
     return chain.deck(chain.corner(TT), netlist, parasitics, {"ilde_ha_1": HALF_ADDER},
                       "models.spice", ["ilde_ha_1.spice"], list(chosen), target="P[1]")
@@ -111,6 +111,58 @@ def test_deck_of_a_spef_with_swapped_outputs_fails():
 def test_deck_with_an_input_neither_switched_nor_held_fails():
     with pytest.raises(chain.ChainError, match="B\\[0\\] is neither switched nor held"):
         half_deck("half.spef.txt", chosen=[("A[0]", {})])
+
+
+# the half adder with ilde_dfa_1 beside it, on nets of its own but for a
+# coupling of its CLK pin to the half adder's A pin
+
+def test_deck_leaves_out_an_instance_off_the_chain():
+    deck = half_deck("half_dfa.spef.txt", netlist_file="half_dfa.v")
+    assert "* left out, joined to no net of the chain: dadd (ilde_dfa_1)" in deck
+    assert "ilde_dfa_1" not in deck.replace("* left out, joined to no net of the chain: dadd (ilde_dfa_1)", "")
+    for name in ("DA", "DA_N", "DC_N", "CLK", "DS", "DCO_N"):
+        assert not re.search(rf"\b{name}\b", deck), name
+    assert card(deck, "cc_0")[1:] == ["add0_A", "add0_B", "2e-16"]
+    assert card(deck, "cg_0")[1:] == ["add0_A", "0", "1e-16"]
+    assert deck.count("\nalter ") == 2 and deck.count("\necho \"level ") == 2
+
+
+def test_deck_of_the_half_adder_is_the_same_beside_the_dynamic_adder():
+    alone = half_deck("half.spef.txt").splitlines()
+    beside = half_deck("half_dfa.spef.txt", netlist_file="half_dfa.v").splitlines()
+    assert [line for line in beside if not line.startswith(("* left out", "cg_"))] == alone
+
+
+def test_deck_checks_the_nets_of_a_left_out_instance():
+    parasitics = spef.parse(text("half_dfa.spef.txt").replace("*I *6:SUM O", "*I *6:SUM_N O"), "swapped")
+    with pytest.raises(chain.ChainError, match="the net DS joins DS, dadd:SUM in the netlist and DS, dadd:SUM_N in the SPEF"):
+        chain.deck(chain.corner(TT), chain.read_netlist(text("half_dfa.v")), parasitics,
+                   {"ilde_ha_1": HALF_ADDER}, "models.spice", [], [("A[0]", {"B[0]": 1})], target="P[1]")
+
+
+def test_deck_without_the_netlist_of_a_chain_cell_fails():
+    parasitics = spef.read(CASES / "half_dfa.spef.txt")
+    with pytest.raises(chain.ChainError, match="add0 is a ilde_ha_1, which has no extracted netlist here"):
+        chain.deck(chain.corner(TT), chain.read_netlist(text("half_dfa.v")), parasitics,
+                   {"ilde_dfa_1": []}, "models.spice", [], [("A[0]", {"B[0]": 1})], target="P[1]")
+
+
+def test_chain_part_of_the_block():
+    netlist = chain.read_netlist(text("half_dfa.v"))
+    kept, joined, left = chain.chain_part(netlist, ["P[1]", "A[0]"])
+    assert [instance for _, instance, _ in kept] == ["add0"]
+    assert [instance for _, instance, _ in left] == ["dadd"]
+    assert joined == {"A[0]", "B[0]", "P[0]", "P[1]"}
+    kept, joined, left = chain.chain_part(netlist, ["P[1]", "A[0]", "CLK"])
+    assert [instance for _, instance, _ in kept] == ["add0", "dadd"] and not left
+
+
+def test_results_name_the_left_out_instance():
+    delays = chain.read_results(text("chain_order.txt"))
+    left = chain.chain_part(chain.read_netlist(text("half_dfa.v")), ["P[1]"])[2]
+    written = chain.results_text(chain.corner(TT), delays, "chain.log", left)
+    assert "left out: dadd (ilde_dfa_1), joined to no net of the chain" in written
+    assert chain.read_results(written) == delays
 
 
 def test_vectors_ripple_the_whole_chain():

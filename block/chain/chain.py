@@ -107,6 +107,24 @@ def subckt_ports(text, cell, source):
 
 # deck
 
+def chain_part(netlist, ends):
+    """The instances that nets join to the ports in ends, in netlist order, the
+    nets they reach and the other instances, which play no part in a run."""
+    _, instances = netlist
+    reached, joined = set(ends), set()
+    grew = True
+    while grew:
+        grew = False
+        for index, (_, _, pins) in enumerate(instances):
+            if index not in joined and reached & set(pins.values()):
+                joined.add(index)
+                reached |= set(pins.values())
+                grew = True
+    kept = [instance for index, instance in enumerate(instances) if index in joined]
+    left = [instance for index, instance in enumerate(instances) if index not in joined]
+    return kept, reached, left
+
+
 def node(name):
     return re.sub(r"[^A-Za-z0-9]+", "_", name).strip("_")
 
@@ -125,6 +143,10 @@ def vectors():
                 case[f"B[{bit}]"] = int(high == "B")
             found.append((start, case))
     return found
+
+
+def left_text(left):
+    return ", ".join(f"{instance} ({cell})" for cell, instance, _ in left)
 
 
 def case_text(case):
@@ -161,11 +183,9 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
         nodes[name] = spice
         return spice
 
-    # netlist and SPEF agree
+    # netlist and SPEF agree, on every net of the block
     terminals = {}
     for cell, instance, pins in instances:
-        if cell not in subcircuits:
-            raise ChainError(f"{instance} is a {cell}, which has no extracted netlist here")
         if parasitics.cells.get(instance, cell) != cell:
             raise ChainError(f"{instance} is a {cell} in the netlist and a {parasitics.cells[instance]} in the SPEF")
         for pin, net in pins.items():
@@ -186,15 +206,25 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
         if net not in terminals:
             raise ChainError(f"the SPEF holds the net {net}, which the netlist lacks")
 
-    lines = [f"* {TOP} carry chain at {conditions['name']}, written by block/chain/chain.py",
-             f".lib {models} {conditions['process']}"]
+    # Instances that no net joins to the chain are left out with their nets.
+    # Their inputs would be held in every run, so their nets are quiet and a
+    # coupling capacitor to one of them is grounded at the chain's end.
+    kept, joined, left = chain_part(netlist, [target] + [start for start, _ in chosen])
+    for cell, instance, _ in kept:
+        if cell not in subcircuits:
+            raise ChainError(f"{instance} is a {cell}, which has no extracted netlist here")
+
+    lines = [f"* {TOP} carry chain at {conditions['name']}, written by block/chain/chain.py"]
+    if left:
+        lines.append(f"* left out, joined to no net of the chain: {left_text(left)}")
+    lines += [f".lib {models} {conditions['process']}"]
     lines += [f".include {path}" for path in includes]
     lines += [f".temp {conditions['temp']}", ".option reltol=1e-4 method=gear", "",
               f"v_vdd vdd 0 {vdd}"]
 
     # cells
     lines.append("")
-    for cell, instance, pins in instances:
+    for cell, instance, pins in kept:
         connections = []
         for port in subcircuits[cell]:
             if port in SUPPLIES:
@@ -210,6 +240,8 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
 
     # wires
     for net in parasitics.nets.values():
+        if net.name not in joined:
+            continue
         lines += ["", f"* {net.name}"]
         for index, (first, second, ohms) in enumerate(net.resistors):
             # a merged segment can be written with no resistance
@@ -218,14 +250,22 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
             if farads > 0:
                 lines.append(f"c_{node(net.name)}_{index} {place(where)} 0 {farads:.6g}")
     lines += ["", "* coupling"]
+    owner = parasitics.owners()
     couplings = [(pair, farads) for pair, farads in sorted(parasitics.couplings().items()) if farads > 0]
-    for index, ((first, second), farads) in enumerate(couplings):
-        lines.append(f"cc_{index} {place(first)} {place(second)} {farads:.6g}")
+    coupled = grounded = 0
+    for (first, second), farads in couplings:
+        inside = [point for point in (first, second) if owner[point] in joined]
+        if len(inside) == 2:
+            lines.append(f"cc_{coupled} {place(first)} {place(second)} {farads:.6g}")
+            coupled += 1
+        elif inside:
+            lines.append(f"cg_{grounded} {place(inside[0])} 0 {farads:.6g}")
+            grounded += 1
 
     # ports
     lines.append("")
     for port, direction in ports.items():
-        if port in SUPPLIES:
+        if port in SUPPLIES or port not in joined:
             continue
         if port not in nodes:
             raise ChainError(f"the port {port} reaches no cell pin in the SPEF")
@@ -246,7 +286,7 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
     for index, (start, case) in enumerate(chosen):
         lines.append(f"* {index}: {start} with {case_text(case)}")
         for port, direction in ports.items():
-            if direction != "input" or port in SUPPLIES:
+            if direction != "input" or port in SUPPLIES or port not in joined:
                 continue
             if port == start:
                 fall = START + HALF
@@ -263,7 +303,7 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
                          f"targ v({nodes[target]}) val={half:g} {edge}=1")
         lines.append(f"echo \"result {index} rise $&delay_rise fall $&delay_fall\"")
         for port, direction in ports.items():
-            if direction != "output":
+            if direction != "output" or port not in joined:
                 continue
             risen, fallen = f"risen_{nodes[port]}", f"fallen_{nodes[port]}"
             lines.append(f"meas tran {risen} find v({nodes[port]}) at={START + HALF - STEP:.6g}")
@@ -332,9 +372,11 @@ def slowest(delays):
     return worst
 
 
-def results_text(conditions, delays, log):
+def results_text(conditions, delays, log, left=()):
     lines = [f"chain: {TOP} at {conditions['name']}, written by block/chain/chain.py from {log}",
              f"input ramp: {TRANSITION * 1e12:.2f} ps from 20% to 80%, load {LOAD * 1e15:.4f} fF on every output"]
+    if left:
+        lines.append(f"left out: {left_text(left)}, joined to no net of the chain")
     for start, case, rise, fall in delays:
         lines.append(f"vector: {start} rise {rise * 1e9:.6f} fall {fall * 1e9:.6f} ns case {case_text(case)}")
     for edge, (start, case, delay) in slowest(delays).items():
@@ -402,15 +444,16 @@ def main():
         parasitics = spef.read(arguments.spef)
         if parasitics.design != TOP:
             raise ChainError(f"{arguments.spef} describes {parasitics.design}, not {TOP}")
+        chosen = vectors()
+        kept, joined, left = chain_part(netlist, [CHAIN_TO] + [start for start, _ in chosen])
         subcircuits, includes = {}, []
-        for cell in sorted({cell for cell, _, _ in netlist[1]}):
+        for cell in sorted({cell for cell, _, _ in kept}):
             path = Path(arguments.extracted) / f"{cell}.spice"
             if not path.is_file():
                 raise ChainError(f"no extracted netlist {path}")
             subcircuits[cell] = subckt_ports(path.read_text(), cell, str(path))
             includes.append(path.resolve())
 
-        chosen = vectors()
         work = Path(arguments.work) / conditions["name"]
         work.mkdir(parents=True, exist_ok=True)
         for stale in ("chain.cir", "chain.log"):
@@ -427,9 +470,9 @@ def main():
         log.write_text(run.stdout + run.stderr)
         if run.returncode != 0:
             raise ChainError(f"ngspice stopped with status {run.returncode}, see {log}")
-        outputs = [port for port, direction in netlist[0].items() if direction == "output"]
+        outputs = [port for port, direction in netlist[0].items() if direction == "output" and port in joined]
         delays = read_output(run.stdout, chosen, outputs, conditions["vdd"], str(log))
-        text = results_text(conditions, delays, log)
+        text = results_text(conditions, delays, log, left)
         write(Path(arguments.work) / f"chain_{conditions['name']}.txt", text)
     except (ChainError, spef.SpefError) as error:
         print(f"chain: {error}", file=sys.stderr)
