@@ -122,7 +122,7 @@ $(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build
 	block/sim.sh $(BLOCK)/ilde_block.v build/verilog $(BLOCK)/sim >$@.part 2>&1 \
 		|| { cat $@.part >&2; rm -f $@.part; echo "make: the block's gate-level simulation failed" >&2; exit 1; }
 	@mv $@.part $@
-	@grep '^vectors:' $@
+	@grep -E '^(dynamic )?vectors:' $@
 
 # block timing, with the parasitics of the routed wires
 STA ?= sta

@@ -3,6 +3,10 @@
 module tb_ilde_block;
   // the adder's 8 inputs, every combination once
   localparam integer VECTORS = 256;
+  // the dynamic adder's 3 operands, every combination once, with 4 checks
+  // each and a last one of precharge
+  localparam integer DYNAMIC_VECTORS = 8;
+  localparam integer DYNAMIC_CHECKS = 4 * DYNAMIC_VECTORS + 1;
   localparam integer SETTLE = 10;
 
   reg [3:0] a, b;
@@ -10,9 +14,35 @@ module tb_ilde_block;
   wire [4:0] p;
   integer vector, applied, mismatches;
 
-  ilde_block dut (.A(a), .B(b), .P(p));
+  reg clk;
+  reg da, da_n, db, db_n, dc, dc_n;
+  wire ds, ds_n, dco, dco_n;
+  reg sum, carry;
+  integer dynamic_applied, checks, dynamic_mismatches;
+
+  ilde_block dut (.A(a), .B(b), .P(p), .CLK(clk),
+                  .DA(da), .DA_N(da_n), .DB(db), .DB_N(db_n), .DC(dc), .DC_N(dc_n),
+                  .DS(ds), .DS_N(ds_n), .DCO(dco), .DCO_N(dco_n));
+
+  // outputs as {DS, DS_N, DCO, DCO_N}; !== so that an x or z output counts as a mismatch
+  task check_rails(input string phase, input [3:0] want);
+    begin
+      checks = checks + 1;
+      if ({ds, ds_n, dco, dco_n} !== want) begin
+        dynamic_mismatches = dynamic_mismatches + 1;
+        if (dynamic_mismatches <= 10)
+          $display("mismatch: %0s A=%b B=%b CIN=%b DS,DS_N,DCO,DCO_N=%b, expected %b",
+                   phase, vector[2], vector[1], vector[0], {ds, ds_n, dco, dco_n}, want);
+      end
+    end
+  endtask
 
   initial begin
+    // the dynamic adder stays in precharge while the adder runs
+    clk = 0;
+    {da, da_n, db, db_n, dc, dc_n} = 6'b0;
+
+    // ripple-carry adder
     applied = 0;
     mismatches = 0;
     for (vector = 0; vector < VECTORS; vector = vector + 1) begin
@@ -28,9 +58,49 @@ module tb_ilde_block;
       end
     end
 
+    // dynamic full adder
+    // Rails move only while CLK is low or fall while it is high, because a
+    // rail that rises during evaluation would discharge a node that must hold.
+    dynamic_applied = 0;
+    checks = 0;
+    dynamic_mismatches = 0;
+    for (vector = 0; vector < DYNAMIC_VECTORS; vector = vector + 1) begin
+      sum = ^vector[2:0];
+      carry = (vector[2] & vector[1]) | (vector[2] & vector[0]) | (vector[1] & vector[0]);
+
+      clk = 0;
+      {da, da_n, db, db_n, dc, dc_n} = 6'b0;
+      #SETTLE;
+      check_rails("precharge", 4'b0000);
+
+      {da, db, dc} = vector[2:0];
+      {da_n, db_n, dc_n} = ~vector[2:0];
+      #SETTLE;
+      check_rails("set-up", 4'b0000);
+
+      clk = 1;
+      #SETTLE;
+      check_rails("evaluate", {sum, ~sum, carry, ~carry});
+
+      {da, da_n, db, db_n, dc, dc_n} = 6'b0;
+      #SETTLE;
+      check_rails("hold", {sum, ~sum, carry, ~carry});
+      dynamic_applied = dynamic_applied + 1;
+    end
+    clk = 0;
+    {da, da_n, db, db_n, dc, dc_n} = 6'b0;
+    #SETTLE;
+    check_rails("precharge", 4'b0000);
+
     $display("vectors: %0d of %0d, mismatches: %0d", applied, VECTORS, mismatches);
+    $display("dynamic vectors: %0d of %0d, checks: %0d of %0d, mismatches: %0d",
+             dynamic_applied, DYNAMIC_VECTORS, checks, DYNAMIC_CHECKS, dynamic_mismatches);
     if (applied != VECTORS) $fatal(1, "the testbench applied %0d vectors, not %0d", applied, VECTORS);
     if (mismatches != 0) $fatal(1, "%0d mismatches", mismatches);
+    if (dynamic_applied != DYNAMIC_VECTORS || checks != DYNAMIC_CHECKS)
+      $fatal(1, "the testbench applied %0d dynamic vectors with %0d checks, not %0d with %0d",
+             dynamic_applied, checks, DYNAMIC_VECTORS, DYNAMIC_CHECKS);
+    if (dynamic_mismatches != 0) $fatal(1, "%0d mismatches of the dynamic adder", dynamic_mismatches);
     $display("PASS");
     $finish;
   end

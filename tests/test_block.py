@@ -1,8 +1,11 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "block"
@@ -11,6 +14,10 @@ SIM = ROOT / "block" / "sim.sh"
 BUILT = ROOT / "build" / "block"
 MODELS = ROOT / "verilog"
 VECTORS = 256
+DYNAMIC_VECTORS = 8
+DYNAMIC_CHECKS = 33
+DYNAMIC = ROOT / "cells" / "ilde_dfa_1" / "ilde_dfa_1.tcl"
+COMBINATIONAL = ROOT / "tests" / "faults" / "dfa_combinational_model.patch"
 
 sys.path.insert(0, str(ROOT / "magic"))
 from cells import library_cells  # noqa: E402
@@ -36,8 +43,8 @@ def check_netlist(tmp_path, source, cells=CELLS):
 def test_block_netlist_holds_only_library_cells(tmp_path):
     result, netlist = check_netlist(tmp_path, ROOT / "block" / "ilde_block.v")
     assert result.returncode == 0, output(result)
-    assert "synth: 4 instances of library cells" in result.stdout, output(result)
-    assert len(re.findall(r"^\s*ilde_[a-z0-9]+_\d+ \w+ \(", netlist.read_text(), re.M)) == 4
+    assert "synth: 5 instances of library cells" in result.stdout, output(result)
+    assert len(re.findall(r"^\s*ilde_[a-z0-9]+_\d+ \w+ \(", netlist.read_text(), re.M)) == 5
 
 
 def test_cell_of_no_library_fails(tmp_path):
@@ -83,12 +90,75 @@ def vectors(result):
     return tuple(map(int, found.groups()))
 
 
-def test_swapped_outputs_fail_the_simulation(tmp_path):
-    result = simulate(tmp_path, CASES / "ilde_block_swapped.v", MODELS)
+def dynamic_vectors(result):
+    found = re.search(r"^dynamic vectors: (\d+) of (\d+), checks: (\d+) of (\d+), mismatches: (\d+)$",
+                      result.stdout, re.M)
+    assert found, output(result)
+    return tuple(map(int, found.groups()))
+
+
+# the committed static models, with the dynamic adder's model written from its
+# description, because verilog/ holds it only once the cell is listed
+def models_with(folder, writer):
+    folder.mkdir()
+    for model in MODELS.glob("ilde_*.v"):
+        shutil.copy(model, folder)
+    result = subprocess.run(["tclsh", str(writer), str(folder), str(DYNAMIC)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, output(result)
+    assert (folder / "ilde_dfa_1.v").is_file()
+    return folder
+
+
+@pytest.fixture(scope="module")
+def models(tmp_path_factory):
+    return models_with(tmp_path_factory.mktemp("models") / "verilog", ROOT / "characterise" / "verilog.tcl")
+
+
+@pytest.fixture(scope="module")
+def combinational(tmp_path_factory):
+    copy = tmp_path_factory.mktemp("patched")
+    shutil.copytree(ROOT / "characterise", copy / "characterise")
+    with open(COMBINATIONAL) as patch:
+        result = subprocess.run(["patch", "-p1", "--forward", "-d", str(copy)], stdin=patch,
+                                capture_output=True, text=True)
+    assert result.returncode == 0, output(result)
+    return models_with(copy / "verilog", copy / "characterise" / "verilog.tcl")
+
+
+def test_block_source_passes_the_simulation(tmp_path, models):
+    result = simulate(tmp_path, ROOT / "block" / "ilde_block.v", models)
+    assert result.returncode == 0, output(result)
+    assert vectors(result) == (VECTORS, VECTORS, 0), output(result)
+    assert dynamic_vectors(result) == (DYNAMIC_VECTORS, DYNAMIC_VECTORS, DYNAMIC_CHECKS, DYNAMIC_CHECKS, 0)
+
+
+def test_swapped_outputs_fail_the_simulation(tmp_path, models):
+    result = simulate(tmp_path, CASES / "ilde_block_swapped.v", models)
     assert result.returncode != 0, output(result)
     applied, expected, mismatches = vectors(result)
     assert applied == expected == VECTORS, output(result)
     assert mismatches > 0, output(result)
+
+
+def test_swapped_dynamic_sum_rails_fail_the_simulation(tmp_path, models):
+    result = simulate(tmp_path, CASES / "ilde_block_dfa_swapped.v", models)
+    assert result.returncode != 0, output(result)
+    assert vectors(result) == (VECTORS, VECTORS, 0), output(result)
+    applied, planned, checks, planned_checks, mismatches = dynamic_vectors(result)
+    assert (applied, checks) == (planned, planned_checks) == (DYNAMIC_VECTORS, DYNAMIC_CHECKS), output(result)
+    # every evaluate and hold check sees DS and DS_N exchanged
+    assert mismatches == 2 * DYNAMIC_VECTORS, output(result)
+    assert "mismatches of the dynamic adder" in result.stderr + result.stdout, output(result)
+
+
+# a combinational model lets the outputs fall with the rails, which only the hold checks see
+def test_combinational_dynamic_model_fails_the_hold_checks(tmp_path, combinational):
+    result = simulate(tmp_path, ROOT / "block" / "ilde_block.v", combinational)
+    assert result.returncode != 0, output(result)
+    assert dynamic_vectors(result)[4] == DYNAMIC_VECTORS, output(result)
+    phases = re.findall(r"^mismatch: (\S+) A=", result.stdout, re.M)
+    assert phases and set(phases) == {"hold"}, output(result)
 
 
 def test_routed_block_passes_the_simulation(tmp_path):
@@ -98,3 +168,5 @@ def test_routed_block_passes_the_simulation(tmp_path):
     result = simulate(tmp_path, netlist, models)
     assert result.returncode == 0, output(result)
     assert vectors(result) == (VECTORS, VECTORS, 0), output(result)
+    assert dynamic_vectors(result) == (DYNAMIC_VECTORS, DYNAMIC_VECTORS, DYNAMIC_CHECKS, DYNAMIC_CHECKS, 0)
+
