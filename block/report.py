@@ -56,9 +56,10 @@ def flow_time(text, path):
 
 def simulation(text, path):
     found = re.search(r"^vectors: (\d+) of (\d+), mismatches: (\d+)$", text, re.M)
-    if not found:
+    dynamic = re.search(r"^dynamic vectors: (\d+) of (\d+), checks: (\d+) of (\d+), mismatches: (\d+)$", text, re.M)
+    if not found or not dynamic:
         raise ReportError(f"{path} holds no result of the gate-level simulation")
-    return tuple(map(int, found.groups()))
+    return tuple(map(int, found.groups())), tuple(map(int, dynamic.groups()))
 
 
 def commit():
@@ -77,7 +78,7 @@ def write(folder, out):
     folder = Path(folder)
     figures, cells = flow_figures(read(folder / "flow.log"), folder / "flow.log")
     seconds = flow_time(read(folder / "flow.time"), folder / "flow.time")
-    applied, expected, mismatches = simulation(read(folder / "sim.log"), folder / "sim.log")
+    (applied, expected, mismatches), dynamic = simulation(read(folder / "sim.log"), folder / "sim.log")
     run = f"`{TARGET}` on commit {commit()}"
 
     lines = [
@@ -85,7 +86,7 @@ def write(folder, out):
         "# Routed block",
         "",
         "The test block ilde_block is a 4-bit ripple-carry adder (P = A + B) of one ilde_ha_1 and three "
-        "ilde_fa_1. Yosys checks the netlist, OpenROAD places and routes it with block/flow.tcl, and Magic "
+        "ilde_fa_1, with one ilde_dfa_1 beside it on ports of its own. Yosys checks the netlist, OpenROAD places and routes it with block/flow.tcl, and Magic "
         f"writes its GDS. Every figure on this page was made by {run}.",
         "",
         "| figure | value |",
@@ -99,6 +100,8 @@ def write(folder, out):
         f"| router violations | {figures['router_violations']} |",
         f"| flow time | {seconds} s |",
         f"| gate-level simulation | {applied} of {expected} vectors, {mismatches} mismatches |",
+        f"| gate-level simulation of ilde_dfa_1 | {dynamic[0]} of {dynamic[1]} vectors, "
+        f"{dynamic[2]} of {dynamic[3]} checks, {dynamic[4]} mismatches |",
         "",
         "| cell | instances |",
         "|---|---|",

@@ -20,7 +20,9 @@ DYNAMIC = ROOT / "cells" / "ilde_dfa_1" / "ilde_dfa_1.tcl"
 COMBINATIONAL = ROOT / "tests" / "faults" / "dfa_combinational_model.patch"
 
 sys.path.insert(0, str(ROOT / "magic"))
+sys.path.insert(0, str(ROOT / "block"))
 from cells import library_cells  # noqa: E402
+import report  # noqa: E402
 
 CELLS = " ".join(library_cells(ROOT / "signoff" / "ilde.toml"))
 
@@ -170,3 +172,23 @@ def test_routed_block_passes_the_simulation(tmp_path):
     assert vectors(result) == (VECTORS, VECTORS, 0), output(result)
     assert dynamic_vectors(result) == (DYNAMIC_VECTORS, DYNAMIC_VECTORS, DYNAMIC_CHECKS, DYNAMIC_CHECKS, 0)
 
+
+# simulation figures of the block report
+
+ADDER_LINE = "vectors: 256 of 256, mismatches: 0"
+DYNAMIC_LINE = "dynamic vectors: 8 of 8, checks: 33 of 33, mismatches: 0"
+
+
+def test_report_reads_both_simulation_results():
+    log = f"{ADDER_LINE}\n{DYNAMIC_LINE}\nPASS\n"
+    assert report.simulation(log, "sim.log") == ((256, 256, 0), (8, 8, 33, 33, 0))
+
+
+@pytest.mark.parametrize("log", [
+    f"{ADDER_LINE}\nPASS\n",
+    f"{DYNAMIC_LINE}\nPASS\n",
+    f"{ADDER_LINE}\n{DYNAMIC_LINE.replace('33 of 33', '3x of 33')}\n",
+], ids=["no dynamic result", "no adder result", "garbled"])
+def test_report_without_a_simulation_result_fails(log):
+    with pytest.raises(report.ReportError, match="no result of the gate-level simulation"):
+        report.simulation(log, "sim.log")
