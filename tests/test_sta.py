@@ -356,14 +356,18 @@ def test_end_to_end_spef_of_the_routed_block(tmp_path):
     ports, instances = chain.read_netlist(netlist.read_text())
     nets = {net for _, _, pins in instances for net in pins.values()}
     assert nets <= set(parasitics.nets)
+    kept, _, left = chain.chain_part((ports, instances), chain.CHAIN_FROM + [chain.CHAIN_TO])
+    assert {cell for cell, _, _ in kept} == {"ilde_ha_1", "ilde_fa_1"}
+    assert [(cell, instance) for cell, instance, _ in left] == [("ilde_dfa_1", "dadd")]
     subcircuits = {}
-    for cell in {cell for cell, _, _ in instances}:
+    for cell in {cell for cell, _, _ in kept}:
         extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
         assert extracted.is_file(), f"no {extracted}: run signoff extract first"
         subcircuits[cell] = chain.subckt_ports(extracted.read_text(), cell, str(extracted))
     deck = chain.deck(chain.corner(TT), (ports, instances), parasitics, subcircuits,
                       "models.spice", [], chain.vectors())
     assert deck.count("\ntran ") == 16
+    assert "* left out, joined to no net of the chain: dadd (ilde_dfa_1)" in deck
 
 
 # STA of a block that holds a dynamic cell without Liberty
