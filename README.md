@@ -41,7 +41,19 @@ After a layout, description or circuit change, `make update-views` copies the re
 
 ## Test block
 
-The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 and three ilde_fa_1. It grows into the multiplier and the dynamic strip as their cells are drawn, and it must hold every row cell of the library, because signoff's routed check wants each one in a routed block. `make block`, which `make` runs, writes these files into build/block/.
+The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 and three ilde_fa_1, with one ilde_dfa_1 (instance dadd) beside it on ports of its own. It grows into the multiplier and the dynamic strip as their cells are drawn, and it must hold every row cell of the library, because signoff's routed check wants each one in a routed block.
+
+| port | direction | width | use |
+|---|---|---|---|
+| A, B | input | 4 | adder operands |
+| P | output | 5 | adder sum |
+| CLK | input | 1 | clock of ilde_dfa_1, low to precharge and high to evaluate |
+| DA, DA_N, DB, DB_N, DC, DC_N | input | 1 each | rails A, A_N, B, B_N, CIN and CIN_N of ilde_dfa_1 |
+| DS, DS_N, DCO, DCO_N | output | 1 each | rails SUM, SUM_N, COUT and COUT_N of ilde_dfa_1 |
+
+The ports of ilde_dfa_1 begin with D to keep clear of the names that the dynamic strip will take (X, Y, Z, U, V, S, S_N, C, C_N, CO and CO_N). The strip will be clocked from the same CLK.
+
+`make block`, which `make` runs, writes these files into build/block/.
 
 | step | made by | output |
 |---|---|---|
@@ -53,9 +65,18 @@ The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[
 
 The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
 
-The block is timed by OpenSTA with the project's Liberty and the parasitics of its routed wires, and its carry chain is simulated in ngspice on the extracted cells and wires for comparison (`make sta chain`, which `make` runs). [docs/block.md](docs/block.md) describes both.
+The block is timed by OpenSTA with the project's Liberty and the parasitics of its routed wires, and its carry chain is simulated in ngspice on the extracted cells and wires for comparison (`make sta chain`, which `make` runs). ilde_dfa_1 has no Liberty yet, so STA names it as not timed, and the carry-chain deck leaves it out, because no net joins it to the chain. [docs/block.md](docs/block.md) describes both.
 
-The GDS step fails on the same Magic error lines as the views build. The testbench applies every combination of the 8 inputs (256 vectors) to the routed netlist with the cells' functional models, and fails on any mismatch of P with A + B, on an x or z output, and on a run of fewer vectors.
+The GDS step fails on the same Magic error lines as the views build. The testbench drives the routed netlist with the cells' functional models. It first applies every combination of the adder's 8 inputs (256 vectors) while ilde_dfa_1 stays in precharge. It then applies the 8 combinations of A, B and CIN to ilde_dfa_1 with legal rails, so that a rail rises only while CLK is low and falls only after the cell has evaluated. Each of these vectors is checked four times, and one more precharge check follows the last, for 33 checks.
+
+| check | CLK | rails | DS, DS_N, DCO, DCO_N |
+|---|---|---|---|
+| precharge | low | all low | all 0 |
+| set-up | low | the vector's one-hot values | all 0 |
+| evaluate | high | the vector's one-hot values | SUM = A ^ B ^ CIN and COUT = MAJ(A, B, CIN) on their rails |
+| hold | high | all low | as evaluated |
+
+The testbench fails on any mismatch, on an x or z output, and on a run of fewer vectors or checks than planned. It prints the adder's count as `vectors: N of 256, mismatches: M` and the dynamic adder's as `dynamic vectors: N of 8, checks: K of 33, mismatches: M`. The hold check is the one that tells the cell's state-holding model from a combinational one.
 
 ## Tools
 

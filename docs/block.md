@@ -1,6 +1,6 @@
 # Block timing
 
-The test block ilde_block is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 (add0) and three ilde_fa_1 (add1 to add3). Its longest path is the carry chain, which starts at A[0] or B[0], runs through the nets carry[0], carry[1] and carry[2] and ends at P[4]. The block's timing is found twice on the routed layout. OpenSTA reads the project's Liberty, the routed netlist and the wire parasitics that OpenRCX extracts. ngspice simulates the extracted transistor netlists of the four cells, joined by the same wires. The two delays of the carry chain must agree within 10% at tt_025C_1v80.
+The test block ilde_block is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 (add0) and three ilde_fa_1 (add1 to add3). Its longest path is the carry chain, which starts at A[0] or B[0], runs through the nets carry[0], carry[1] and carry[2] and ends at P[4]. The block also holds one ilde_dfa_1 (dadd) on ports of its own, which shares no net with the adder. The block's timing is found twice on the routed layout. OpenSTA reads the project's Liberty, the routed netlist and the wire parasitics that OpenRCX extracts. ngspice simulates the extracted transistor netlists of the four cells, joined by the same wires. The two delays of the carry chain must agree within 10% at tt_025C_1v80.
 
 Both methods drive the inputs with the same edge and load the outputs with the same capacitance. These are grid points of the Liberty tables.
 
@@ -39,10 +39,19 @@ Every input and output is constrained against a virtual clock of 100 ns with zer
 The script exits with status 1 in these cases.
 
 - The Liberty file, the netlist or the SPEF is missing.
-- OpenSTA prints any warning or error while it reads the files or links the design. A cell that the Liberty lacks becomes a black box with a warning, and a SPEF pin that the netlist lacks is also only a warning.
+- OpenSTA prints any warning or error while it reads the files or links the design. A cell that the Liberty lacks becomes a black box with a warning, and a SPEF pin that the netlist lacks is also only a warning. The black box of a dynamic cell is the one exception, described below.
+- A dynamic cell's description cannot be read.
 - A driver has no parasitics. The block's VPWR and VGND ports are exempt, because the routed netlist carries them without a driver.
 - An instance has no library cell, or an output lacks a timing arc from an input that its Liberty function reads.
 - No path is found from an input to an output, or the chain has no path for either edge.
+
+A dynamic cell has no Liberty until its own characterisation is done, so OpenSTA links it as a black box. The script lets that warning through only when the cell's description (cells/CELL/CELL.tcl, or under `CELL_DESCRIPTIONS` when it is set) has a precharge pin. Such a cell has no timing arcs, so no path of the static cells passes through it, and its ports are left unconstrained. The report and the log name each such cell on a line of its own.
+
+```
+not timed: ilde_dfa_1 (no Liberty yet)
+```
+
+A static cell that the Liberty lacks, a cell without a description, and every other warning still stop the script. Once the Liberty holds the dynamic cell, it is timed like the others.
 
 ## Carry-chain deck
 
@@ -56,13 +65,15 @@ The deck is generated from the files of the routed block, so nothing in it is ty
 
 | part | source |
 |---|---|
-| cells | build/extracted/ilde_ha_1.spice and ilde_fa_1.spice, included, with their ports joined as in build/block/ilde_block.v |
+| cells | build/extracted/ilde_ha_1.spice and ilde_fa_1.spice, included, with their ports joined as in build/block/ilde_block.v; other instances are left out |
 | wires | every resistor, grounded capacitor and coupling capacitor of build/block/ilde_block.spef, at the nodes that the SPEF names |
 | models | `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, section tt or ss, with the corner's temperature and supply |
 | inputs | an ideal source at each input port, ahead of the port's wire resistance |
 | outputs | the output load at each output port |
 
-Before it writes the deck, the script checks that every net joins exactly the same terminals in the netlist and in the SPEF. A coupling capacitor is written once, although the SPEF lists it under both of its nets. The run folder build/block/chain/CORNER/ holds the deck, the ngspice log and its own .spiceinit. ngspice runs in batch mode with one thread, and it loads the models once for all runs, which step through the input states with `alter`. The largest time step is 5 ps, at which the delays agree within 0.5 ps with runs at 2 ps. The script takes about 65 s at either corner.
+Before it writes the deck, the script checks that every net joins exactly the same terminals in the netlist and in the SPEF. A coupling capacitor is written once, although the SPEF lists it under both of its nets.
+
+Only the instances that nets join to the chain's ports go into the deck. Any other instance (dadd, the ilde_dfa_1) is left out with its nets and ports, and it is named in the deck's second line and in the results file (`left out: dadd (ilde_dfa_1), joined to no net of the chain`). Its inputs would be held in every run, so its nets are quiet, and a coupling capacitor between one of them and a chain net is written from the chain's node to ground. The netlist and the SPEF must still agree on the nets that are left out. The run folder build/block/chain/CORNER/ holds the deck, the ngspice log and its own .spiceinit. ngspice runs in batch mode with one thread, and it loads the models once for all runs, which step through the input states with `alter`. The largest time step is 5 ps, at which the delays agree within 0.5 ps with runs at 2 ps. The script takes about 65 s at either corner.
 
 Each run raises the switching input and lowers it again 4 ns later. After each edge every output must settle to the sum's level within 10% of the supply, so a run whose carry did not ripple, or a deck with crossed wires, stops the script. The figures go to build/block/chain/chain_CORNER.txt, one `vector:` line for each input state and one `slowest:` line for each edge.
 
