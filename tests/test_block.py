@@ -154,6 +154,18 @@ def test_swapped_dynamic_sum_rails_fail_the_simulation(tmp_path, models):
     assert "mismatches of the dynamic adder" in result.stderr + result.stdout, output(result)
 
 
+def test_netlist_without_the_dynamic_adder_fails_the_simulation(tmp_path, models):
+    routed = (CASES / "ilde_block_dfa_swapped.v").read_text()
+    netlist = tmp_path / "ilde_block.v"
+    netlist.write_text(re.sub(r"^ ilde_dfa_1 dadd \(.*?\);\n", "", routed, flags=re.M | re.S))
+    assert "ilde_dfa_1" not in netlist.read_text()
+    result = simulate(tmp_path, netlist, models)
+    assert result.returncode != 0, output(result)
+    assert vectors(result) == (VECTORS, VECTORS, 0), output(result)
+    # the floating outputs read z, which fails every check
+    assert dynamic_vectors(result)[4] == DYNAMIC_CHECKS, output(result)
+
+
 # a combinational model lets the outputs fall with the rails, which only the hold checks see
 def test_combinational_dynamic_model_fails_the_hold_checks(tmp_path, combinational):
     result = simulate(tmp_path, ROOT / "block" / "ilde_block.v", combinational)
