@@ -208,7 +208,7 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
 
     # Instances that no net joins to the chain are left out with their nets.
     # Their inputs would be held in every run, so their nets are quiet and a
-    # coupling capacitor to one of them is grounded at the chain's end.
+    # coupling capacitor to one of them goes from the chain's node to ground.
     kept, joined, left = chain_part(netlist, [target] + [start for start, _ in chosen])
     for cell, instance, _ in kept:
         if cell not in subcircuits:
