@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -19,14 +20,16 @@ import compare  # noqa: E402
 import spef  # noqa: E402
 
 HALF_ADDER = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
+LIBERTY = ROOT / "lib" / f"ilde__{TT}.lib"
+NOT_TIMED = "not timed: ilde_dfa_1 (no Liberty yet)"
 
 
 def text(name):
     return (CASES / name).read_text()
 
 
-def half_deck(parasitics_file, chosen=(("A[0]", {"B[0]": 1}),)):
-    netlist = chain.read_netlist(text("half.v"))
+def half_deck(parasitics_file, chosen=(("A[0]", {"B[0]": 1}),), netlist_file="half.v"):
+    netlist = chain.read_netlist(text(netlist_file))
     parasitics = spef.read(CASES / parasitics_file)
     return chain.deck(chain.corner(TT), netlist, parasitics, {"ilde_ha_1": HALF_ADDER},
                       "models.spice", ["ilde_ha_1.spice"], list(chosen), target="P[1]")
@@ -108,6 +111,58 @@ def test_deck_of_a_spef_with_swapped_outputs_fails():
 def test_deck_with_an_input_neither_switched_nor_held_fails():
     with pytest.raises(chain.ChainError, match="B\\[0\\] is neither switched nor held"):
         half_deck("half.spef.txt", chosen=[("A[0]", {})])
+
+
+# the half adder with ilde_dfa_1 beside it, on nets of its own but for a
+# coupling of its CLK pin to the half adder's A pin
+
+def test_deck_leaves_out_an_instance_off_the_chain():
+    deck = half_deck("half_dfa.spef.txt", netlist_file="half_dfa.v")
+    assert "* left out, joined to no net of the chain: dadd (ilde_dfa_1)" in deck
+    assert "ilde_dfa_1" not in deck.replace("* left out, joined to no net of the chain: dadd (ilde_dfa_1)", "")
+    for name in ("DA", "DA_N", "DC_N", "CLK", "DS", "DCO_N"):
+        assert not re.search(rf"\b{name}\b", deck), name
+    assert card(deck, "cc_0")[1:] == ["add0_A", "add0_B", "2e-16"]
+    assert card(deck, "cg_0")[1:] == ["add0_A", "0", "1e-16"]
+    assert deck.count("\nalter ") == 2 and deck.count("\necho \"level ") == 2
+
+
+def test_deck_of_the_half_adder_is_the_same_beside_the_dynamic_adder():
+    alone = half_deck("half.spef.txt").splitlines()
+    beside = half_deck("half_dfa.spef.txt", netlist_file="half_dfa.v").splitlines()
+    assert [line for line in beside if not line.startswith(("* left out", "cg_"))] == alone
+
+
+def test_deck_checks_the_nets_of_a_left_out_instance():
+    parasitics = spef.parse(text("half_dfa.spef.txt").replace("*I *6:SUM O", "*I *6:SUM_N O"), "swapped")
+    with pytest.raises(chain.ChainError, match="the net DS joins DS, dadd:SUM in the netlist and DS, dadd:SUM_N in the SPEF"):
+        chain.deck(chain.corner(TT), chain.read_netlist(text("half_dfa.v")), parasitics,
+                   {"ilde_ha_1": HALF_ADDER}, "models.spice", [], [("A[0]", {"B[0]": 1})], target="P[1]")
+
+
+def test_deck_without_the_netlist_of_a_chain_cell_fails():
+    parasitics = spef.read(CASES / "half_dfa.spef.txt")
+    with pytest.raises(chain.ChainError, match="add0 is a ilde_ha_1, which has no extracted netlist here"):
+        chain.deck(chain.corner(TT), chain.read_netlist(text("half_dfa.v")), parasitics,
+                   {"ilde_dfa_1": []}, "models.spice", [], [("A[0]", {"B[0]": 1})], target="P[1]")
+
+
+def test_chain_part_of_the_block():
+    netlist = chain.read_netlist(text("half_dfa.v"))
+    kept, joined, left = chain.chain_part(netlist, ["P[1]", "A[0]"])
+    assert [instance for _, instance, _ in kept] == ["add0"]
+    assert [instance for _, instance, _ in left] == ["dadd"]
+    assert joined == {"A[0]", "B[0]", "P[0]", "P[1]"}
+    kept, joined, left = chain.chain_part(netlist, ["P[1]", "A[0]", "CLK"])
+    assert [instance for _, instance, _ in kept] == ["add0", "dadd"] and not left
+
+
+def test_results_name_the_left_out_instance():
+    delays = chain.read_results(text("chain_order.txt"))
+    left = chain.chain_part(chain.read_netlist(text("half_dfa.v")), ["P[1]"])[2]
+    written = chain.results_text(chain.corner(TT), delays, "chain.log", left)
+    assert "left out: dadd (ilde_dfa_1), joined to no net of the chain" in written
+    assert chain.read_results(written) == delays
 
 
 def test_vectors_ripple_the_whole_chain():
@@ -301,11 +356,89 @@ def test_end_to_end_spef_of_the_routed_block(tmp_path):
     ports, instances = chain.read_netlist(netlist.read_text())
     nets = {net for _, _, pins in instances for net in pins.values()}
     assert nets <= set(parasitics.nets)
+    kept, _, left = chain.chain_part((ports, instances), chain.CHAIN_FROM + [chain.CHAIN_TO])
+    assert {cell for cell, _, _ in kept} == {"ilde_ha_1", "ilde_fa_1"}
+    assert [(cell, instance) for cell, instance, _ in left] == [("ilde_dfa_1", "dadd")]
     subcircuits = {}
-    for cell in {cell for cell, _, _ in instances}:
+    for cell in {cell for cell, _, _ in kept}:
         extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
         assert extracted.is_file(), f"no {extracted}: run signoff extract first"
         subcircuits[cell] = chain.subckt_ports(extracted.read_text(), cell, str(extracted))
     deck = chain.deck(chain.corner(TT), (ports, instances), parasitics, subcircuits,
                       "models.spice", [], chain.vectors())
     assert deck.count("\ntran ") == 16
+    assert "* left out, joined to no net of the chain: dadd (ilde_dfa_1)" in deck
+
+
+# STA of a block that holds a dynamic cell without Liberty
+
+def run_sta(tmp_path, netlist="half_dfa.v", parasitics=None, liberty=LIBERTY, descriptions=None):
+    report = tmp_path / "sta.txt"
+    environment = dict(os.environ, LIBERTY=str(liberty), BLOCK_NETLIST=str(CASES / netlist),
+                       BLOCK_SPEF=str(parasitics or CASES / netlist.replace(".v", ".spef.txt")),
+                       STA_REPORT=str(report), STA_CHAIN_TO="P[1]")
+    if descriptions is not None:
+        environment["CELL_DESCRIPTIONS"] = str(descriptions)
+    result = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=ROOT,
+                            env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    return result, report
+
+
+def sta_output(result):
+    return (result.stdout + result.stderr)[-2000:]
+
+
+def path_lines(report, start):
+    return [line for line in report.read_text().splitlines() if line.startswith("path: ") and f" {start} " in line]
+
+
+def test_sta_names_the_dynamic_cell_as_not_timed(tmp_path):
+    result, report = run_sta(tmp_path)
+    assert result.returncode == 0, sta_output(result)
+    assert f"sta: {NOT_TIMED}" in result.stdout
+    assert NOT_TIMED in report.read_text().splitlines()
+
+    # the half adder's B input has the same wires with or without the dynamic cell
+    alone, _ = run_sta(tmp_path / "alone", netlist="half.v")
+    assert alone.returncode == 0, sta_output(alone)
+    assert NOT_TIMED not in alone.stdout
+    assert path_lines(report, "B[0]") == path_lines(tmp_path / "alone" / "sta.txt", "B[0]")
+    assert len(path_lines(report, "B[0]")) == 3
+
+
+def test_sta_of_a_static_cell_without_liberty_fails(tmp_path):
+    library = re.sub(r'\n    cell \("ilde_ha_1"\) \{\n.*?\n    \}\n', "\n", LIBERTY.read_text(), flags=re.S)
+    assert 'cell ("ilde_ha_1")' not in library and 'cell ("ilde_fa_1")' in library
+    liberty = tmp_path / "ilde_no_ha.lib"
+    liberty.write_text(library)
+    result, report = run_sta(tmp_path, liberty=liberty)
+    assert result.returncode == 1, sta_output(result)
+    assert "module ilde_ha_1 not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_without_the_dynamic_cell_description_fails(tmp_path):
+    result, report = run_sta(tmp_path, descriptions=tmp_path)
+    assert result.returncode == 1, sta_output(result)
+    assert "module ilde_dfa_1 not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_with_a_garbled_dynamic_cell_description_fails(tmp_path):
+    folder = tmp_path / "ilde_dfa_1"
+    folder.mkdir()
+    source = (ROOT / "cells" / "ilde_dfa_1" / "ilde_dfa_1.tcl").read_text()
+    (folder / "ilde_dfa_1.tcl").write_text(source.replace("precharge CLK", "precharge CLK CLK"))
+    result, report = run_sta(tmp_path, descriptions=tmp_path)
+    assert result.returncode == 1, sta_output(result)
+    assert "cannot tell whether ilde_dfa_1 is dynamic" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_with_a_spef_pin_the_dynamic_cell_lacks_fails(tmp_path):
+    parasitics = tmp_path / "half_dfa.spef"
+    parasitics.write_text(text("half_dfa.spef.txt").replace("*6:CLK", "*6:CLOCK"))
+    result, report = run_sta(tmp_path, parasitics=parasitics)
+    assert result.returncode == 1, sta_output(result)
+    assert "pin dadd:CLOCK not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
