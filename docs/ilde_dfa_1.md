@@ -53,7 +53,7 @@ The cell has 44 devices, or 42 with each foot counted once.
 
 ## Sizing
 
-The sizing bench (`tclsh benches/dfa_sizing.tcl`) runs the schematic and six variants of it at tt_025C_1v80, ss_100C_1v80 and fs_100C_1v80. Every edge is a ramp of 53.1 ps from 20% to 80% and every output carries 3.40 fF, the point where the kit quotes its adders. The eight vectors run in sequence on a 4 ns clock, with the rails rising during precharge and falling after CLK falls. The figures below are from `tclsh benches/dfa_sizing.tcl run CORNER` at each corner on commit f6e68fd, and reports/dfa_sizing.md, written by `tclsh benches/dfa_sizing.tcl report`, holds every table.
+The sizing bench (`tclsh benches/dfa_sizing.tcl`) runs the schematic and six variants of it at tt_025C_1v80, ss_100C_1v80 and fs_100C_1v80. Every edge is a ramp of 53.1 ps from 20% to 80% and every output carries 3.40 fF, the point where the kit quotes its adders. The eight vectors run in sequence on a 4 ns clock, with the rails rising during precharge and falling after CLK falls. The figures below are from `tclsh benches/dfa_sizing.tcl run CORNER` at each corner on commit d9abf20, and reports/dfa_sizing.md, written by `tclsh benches/dfa_sizing.tcl report`, holds every table.
 
 The tree-to-keeper ratio of a node is read at its output inverter's switching point. The tree's current is taken with CLK high, in the vector that sinks least of those that discharge the node, on a copy of the cell without the node's pull-ups. The keeper's current is taken on a copy without the node's tree, with the output held at 0 V, so the keeper is fully on as it is before the output moves.
 
@@ -106,7 +106,7 @@ The precharge devices are 0.18 um long. This cuts the leakage with CLK high by 2
 
 ## Keeper study
 
-The keeper study (`tclsh benches/dfa_keeper_study.tcl run no_keeper_sf_125C` on commit f6e68fd, reported in reports/dfa_keeper_study.md) holds CLK high for 100 us at sf_125C_1v80 on the schematic without its keepers, with every rail at its legal level, in each of the eight vectors. A node's leakiest vector is the one of its four holding vectors in which it falls lowest.
+The keeper study (`tclsh benches/dfa_keeper_study.tcl run no_keeper_sf_125C` on commit cf21867, reported in reports/dfa_keeper_study.md) holds CLK high for 100 us at sf_125C_1v80 on the schematic without its keepers, with every rail at its legal level, in each of the eight vectors. A node's leakiest vector is the one of its four holding vectors in which it falls lowest.
 
 | node | leakiest vector (A B CIN) | lowest level (V) | switching point (V) | below it after (us) |
 |---|---|---|---|---|
@@ -115,7 +115,7 @@ The keeper study (`tclsh benches/dfa_keeper_study.tcl run no_keeper_sf_125C` on 
 | cout_node | 001 | 0.378 | 0.794 | 27.5 |
 | cout_n_node | 110 | 0.378 | 0.794 | 27.5 |
 
-Every node falls below its switching point, so the planted fault dfa_no_keeper can be caught at sf and 125 C. The sum nodes fall alike in all four holding vectors. A carry node holds at 1.19 V in the vector with all three of its rails low, where its tree is off in two stacked devices, and falls lowest when only CIN is on. The tree's leakage at the supply ranks 010 first for cout_node (198 against 175 pA), but 001 takes the node lowest.
+Every node falls below its switching point, so the planted fault dfa_no_keeper can be caught at sf and 125 C. The sum nodes fall alike in all four holding vectors. A carry node holds at 1.19 V in the vector with all three of its rails low, where its tree is off in two stacked devices, and falls lowest when only CIN is on. The tree's leakage at the supply ranks 100 first for cout_node (175 pA without keepers), but 001 takes the node lowest.
 
 The study also runs these cases.
 
@@ -130,18 +130,18 @@ With precharge devices at 0.15 um, dfa_no_keeper could be caught only through th
 
 ## Constraints
 
-One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl run` on commit f6e68fd, reported in reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
+One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl run` on commit cf21867, reported in reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
 
 | figure | value |
 |---|---|
 | setup of A rising | -32.8 ps (A may rise up to 32.8 ps after CLK), within 2.3 ps |
 | transient runs | 11 (reference, two bracket ends, eight steps) |
-| time | 6.4 s, of which 4.1 s loading the models, 0.20 s a run |
+| time | 5.4 s, of which 3.5 s loading the models, 0.17 s a run |
 | searches a corner for the whole set | 218 (four kinds on six rails at 3 x 3 points, and two CLK widths) |
 | transient runs a corner | 2398, 80% of the 3000 allowed a cell and corner |
-| transient runs, three corners | 7194, about 12 minutes on two cores at the cost of these runs |
+| transient runs, three corners | 7194, about 10 minutes on two cores at the cost of these runs |
 
-The whole set counts setup of each rail's rise and fall and hold of its fall against CLK rising, and hold of its rise against CLK falling, with one side state a table. At 11 runs a search it leaves 602 runs a corner for the 18 data arcs and 4 clock arcs, fewer than one side state of the data arcs needs over 49 points (882). The runs of the bisection are short (1.4 ns, no settling window for energy), so a constraint run of the characteriser may cost more than 0.20 s.
+The whole set counts setup of each rail's rise and fall and hold of its fall against CLK rising, and hold of its rise against CLK falling, with one side state a table. At 11 runs a search it leaves 602 runs a corner for the 18 data arcs and 4 clock arcs, fewer than one side state of the data arcs needs over 49 points (882). The runs of the bisection are short (1.4 ns, no settling window for energy), so a constraint run of the characteriser may cost more than 0.17 s.
 
 ## Layout notes
 
