@@ -115,7 +115,7 @@ The keeper study (`tclsh benches/dfa_keeper_study.tcl run no_keeper_sf_125C` on 
 | cout_node | 001 | 0.378 | 0.794 | 27.5 |
 | cout_n_node | 110 | 0.378 | 0.794 | 27.5 |
 
-Every node falls below its switching point, so the planted fault dfa_no_keeper can be caught at sf and 125 C. The sum nodes fall alike in all four holding vectors. A carry node holds at 1.19 V in the vector with all three of its rails low, where its tree is off in two stacked devices, and falls lowest when only CIN is on. The tree's leakage at the supply ranks 100 first for cout_node (175 pA without keepers), but 001 takes the node lowest.
+Every node falls below its switching point, so the planted fault dfa_no_keeper can be caught at sf and 125 C. The sum nodes fall alike in all four holding vectors. A carry node holds at 1.19 V in the vector with all three of its rails low, where its tree is off in two stacked devices, and falls lowest when only CIN is on. The tree's leakage at the supply ranks 100 first for cout_node (198 against 175 pA), but 001 takes the node lowest.
 
 The study also runs these cases.
 
