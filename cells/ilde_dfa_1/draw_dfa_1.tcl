@@ -207,7 +207,10 @@ foreach {i pad kind} {2 3.54 l  5 5.52 p  8 7.50 l} {
     keeper_pad $pad
 }
 
-# wiring, laid out on a 0.035 um grid by a maze router and kept here as data
+# wiring. It was first laid out on a 0.035 um grid by a maze router used while the cell
+# was planned; that router is not part of the project, and this script is the wiring's
+# source, edited here by hand since (sx0's upper run, SUM_N's via and li1 to its keeper, the
+# COUT_N jog, A_N's landing pad and A's li1)
 # sx1
 via 2.17 1.685
 wire m1 {2.17 1.685  3.885 1.685  3.885 1.405}
@@ -216,9 +219,9 @@ wire li {3.885 1.405  3.885 1.3  4.725 1.3  4.725 1.685}
 fill locali {2.045 1.625 2.085 1.665  2.185 1.77 2.225 1.805}
 fill metal1 {3.74 1.52 3.815 1.615}
 # sx0
-wire li {3.92 1.965  3.92 2.665  4.76 2.665  4.76 3.33}
-via 4.76 3.33
-wire m1 {4.76 3.33  5.81 3.33  5.81 3.015  6.44 3.015}
+wire li {3.92 1.965  3.92 2.665  4.76 2.665  4.76 3.29}
+via 4.76 3.29
+wire m1 {4.76 3.29  5.81 3.29  5.81 3.015  6.44 3.015}
 via 6.44 3.015
 wire li {6.44 3.015  6.44 1.965}
 fill locali {6.38 1.845 6.415 1.88  6.525 1.995 6.56 2.025}
@@ -326,9 +329,9 @@ via 2.24 4.1
 fill locali {0.145 3.38 0.175 3.42  0.295 3.52 0.325 3.56}
 # SUM_N
 via 9.8 3.505
-wire m1 {9.8 3.505  6.65 3.505}
-via 6.65 3.505
-wire li {6.65 3.505  6.65 3.89  6.335 3.89}
+wire m1 {9.8 3.505  6.66 3.505}
+via 6.66 3.505
+wire li {6.66 3.505  6.66 3.91  6.335 3.91}
 fill locali {9.745 3.38 9.795 3.42  9.75 3.37 9.795 3.38  9.885 3.52 9.935 3.56  9.885 3.56 9.93 3.57}
 # COUT
 wire li {10.71 3.505  10.71 3.855}
@@ -339,7 +342,7 @@ fill locali {10.655 3.38 10.695 3.42  10.795 3.52 10.835 3.56  8.665 3.79 8.7 3.
 # COUT_N
 wire li {1.225 3.4  1.26 3.4}
 via 1.26 3.4
-wire m1 {1.26 3.4  3.045 3.4  3.045 3.155  4.235 3.155}
+wire m1 {1.26 3.4  2.885 3.4  2.885 3.155  4.235 3.155}
 via 4.235 3.155
 wire li {4.235 3.155  4.235 3.75  4.76 3.75  4.76 3.855}
 # CLK
@@ -369,9 +372,22 @@ via 4.41 4.38
 wire li {4.41 4.38  4.41 4.1  3.605 4.1}
 fill locali {7.585 3.94 7.755 4.155}
 
+# A_N's met1 landing pad: the internal met1 around its li1 pad leaves the router no met1
+# escape from an mcon there (COUT_N below, sc1 east, cout_n_node west), so the pin carries
+# its own met1, which the router reaches from met2. The mcon sits west of the pin's access
+# point, on a li1 tongue, so that the point stays on bare li1 for the pin label; the met1 is
+# wide enough for the minimum met1 area
+rect locali 3.195 3.485 3.535 3.655
+rect viali 3.195 3.485 3.365 3.655
+rect metal1 3.165 3.425 3.46 3.715
+
 # ports, in the schematic's order
+# A's li1 reaches up to enclose the li1 of an mcon on its access point at y = 3.57, which
+# the router needs inside the pin; SUM_N's li1 above keeps 0.17 um from it, and SUM_N's via
+# east of it leaves room for the router's via to met2 on that mcon
+rect locali 6.125 3.485 6.295 3.655
 pin A 1 locali 6.125 3.485 6.295 3.610 signal input
-pin A_N 2 locali 3.365 3.485 3.535 3.610 signal input
+pin A_N 2 locali 3.365 3.530 3.535 3.655 signal input
 pin B 3 locali 5.205 2.830 5.375 2.975 signal input
 pin B_N 4 locali 2.445 2.830 2.615 2.975 signal input
 pin CIN 5 locali 5.665 2.465 5.835 2.635 signal input

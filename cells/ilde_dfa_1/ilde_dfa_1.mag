@@ -628,9 +628,8 @@ rect 1087 815 1110 831
 rect 1237 815 1271 831
 rect 1121 799 1130 803
 rect 1087 765 1121 781
-rect 1271 781 1347 795
-rect 1237 765 1347 781
-rect 673 706 707 722
+rect 1271 781 1349 799
+rect 1237 765 1349 781
 rect 35 333 69 349
 rect 125 383 159 399
 rect 54 282 88 298
@@ -641,6 +640,7 @@ rect 125 17 159 349
 rect 215 383 249 536
 rect 333 516 381 550
 rect 417 670 598 704
+rect 673 706 707 731
 rect 417 529 451 670
 rect 489 616 523 632
 rect 564 620 598 670
@@ -648,17 +648,16 @@ rect 673 656 707 672
 rect 760 620 794 712
 rect 564 586 794 620
 rect 830 733 969 765
-rect 1250 761 1347 765
 rect 830 648 864 733
 rect 1019 718 1053 726
 rect 1019 684 1186 718
 rect 489 566 523 582
-rect 935 550 969 649
+rect 935 550 969 641
 rect 1041 616 1075 632
 rect 1041 566 1075 582
 rect 1152 599 1186 684
-rect 1225 706 1259 722
-rect 1313 718 1347 761
+rect 1225 706 1259 731
+rect 1315 718 1349 765
 rect 1225 656 1259 672
 rect 1152 565 1235 599
 rect 333 405 367 516
@@ -968,11 +967,12 @@ rect 1110 815 1144 837
 rect 1110 803 1121 815
 rect 1121 803 1144 815
 rect 53 180 87 214
+rect 639 697 673 731
 rect 760 712 794 746
 rect 1019 726 1053 760
 rect 830 614 864 648
-rect 935 649 969 683
-rect 1313 684 1347 718
+rect 935 641 969 675
+rect 1315 684 1349 718
 rect 690 474 724 508
 rect 417 349 437 354
 rect 437 349 451 354
@@ -1156,10 +1156,16 @@ rect 563 740 575 774
 rect 1007 760 1065 766
 rect 1007 757 1019 760
 rect 763 752 1019 757
+rect 748 746 1019 752
 rect 161 736 575 740
 rect 161 624 189 736
 rect 517 734 575 736
-rect 748 746 1019 752
+rect 633 731 692 743
+rect 223 697 281 703
+rect 223 663 235 697
+rect 269 694 281 697
+rect 633 697 639 731
+rect 673 697 692 731
 rect 748 712 760 746
 rect 794 729 1019 746
 rect 794 712 806 729
@@ -1177,38 +1183,36 @@ rect 2159 754 2171 788
 rect 2113 748 2171 754
 rect 1007 720 1065 726
 rect 748 706 806 712
-rect 1301 718 1359 724
-rect 223 697 281 703
-rect 223 663 235 697
-rect 269 694 281 697
-rect 269 666 623 694
-rect 269 663 281 666
-rect 223 657 281 663
-rect 595 645 623 666
-rect 923 683 981 689
-rect 818 648 876 654
-rect 818 645 830 648
-rect 161 596 350 624
-rect 595 617 830 645
-rect 818 614 830 617
-rect 864 614 876 648
-rect 923 649 935 683
-rect 969 680 981 683
-rect 1301 684 1313 718
-rect 1347 715 1359 718
+rect 1303 718 1361 724
+rect 269 666 591 694
+rect 633 685 692 697
+rect 1303 684 1315 718
+rect 1349 715 1361 718
 rect 1931 718 1989 724
 rect 1931 715 1943 718
-rect 1347 687 1943 715
-rect 1347 684 1359 687
-rect 969 652 1176 680
-rect 1301 678 1359 684
+rect 1349 687 1943 715
+rect 1349 684 1361 687
+rect 269 663 281 666
+rect 223 657 281 663
+rect 563 645 591 666
+rect 923 675 981 681
+rect 1303 678 1361 684
 rect 1931 684 1943 687
 rect 1977 684 1989 718
 rect 1931 678 1989 684
-rect 969 649 981 652
-rect 923 643 981 649
+rect 818 648 876 654
+rect 818 645 830 648
+rect 161 596 350 624
+rect 563 617 830 645
+rect 818 614 830 617
+rect 864 614 876 648
+rect 923 641 935 675
+rect 969 672 981 675
+rect 969 644 1176 672
+rect 969 641 981 644
+rect 923 635 981 641
 rect 818 608 876 614
-rect 1148 617 1176 652
+rect 1148 617 1176 644
 rect 1259 620 1317 626
 rect 1259 617 1271 620
 rect 195 284 253 290
@@ -1418,7 +1422,7 @@ rect 0 -66 2208 -17
 << labels >>
 flabel locali 1225 697 1259 722 0 FreeSans 1600 0 0 0 A
 port 1 nsew signal input
-flabel locali 673 697 707 722 0 FreeSans 1600 0 0 0 A_N
+flabel locali 673 706 707 731 0 FreeSans 1600 0 0 0 A_N
 port 2 nsew signal input
 flabel locali 1041 566 1075 595 0 FreeSans 1600 0 0 0 B
 port 3 nsew signal input

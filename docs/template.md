@@ -44,6 +44,8 @@ where the router can land an mcon with its met1 pad. The pad is the kit's L1M1_P
 
 The rule leaves the rows from y = 0.85 to 4.25 as the pin access rows. On the rows at y = 0.51 and 4.59 the pad lies 0.065 um from the rail, and the rows at 0.17 and 4.93 lie under the rails. Met1 drawn inside a cell must keep the same clearance from the access points that its pins rely on. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
 
+A free pad is not always enough for the router. OpenROAD's detailed router also needs room to leave the pad on met1, and it stopped with "No access point for dadd/A_N" on the first ilde_dfa_1 layout although the pin passed the check above: the pad fitted at (3.45, 3.57), but COUT_N's met1 lay 0.03 um below the way out to the west, and sc1's mcon pad 0.145 um east of the pad closed the way east. The check does not model that exit. Where internal met1 closes both ways, the pin carries a met1 landing pad of its own in its LEF port, which the router reaches from met2, as A_N of ilde_dfa_1 does. Magic moves a li1 label that lies on an mcon onto the mcon's layer, and so out of 67/16, so the pad's mcon sits beside the access point on a li1 tongue and the label covers the access point on bare li1. The routed block is the test that a pin can be reached.
+
 Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. The supply pins are known by name.
 
 | pin | USE | port | cells |
