@@ -31,7 +31,10 @@ namespace eval dfa {
     variable sequence {7 0 1 2 3 4 5 6 7 0}
 
     # CLK-high leakage is read after evaluation, because an operating point
-    # of the held nodes can land on the keeper loop's metastable point
+    # of the held nodes can land on the keeper loop's metastable point. The
+    # supply current is integrated over the third and the fourth quarter of
+    # the hold, and the two must agree within hold_settle. A bench may set a
+    # longer hold; the largest time step is a 2000th of it
     variable hold_time 200e-9
     variable hold_settle 0.05
 }
@@ -652,7 +655,10 @@ proc dfa::cycle_deck {corner netlist} {
             lappend lines {*}[hold_lines [dict merge [levels $code] {CLK 0}] $vdd]
             lappend lines "op" "echo \"leakage $gmin low $code \$&i(v_vdd) [node_echo]\"" "destroy all"
             lappend lines "alter @v_clk\[pwl\] = [pwl [list 0 0 1e-9 0 $rise $vdd]]"
-            lappend lines "tran 10p $hold_time 0 100p"
+            # the run ends a step past the hold, so that the reads at its end
+            # lie inside the run
+            set hold_step [expr {$hold_time / 2000.0}]
+            lappend lines "tran 10p [expr {$hold_time + $hold_step}] 0 $hold_step"
             lappend lines "meas tran early integ i(v_vdd) from=$late to=$middle"
             lappend lines "meas tran late integ i(v_vdd) from=$middle to=$hold_time"
             set index 0

@@ -18,6 +18,15 @@ namespace eval dfa_extracted {
     variable views {schematic extracted}
 }
 
+# The extracted tree nodes carry junction capacitance that only leakage
+# charges, so with CLK high the supply current of the extracted cell falls
+# for tens of microseconds. At tt and gmin 1e-12 S the two quarters of a 2 us
+# hold differed by 12% in vector 0 and those of a 10 us hold by 3.3%, and at
+# gmin 1e-15 S those of a 20 us hold still by 9% in vector 1, where the
+# schematic settles within 200 ns. Both views are read after a 100 us hold,
+# as long as the keeper's
+set dfa::hold_time 100e-6
+
 proc dfa_extracted::netlist {view} {
     variable extracted
     switch -- $view {
