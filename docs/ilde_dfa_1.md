@@ -1,6 +1,6 @@
 # ilde_dfa_1
 
-ilde_dfa_1 is a dual-rail full adder in differential cascode voltage switch (DCVS) logic, made for the carry-save rows of a multiplier with delayed evaluation. Every row precharges while its clock is low and evaluates when its clock rises, one tap of a four-inverter delay line after the row before, so a row evaluates only once its inputs are final (Low-Power Multiplier Design Using Delayed Evaluation, section IV). The sum is a DCVS tree with true and complement outputs, because a domino gate cannot form a three-way XOR (same paper, section III). The schematic is cells/ilde_dfa_1/ilde_dfa_1.cdl. The cell is not drawn yet.
+ilde_dfa_1 is a dual-rail full adder in differential cascode voltage switch (DCVS) logic, made for the carry-save rows of a multiplier with delayed evaluation. Every row precharges while its clock is low and evaluates when its clock rises, one tap of a four-inverter delay line after the row before, so a row evaluates only once its inputs are final (Low-Power Multiplier Design Using Delayed Evaluation, section IV). The sum is a DCVS tree with true and complement outputs, because a domino gate cannot form a three-way XOR (same paper, section III). The schematic is cells/ilde_dfa_1/ilde_dfa_1.cdl. The layout, cells/ilde_dfa_1/ilde_dfa_1.mag, is 24 sites (11.04 x 5.10 um, 56.30 um2) and is written by cells/ilde_dfa_1/draw_dfa_1.tcl.
 
 ## Circuit
 
@@ -145,16 +145,37 @@ The whole set counts setup of each rail's rise and fall and hold of its fall aga
 
 ## Layout notes
 
-The cell is to be drawn on the template with two device rows in each well, at most 16 sites (7.36 um) wide. The n rows hold 28 gates, all 0.42/0.15 um: the 20 tree devices, the four foot fingers and the four output pull-downs. The p rows hold 16 gates: four precharge devices, four keeper switches, four long devices and the four output pull-ups, which are 1 um wide and need a row of that height or two fingers of 0.5 um. By the estimate above, the keepers take about 5.6 um of p row and the precharge devices and pull-ups about 0.45 um each, about 9.2 um of the two p rows together. Each long device's gate must reach VGND.
+The cell is drawn on the template with two n rows, a p row for the output pull-ups and a p strip under VPWR for the precharge devices and keepers. It is written by cells/ilde_dfa_1/draw_dfa_1.tcl, which Magic runs from the project root. The wiring in that script was first laid out by a maze router used while the cell was planned, which is not part of the project; the script is the wiring's source and has been edited by hand since.
+
+| part | place |
+|---|---|
+| carry trees and their shared foot | outer n row, y = 0.235 to 0.655 |
+| sum tree and its foot | inner n row, y = 1.62 to 2.04, on the same twelve gate columns as the carry trees |
+| output inverters | at both ends, SUM and COUT_N on the left, SUM_N and COUT on the right; n devices in the inner row, 1 um pull-ups in the row at y = 2.56 to 3.56 |
+| precharge, keeper switches and long devices | one p strip at y = 4.31 to 4.73, from x = 0.925 to 10.115 |
+
+Each input drives its two gate columns through a nested poly bridge, so the inputs need no wiring, and every input pin is a poly contact pad in the middle of the cell. The p strip decides the width: the four long devices of 0.75 um, the four switches, the four precharge devices and their contacts take 9.19 um in one row, where the estimate before drawing (about 9.2 um over two p rows) assumed they would share two rows. That is why the cell is 24 sites against the aim of at most 16.
+
+| cell | area (um2) | ratio to ilde_dfa_1 |
+|---|---|---|
+| ilde_dfa_1 | 56.30 | 1 |
+| two sky130_fd_sc_hd__fa_1, one on each rail | 40.04 | 0.71 |
+| one sky130_fd_sc_hd__fa_1 and two sky130_fd_sc_hd__inv_1 for SUM_N and COUT_N | 27.53 | 0.49 |
+
+The first routed block stopped in the router's pin access ("No access point for dadd/A_N"), and then left a short on A. A_N now carries a met1 landing pad of its own, and A's li1 reaches over the li1 of an mcon on its access point, with sx0, SUM_N and the COUT_N jog moved to make room (docs/template.md, Pins). The four dynamic nodes carry labels in the top cell.
+
+On the extracted netlist the dynamic nodes carry 1.9 to 2.7 fF of wire capacitance and CLK 3.8 fF (sum of the coupling capacitors of build/extracted/ilde_dfa_1.spice on each net), because the output inverters stand at the ends of the cell and the nodes cross it to reach them and the keeper strip.
 
 ## Targets
 
-The targets compare the cell at tt_025C_1v80 with the kit's sky130_fd_sc_hd__fa_1 on the project's bench (reports/kit_fa.md): a worst delay of 0.599 ns, 28.71 fJ mean energy per input change and 37.0 pW mean leakage.
+The targets compare the cell at tt_025C_1v80 with the kit's sky130_fd_sc_hd__fa_1 on the project's bench (reports/kit_fa.md): a worst delay of 0.599 ns, 28.71 fJ mean energy per input change and 37.0 pW mean leakage. The extracted figures are from `tclsh benches/dfa_extracted.tcl` on commit efda4e6 (reports/dfa_extracted.md), which runs the same deck on the schematic and on the netlist that `signoff extract` writes.
 
-| figure | ilde_dfa_1 | target | result |
-|---|---|---|---|
-| CLK to output, slowest (ps) | 154.8 | at most 0.35 x 599 = 209.7 | met |
-| energy per cycle, VPWR and CLK (fJ) | 81.7 | at most 3 x 28.71 = 86.1 | met |
-| mean leakage, CLK low (pW) | 142 | at most 5 x 37.0 = 185 | met |
+| figure | schematic | extracted | target | result, extracted |
+|---|---|---|---|---|
+| CLK to output, slowest (ps) | 154.8 | 267.1 (SUM, vector 111) | at most 0.35 x 599 = 209.7 | missed by 57.4 ps |
+| CLK to COUT, slowest (ps) | 136.4 | 198.6 (vector 011) | | |
+| energy per cycle, VPWR and CLK (fJ) | 81.7 | 134.7 | at most 3 x 28.71 = 86.1 | missed by 48.6 fJ |
+| of which at the CLK pin (fJ) | 14.5 | 26.9 | | |
+| mean leakage, CLK low (pW) | 142 | 141 | at most 5 x 37.0 = 185 | met |
 
-The energy target is met with 4.4 fJ to spare, because the stacked keeper draws 11.9 fJ less a cycle than a single 1.0 um keeper (92.9 fJ with 0.18 um pull-ups). All three figures are from the schematic, and the layout will add wire and junction capacitance to each.
+The schematic meets all three targets, and the layout misses the delay and energy targets: the extracted netlist, with the wire capacitance given under Layout notes and the drawn junctions, is 72% slower at the slowest output and takes 65% more energy a cycle. The keepers are not weakened to recover it. A layout with the output inverters beside their nodes and the keeper strip split over two rows is the likely way back, and would also make the cell narrower; it is not drawn.
