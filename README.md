@@ -27,7 +27,7 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
 
-Every signoff/*.toml except the included *.limits.toml files is a sign-off configuration, and `make check` runs each of them even when an earlier one fails. The time of each run is printed as `time: signoff NAME N s`. A check that finds no configuration fails.
+Every signoff/*.toml except the included *.limits.toml files is a sign-off configuration, and `make check` runs each of them even when an earlier one fails. signoff/ilde.toml judges the whole library at tt_025C_1v80 and ss_100C_1v80. signoff/dynamic.toml judges ilde_dfa_1 with the tap at tt_025C_1v80, ss_100C_1v80 and sf_100C_1v80, because the keeper of the dynamic cell must hold at sf, where fast nfets leak against slow pfets. The time of each run is printed as `time: signoff NAME N s`. A check that finds no configuration fails.
 
 The views build fails when Magic cannot read a layout (a format error, or a technology other than sky130A), when a Tcl error stops the script, or when build/views.log holds an error line from Magic. The old GDS and LEF of every listed cell are deleted before the build starts, so a failed build never leaves views from an earlier run.
 
