@@ -108,9 +108,8 @@ def pulse_points(points, start, end):
 
 def probe_lines():
     lines = [
-        "* switching point of the output inverters",
-        "* A second instance with every dynamic node forced from one swept source. A node's switching point is the",
-        "* input at which its output inverter's output crosses the input, from a DC sweep of 1 mV steps.",
+        "* switching points: a second instance with its four dynamic nodes forced from one swept source. A node's",
+        "* switching point is the input at which its output inverter's output equals the input, in 1 mV steps.",
         f"xprobe 0 0 0 0 0 0 vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n {CELL}",
         "vsweep sweep 0 0",
     ]
@@ -120,7 +119,7 @@ def probe_lines():
 
 def probe_control():
     outputs = dict(zip(NODES, ["probe_sum", "probe_sum_n", "probe_cout", "probe_cout_n"]))
-    lines = ["op", "let supply = v(vdd)", "dc vsweep 0 $&supply 1m"]
+    lines = ["set num_threads=1", "op", "let supply = v(vdd)", "dc vsweep 0 $&supply 1m"]
     lines += [f"meas dc {node}_switch when v({outputs[node]})=v(sweep) cross=1" for node in NODES]
     return lines
 
@@ -152,6 +151,8 @@ def discharge_deck():
     for rail in RAILS:
         first, *rest = pwl(sources[rail])
         lines += [f"v{rail} {rail} 0 {first}", *rest]
+    # A largest step of 1 or 2 ps lands one rounding error short of an edge, where ngspice stops with 'Timestep too
+    # small'. 5 ps agrees with 3.3 ps within 0.1 mV on the hold margin.
     lines += ["", *probe_lines(), "", ".control", *probe_control(), "", f"tran 1p {seconds(stop)} 0 5p"]
     lines += ["meas tran supply find v(vdd) at=1n"]
     for k in range(len(order)):
@@ -277,7 +278,8 @@ def evaluations(values, path):
 
 
 def discharge_figures(values, path):
-    """Discharge counts over the 8 second vectors and the hold margin over the 64 ordered pairs.
+    """Discharge counts over the 8 second vectors, and each node's lowest held level less its switching point over the 64 ordered
+    pairs as {node: (margin, first, second)}.
 
     The first evaluation starts from the operating point, not from an evaluation, so it is the first vector of a pair only."""
     _, points = switching_points(values, path)
@@ -290,8 +292,7 @@ def discharge_figures(values, path):
     if absent := [(first, second) for first in range(8) for second in range(8) if (first, second) not in pairs]:
         raise BenchError(f"{path}: {len(absent)} ordered pairs were not run, the first {name(absent[0][0])} then {name(absent[0][1])}")
 
-    counts = {}
-    lowest = None
+    counts, lowest = {}, {}
     for node in NODES:
         counts[node] = 0
         for second in range(8):
@@ -300,22 +301,23 @@ def discharge_figures(values, path):
                 counts[node] += 1
             elif any(discharged.values()):
                 held = [first for first, low in discharged.items() if not low]
-                odd, verb = (held, "holds") if len(held) <= 4 else ([f for f in range(8) if discharged[f]], "discharges")
+                odd, verb = (held, "holds") if len(held) <= 4 else ([first for first in range(8) if discharged[first]], "discharges")
                 raise BenchError(f"{path}: {node} on {name(second)} is neither a discharge nor a hold: it {verb} only after "
                                  + ", ".join(name(first) for first in odd) + " (pair "
                                  + ", ".join(f"{name(first)} then {name(second)}" for first in odd) + ")")
             if not falls(second)[node]:
                 for first in range(8):
                     margin = pairs[first, second][node] - points[node]
-                    if lowest is None or margin < lowest[0]:
-                        lowest = (margin, node, first, second)
+                    if node not in lowest or margin < lowest[node][0]:
+                        lowest[node] = (margin, first, second)
     return counts, lowest, points
 
 
 def keeper_figures(values, path):
-    """The lowest held node less its switching point over the 8 vectors; a node that should discharge and does not is an error."""
+    """Each node's lowest held level less its switching point as {node: (margin, vector)}. A node that its tree should pull
+    down and that ends the hold above its switching point is an error."""
     _, points = switching_points(values, path)
-    lowest = None
+    lowest = {}
     for code in range(8):
         for node in NODES:
             low = take(values, f"{node}_low_{code}", path)
@@ -325,9 +327,14 @@ def keeper_figures(values, path):
                     raise BenchError(f"{path}: {node} ends the hold at {end:.4g} V in vector {name(code)}, where its tree pulls it down")
                 continue
             margin = low - points[node]
-            if lowest is None or margin < lowest[0]:
-                lowest = (margin, node, code)
+            if node not in lowest or margin < lowest[node][0]:
+                lowest[node] = (margin, code)
     return lowest, points
+
+
+def least(lowest):
+    node = min(lowest, key=lambda key: lowest[key][0])
+    return node, lowest[node]
 
 
 def log_path(arguments):
@@ -353,16 +360,20 @@ def main(arguments):
     path = log_path(rest)
     values = read_measures(path)
     if command == "discharge":
-        counts, (margin, node, first, second), points = discharge_figures(values, path)
-        for node_name, count in counts.items():
-            print(f"{FIGURES[node_name]}_discharges = {count}")
-        print(f"hold_margin_v = {margin:.6g}")
-        print(f"lowest held node: {node} on {name(second)} after {name(first)}, "
-              f"{margin + points[node]:.6g} V against a switching point of {points[node]:.6g} V")
+        counts, lowest, points = discharge_figures(values, path)
+        for node, count in counts.items():
+            print(f"{FIGURES[node]}_discharges = {count}")
+        print(f"hold_margin_v = {least(lowest)[1][0]:.6g}")
+        for node, (margin, first, second) in lowest.items():
+            print(f"{node}: switching point {points[node]:.6g} V, lowest held {margin + points[node]:.6g} V "
+                  f"on {name(second)} after {name(first)}")
+        print("set by", least(lowest)[0])
     else:
-        (margin, node, code), points = keeper_figures(values, path)
-        print(f"margin_v = {margin:.6g}")
-        print(f"lowest held node: {node} on {name(code)}, {margin + points[node]:.6g} V against a switching point of {points[node]:.6g} V")
+        lowest, points = keeper_figures(values, path)
+        print(f"margin_v = {least(lowest)[1][0]:.6g}")
+        for node, (margin, code) in lowest.items():
+            print(f"{node}: switching point {points[node]:.6g} V, lowest held {margin + points[node]:.6g} V on {name(code)}")
+        print("set by", least(lowest)[0])
 
 
 if __name__ == "__main__":

@@ -34,9 +34,8 @@ vcin_n cin_n 0 pwl(0n 0 0.6n 0 0.6885n {vdd} 100002.3885n {vdd} 100002.477n 0 20
 + 300006.5655n {vdd} 300006.654n 0 400008.954n 0 400009.0425n {vdd} 500010.7425n {vdd} 500010.831n 0
 + 600013.131n 0 600013.2195n {vdd} 700014.9195n {vdd} 700015.008n 0)
 
-* switching point of the output inverters
-* A second instance with every dynamic node forced from one swept source. A node's switching point is the
-* input at which its output inverter's output crosses the input, from a DC sweep of 1 mV steps.
+* switching points: a second instance with its four dynamic nodes forced from one swept source. A node's
+* switching point is the input at which its output inverter's output equals the input, in 1 mV steps.
 xprobe 0 0 0 0 0 0 vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n ilde_dfa_1
 vsweep sweep 0 0
 vforce_sum_node sweep xprobe.sum_node 0
@@ -45,6 +44,7 @@ vforce_cout_node sweep xprobe.cout_node 0
 vforce_cout_n_node sweep xprobe.cout_n_node 0
 
 .control
+set num_threads=1
 op
 let supply = v(vdd)
 dc vsweep 0 $&supply 1m
