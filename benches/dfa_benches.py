@@ -109,8 +109,9 @@ def pulse_points(points, start, end):
 def probe_lines():
     lines = [
         "* switching points: a second instance with its four dynamic nodes forced from one swept source. A node's",
-        "* switching point is the input at which its output inverter's output equals the input, in 1 mV steps.",
-        f"xprobe 0 0 0 0 0 0 vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n {CELL}",
+        "* switching point is the input at which its output inverter's output equals the input, in 5 mV steps.",
+        "* CLK and every rail of the instance are high, so that no inner node floats.",
+        f"xprobe vdd vdd vdd vdd vdd vdd vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n {CELL}",
         "vsweep sweep 0 0",
     ]
     lines += [f"vforce_{node} sweep xprobe.{node} 0" for node in NODES]
@@ -119,7 +120,7 @@ def probe_lines():
 
 def probe_control():
     outputs = dict(zip(NODES, ["probe_sum", "probe_sum_n", "probe_cout", "probe_cout_n"]))
-    lines = ["set num_threads=1", "op", "let supply = v(vdd)", "dc vsweep 0 $&supply 1m"]
+    lines = ["set num_threads=1", "op", "let supply = v(vdd)", "dc vsweep 0 $&supply 5m"]
     lines += [f"meas dc {node}_switch when v({outputs[node]})=v(sweep) cross=1" for node in NODES]
     return lines
 

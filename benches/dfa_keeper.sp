@@ -35,8 +35,9 @@ vcin_n cin_n 0 pwl(0n 0 0.6n 0 0.6885n {vdd} 100002.3885n {vdd} 100002.477n 0 20
 + 600013.131n 0 600013.2195n {vdd} 700014.9195n {vdd} 700015.008n 0)
 
 * switching points: a second instance with its four dynamic nodes forced from one swept source. A node's
-* switching point is the input at which its output inverter's output equals the input, in 1 mV steps.
-xprobe 0 0 0 0 0 0 vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n ilde_dfa_1
+* switching point is the input at which its output inverter's output equals the input, in 5 mV steps.
+* CLK and every rail of the instance are high, so that no inner node floats.
+xprobe vdd vdd vdd vdd vdd vdd vdd 0 0 vdd vdd probe_cout probe_cout_n probe_sum probe_sum_n ilde_dfa_1
 vsweep sweep 0 0
 vforce_sum_node sweep xprobe.sum_node 0
 vforce_sum_n_node sweep xprobe.sum_n_node 0
@@ -47,7 +48,7 @@ vforce_cout_n_node sweep xprobe.cout_n_node 0
 set num_threads=1
 op
 let supply = v(vdd)
-dc vsweep 0 $&supply 1m
+dc vsweep 0 $&supply 5m
 meas dc sum_node_switch when v(probe_sum)=v(sweep) cross=1
 meas dc sum_n_node_switch when v(probe_sum_n)=v(sweep) cross=1
 meas dc cout_node_switch when v(probe_cout)=v(sweep) cross=1
