@@ -3,6 +3,8 @@
     python3 benches/dfa_benches.py decks              writes benches/dfa_discharge.sp and benches/dfa_keeper.sp
     python3 benches/dfa_benches.py discharge [LOG]    figures of a dfa_discharge run
     python3 benches/dfa_benches.py keeper [LOG]       figures of a dfa_keeper run
+    python3 benches/dfa_benches.py plain BENCH NETLIST PROCESS TEMP
+                                                      the bench on any netlist outside signoff, in build/dfa_plain/
 
 LOG is the ngspice output, by default $SIGNOFF_DIR/run.log as signoff's post leaves it.
 """
@@ -10,6 +12,7 @@ LOG is the ngspice output, by default $SIGNOFF_DIR/run.log as signoff's post lea
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -19,6 +22,7 @@ RAILS = ["a", "a_n", "b", "b_n", "cin", "cin_n"]
 NODES = ["sum_node", "sum_n_node", "cout_node", "cout_n_node"]
 FIGURES = {"sum_node": "sum", "sum_n_node": "sum_n", "cout_node": "cout", "cout_n_node": "cout_n"}
 LOAD = "3.4f"
+VDD = 1.8
 
 # 53.1 ps from 20% to 80%, the kit's quoting point for its adders
 EDGE = 88.5e-12
@@ -346,19 +350,35 @@ def log_path(arguments):
     return Path(os.environ["SIGNOFF_DIR"]) / "run.log"
 
 
-def main(arguments):
-    usage = "usage: dfa_benches.py decks | discharge [LOG] | keeper [LOG]"
-    if not arguments or arguments[0] not in ("decks", "discharge", "keeper") or len(arguments) > 2:
-        raise BenchError(usage)
-    command, rest = arguments[0], arguments[1:]
-    if command == "decks":
-        if rest:
-            raise BenchError(usage)
-        for file, write in DECKS.items():
-            (ROOT / "benches" / file).write_text(write())
-        return
+def plain_deck(bench, netlist, process, temp):
+    models = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.tech/combined/sky130.lib.spice")
+    if not models.is_file():
+        raise BenchError(f"no kit models at {models}: set PDK_ROOT")
+    if not Path(netlist).is_file():
+        raise BenchError(f"no netlist {netlist}")
+    deck = (ROOT / "benches" / f"dfa_{bench}.sp").read_text().split("\n", 1)[1]
+    head = [f"* dfa_{bench} on {netlist} at {process}, {temp} C, written by benches/dfa_benches.py plain",
+            f".lib {models} {process}", f".temp {temp}", f".param vdd={VDD}", f".include {Path(netlist).resolve()}"]
+    return "\n".join(head) + "\n" + deck
 
-    path = log_path(rest)
+
+def plain(bench, netlist, process, temp):
+    """Run a bench deck by plain ngspice, one thread, in a folder of its own, and return the output's path."""
+    folder = ROOT / "build" / "dfa_plain" / f"{bench}_{process}_{temp}C_{Path(netlist).stem}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(plain_deck(bench, netlist, process, temp))
+    output = folder / "run.out"
+    with open(output, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    trouble = [line for line in output.read_text(errors="replace").splitlines()
+               if re.search(r"(?i)^\s*(error|fatal)\b|timestep too small|aborted", line)]
+    if done.returncode or trouble:
+        raise BenchError(f"ngspice failed in {folder}: " + (trouble[0].strip() if trouble else f"exit code {done.returncode}"))
+    return output
+
+
+def report(command, path):
     values = read_measures(path)
     if command == "discharge":
         counts, lowest, points = discharge_figures(values, path)
@@ -368,13 +388,26 @@ def main(arguments):
         for node, (margin, first, second) in lowest.items():
             print(f"{node}: switching point {points[node]:.6g} V, lowest held {margin + points[node]:.6g} V "
                   f"on {name(second)} after {name(first)}")
-        print("set by", least(lowest)[0])
     else:
         lowest, points = keeper_figures(values, path)
         print(f"margin_v = {least(lowest)[1][0]:.6g}")
         for node, (margin, code) in lowest.items():
             print(f"{node}: switching point {points[node]:.6g} V, lowest held {margin + points[node]:.6g} V on {name(code)}")
-        print("set by", least(lowest)[0])
+    print("set by", least(lowest)[0])
+
+
+def main(arguments):
+    usage = "usage: dfa_benches.py decks | discharge [LOG] | keeper [LOG] | plain discharge|keeper NETLIST PROCESS TEMP"
+    command, rest = (arguments[0], arguments[1:]) if arguments else ("", [])
+    if command == "decks" and not rest:
+        for file, write in DECKS.items():
+            (ROOT / "benches" / file).write_text(write())
+    elif command in ("discharge", "keeper") and len(rest) <= 1:
+        report(command, log_path(rest))
+    elif command == "plain" and len(rest) == 4 and rest[0] in ("discharge", "keeper"):
+        report(rest[0], plain(*rest))
+    else:
+        raise BenchError(usage)
 
 
 if __name__ == "__main__":
