@@ -29,6 +29,7 @@ xdown out in 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 vin in 0 0
 
 .control
+set num_threads=1
 dc vin 0 1.8 0.5m
 meas dc switching when v(out)=v(in)
 set switching = "$&switching"
