@@ -364,7 +364,7 @@ def plain_deck(bench, netlist, process, temp):
 
 def plain(bench, netlist, process, temp):
     """Run a bench deck by plain ngspice, one thread, in a folder of its own, and return the output's path."""
-    folder = ROOT / "build" / "dfa_plain" / f"{bench}_{process}_{temp}C_{Path(netlist).stem}"
+    folder = ROOT / "build" / "dfa_plain" / f"{bench}_{process}_{temp}C_{Path(netlist).name}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     (folder / "deck.sp").write_text(plain_deck(bench, netlist, process, temp))
