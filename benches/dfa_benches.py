@@ -139,7 +139,7 @@ def cell_lines():
 
 def discharge_deck():
     order = pair_order()
-    stop = len(order) * PERIOD
+    stop = (len(order) + 0.5) * PERIOD
     sources = {rail: [(0, 0)] for rail in RAILS}
     for k, code in enumerate(order):
         start = k * PERIOD
