@@ -179,3 +179,60 @@ The targets compare the cell at tt_025C_1v80 with the kit's sky130_fd_sc_hd__fa_
 | mean leakage, CLK low (pW) | 142 | 141 | at most 5 x 37.0 = 185 | met |
 
 The schematic meets all three targets, and the layout misses the delay and energy targets: the extracted netlist, with the wire capacitance given under Layout notes and the drawn junctions, is 72% slower at the slowest output and takes 65% more energy a cycle. The keepers are not weakened to recover it. A layout with the output inverters beside their nodes and the keeper strip split over two rows is the likely way back, and would also make the cell narrower; it is not drawn.
+
+## Discharge and hold benches
+
+Two ngspice decks hold the cell to its specification rows on the netlist that signoff extracts. benches/dfa_discharge.sp is the bench dfa_discharge of signoff/ilde.toml, and benches/dfa_keeper.sp is the bench dfa_keeper for signoff/dynamic.toml. Both are written by `python3 benches/dfa_benches.py decks`, and tests/test_dfa_benches.py fails when a committed deck differs from what the script writes. signoff runs each deck and then the same script as the bench's post, which reads the measures from the run's output and prints the figures. The script's tests read stored runs in tests/cases/dfa_benches/.
+
+Each deck measures the switching point of the output inverters in the same run, on a second instance of the same netlist. The four dynamic nodes of that instance are forced from one source, which is swept from 0 V to the supply in 5 mV steps, and a node's switching point is the input at which its inverter's output equals the input. CLK and every rail of the second instance are held high, so that none of its inner nodes floats during the sweep. Every output of the cell under test carries 3.4 fF and every edge takes 53.1 ps from 20% to 80%, as in the sizing bench.
+
+### dfa_discharge
+
+The bench runs 65 evaluations on a 3 ns clock, with CLK low in the first half of each period. The vectors follow a de Bruijn sequence of order 2, so every ordered pair of the 8 vectors occurs exactly once as an evaluation and the one before it. The rails of a vector rise as CLK reaches the supply and fall 1 ns later, before CLK falls. Every rail is therefore low through precharge, and the inner nodes of the trees start each evaluation as the one before left them (design review, second round, case S2). The first evaluation starts from the operating point and only opens the first pair. The largest time step is 5 ps, because at 1 or 2 ps a step lands one rounding error short of a clock edge and ngspice stops with "Timestep too small".
+
+The deck measures each rail's level in the middle of every evaluation, from which the script reads the vector, and each node's lowest level between the 50% points of CLK's rise and fall. A node discharges in an evaluation when that level lies below its switching point. A second vector counts as a discharge of the node when the node discharges after every one of the 8 first vectors, and as a hold when it holds after every one. Any other case stops the script with an error that names the pairs, so the row cannot pass. The hold margin is the lowest level of a node in an evaluation in which the vector's logic holds it high, less its switching point, over the 64 pairs. The script also fails on a rail that is neither low nor high, a rail pair that is not one-hot, a pair that is missing or run twice, a measure that failed or was printed twice, and a value that is not a number.
+
+The figures below are from `signoff sim signoff/ilde.toml dfa_discharge --corner CORNER` on commit 6d1219c, on the extracted netlist. `signoff run signoff/ilde.toml --only spec` on the same commit met all five dfa rows at both corners.
+
+| figure | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| switching point of the output inverters (V) | 0.847 | 0.902 |
+| discharges of sum_node, sum_n_node, cout_node, cout_n_node | 4, 4, 4, 4 | 4, 4, 4, 4 |
+| hold margin (V) | 0.473 | 0.444 |
+| pair that sets it | 101 then 000, sum_node at 1.320 V | 101 then 000, sum_node at 1.346 V |
+| lowest held sum_n_node (V) | 1.357 (101 then 100) | 1.376 (110 then 111) |
+| lowest held cout_node (V) | 1.674 (111 then 001) | 1.670 (111 then 001) |
+| lowest held cout_n_node (V) | 1.701 (000 then 110) | 1.697 (000 then 110) |
+| time of the `signoff sim` run (s) | 35 | 44 |
+
+On the schematic (`--schematic`, tt, same commit) the hold margin is 0.796 V, set by sum_node at 1.644 V on 000 after 001. The schematic has no junction or wire capacitance on the inner nodes of the trees, so the extracted netlist loses 0.32 V more of the held node to charge sharing. The sizing bench, whose rails stay high into precharge, found 1.771 V for the lowest held node of the schematic at tt (see Sizing), 0.13 V above the 1.644 V found here, which is the difference that case S2 describes. A discharged node dips below 0 V as its output rises, through the output inverter's gate capacitance.
+
+The pair 101 then 000 was also run by hand on the schematic at tt (`ngspice -b benches/dfa_one_pair.sp` on commit 6d1219c). That deck starts from the operating point, evaluates 101 and then 000 with the same edges, loads and rail timing, and measures the switching point on a separate inverter of the output inverter's sizes.
+
+| second evaluation (000) | by hand, schematic | bench, schematic, evaluation 11 | bench, extracted, evaluation 11 |
+|---|---|---|---|
+| switching point (V) | 0.8472 | 0.8472 | 0.8472 |
+| lowest sum_node (V) | 1.6440 | 1.6436 | 1.3205 |
+| lowest sum_n_node (V) | -0.268 | -0.268 | -0.191 |
+| lowest cout_node (V) | 1.7710 | 1.7725 | 1.7429 |
+| lowest cout_n_node (V) | -0.310 | -0.309 | -0.254 |
+| decision | sum_n_node and cout_n_node discharge, sum_node and cout_node hold | the same | the same |
+| margin of sum_node (V) | 0.7968 | 0.7964 | 0.4733 |
+
+The two schematic runs agree within 1.5 mV. In the bench the pair follows the evaluation of 000, where the hand run starts from the operating point. SUM_N is at 1.800 V and SUM at 0.03 mV 1 ns into the hand run's second evaluation.
+
+### dfa_keeper
+
+The bench holds CLK high for 100 us on each of the 8 vectors in turn, in one transient of 800 us with a largest step of 100 ns. The rails of a vector rise 0.6 ns into the 2 ns precharge before its hold and fall 0.3 ns after CLK falls. The margin is the lowest level of a held node, from 1 ns after CLK reaches the supply to the end of the hold, less its switching point. A node that its tree should pull down and that ends the hold above its switching point stops the script with an error.
+
+signoff/dynamic.toml is not part of this branch. The bench was therefore run on the extracted netlist through `signoff sim` on a scratch configuration that includes signoff/dynamic.limits.toml and names the bench, and by `python3 benches/dfa_benches.py plain keeper NETLIST PROCESS 125` on commit 33c4300, which runs the deck by plain ngspice with the kit's combined models. Both gave the same figures on the extracted netlist. The schematic without keepers, build/dfa_no_keeper.cdl, is written by `grep -v -E '^X[KL](S|SN|C|CN) ' cells/ilde_dfa_1/ilde_dfa_1.cdl`, and the extracted netlist without keepers by dropping its eight pfet_01v8_hvt lines.
+
+| netlist | margin at ss, 125 C (V) | lowest held node | margin at sf, 125 C (V) | lowest held node |
+|---|---|---|---|---|
+| switching point of the output inverters (V) | 0.915 | | 0.794 | |
+| extracted, with keepers | 0.854 | sum_node on 011, 1.768 V | 0.988 | sum_n_node on 001, 1.782 V |
+| schematic, with keepers | 0.884 | sum_n_node on 010, 1.799 V | 1.004 | sum_n_node on 100, 1.798 V |
+| schematic, without keepers | 0.861 | sum_n_node on 100, 1.776 V | -0.694 | sum_node on 000, 0.101 V |
+| extracted, without keepers | not run | | -0.722 | sum_node on 011, 0.072 V |
+
+Without keepers at sf and 125 C the sum nodes fall to 0.101 V and the carry nodes to 0.377 and 0.378 V, as in the keeper study, so the margin is negative. At ss the same schematic stays positive, as the design review found (R6). With keepers, the extracted margin is set by the charge-sharing dip that is still being restored 1 ns after CLK rises, not by leakage, and every held node ends its hold at 1.800 V. A run takes about 18 s at ss and 10 s at sf through `signoff sim`, and 10 to 23 s by the plain command.

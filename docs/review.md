@@ -11,7 +11,7 @@ The plan was read twice for faults before the library was drawn. The first readi
 | R3 | The compressor fault cannot fail the multiplier's products | Not built yet. The fault cmp42_cin_x4_swap, which must fail logic only, comes with ilde_cmp42_1 (scope:fault:cmp42_cin_x4_swap). |
 | R4 | Faults and cells would land before the checks they need | Followed in the order of work. The functional Verilog is written from each cell's description by characterise/verilog.tcl (tests/test_verilog.py), before any characterisation, and signoff's logic check passes on it for ilde_ha_1 and ilde_fa_1. Every row cell drawn so far (ilde_fa_1, ilde_ha_1, ilde_tap_1, ilde_fill_1, ilde_fill_4) is placed in the routed block, which signoff's routed check finds as now drawn (block/ilde_block.v, `make block`, tests/test_block.py). No fault entry exists yet. |
 | R5 | Cells with no logic had no stated bench | signoff lvs matches ilde_tap_1 with VPWR and VGND as its only ports, and signoff logic reports the tap and fills as having no output to simulate (run of `make check`). The tap's ties are judged by signoff routed, which is open until the first block is routed (ilde:routed). |
-| R6 | The keeper fault is invisible at the specified corner | The schematic of ilde_dfa_1 without keepers, held with CLK high for 100 us at sf_125C_1v80, has every dynamic node fall below its switching point, and none at ss_125C_1v80 (benches/dfa_keeper_study.tcl, reports/dfa_keeper_study.md, run on commit f6e68fd). signoff/dynamic.toml with keeper_hold at ss and sf and the fault dfa_no_keeper are not built yet (dynamic:spec:keeper_hold, scope:fault:dfa_no_keeper). |
+| R6 | The keeper fault is invisible at the specified corner | The schematic of ilde_dfa_1 without keepers, held with CLK high for 100 us at sf_125C_1v80, has every dynamic node fall below its switching point, and none at ss_125C_1v80 (benches/dfa_keeper_study.tcl, reports/dfa_keeper_study.md, run on commit f6e68fd). The bench dfa_keeper for the row keeper_hold (benches/dfa_keeper.sp) holds CLK high for 100 us on each vector of the extracted netlist and gives 0.854 V at ss and 0.988 V at sf, both at 125 C, with keepers. On the schematic without keepers it gives -0.694 V at sf and 0.861 V at ss (`python3 benches/dfa_benches.py plain keeper`, commit 33c4300). signoff/dynamic.toml, which will run the bench, and the fault dfa_no_keeper are not built yet (dynamic:spec:keeper_hold, scope:fault:dfa_no_keeper). |
 | R7 | Characterisation would take about six times its budget | characterise/char.tcl searches each pin's side states at the four corner points and sweeps only the slowest, plus any state that is slowest at another corner point. ilde_fa_1 takes 978 transients a corner and ilde_ha_1 424. The cmp42 stand-in takes 3,433 at tt and 3,139 at ss, which misses the limit of 3,000 (miss:budget:characterisation). tests/test_characterise.py tests the choice in both orders. |
 | R8 | Each ngspice start costs about 7 s of model loading | Each run folder of the characteriser is one ngspice session that steps with alter, and tests/test_characterise.py and tests/test_liberty.py read stored ngspice output. Loading the models takes about 9 s here. |
 | R9 | CI had no headroom | reports/ci-time.txt records the time of each CI part for the last run, and `.ci/run` prints them on every run. |
@@ -20,12 +20,12 @@ The plan was read twice for faults before the library was drawn. The first readi
 
 ## Second round
 
-Each case below held for the plan as read. Each is recorded here as a rule for the part that will carry it, and in the reason of that part's row in signoff/pending. Only the Verilog model of S3 is built so far.
+Each case below held for the plan as read. Each is recorded here as a rule for the part that will carry it, and in the reason of that part's row in signoff/pending. The Verilog model of S3 and the discharge bench of S2 are built so far.
 
 | id | case | rule for the part | status |
 |---|---|---|---|
 | S1 | An operand of row 1 that rises just before row 1's clock meets its rise setup, but its complement comes through ilde_inv_2 and falls one inverter delay after the foot turns on. Both rails are then high during evaluation, both sum nodes discharge, and no check sees it, because only rising data is constrained and the strip bench moves operands only at the start of the window. | ilde_dfa_1's Liberty gets a setup of each data rail's fall to CLK's rise. The strip's operand window ends earlier by that setup plus the inverter delay, and the strip bench also moves operands at the latest instant of the window. | not built yet (ilde_dfa_1, ilde_inv_2, strip) |
-| S2 | A bench that holds the 8 vectors as steady rails through precharge charges the internal nodes of the trees before each evaluation. In rows 2 and 3 those nodes can be left at 0 V by the previous evaluation, so the held node shares its charge with them, and the bench reports more hold margin than the strip has. | The dfa_discharge bench runs all 64 ordered pairs of vectors with every data rail low during precharge and rising just after CLK rises, and reports the lowest held node over all of them. | not built yet (dfa_discharge bench) |
+| S2 | A bench that holds the 8 vectors as steady rails through precharge charges the internal nodes of the trees before each evaluation. In rows 2 and 3 those nodes can be left at 0 V by the previous evaluation, so the held node shares its charge with them, and the bench reports more hold margin than the strip has. | The dfa_discharge bench runs all 64 ordered pairs of vectors with every data rail low during precharge and rising just after CLK rises, and reports the lowest held node over all of them. | The bench dfa_discharge (benches/dfa_discharge.sp, written by benches/dfa_benches.py) runs 65 evaluations that hold every ordered pair once, with the rails low in precharge and rising as CLK reaches the supply, and gives the spec rows dfa_discharge_sum, _sum_n, _cout, _cout_n and dfa_hold_margin of signoff/ilde.toml. On the extracted netlist every rail discharges on exactly 4 vectors and the hold margin is 0.473 V at tt and 0.444 V at ss, set by sum_node on 000 after 101 (`signoff run signoff/ilde.toml --only spec`, commit 6d1219c). tests/test_dfa_benches.py checks the counting, the margin and the error on a pair that is neither a discharge nor a hold on stored runs. |
 | S3 | A combinational Verilog model of ilde_dfa_1 recovers when an input is changed wrongly during evaluation, where the cell latches both outputs high until precharge. It also drops its outputs when the row before precharges, where the cell holds them. Gate-level simulation would then pass a block that breaks the rule of one rise per evaluation. | The Verilog model of ilde_dfa_1 holds state. Each output rail is set while CLK is high and its pull-down tree conducts, and is cleared only while CLK is low. | The model written from cells/ilde_dfa_1/ilde_dfa_1.tcl holds state, and tests/test_dynamic.py checks the case, the held outputs when every rail falls and all 8 vectors in Icarus Verilog. The planted fault tests/faults/dfa_combinational_model.patch makes the writer combinational and must fail the case. The cell is not drawn yet. |
 | S4 | Nothing bounds CLK's high time. A row whose inputs fall one precharge delay after the row before precharges may lose them before its node has discharged, and both of its output rails then stay low. | ilde_dfa_1's Liberty gets a hold of each data rail's fall after CLK's rise and CLK's least high and low widths. STA checks them, and the block's CLK high time is set from them. | not built yet (ilde_dfa_1 characterisation, strip constraints) |
 
