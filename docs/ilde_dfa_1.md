@@ -225,7 +225,7 @@ The two schematic runs agree within 1.5 mV. In the bench the pair follows the ev
 
 The bench holds CLK high for 100 us on each of the 8 vectors in turn, in one transient of 800 us with a largest step of 100 ns. The rails of a vector rise 0.6 ns into the 2 ns precharge before its hold and fall 0.3 ns after CLK falls. The margin is the lowest level of a held node, from 1 ns after CLK reaches the supply to the end of the hold, less its switching point. A node that its tree should pull down and that ends the hold above its switching point stops the script with an error.
 
-signoff/dynamic.toml is not part of this branch. The bench was therefore run on the extracted netlist through `signoff sim` on a scratch configuration that includes signoff/dynamic.limits.toml and names the bench, and by `python3 benches/dfa_benches.py plain keeper NETLIST PROCESS 125` on commit 33c4300, which runs the deck by plain ngspice with the kit's combined models. Both gave the same figures on the extracted netlist. The schematic without keepers, build/dfa_no_keeper.cdl, is written by `grep -v -E '^X[KL](S|SN|C|CN) ' cells/ilde_dfa_1/ilde_dfa_1.cdl`, and the extracted netlist without keepers by dropping its eight pfet_01v8_hvt lines.
+The figures below were made on commit 33c4300, before signoff/dynamic.toml existed, through `signoff sim` on a scratch configuration that includes signoff/dynamic.limits.toml and names the bench, and by `python3 benches/dfa_benches.py plain keeper NETLIST PROCESS 125`, which runs the deck by plain ngspice with the kit's combined models. Both gave the same figures on the extracted netlist. `signoff run signoff/dynamic.toml` on commit f848129 gives the same keeper_hold, 0.854 V at ss and 0.988 V at sf, and catches the fault dfa_no_keeper, whose extracted netlist has no keepers, at sf with -0.692 V. At ss that netlist still holds, at 0.313 V. The schematic without keepers, build/dfa_no_keeper.cdl, is written by `grep -v -E '^X[KL](S|SN|C|CN) ' cells/ilde_dfa_1/ilde_dfa_1.cdl`, and the extracted netlist without keepers by dropping its eight pfet_01v8_hvt lines.
 
 | netlist | margin at ss, 125 C (V) | lowest held node | margin at sf, 125 C (V) | lowest held node |
 |---|---|---|---|---|

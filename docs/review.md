@@ -11,7 +11,7 @@ The plan was read twice for faults before the library was drawn. The first readi
 | R3 | The compressor fault cannot fail the multiplier's products | Not built yet. The fault cmp42_cin_x4_swap, which must fail logic only, comes with ilde_cmp42_1 (scope:fault:cmp42_cin_x4_swap). |
 | R4 | Faults and cells would land before the checks they need | Followed in the order of work. The functional Verilog is written from each cell's description by characterise/verilog.tcl (tests/test_verilog.py), before any characterisation, and signoff's logic check passes on it for ilde_ha_1 and ilde_fa_1. Every row cell drawn so far (ilde_fa_1, ilde_ha_1, ilde_tap_1, ilde_fill_1, ilde_fill_4) is placed in the routed block, which signoff's routed check finds as now drawn (block/ilde_block.v, `make block`, tests/test_block.py). No fault entry exists yet. |
 | R5 | Cells with no logic had no stated bench | signoff lvs matches ilde_tap_1 with VPWR and VGND as its only ports, and signoff logic reports the tap and fills as having no output to simulate (run of `make check`). The tap's ties are judged by signoff routed, which is open until the first block is routed (ilde:routed). |
-| R6 | The keeper fault is invisible at the specified corner | The schematic of ilde_dfa_1 without keepers, held with CLK high for 100 us at sf_125C_1v80, has every dynamic node fall below its switching point, and none at ss_125C_1v80 (benches/dfa_keeper_study.tcl, reports/dfa_keeper_study.md, run on commit f6e68fd). The bench dfa_keeper for the row keeper_hold (benches/dfa_keeper.sp) holds CLK high for 100 us on each vector of the extracted netlist and gives 0.854 V at ss and 0.988 V at sf, both at 125 C, with keepers. On the schematic without keepers it gives -0.694 V at sf and 0.861 V at ss (`python3 benches/dfa_benches.py plain keeper`, commit 33c4300). signoff/dynamic.toml, which will run the bench, and the fault dfa_no_keeper are not built yet (dynamic:spec:keeper_hold, scope:fault:dfa_no_keeper). |
+| R6 | The keeper fault is invisible at the specified corner | The schematic of ilde_dfa_1 without keepers, held with CLK high for 100 us at sf_125C_1v80, has every dynamic node fall below its switching point, and none at ss_125C_1v80 (benches/dfa_keeper_study.tcl, reports/dfa_keeper_study.md, run on commit f6e68fd). The bench dfa_keeper for the row keeper_hold (benches/dfa_keeper.sp) holds CLK high for 100 us on each vector of the extracted netlist and gives 0.854 V at ss and 0.988 V at sf, both at 125 C, with keepers. On the schematic without keepers it gives -0.694 V at sf and 0.861 V at ss (`python3 benches/dfa_benches.py plain keeper`, commit 33c4300). signoff/dynamic.toml runs the bench on the extracted netlist (`signoff run signoff/dynamic.toml`, commit f848129): keeper_hold is 0.854 V at ss and 0.988 V at sf, and the fault dfa_no_keeper fails it at sf with -0.692 V, while ss without keepers still holds at 0.313 V. |
 | R7 | Characterisation would take about six times its budget | characterise/char.tcl searches each pin's side states at the four corner points and sweeps only the slowest, plus any state that is slowest at another corner point. ilde_fa_1 takes 978 transients a corner and ilde_ha_1 424. The cmp42 stand-in takes 3,433 at tt and 3,139 at ss, which misses the limit of 3,000 (miss:budget:characterisation). tests/test_characterise.py tests the choice in both orders. |
 | R8 | Each ngspice start costs about 7 s of model loading | Each run folder of the characteriser is one ngspice session that steps with alter, and tests/test_characterise.py and tests/test_liberty.py read stored ngspice output. Loading the models takes about 9 s here. |
 | R9 | CI had no headroom | reports/ci-time.txt records the time of each CI part for the last run, and `.ci/run` prints them on every run. |
