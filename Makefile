@@ -16,6 +16,7 @@ ifneq ($(.SHELLSTATUS),0)
 $(error no cell list could be read from $(LIBRARY))
 endif
 MAGS = $(foreach c,$(CELLS),cells/$(c)/$(c).mag)
+LEFS = $(foreach c,$(CELLS),build/lef/$(c).lef)
 DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 
 # lines magic prints when it could not read a layout or write a view
@@ -37,6 +38,11 @@ build/views.stamp: $(MAGS) magic/views.tcl $(LIBRARY)
 	@for c in $(CELLS); do test -s build/gds/$$c.gds && test -s build/lef/$$c.lef \
 		|| { echo "make: views of $$c were not written, see build/views.log" >&2; exit 1; }; done
 	touch $@
+
+# the LEF as just written, which the Liberty area and the block read. The
+# copies in lef/ are committed by update-views and may be older
+build/lef/%.lef: build/views.stamp
+	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 
 # extracted netlists, the ones that signoff simulates
 extract: $(foreach c,$(CELLS),build/extracted/$(c).spice)
@@ -90,7 +96,7 @@ build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/descr
 
 # routed block
 BLOCK = build/block
-BLOCK_LEFS = lef/ilde_15t.lef $(wildcard lef/ilde_*_[0-9].lef)
+BLOCK_LEFS = lef/ilde_15t.lef $(LEFS)
 # magic prints this after every lef read and def read, and it is no error
 MAGIC_UNDO = This action cannot be undone.
 
@@ -104,7 +110,7 @@ $(BLOCK)/ilde_block.synth.v: block/ilde_block.v block/synth.tcl build/verilog.st
 $(BLOCK)/ilde_block.odb $(BLOCK)/ilde_block.def $(BLOCK)/ilde_block.v &: $(BLOCK)/ilde_block.synth.v block/flow.tcl $(BLOCK_LEFS)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@rm -f $(BLOCK)/flow.time; start=$$(date +%s); \
-	$(OPENROAD) -no_splash -exit block/flow.tcl </dev/null >$(BLOCK)/flow.log 2>&1 \
+	CELLS="$(CELLS)" $(OPENROAD) -no_splash -exit block/flow.tcl </dev/null >$(BLOCK)/flow.log 2>&1 \
 		|| { tail -20 $(BLOCK)/flow.log >&2; echo "make: the block flow failed, see $(BLOCK)/flow.log" >&2; exit 1; }; \
 	echo "time: block flow $$(( $$(date +%s) - start )) s" | tee $(BLOCK)/flow.time
 

@@ -57,8 +57,13 @@ set tap ilde_tap_1
 set fills {ilde_fill_4 ilde_fill_1}
 set netlist [setting BLOCK_NETLIST build/block/ilde_block.synth.v]
 set out [setting BLOCK_OUT build/block]
-set lefs [lsort [glob -nocomplain lef/ilde_*_\[0-9\].lef]]
+set cells [setting CELLS ""]
+if {[llength $cells] == 0} { fail "CELLS is empty" }
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+
+# the cells' LEF as make has just written it, never the committed copy in
+# lef/, which is older after a layout change until update-views
+set lefs [lmap cell $cells { string cat build/lef/$cell.lef }]
 set techlef $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
 
 foreach file [list $techlef lef/$site.lef $netlist {*}$lefs] {

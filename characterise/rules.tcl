@@ -68,7 +68,7 @@ proc rules {folders corners paths} {
     return [join $lines \n]\n
 }
 
-set folders [dict create netlists build/extracted char build/char lib build/lib lefs lef]
+set folders [dict create netlists build/extracted char build/char lib build/lib lefs build/lef]
 set options {-netlists netlists -char char -lib lib -lef lefs}
 while {[string index [lindex $argv 0] 0] eq "-"} {
     set option [lindex $argv 0]

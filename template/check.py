@@ -649,8 +649,8 @@ def main():
     parser = argparse.ArgumentParser(description="Check cells against the ILDE row template.")
     parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds",
                         help="folder holding CELL.gds (default build/gds)")
-    parser.add_argument("--lef", type=Path, default=ROOT / "lef",
-                        help="folder holding CELL.lef (default lef)")
+    parser.add_argument("--lef", type=Path, default=ROOT / "build" / "lef",
+                        help="folder holding CELL.lef (default build/lef)")
     parser.add_argument("--site", type=Path, default=ROOT / "lef" / "ilde_15t.lef",
                         help="LEF defining the row site (default lef/ilde_15t.lef)")
     parser.add_argument("cells", nargs="+", metavar="CELL")

@@ -222,7 +222,7 @@ def test_case(case, built):
 @pytest.mark.parametrize("cell", real_cells())
 def test_cell(cell, built):
     built(cell)
-    expect_pass(cell, lef=ROOT / "lef")
+    expect_pass(cell)
 
 
 # broken inputs, derived from the base case

@@ -37,7 +37,7 @@ A dynamic cell's model holds state as the cell does. Each output rail is set whi
 
 The characteriser in characterise/ runs ngspice on the extracted netlists at tt_025C_1v80 and ss_100C_1v80 and writes the Liberty files. [docs/characterisation.md](docs/characterisation.md) describes its runs and figures. `make liberty` runs only this part.
 
-After a layout, description or circuit change, `make update-views` copies the rebuilt LEF into lef/, the Liberty files into lib/ and the models into verilog/, where they are committed.
+After a layout, description or circuit change, `make update-views` copies the rebuilt LEF into lef/, the Liberty files into lib/ and the models into verilog/, where they are committed. Within the build, every reader of a cell's LEF (the Liberty area, the block flow and the template check) takes build/lef/, so one `make update-views` after a layout change commits Liberty and reports/block.md made from the new layout. lef/ also holds the site file lef/ilde_15t.lef, which is a source and is read from there.
 
 ## Test block
 
@@ -63,7 +63,7 @@ The ports of ilde_dfa_1 begin with D to keep clear of the names that the dynamic
 | gate-level simulation | block/sim.sh with block/tb_ilde_block.v (Icarus Verilog) | sim.log |
 | report | block/report.py | block.md, which `make update-views` copies to reports/block.md |
 
-The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
+The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`, the site from lef/ilde_15t.lef and each listed cell from build/lef/, and it fails when any of these files is missing. The Makefile passes the cell list in `CELLS`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
 
 The block is timed by OpenSTA with the project's Liberty and the parasitics of its routed wires, and its carry chain is simulated in ngspice on the extracted cells and wires for comparison (`make sta chain`, which `make` runs). ilde_dfa_1 has no Liberty yet, so STA names it as not timed, and the carry-chain deck leaves it out, because no net joins it to the chain. [docs/block.md](docs/block.md) describes both.
 

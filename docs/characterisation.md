@@ -63,6 +63,8 @@ The runs of one folder are measured from ngspice's wrdata output by characterise
 
 `make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. Dynamic cells get no rules, because the static characteriser drives one input edge with the others held and cannot time a clocked cell. They are left out of the Liberty files, and `make liberty` prints a line such as `note: ilde_dfa_1 is dynamic and is left out of characterisation and Liberty` for each. `make verilog` still writes their models, without specify delays. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
 
+A cell's area is the SIZE of its macro in build/lef/CELL.lef, the LEF that `make views` has just written, and its Liberty group is written again whenever that file changes. The committed copy in lef/ is not read, because it is older after a layout change until `make update-views` copies the new one.
+
 Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 978 transients 480 s`, which .ci/run collects into reports/ci-time.txt.
 
 `make standin` characterises cmp42_standin in characterise/standin/, two extracted ilde_fa_1 joined as in ilde_cmp42_1, at both corners. It is the budget's stand-in for the largest planned cell and is not part of `make`.

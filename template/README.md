@@ -8,7 +8,7 @@ The check runs in OpenROAD's Python, which provides both odb and klayout.db:
 openroad -no_splash -no_init -exit -python template/check.py [--gds DIR] [--lef DIR] [--site FILE] CELL...
 ```
 
-The GDS is read from `build/gds/CELL.gds`, the LEF from `lef/CELL.lef` and the site from `lef/ilde_15t.lef` unless another folder or file is given. The LEF is read with odb after the kit's technology LEF, which is taken from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, and after the site LEF. One line is printed for each fault, naming the cell, the rule and the place, followed by `CELL: pass` or `CELL: N faults`. The exit status is non-zero when any cell fails or any input cannot be read. When PDK_ROOT is not set, or the technology or site LEF cannot be read cleanly, one line starting with `template:` is printed and no cell is judged.
+The GDS is read from `build/gds/CELL.gds`, the LEF from `build/lef/CELL.lef` and the site from `lef/ilde_15t.lef` unless another folder or file is given. Both views are the ones `make views` has just written, and the committed copy in lef/ is compared with them by signoff's rebuilt check. The LEF is read with odb after the kit's technology LEF, which is taken from `$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef`, and after the site LEF. One line is printed for each fault, naming the cell, the rule and the place, followed by `CELL: pass` or `CELL: N faults`. The exit status is non-zero when any cell fails or any input cannot be read. When PDK_ROOT is not set, or the technology or site LEF cannot be read cleanly, one line starting with `template:` is printed and no cell is judged.
 
 Each LEF is read by odb in a child process whose output goes to a log, because odb writes its messages to stdout and stops the process on a parser error. Every warning or error that odb reports for the cell's LEF is an input fault, except the note that NOWIREEXTENSIONATPIN is obsolete, which Magic always writes. odb accepts a file without END LIBRARY, so the check also requires the file to end with it.
 
@@ -52,6 +52,6 @@ A grid point x = 0.23 + 0.46 i, y = 0.17 + 0.34 j is an access point of a pin wh
 
 ## Tests
 
-The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Each limit has a case at the limit, which must pass, and one a grid step (0.005 um) past it, which must fail. The base case itself lies at the limits of the rails, the n-well and the implants, and the poly and diffusion limits at the left and right edges. Every cell in `cells/` is built there too and checked against its LEF in `lef/`. Magic draws licon only inside poly, diffusion or tap, which have larger setbacks, so the licon setback is tested on copies of the base GDS with a licon added.
+The tests run under pytest from the project root (`python -m pytest`, with `-k PATTERN` for a subset). The template cases in `tests/cases/template/` are Magic layouts, each differing from `base.mag` in one feature, and are built into `build/tests/template/` by a single Magic session, whose exit status and log are checked before any case is judged. Each limit has a case at the limit, which must pass, and one a grid step (0.005 um) past it, which must fail. The base case itself lies at the limits of the rails, the n-well and the implants, and the poly and diffusion limits at the left and right edges. Every cell in `cells/` is built there too, and its GDS is checked against the LEF written in the same Magic session. Magic draws licon only inside poly, diffusion or tap, which have larger setbacks, so the licon setback is tested on copies of the base GDS with a licon added.
 
 A test is named MODULE.TEST in `signoff/pending`, after its file and function without the `test_` prefix, for example `template.case[pin_row_051]`. A failing test listed as `miss:test:NAME` is an expected failure and does not fail the run. A listed test that passes fails the run until its row is removed, and so does a listed name that matches no test when its module, or the whole suite, is run.
