@@ -392,7 +392,7 @@ def test_make_liberty_has_no_run_folder_of_the_dynamic_cell(tmp_path):
     make_tree(tmp_path, ["ilde_ha_1", CELL])
     # a dry run needs only the sources to exist
     for cell in ["ilde_ha_1", CELL]:
-        for source in [f"cells/{cell}/{cell}.mag", f"lef/{cell}.lef"]:
+        for source in [f"cells/{cell}/{cell}.mag"]:
             (tmp_path / source).parent.mkdir(exist_ok=True)
             (tmp_path / source).write_text("")
     result = make(tmp_path, "build/char/rules.mk")
