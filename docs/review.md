@@ -1,6 +1,6 @@
 # Design review
 
-The plan was read twice for faults before the library was drawn. The first reading (findings R1 to R11) looked across the whole plan for failures in ordinary operation, at limits and against the budgets. The second (cases S1 to S4) looked at the plan and the specification for timing hazards of the dynamic strip. Neither simulated anything. This table names, for each finding, the test or run that covers it now, or the part of the library that will build that cover. A part named as not built yet has a row in signoff/pending.
+The plan was read twice for faults before the library was drawn. The first reading (findings R1 to R11) looked across the whole plan for failures in ordinary operation, at limits and against the budgets. The second (cases S1 to S4) looked at the plan and the specification for timing hazards of the dynamic strip. Neither simulated anything. A third reading (findings R20 to R28) followed a second simulation of the landed Liberty. This table names, for each finding, the test or run that covers it now, or the part of the library that will build that cover. A part named as not built yet has a row in signoff/pending.
 
 ## First round
 
@@ -45,3 +45,17 @@ A reading of the landed project, with probe layouts built by its own scripts, fo
 | LEF reader | the template check carried its own LEF reader | odb reads the kit's technology LEF, the site and the cell, tests `template.lef_truncated`, `template.lef_edit[garbled_line]`, `template.lef_edit[off_grid_0.9205]`, `template.tech_lef_missing` |
 | CI time | the recorded times came from 8 cores | .ci/run names the core count it saw, reports/ci-time.txt is recorded from a clean clone under `taskset -c 0,1` |
 | test runner | a home-made runner | pytest with tests/conftest.py, where a `miss:test:NAME` row is a strict expected failure and a row naming no test fails the session, tests `runner.listed_pass_fails_the_run`, `runner.full_run_counts_and_stale_rows` |
+
+## Third round: characterisation and the block flow
+
+A second simulation of the landed Liberty, with decks written apart from characterise/, a reading of the characteriser, a study of its step control and two held-out blocks taken through the flow gave findings R20 to R28 (Design review of the architecture, Third round). The repair of the characteriser covers the findings below. R23 is carried by the block flow's own repair, and R27 was settled in the text of the dynamic characterisation issue. A row marked not built yet names a cover that has no test or run yet.
+
+| id | finding | covered by |
+|---|---|---|
+| R20 | Transition and energy tables came from the delay-slowest state | Each figure at each grid point is the largest over the swept states, and a state is swept when it gives the largest delay, transition or energy at any corner point. Tests `liberty.merge_takes_each_figure_from_its_own_largest_state` (slower state first and second), `liberty.crossing_states_give_the_largest_delay_and_transition_of_each_point`, `liberty.crossing_states_give_the_largest_energy_of_each_point`, `characterise.sweep_states_take_a_state_that_has_only_the_slowest_edge` and `characterise.sweep_states_take_a_state_that_only_draws_the_most` |
+| R21 | A held output was checked only at its last sample | Every sample of a held output must lie within 10% of the supply of its rail, and a switching output must start within 2% of its opposite rail. Tests `characterise.run_whose_held_output_pulses_fails` (the stored COUT pulse of ilde_ha_1), `characterise.run_whose_held_output_bumps_just_inside_the_bound_passes`, `characterise.run_whose_held_output_bumps_just_past_the_bound_fails` and `characterise.run_whose_switching_output_starts_at_its_final_rail_fails` |
+| R22 | Liberty area and the routed block read the committed LEF | The Liberty area, the block flow and the template check read build/lef/, and a changed layout writes the Liberty group again and routes the block again. Tests `built_lef.rules_name_the_built_lef`, `built_lef.rules_name_no_committed_lef`, `built_lef.changed_layout_rewrites_the_liberty_area`, `built_lef.changed_layout_reroutes_the_block`, `built_lef.block_flow_reads_the_cells_from_build_lef` and `built_lef.block_flow_without_a_built_lef_fails`. In a scratch clone of commit a970fa4 with ilde_ha_1 widened by one site (2.76 to 3.22 um), one `make update-views` wrote its area as 16.422 um2 (from 14.076) in both Liberty files, and reports/block.md gave rows of 30 sites (from 29) and a core of 281.5 um2 (from 272.1). |
+| R24 | The run counts assumed for the budget do not hold under R20 | Counts replayed on search runs under the new rule by characterise/count.tcl, tests `run_cost.states_largest_at_some_point_are_swept`, `run_cost.state_largest_in_one_figure_at_one_point_is_swept` and `run_cost.pin_count_through_classes`. The counts of ilde_fa_1, ilde_ha_1 and the stand-in under the new rule (`make standin`, reports/standin.txt) are not built yet. |
+| R25 | The settling window cannot be saved | Every run keeps the window of 1.5 ns and 120 ns a pF after its ramp, and the step control (chgtol 1e-16 C, trtol 1, largest step 100 ps) makes the saving. Tests `run_cost.library_runs_keep_the_window_with_a_100_ps_step` and `run_cost.deck_options`, with the accuracy held by the reference of R28 |
+| R26 | The budget rows could not hold | Not built yet. The times and counts before and after, the projection of the core library on two cores beside the budget rows, and the miss:budget:characterisation row with the measured figures of each missed target |
+| R28 | A committed reference would break on the next redraw | The reference tables of pin B of ilde_fa_1 at tt_025C_1v80, made by `make reference` at a fifth of the old step and kept in tests/cases/reference/ with the command and the sha256 of the extracted netlist. Tests `reference.liberty_holds_the_reference`, `reference.netlist_other_than_the_reference_s_asks_for_a_new_one` and `reference.missing_netlist_fails` |
