@@ -296,11 +296,16 @@ proc char::measure_run {description folder run vdd} {
         dict set outputs $output [dict create sense $sense edge $out_edge delay $delay transition $transition]
         if {$out_edge eq "rise"} { incr rising }
     }
-    # outputs that do not switch must hold their level
+    # outputs that do not switch must end within 2% of their rail and stay
+    # within measure::hold_share of it at every sample; the largest distance
+    # of each from its rail is kept with the run
     set values [dict merge [dict get $run state] [list $pin [expr {$edge eq "rise"}]]]
+    set held [dict create]
     dict for {output tree} [dict get $description functions] {
         if {[dict exists $outputs $output]} { continue }
-        measure::settled $waves "v([node $output])" [expr {[evaluate $tree $values] ? "rise" : "fall"}] $vdd
+        set level [expr {[evaluate $tree $values] ? "rise" : "fall"}]
+        measure::settled $waves "v([node $output])" $level $vdd
+        dict set held $output [measure::held $waves "v([node $output])" $level $vdd]
     }
     set supply [measure::charge $waves i(v_vdd) $start $end]
     set energy [expr {$supply * $vdd - $rising * $load * $vdd * $vdd}]
@@ -309,7 +314,7 @@ proc char::measure_run {description folder run vdd} {
     dict for {output figures} $outputs {
         dict set outputs $output energy $share
     }
-    return [dict merge $run [dict create outputs $outputs energy $energy charge $charge]]
+    return [dict merge $run [dict create outputs $outputs held $held energy $energy charge $charge]]
 }
 
 proc char::run_folder {description netlist corner folder runs} {

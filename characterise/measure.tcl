@@ -103,6 +103,55 @@ proc measure::settled {waves name sense vdd {share 0.02}} {
     return $final
 }
 
+# a switching waveform's first value, the operating point before its edge,
+# must lie within share of vdd of the rail that its edge starts from
+proc measure::started {waves name sense vdd {share 0.02}} {
+    set first [lindex [vector $waves $name] 0]
+    set rail [expr {$sense eq "rise" ? 0.0 : $vdd}]
+    if {abs($first - $rail) > $share * $vdd} {
+        error "[dict get $waves path]: $name starts at $first V, not within [format %g [expr {100 * $share}]]% of $rail V,\
+            the rail that its [expr {$sense eq "rise" ? "rise" : "fall"}] starts from"
+    }
+    return $first
+}
+
+# the share of vdd by which an output that must hold may move at any sample:
+# 10%, 0.18 V at 1.8 V. A fanout gate then sees at most 0.18 V of drive,
+# under half the threshold of a 0.42 um nfet_01v8 or pfet_01v8 at 1.8 V
+# drain (0.40 V at least, pfet_01v8 at fs 100 C) and at most 0.03% of its
+# on-current, so no fanout switches on it. The adders' held outputs move by
+# up to 58 mV (ilde_fa_1, COUT at ss 100 C, fastest edge, lightest load), the
+# coupling of the input edge through the cell; an output that goes past the
+# bound is one that switched or half switched where its function holds it.
+# docs/characterisation.md gives the figures.
+namespace eval measure {
+    variable hold_share 0.1
+}
+
+# every sample of a waveform that must hold at the rail of sense (rise: vdd,
+# fall: 0) must lie within share of vdd of that rail. Returns the largest
+# distance from the rail, in V.
+proc measure::held {waves name sense vdd {share ""}} {
+    variable hold_share
+    if {$share eq ""} { set share $hold_share }
+    set rail [expr {$sense eq "rise" ? $vdd : 0.0}]
+    set worst 0.0
+    set worst_time ""
+    foreach t [vector $waves time] v [vector $waves $name] {
+        set distance [expr {abs($v - $rail)}]
+        if {$worst_time eq "" || $distance > $worst} {
+            set worst $distance
+            set worst_time $t
+            set worst_value $v
+        }
+    }
+    if {$worst > $share * $vdd} {
+        error "[dict get $waves path]: $name must hold at $rail V but is at $worst_value V at $worst_time s,\
+            more than [format %g [expr {100 * $share}]]% of $vdd V from its rail"
+    }
+    return $worst
+}
+
 # delay from the input's 50% crossing to the output's, and the output's
 # transition from its lower to its upper threshold (20% and 80% of vdd), both
 # taken on the output's last crossing of each level, so that a glitch before
@@ -110,6 +159,8 @@ proc measure::settled {waves name sense vdd {share 0.02}} {
 proc measure::edge {waves input in_sense output out_sense vdd {low 0.2} {high 0.8}} {
     settled $waves $input $in_sense $vdd
     settled $waves $output $out_sense $vdd
+    started $waves $input $in_sense $vdd
+    started $waves $output $out_sense $vdd
     set t_in [last_crossing $waves $input [expr {0.5 * $vdd}] $in_sense]
     set t_mid [last_crossing $waves $output [expr {0.5 * $vdd}] $out_sense]
     set t_low [last_crossing $waves $output [expr {$low * $vdd}] $out_sense]

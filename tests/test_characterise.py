@@ -154,6 +154,58 @@ def test_unsettled_output_fails_its_edge():
           "settled", "v(high_out) ends at 1.76390000e+00 V, not within 2")
 
 
+# a switching waveform starts within 2% of the rail its edge starts from
+
+STARTED = [
+    ("v(rise_in)", "rise", "3.59000000e-02"),
+    ("v(rise_out)", "rise", None),
+    ("v(fall_in)", "fall", "1.76410000e+00"),
+    ("v(fall_out)", "fall", None),
+]
+
+
+@pytest.mark.parametrize("name, sense, first", STARTED, ids=[row[0][2:-1] for row in STARTED])
+def test_started_within_two_percent_of_the_opposite_rail(name, sense, first):
+    script = f"measure::started {waves('started.txt')} {name} {sense} {VDD}"
+    if first is None:
+        rail = "0.0" if sense == "rise" else "1.8"
+        fails(script, "started", f"{name} starts at {'3.61000000e-02' if sense == 'rise' else '1.76390000e+00'} V,"
+              f" not within 2% of {rail} V, the rail that its {sense} starts from")
+    else:
+        assert value(script) == first
+
+
+def test_edge_of_an_output_that_starts_off_its_rail_fails():
+    fails(f"measure::edge {waves('started.txt')} v(a) rise v(rise_out) rise {VDD}",
+          "started", "v(rise_out) starts at 3.61000000e-02 V")
+    assert len(numbers(f"measure::edge {waves('started.txt')} v(a) rise v(rise_in) rise {VDD}")) == 2
+
+
+# a held waveform stays within 10% of its rail at every sample
+
+HELD = [
+    ("v(low_in)", "fall", 0.1799),
+    ("v(low_out)", "fall", None),
+    ("v(high_in)", "rise", 0.1799),
+    ("v(high_out)", "rise", None),
+]
+
+
+@pytest.mark.parametrize("name, sense, worst", HELD, ids=[row[0][2:-1] for row in HELD])
+def test_held_within_ten_percent_of_its_rail_at_every_sample(name, sense, worst):
+    script = f"measure::held {waves('held.txt')} {name} {sense} {VDD}"
+    if worst is None:
+        rail, at = ("0.0", "1.80100000e-01") if sense == "fall" else ("1.8", "1.61990000e+00")
+        fails(script, "held", f"{name} must hold at {rail} V but is at {at} V at 7.00000000e-11 s,"
+              f" more than 10% of 1.8 V from its rail")
+    else:
+        assert float(value(script)) == near(worst, 1e-9)
+
+
+def test_hold_share_is_a_tenth_of_the_supply():
+    assert float(value("set measure::hold_share")) == 0.1
+
+
 # integral and charge
 
 # triangle: 0 A at 20 ps, -2 mA at 40 ps, 0 A at 60 ps
