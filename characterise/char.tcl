@@ -9,8 +9,9 @@
 # ROOT is the cell's folder for one corner (build/char/CORNER/CELL); the
 # commands write ROOT/PIN.search, ROOT/PIN.sweep and ROOT/leakage. search runs
 # each edge of PIN in each side state that switches an output, at the four
-# corner points of the table; sweep runs the slowest side state of each arc
-# over the whole table. cell.tcl then gathers the folders into Liberty.
+# corner points of the table; sweep runs the side states that give an arc its
+# largest delay, transition or energy at some corner point over the rest of
+# the table. liberty.tcl then gathers the folders into Liberty.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here description.tcl]
@@ -403,62 +404,84 @@ proc char::arcs {description pin} {
     return $arcs
 }
 
-# the slowest side state of each arc, from the search runs: the state whose
-# delays at the four corner points add up to the most. Ties go to the state
-# met first. A state that is slowest at some other corner point is swept as
-# well, because the slowest state can change across the table. Returns
-# {ARC {state STATE states {STATE ...} edge INPUT_EDGE total SECONDS}}.
-proc char::slowest {description pin results} {
+# the figures of an arc, each of which takes at every grid point the largest
+# value over the side states swept
+namespace eval char {
+    variable figures {delay transition energy}
+}
+
+# the side states to sweep for each arc, from the search runs. An arc has no
+# when, so its tables must cover every side state that sensitises it: at each
+# grid point each figure takes the largest value over the states swept, the
+# delay of the slowest state, the transition of the state with the slowest
+# edge and the energy of the state that draws the most. A state is swept when
+# it gives the largest delay, transition or energy at any of the four corner
+# points; ties go to the state met first. The states are listed in the order
+# in which the search met them. Returns {ARC {edge INPUT_EDGE states {STATE
+# ...} largest {FIGURE {POINT STATE ...} ...}}}, where largest names the state
+# that won each figure at each corner point.
+proc char::sweep_states {description pin results} {
     variable corner_points
+    variable figures
     set chosen [dict create]
     foreach arc [arcs $description $pin] {
         lassign $arc output sense out_edge
         set edge [expr {$sense eq "positive" ? $out_edge : [opposite $out_edge]}]
-        set totals [dict create]
-        set delays [dict create]
+        # {STATE {POINT {delay D transition T energy E}}}, in the order met
+        set found [dict create]
         foreach result $results {
             if {[dict get $result edge] ne $edge} { continue }
             if {![dict exists $result outputs $output]} { continue }
             if {[dict get $result outputs $output sense] ne $sense} { continue }
+            set point [list [dict get $result slew] [dict get $result load]]
+            if {$point ni $corner_points} { continue }
             set state [dict get $result state]
-            set delay [dict get $result outputs $output delay]
-            dict set delays $state [list [dict get $result slew] [dict get $result load]] $delay
-            if {![dict exists $totals $state]} { dict set totals $state 0.0 }
-            dict set totals $state [expr {[dict get $totals $state] + $delay}]
+            if {[dict exists $found $state $point]} {
+                error "side state $state of $pin $edge has two runs at corner point $point"
+            }
+            dict set found $state $point [dict filter [dict get $result outputs $output] key {*}$figures]
         }
-        if {[dict size $totals] == 0} {
+        if {[dict size $found] == 0} {
             error "no search run of $pin $edge makes $output $out_edge"
         }
-        set best ""
-        dict for {state total} $totals {
-            set points [dict get $delays $state]
+        dict for {state points} $found {
             foreach point $corner_points {
                 if {![dict exists $points $point]} {
                     error "side state $state of $pin $edge has [dict size $points] corner points, not [llength $corner_points]"
                 }
             }
-            if {$best eq "" || $total > $best_total} {
-                set best $state
-                set best_total $total
-            }
         }
-        set states [list $best]
-        foreach point $corner_points {
-            set winner ""
-            dict for {state points} $delays {
-                if {$winner eq "" || [dict get $points $point] > $winner_delay} {
-                    set winner $state
-                    set winner_delay [dict get $points $point]
+        set largest [dict create]
+        set winners {}
+        foreach figure $figures {
+            foreach point $corner_points {
+                set winner ""
+                dict for {state points} $found {
+                    set value [dict get $points $point $figure]
+                    if {$winner eq "" || $value > $winner_value} {
+                        set winner $state
+                        set winner_value $value
+                    }
                 }
+                dict set largest $figure $point $winner
+                if {$winner ni $winners} { lappend winners $winner }
             }
-            if {$winner ni $states} { lappend states $winner }
         }
-        dict set chosen $arc [dict create state $best states $states edge $edge total $best_total]
+        # in the order met, not the order won
+        set states {}
+        foreach state [dict keys $found] {
+            if {$state in $winners} { lappend states $state }
+        }
+        dict set chosen $arc [dict create edge $edge states $states largest $largest]
     }
     return $chosen
 }
 
+# the runs of the sweep: every edge and side state that some arc sweeps, at
+# every grid point but the four corner points, whose search runs the tables
+# take as they are
 proc char::sweep_runs {description pin chosen} {
+    variable corner_points
     set runs {}
     set done {}
     set id 0
@@ -469,6 +492,7 @@ proc char::sweep_runs {description pin chosen} {
             lappend done $key
             for {set slew 0} {$slew < [llength $library::transitions]} {incr slew} {
                 for {set load 0} {$load < [llength $library::loads]} {incr load} {
+                    if {[list $slew $load] in $corner_points} { continue }
                     lappend runs [make_run [incr id] $pin [dict get $choice edge] $state $slew $load]
                 }
             }
@@ -564,7 +588,7 @@ proc char::main {arguments} {
         if {$runs eq ""} { error "$pin switches no output of [dict get $description cell]" }
         run_folder $description $netlist $corner $search $runs
     } else {
-        set chosen [slowest $description $pin [read_results $search]]
+        set chosen [sweep_states $description $pin [read_results $search]]
         run_folder $description $netlist $corner [file join $root $pin.sweep] [sweep_runs $description $pin $chosen]
     }
 }

@@ -78,32 +78,18 @@ proc liberty::tables {results edge state where} {
     return $result
 }
 
-# at each grid point, the delay, transition and energy of the state with the
-# largest delay there; ties go to the earlier state
-proc liberty::slowest_points {candidates} {
+# at each grid point, each figure's largest value over the candidates (the
+# tables of one output in each side state swept): the delay of the slowest
+# state, the transition of the state with the slowest edge and the energy of
+# the state that draws the most, which may be three different states
+proc liberty::largest_points {candidates} {
     set result [lindex $candidates 0]
     foreach candidate [lrange $candidates 1 end] {
-        set merged [dict create]
         foreach figure {delay transition energy} {
-            dict set merged $figure {}
+            dict set result $figure [maximum [dict get $result $figure] [dict get $candidate $figure]]
         }
-        foreach row_a [dict get $result delay] row_b [dict get $candidate delay] \
-                trans_a [dict get $result transition] trans_b [dict get $candidate transition] \
-                energy_a [dict get $result energy] energy_b [dict get $candidate energy] {
-            set rows [dict create delay {} transition {} energy {}]
-            foreach a $row_a b $row_b ta $trans_a tb $trans_b ea $energy_a eb $energy_b {
-                set later [expr {$b > $a}]
-                dict lappend rows delay [expr {$later ? $b : $a}]
-                dict lappend rows transition [expr {$later ? $tb : $ta}]
-                dict lappend rows energy [expr {$later ? $eb : $ea}]
-            }
-            foreach figure {delay transition energy} {
-                dict lappend merged $figure [dict get $rows $figure]
-            }
-        }
-        set result $merged
     }
-    return $result
+    return [dict filter $result key delay transition energy]
 }
 
 proc liberty::maximum {a b} {
@@ -188,18 +174,21 @@ proc liberty::cell {path lef corner_name root} {
             lassign [char::read_time [file join $root $folder]] count time
             set seconds [expr {$seconds + $time}]
         }
-        set where [file join $root $pin.sweep]
-        dict for {arc choice} [char::slowest $description $pin $search] {
+        # the sweep leaves out the four corner points, whose search runs
+        # the tables take
+        set where "[file join $root $pin.search] and [file join $root $pin.sweep]"
+        set runs [concat $search $sweep]
+        dict for {arc choice} [char::sweep_states $description $pin $search] {
             lassign $arc output sense out_edge
             set candidates {}
             foreach state [dict get $choice states] {
-                set tables [tables $sweep [dict get $choice edge] $state $where]
+                set tables [tables $runs [dict get $choice edge] $state $where]
                 if {![dict exists $tables $output]} {
                     error "$where: $output does not switch in [dict get $choice edge] $state"
                 }
                 lappend candidates [dict get $tables $output]
             }
-            set figures [slowest_points $candidates]
+            set figures [largest_points $candidates]
             dict set timing $output $pin $sense $out_edge [dict create \
                 delay [dict get $figures delay] transition [dict get $figures transition] \
                 states [dict get $choice states]]
@@ -313,9 +302,9 @@ proc liberty::cell {path lef corner_name root} {
                 foreach out_edge {rise fall} {
                     set states [lmap state [dict get $edges $out_edge states] { when $state }]
                     if {[llength $states] == 1} {
-                        set comment "/* slowest side state [lindex $states 0] */"
+                        set comment "/* side state [lindex $states 0] */"
                     } else {
-                        set comment "/* slowest side state of each point among [join $states {, }] */"
+                        set comment "/* largest figure of each point over side states [join $states {, }] */"
                     }
                     lappend lines "                $comment"
                     lappend lines {*}[table_lines cell_$out_edge delay_7x7 [dict get $edges $out_edge delay] 1e9 16]

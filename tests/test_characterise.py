@@ -298,6 +298,11 @@ def full_adder_senses(pin, state):
 
 STATES = [{"B": b, "CIN": cin} for b in (0, 1) for cin in (0, 1)]
 CORNER_POINTS = [(0, 0), (0, 6), (6, 0), (6, 6)]
+FIGURES = ("delay", "transition", "energy")
+
+# figures of an arc at the four corner points where a test gives none:
+# delay and transition in ps, energy in fJ, the same in every state
+DEFAULT_FIGURES = {"delay": [20, 300, 60, 400], "transition": [30, 30, 30, 30], "energy": [1, 1, 1, 1]}
 
 
 def tcl_state(state):
@@ -305,66 +310,130 @@ def tcl_state(state):
 
 
 # search runs of pin A of ilde_fa_1 in the form of char::write_results, with
-# delays in ps at the four corner points by (output, edge of A, B, CIN)
-def search_results(delays, order=STATES, skip=lambda edge, state, point: False):
+# figures at the four corner points by (output, edge of A, B, CIN)
+def search_results(figures, order=STATES, skip=lambda edge, state, point: False, twice=()):
     lines = ["# written by characterise/char.tcl: one measured run a line"]
     number = 0
     for edge in ("rise", "fall"):
         for state in order:
             senses = full_adder_senses("A", state)
             for index, (slew, load) in enumerate(CORNER_POINTS):
-                number += 1
                 if skip(edge, state, (slew, load)):
                     continue
                 outputs = []
                 for output, sense in senses.items():
                     out_edge = edge if sense == "positive" else ("fall" if edge == "rise" else "rise")
-                    delay = delays.get((output, edge, state["B"], state["CIN"]), [20, 300, 60, 400])[index]
-                    outputs.append(f"{output} {{sense {sense} edge {out_edge} delay {delay}e-12"
-                                   f" transition 30e-12 energy 1e-15}}")
-                lines.append(f"run {{id {number} file run_{number:04d}.txt pin A edge {edge}"
-                             f" state {{{tcl_state(state)}}} slew {slew} load {load}"
-                             f" outputs {{{' '.join(outputs)}}} energy 2e-15 charge 1.9e-15}}")
+                    given = {**DEFAULT_FIGURES, **figures.get((output, edge, state["B"], state["CIN"]), {})}
+                    outputs.append(f"{output} {{sense {sense} edge {out_edge} delay {given['delay'][index]}e-12"
+                                   f" transition {given['transition'][index]}e-12"
+                                   f" energy {given['energy'][index]}e-15}}")
+                for _ in range(2 if (edge, tuple(state.values()), (slew, load)) in twice else 1):
+                    number += 1
+                    lines.append(f"run {{id {number} file run_{number:04d}.txt pin A edge {edge}"
+                                 f" state {{{tcl_state(state)}}} slew {slew} load {load}"
+                                 f" outputs {{{' '.join(outputs)}}} energy 2e-15 charge 1.9e-15}}")
     return "\n".join(lines) + "\n"
 
 
-# SUM rising on A rising (positive, B = CIN): B = CIN = 1 is slower.
-# COUT falling on A falling (positive, B != CIN): B = 0, CIN = 1 adds up to
-# more, though B = 1, CIN = 0 has the slowest single point.
-SLOW = {
-    ("SUM", "rise", 0, 0): [30, 210, 70, 330],
-    ("SUM", "rise", 1, 1): [42, 250, 90, 360],
-    ("COUT", "fall", 0, 1): [50, 200, 100, 300],
-    ("COUT", "fall", 1, 0): [40, 150, 80, 320],
+# SUM rising on A rising (positive, B = CIN): B = CIN = 1 has the larger
+# delay and energy at every corner point, B = CIN = 0 the slower edge at the
+# slowest input with the heaviest load only.
+# COUT rising on A rising (positive, B != CIN): B = 0, CIN = 1 has the larger
+# delay and transition everywhere, B = 1, CIN = 0 draws more at the first point.
+# SUM falling on A rising (negative, B != CIN): B = 1, CIN = 0 wins everything.
+# SUM falling on A falling (positive, B = CIN): the two states tie everywhere.
+SEARCH = {
+    ("SUM", "rise", 0, 0): {"delay": [30, 210, 70, 330], "transition": [40, 80, 60, 150], "energy": [5, 6, 7, 8]},
+    ("SUM", "rise", 1, 1): {"delay": [42, 250, 90, 360], "transition": [45, 90, 70, 140], "energy": [6, 7, 8, 9]},
+    ("COUT", "rise", 0, 1): {"delay": [50, 200, 100, 300], "transition": [35, 95, 65, 155], "energy": [3, 4, 4, 4]},
+    ("COUT", "rise", 1, 0): {"delay": [40, 150, 80, 290], "transition": [34, 94, 64, 154], "energy": [3.5, 3, 3, 3]},
+    ("SUM", "rise", 0, 1): {"delay": [20, 100, 40, 200], "transition": [20, 60, 40, 90], "energy": [1, 1, 1, 1]},
+    ("SUM", "rise", 1, 0): {"delay": [21, 101, 41, 201], "transition": [21, 61, 41, 91], "energy": [2, 2, 2, 2]},
 }
 
-
-def slowest(folder, arc):
-    line = value(f"set chosen [char::slowest [description::read {FULL_ADDER}] A"
-                 f" [char::read_results {{{folder}}}]]\n"
-                 f"set choice [dict get $chosen {{{arc}}}]\n"
-                 "join [list [dict get $choice edge] [dict get $choice total] {*}[dict get $choice state]]")
-    edge, total, *state = line.split()
-    return edge, float(total), dict(zip(state[::2], map(int, state[1::2])))
+S00, S01, S10, S11 = ({"B": b, "CIN": cin} for b, cin in ((0, 0), (0, 1), (1, 0), (1, 1)))
 
 
-@pytest.mark.parametrize("order", [STATES, STATES[::-1]], ids=["binary", "reversed"])
-def test_slowest_side_state_wins_in_either_order(tmp_path, order):
+def sweep_states(folder, arc):
+    lines = value(f"set chosen [char::sweep_states [description::read {FULL_ADDER}] A"
+                  f" [char::read_results {{{folder}}}]]\n"
+                  f"set choice [dict get $chosen {{{arc}}}]\n"
+                  "set lines [list [dict get $choice edge]]\n"
+                  "foreach state [dict get $choice states] { lappend lines $state }\n"
+                  "dict for {figure points} [dict get $choice largest] {\n"
+                  "    dict for {point state} $points { lappend lines [list $figure {*}$point {*}$state] }\n"
+                  "}\n"
+                  "join $lines \\n").splitlines()
+    edge = lines[0]
+    states, largest = [], {}
+    for line in lines[1:]:
+        words = line.split()
+        if words[0] in FIGURES:
+            largest[(words[0], int(words[1]), int(words[2]))] = dict(zip(words[3::2], map(int, words[4::2])))
+        else:
+            states.append(dict(zip(words[::2], map(int, words[1::2]))))
+    return edge, states, largest
+
+
+def everywhere(state, figures=FIGURES):
+    return {(figure, *point): state for figure in figures for point in CORNER_POINTS}
+
+
+@pytest.fixture(params=["binary", "reversed"])
+def search_folder(request, tmp_path):
+    order = STATES if request.param == "binary" else STATES[::-1]
     folder = tmp_path / "A.search"
     folder.mkdir()
-    (folder / "results.tcl").write_text(search_results(SLOW, order))
+    (folder / "results.tcl").write_text(search_results(SEARCH, order))
+    return folder, request.param
 
-    assert slowest(folder, "SUM positive rise") == ("rise", near(742 * PS, 1e-9), {"B": 1, "CIN": 1})
-    assert slowest(folder, "COUT positive fall") == ("fall", near(650 * PS, 1e-9), {"B": 0, "CIN": 1})
+
+def met_first(order, *states):
+    return sorted(states, key=lambda state: STATES.index(state) * (1 if order == "binary" else -1))
+
+
+def test_sweep_states_take_a_state_that_has_only_the_slowest_edge(search_folder):
+    folder, order = search_folder
+    edge, states, largest = sweep_states(folder, "SUM positive rise")
+    assert edge == "rise"
+    assert states == met_first(order, S00, S11)
+    assert largest == {**everywhere(S11), ("transition", 6, 6): S00}
+
+
+def test_sweep_states_take_a_state_that_only_draws_the_most(search_folder):
+    folder, order = search_folder
+    edge, states, largest = sweep_states(folder, "COUT positive rise")
+    assert edge == "rise"
+    assert states == met_first(order, S01, S10)
+    assert largest == {**everywhere(S01), ("energy", 0, 0): S10}
+
+
+def test_sweep_states_leave_out_a_state_that_is_never_largest(search_folder):
+    folder, order = search_folder
+    assert sweep_states(folder, "SUM negative fall") == ("rise", [S10], everywhere(S10))
+
+
+def test_sweep_states_give_a_tie_to_the_state_met_first(search_folder):
+    folder, order = search_folder
+    first = S00 if order == "binary" else S11
+    assert sweep_states(folder, "SUM positive fall") == ("fall", [first], everywhere(first))
 
 
 def test_side_state_short_of_a_corner_point_fails(tmp_path):
     folder = tmp_path / "A.search"
     folder.mkdir()
-    results = search_results(SLOW, skip=lambda *run: run == ("rise", STATES[3], (6, 6)))
+    results = search_results(SEARCH, skip=lambda *run: run == ("rise", STATES[3], (6, 6)))
     (folder / "results.tcl").write_text(results)
-    fails(f"char::slowest [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
-          "slowest", "side state B 1 CIN 1 of A rise has 3 corner points, not 4")
+    fails(f"char::sweep_states [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
+          "sweep_states", "side state B 1 CIN 1 of A rise has 3 corner points, not 4")
+
+
+def test_side_state_run_twice_at_a_corner_point_fails(tmp_path):
+    folder = tmp_path / "A.search"
+    folder.mkdir()
+    (folder / "results.tcl").write_text(search_results(SEARCH, twice={("fall", (0, 1), (0, 6))}))
+    fails(f"char::sweep_states [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
+          "sweep_states", "side state B 0 CIN 1 of A fall has two runs at corner point 0 6")
 
 
 def test_arc_without_a_search_run_fails(tmp_path):
@@ -372,10 +441,37 @@ def test_arc_without_a_search_run_fails(tmp_path):
     folder.mkdir()
 
     # no rising A with B != CIN, which SUM falls and COUT rises on
-    results = search_results(SLOW, skip=lambda edge, state, _: edge == "rise" and state["B"] != state["CIN"])
+    results = search_results(SEARCH, skip=lambda edge, state, _: edge == "rise" and state["B"] != state["CIN"])
     (folder / "results.tcl").write_text(results)
-    fails(f"char::slowest [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
-          "slowest", "no search run of A rise makes SUM fall")
+    fails(f"char::sweep_states [description::read {FULL_ADDER}] A [char::read_results {{{folder}}}]",
+          "sweep_states", "no search run of A rise makes SUM fall")
+
+
+# the sweep runs each edge and state that some arc sweeps once, at the 45
+# points that are not corner points, whose search runs the tables reuse
+def test_sweep_runs_leave_out_the_corner_points_and_repeat_no_state(search_folder):
+    folder, order = search_folder
+    lines = value(f"set d [description::read {FULL_ADDER}]\n"
+                  f"set chosen [char::sweep_states $d A [char::read_results {{{folder}}}]]\n"
+                  "join [lmap run [char::sweep_runs $d A $chosen] {"
+                  "list [dict get $run id] [dict get $run edge] [dict get $run slew] [dict get $run load]"
+                  " {*}[dict get $run state]}] \\n").splitlines()
+    runs = [line.split() for line in lines]
+    assert [int(run[0]) for run in runs] == list(range(1, len(runs) + 1))
+    groups = {}
+    for run in runs:
+        groups.setdefault((run[1], " ".join(run[4:])), []).append((int(run[2]), int(run[3])))
+    rest = [(slew, load) for slew in range(7) for load in range(7) if (slew, load) not in CORNER_POINTS]
+    assert all(points == rest for points in groups.values()), groups
+
+    # rising A: both states of B = CIN for SUM rising and both of B != CIN for
+    # COUT rising; falling A: the first state met of each pair, where the
+    # figures tie, as all but the arcs of SEARCH do
+    pairs = {("rise", "B 0 CIN 0"), ("rise", "B 1 CIN 1"), ("rise", "B 0 CIN 1"), ("rise", "B 1 CIN 0")}
+    pairs |= {("fall", "B 0 CIN 0"), ("fall", "B 0 CIN 1")} if order == "binary" else \
+        {("fall", "B 1 CIN 1"), ("fall", "B 1 CIN 0")}
+    assert set(groups) == pairs
+    assert len(runs) == 45 * 6
 
 
 # reading results
@@ -534,3 +630,38 @@ def test_measured_run_of_the_half_adder():
 
 def test_run_whose_held_output_moves_fails():
     fails(measure_run("ha_a_rise_cout_moves"), "settled", "v(cout) ends at 1.80000000e+00 V")
+
+
+# the held output's largest distance from its rail is kept with the run:
+# COUT rises to 40 mV at 80 ps in the stored run
+def test_measured_run_keeps_the_held_output_excursion():
+    held = value(measure_run("ha_a_rise") + "dict get $result held").split()
+    assert held[0] == "COUT"
+    assert float(held[1]) == near(0.04, 1e-9)
+
+
+# COUT of the stored run pulsed to 1.2 V from 100 to 120 ps, and back at
+# 0 V by the end, so only a check at every sample sees it
+def test_run_whose_held_output_pulses_fails():
+    fails(measure_run("ha_a_rise_cout_pulse"), "held",
+          "v(cout) must hold at 0.0 V but is at 1.20000000e+00 V at 1.00000000e-10 s,"
+          " more than 10% of 1.8 V from its rail")
+
+
+def test_run_whose_held_output_bumps_just_inside_the_bound_passes():
+    words = value(measure_run("ha_a_rise_cout_inside") +
+                  "list [dict get $result held COUT] [dict get $result outputs SUM delay]").split()
+    assert float(words[0]) == near(0.1799, 1e-9)
+    assert float(words[1]) == instant((95 - (55 + 0.36 / 0.54 * 5)) * PS)
+
+
+def test_run_whose_held_output_bumps_just_past_the_bound_fails():
+    fails(measure_run("ha_a_rise_cout_past"), "held",
+          "v(cout) must hold at 0.0 V but is at 1.80100000e-01 V at 1.10000000e-10 s")
+
+
+# SUM at 1.8 V, its final rail, until A's edge starts, then down to 0 V and
+# up on the stored run's edge, whose crossings alone would pass
+def test_run_whose_switching_output_starts_at_its_final_rail_fails():
+    fails(measure_run("ha_a_rise_sum_starts_high"), "started",
+          "v(sum) starts at 1.80000000e+00 V, not within 2% of 0.0 V, the rail that its rise starts from")

@@ -128,6 +128,78 @@ def test_maximum_is_elementwise(order):
     assert table[6][6] == pytest.approx(48e-15, rel=1e-9, abs=0)
 
 
+# the per-point merge of side states: each figure takes its own largest
+# value at every point, so the delay, transition and energy of one point may
+# come from different states
+
+def crossing_tables(sign):
+    """Tables of one state in s: with u = slew - load + 0.5, delay 100 + 3u ps,
+    transition 50 - 2u ps and energy 5 - 0.2u fJ for sign 1, the opposite for
+    sign -1, so the state with the larger delay has the smaller transition
+    and draws less at every point."""
+    u = [[sign * (slew - load + 0.5) for load in range(7)] for slew in range(7)]
+    return {"delay": [[(100 + 3 * x) * PS for x in row] for row in u],
+            "transition": [[(50 - 2 * x) * PS for x in row] for row in u],
+            "energy": [[(5 - 0.2 * x) * 1e-15 for x in row] for row in u]}
+
+
+def tcl_figures(figures):
+    return "{" + " ".join(f"{name} {tcl_table(figures[name])}" for name in ("delay", "transition", "energy")) + "}"
+
+
+def largest_points(*candidates):
+    lines = value("set merged [liberty::largest_points [list " + " ".join(tcl_figures(c) for c in candidates) +
+                  "]]\njoin [list [dict keys $merged] {*}[dict get $merged delay] {*}[dict get $merged transition]"
+                  " {*}[dict get $merged energy]] \\n").splitlines()
+    assert lines[0].split() == ["delay", "transition", "energy"]
+    return {name: read_table("\n".join(lines[1 + 7 * index:8 + 7 * index]))
+            for index, name in enumerate(("delay", "transition", "energy"))}
+
+
+def exact(table):
+    return [[pytest.approx(number, rel=1e-9, abs=0) for number in row] for row in table]
+
+
+@pytest.mark.parametrize("order", ["slower-first", "slower-second"])
+def test_merge_takes_each_figure_from_its_own_largest_state(order):
+    slower, faster = crossing_tables(1), crossing_tables(-1)
+    merged = largest_points(*((slower, faster) if order == "slower-first" else (faster, slower)))
+    u = [[abs(slew - load + 0.5) for load in range(7)] for slew in range(7)]
+    assert merged["delay"] == exact([[(100 + 3 * x) * PS for x in row] for row in u])
+    assert merged["transition"] == exact([[(50 + 2 * x) * PS for x in row] for row in u])
+    assert merged["energy"] == exact([[(5 + 0.2 * x) * 1e-15 for x in row] for row in u])
+
+    # at (5, 0), u = 5.5: the delay of the state that is slower there, and
+    # the transition and energy of the other one
+    assert merged["delay"][5][0] == pytest.approx(116.5 * PS, rel=1e-9, abs=0)
+    assert merged["transition"][5][0] == pytest.approx(61 * PS, rel=1e-9, abs=0)
+    assert merged["energy"][5][0] == pytest.approx(6.1e-15, rel=1e-9, abs=0)
+
+    # at (0, 6), u = -5.5: the other way round
+    assert merged["delay"][0][6] == pytest.approx(116.5 * PS, rel=1e-9, abs=0)
+    assert merged["transition"][0][6] == pytest.approx(61 * PS, rel=1e-9, abs=0)
+
+
+# three states, each the largest in one figure only, everywhere
+THREE = [
+    {"delay": flat(90 * PS), "transition": flat(40 * PS), "energy": flat(3e-15)},
+    {"delay": flat(80 * PS), "transition": flat(45 * PS), "energy": flat(2e-15)},
+    {"delay": flat(70 * PS), "transition": flat(35 * PS), "energy": flat(4e-15)},
+]
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)], ids=["012", "210", "120"])
+def test_merge_of_three_states_may_take_three_states(order):
+    merged = largest_points(*(THREE[index] for index in order))
+    assert merged == {"delay": exact(flat(90 * PS)), "transition": exact(flat(45 * PS)),
+                      "energy": exact(flat(4e-15))}
+
+
+def test_merge_of_one_state_is_that_state():
+    state = crossing_tables(1)
+    assert largest_points(state) == {name: exact(table) for name, table in state.items()}
+
+
 # tables
 
 def tcl_state(state):
@@ -332,7 +404,8 @@ CELLS = {
 }
 PIN_OFFSET = {"A": 0, "B": 5, "C": 10}
 
-# sweep delay in ps at the first grid point, by sense and output edge
+# delay in ps at the first grid point of the state that is swept, by sense
+# and output edge
 INVERTER_DELAYS = {("negative", "rise"): 30, ("negative", "fall"): 20}
 POSITIVE_RISE_SLOWER = {("positive", "rise"): 100, ("negative", "rise"): 80,
                         ("positive", "fall"): 70, ("negative", "fall"): 90}
@@ -360,22 +433,52 @@ def opposite(edge):
     return "fall" if edge == "rise" else "rise"
 
 
-# a state whose last other input is high is 20 ps slower in the search
-def search_delay(state):
-    return 50 + 20 * list(state.values())[-1] if state else 50
+# the state whose last other input is high is 20 ps slower, 3 ps slower on
+# its edge and draws a quarter more, at every grid point, so it is the only
+# state swept
+def last_high(state):
+    return list(state.values())[-1] if state else 0
+
+
+def slower_state(pin, state, others, sense_name, out_edge, slew, load, delays):
+    slow = last_high(state)
+    delay = (delays[(sense_name, out_edge)] + PIN_OFFSET[pin] + 20 * slow + 10 * slew + load) * PS
+    transition = (20 + 3 * slow + 5 * slew + 2 * load) * PS
+    energy = ENERGY[sense_name] * (1 + 0.1 * slew + 0.01 * load) * (1 + 0.25 * slow)
+    return delay, transition, energy
+
+
+# the two states of each sense cross: with u = slew - load + 0.5, one has
+# 3u ps more delay, 2u ps less transition and a share of 0.05u less energy
+# than the middle, and the other the opposite, so at every point the slower
+# state has the faster edge and draws less. The first state of the sense in
+# binary order is the slower one where u > 0 with "first-slower", the second
+# with "second-slower". Both states win a figure at a corner point.
+def crossing(order):
+    def figures(pin, state, others, sense_name, out_edge, slew, load, delays):
+        first = others.index(state) == 0
+        sign = 1 if first == (order == "first-slower") else -1
+        u = sign * (slew - load + 0.5)
+        delay = (delays[(sense_name, out_edge)] + PIN_OFFSET[pin] + 10 * slew + load + 3 * u) * PS
+        transition = (30 + 5 * slew + 2 * load - 2 * u) * PS
+        energy = ENERGY[sense_name] * (1 + 0.1 * slew + 0.01 * load) * (1 - 0.05 * u)
+        return delay, transition, energy
+    return figures
+
+
+# the largest of each figure over the two crossing states, by hand
+def crossing_largest(pin, sense_name, out_edge, slew, load, delays):
+    u = abs(slew - load + 0.5)
+    delay = (delays[(sense_name, out_edge)] + PIN_OFFSET[pin] + 10 * slew + load + 3 * u) * PS
+    transition = (30 + 5 * slew + 2 * load + 2 * u) * PS
+    energy = ENERGY[sense_name] * (1 + 0.1 * slew + 0.01 * load) * (1 + 0.05 * u)
+    return delay, transition, energy
 
 
 # charge of the input source at the first grid point: a rising input draws
 # the most in the last side state, a falling one in the first
 def first_charge(edge, index):
     return (2.0 + 0.2 * index) * 1e-15 if edge == "rise" else -(3.0 - 0.2 * index) * 1e-15
-
-
-def sweep_figures(pin, sense_name, out_edge, slew, load, delays):
-    delay = (delays[(sense_name, out_edge)] + PIN_OFFSET[pin] + 10 * slew + load) * PS
-    transition = (20 + 5 * slew + 2 * load) * PS
-    energy = ENERGY[sense_name] * (1 + 0.1 * slew + 0.01 * load)
-    return delay, transition, energy
 
 
 def write_results(folder, runs, seconds, count_line=True):
@@ -395,42 +498,39 @@ def leakage_lines(inputs):
     return lines
 
 
-def make_root(parent, cell, delays, count_line=True):
+# run folders as char.tcl writes them: the search at the four corner points
+# of every edge and state, and the sweep at the other 45 points of the states
+# that swept(state) names, which must be those that char::sweep_states picks
+def make_root(parent, cell, delays, count_line=True, figures=slower_state,
+              swept=lambda state: last_high(state) == 1):
     inputs, function = CELLS[cell]
     root = parent / cell
     for pin in inputs:
         search = []
-        chosen = {}
-        for edge in ("rise", "fall"):
-            for index, state in enumerate(side_states(inputs, pin)):
-                sense_name = sense(function, pin, state)
-                for slew, load in CORNER_POINTS:
-                    delay = (search_delay(state) + 10 * slew + load) * PS
-                    outputs = {"Y": (sense_name, edge if sense_name == "positive" else opposite(edge),
-                                     delay, 30 * PS, 1e-15)}
-                    charge = first_charge(edge, index)
-                    if (slew, load) != (0, 0):
-                        charge = 9e-15 if edge == "rise" else -9e-15
-                    search.append(run_text(len(search) + 1, pin, edge, state, slew, load, outputs, 1e-15, charge))
-                best = chosen.get(sense_name)
-                if best is None or search_delay(state) > search_delay(best):
-                    chosen[sense_name] = state
-        write_results(root / f"{pin}.search", search, SEARCH_SECONDS, count_line)
-
-        # the slowest state of each arc over the whole grid, as char.tcl sweeps it
         sweep = []
-        swept = []
-        for sense_name, state in chosen.items():
-            for out_edge in ("rise", "fall"):
-                edge = out_edge if sense_name == "positive" else opposite(out_edge)
-                if (edge, state) in swept:
-                    continue
-                swept.append((edge, state))
+        for edge in ("rise", "fall"):
+            states = side_states(inputs, pin)
+            for index, state in enumerate(states):
+                sense_name = sense(function, pin, state)
+                out_edge = edge if sense_name == "positive" else opposite(edge)
+                others = [other for other in states if sense(function, pin, other) == sense_name]
                 for slew in range(7):
                     for load in range(7):
-                        delay, transition, energy = sweep_figures(pin, sense_name, out_edge, slew, load, delays)
+                        corner = (slew, load) in CORNER_POINTS
+                        if not corner and not (swept(state) or not state):
+                            continue
+                        delay, transition, energy = figures(pin, state, others, sense_name, out_edge,
+                                                            slew, load, delays)
                         outputs = {"Y": (sense_name, out_edge, delay, transition, energy)}
-                        sweep.append(run_text(len(sweep) + 1, pin, edge, state, slew, load, outputs, energy, 2e-15))
+                        if corner:
+                            charge = first_charge(edge, index) if (slew, load) == (0, 0) else \
+                                (9e-15 if edge == "rise" else -9e-15)
+                            search.append(run_text(len(search) + 1, pin, edge, state, slew, load, outputs,
+                                                   energy, charge))
+                        else:
+                            sweep.append(run_text(len(sweep) + 1, pin, edge, state, slew, load, outputs,
+                                                  energy, 2e-15))
+        write_results(root / f"{pin}.search", search, SEARCH_SECONDS, count_line)
         write_results(root / f"{pin}.sweep", sweep, SWEEP_SECONDS)
 
     (root / "leakage").mkdir()
@@ -476,9 +576,10 @@ def test_cell_leakage_is_the_mean_of_its_states_in_nanowatts(inverter):
 def test_cell_run_count_and_time(inverter):
     root, cell, stdout = inverter
 
-    # 2 edges at 4 corner points and 2 edges over 49 points
-    assert cell.comments == ["tt_025C_1v80: 106 transient runs"]
-    assert stdout.strip() == f"time: characterise case_inv {CORNER} 106 transients 53 s"
+    # 2 edges at 4 corner points in the search and at the other 45 points in
+    # the sweep
+    assert cell.comments == ["tt_025C_1v80: 98 transient runs"]
+    assert stdout.strip() == f"time: characterise case_inv {CORNER} 98 transients 53 s"
 
 
 def test_pin_capacitance_is_charge_over_swing_at_the_first_point(inverter):
@@ -542,7 +643,7 @@ def test_non_unate_arc_has_a_timing_group_of_each_sense(xor3):
                                     for name in "ABC" for sense in ("positive", "negative"))
 
 
-def test_timing_groups_name_the_slowest_side_state(xor3):
+def test_timing_groups_name_the_side_state_swept(xor3):
     pin = xor3[1].one("pin", "Y")
     comments = {}
     for timing in pin.all("timing"):
@@ -553,7 +654,7 @@ def test_timing_groups_name_the_slowest_side_state(xor3):
             ("B", "positive"): "A&C", ("B", "negative"): "!A&C",
             ("C", "positive"): "A&B", ("C", "negative"): "!A&B"}
     for (name, sense_name), when in hand.items():
-        assert comments[(name, f"{sense_name}_unate")] == [f"slowest side state {when}"] * 2
+        assert comments[(name, f"{sense_name}_unate")] == [f"side state {when}"] * 2
 
 
 def test_pin_capacitance_takes_the_largest_side_state(xor3):
@@ -565,7 +666,7 @@ def test_pin_capacitance_takes_the_largest_side_state(xor3):
 def test_internal_power_takes_the_larger_sense(xor3):
     groups = {group.attributes["related_pin"]: group for group in xor3[1].one("pin", "Y").all("internal_power")}
     assert sorted(groups) == ["A", "B", "C"]
-    assert groups["C"].table("fall_power")[6][0] == pytest.approx(3e-15 * 1.6 * 1e12, rel=1e-6, abs=0)
+    assert groups["C"].table("fall_power")[6][0] == pytest.approx(3e-15 * 1.6 * 1.25 * 1e12, rel=1e-6, abs=0)
 
 
 def read_specify(root):
@@ -587,12 +688,74 @@ def test_specify_is_the_slower_sense_at_the_specify_point(xor3):
     for pin in "ABC":
         rise = max(delays[(sense_name, "rise")] for sense_name in ("positive", "negative"))
         fall = max(delays[(sense_name, "fall")] for sense_name in ("positive", "negative"))
-        hand[(pin, "Y")] = tuple(pytest.approx((base + PIN_OFFSET[pin] + 10 * row + column) * PS / NS,
+        hand[(pin, "Y")] = tuple(pytest.approx((base + PIN_OFFSET[pin] + 20 + 10 * row + column) * PS / NS,
                                                rel=1e-6, abs=0) for base in (rise, fall))
     assert specify == hand
 
     # and the same entries in the cell's own tables
     assert specify == specify_pairs(specify_from_liberty(cell))
+
+
+# two crossing side states of every sense swept and merged into the tables
+
+@pytest.fixture(scope="module", params=["first-slower", "second-slower"])
+def crossing_xor3(request, tmp_path_factory):
+    parent = tmp_path_factory.mktemp("char")
+    root = make_root(parent, "case_xor3", POSITIVE_RISE_SLOWER, figures=crossing(request.param),
+                     swept=lambda state: True)
+    cell, _ = cell_group(root, "case_xor3")
+    return root, cell
+
+
+def test_crossing_states_are_both_swept(crossing_xor3):
+    pin = crossing_xor3[1].one("pin", "Y")
+    comments = {(timing.attributes["related_pin"], timing.attributes["timing_sense"]): timing.comments
+                for timing in pin.all("timing")}
+    hand = {("A", "positive"): "!B&!C, B&C", ("A", "negative"): "!B&C, B&!C",
+            ("B", "positive"): "!A&!C, A&C", ("B", "negative"): "!A&C, A&!C",
+            ("C", "positive"): "!A&!B, A&B", ("C", "negative"): "!A&B, A&!B"}
+    for (name, sense_name), states in hand.items():
+        assert comments[(name, f"{sense_name}_unate")] == \
+            [f"largest figure of each point over side states {states}"] * 2
+
+
+def test_crossing_states_give_the_largest_delay_and_transition_of_each_point(crossing_xor3):
+    pin = crossing_xor3[1].one("pin", "Y")
+    for timing in pin.all("timing"):
+        related = timing.attributes["related_pin"]
+        sense_name = timing.attributes["timing_sense"].removesuffix("_unate")
+        for out_edge in ("rise", "fall"):
+            figures = [[crossing_largest(related, sense_name, out_edge, slew, load, POSITIVE_RISE_SLOWER)
+                        for load in range(7)] for slew in range(7)]
+            delay = [[point[0] / NS for point in row] for row in figures]
+            transition = [[point[1] / NS for point in row] for row in figures]
+            assert timing.table(f"cell_{out_edge}") == [[pytest.approx(x, rel=1e-5, abs=0) for x in row]
+                                                         for row in delay], (related, sense_name, out_edge)
+            assert timing.table(f"{out_edge}_transition") == [[pytest.approx(x, rel=1e-5, abs=0) for x in row]
+                                                               for row in transition], (related, sense_name, out_edge)
+
+
+def test_crossing_states_give_the_largest_energy_of_each_point(crossing_xor3):
+    pin = crossing_xor3[1].one("pin", "Y")
+    for power in pin.all("internal_power"):
+        related = power.attributes["related_pin"]
+        for out_edge in ("rise", "fall"):
+            # the negative sense draws more than the positive at every point
+            hand = [[crossing_largest(related, "negative", out_edge, slew, load, POSITIVE_RISE_SLOWER)[2] * 1e12
+                     for load in range(7)] for slew in range(7)]
+            assert power.table(f"{out_edge}_power") == [[pytest.approx(x, rel=1e-5, abs=0) for x in row]
+                                                        for row in hand], (related, out_edge)
+
+
+# at (5, 0) of A to Y rising, positive: 100 + 50 + 0 + 3 x 5.5 ps of delay
+# from the state that is slower there and 30 + 25 + 0 + 2 x 5.5 ps of
+# transition from the other
+def test_crossing_states_at_one_point_by_hand(crossing_xor3):
+    pin = crossing_xor3[1].one("pin", "Y")
+    timing = [group for group in pin.all("timing") if group.attributes["related_pin"] == "A"
+              and group.attributes["timing_sense"] == "positive_unate"][0]
+    assert timing.table("cell_rise")[5][0] == pytest.approx(0.1665, rel=1e-6, abs=0)
+    assert timing.table("rise_transition")[5][0] == pytest.approx(0.066, rel=1e-6, abs=0)
 
 
 # failing inputs of a cell
