@@ -665,3 +665,43 @@ def test_run_whose_held_output_bumps_just_past_the_bound_fails():
 def test_run_whose_switching_output_starts_at_its_final_rail_fails():
     fails(measure_run("ha_a_rise_sum_starts_high"), "started",
           "v(sum) starts at 1.80000000e+00 V, not within 2% of 0.0 V, the rail that its rise starts from")
+
+
+# the table of side states swept that docs/characterisation.md quotes, on
+# search folders of ilde_ha_1 at one corner: A or B rising or falling with the
+# other input low makes SUM follow it, and with it high SUM the opposite and
+# COUT follow it
+
+def half_adder_search(pin, other):
+    lines = ["# written by tests/test_characterise.py in the form of char::write_results"]
+    number = 0
+    for edge in ("rise", "fall"):
+        opposite_edge = "fall" if edge == "rise" else "rise"
+        for level in (0, 1):
+            for index, (slew, load) in enumerate(CORNER_POINTS):
+                number += 1
+                if level == 0:
+                    outputs = f"SUM {{sense positive edge {edge} delay 50e-12 transition 30e-12 energy 1e-15}}"
+                else:
+                    outputs = (f"SUM {{sense negative edge {opposite_edge} delay 60e-12 transition 30e-12"
+                               f" energy 1e-15}} COUT {{sense positive edge {edge} delay 40e-12"
+                               f" transition 20e-12 energy 1e-15}}")
+                lines.append(f"run {{id {number} file run_{number:04d}.txt pin {pin} edge {edge}"
+                             f" state {{{other} {level}}} slew {slew} load {load} outputs {{{outputs}}}"
+                             f" energy 2e-15 charge 1.9e-15}}")
+    return "\n".join(lines) + "\n"
+
+
+def test_states_table_of_the_half_adder(tmp_path):
+    for pin, other in (("A", "B"), ("B", "A")):
+        folder = tmp_path / "tt_025C_1v80" / "ilde_ha_1" / f"{pin}.search"
+        folder.mkdir(parents=True)
+        (folder / "results.tcl").write_text(half_adder_search(pin, other))
+    result = PROBE.run(f"source characterise/states.tcl\n"
+                       f"states::table {{{tmp_path}}} tt_025C_1v80 {{{HALF_ADDER}}}")
+    assert result.returncode == 0, output(result)
+    lines = result.stdout.strip().splitlines()
+    assert lines[:2] == ["| cell | input | output | sense | output edge | tt_025C_1v80 |", "|---|---|---|---|---|---|"]
+    assert len(lines) == 2 + 12
+    assert "| ilde_ha_1 | A | SUM | positive | rise | !B (d4 t4 e4) |" in lines
+    assert "| ilde_ha_1 | B | COUT | positive | fall | A (d4 t4 e4) |" in lines
