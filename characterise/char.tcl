@@ -22,6 +22,18 @@ namespace eval char {
     variable corner_points {{0 0} {0 6} {6 0} {6 6}}
     # input edges start here, after the operating point
     variable start 50e-12
+
+    # step control of the library's runs. ngspice takes the charge tolerance
+    # of its truncation test as reltol times the larger of a node's charge and
+    # chgtol, so chgtol must lie below the few fC on a cell's internal nodes,
+    # or the test passes any step and only the largest step limits it.
+    variable options {reltol=1e-4 method=gear trtol=1 chgtol=1e-16}
+    variable largest_step 100e-12
+
+    # the reference runs keep the deck of commit e1f5c69, whose largest step
+    # was set from the load alone, at a fifth of its step
+    variable reference_options {reltol=1e-4 method=gear}
+    variable reference_share 0.2
 }
 
 # --- logic -----------------------------------------------------------------
@@ -113,7 +125,7 @@ proc char::node {port} {
 
 # the deck's fixed part: models, netlist, supplies, one source on each input,
 # a load on each output and the cell
-proc char::header {description netlist corner} {
+proc char::header {description netlist corner {settings library}} {
     set cell [dict get $description cell]
     set ports [ports $netlist $cell]
     set pins [dict get $description pins]
@@ -133,7 +145,7 @@ proc char::header {description netlist corner} {
     lappend lines ".lib [library::models] [dict get $corner process]"
     lappend lines ".include [file normalize $netlist]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".option reltol=1e-4 method=gear"
+    lappend lines ".option [options $settings]"
     lappend lines "v_vdd vdd 0 $vdd"
     set nodes {}
     foreach port $ports {
@@ -167,32 +179,51 @@ proc char::ramp {transition} {
     return [expr {$transition / ($library::slew_high - $library::slew_low)}]
 }
 
-# simulated time, printing step and largest internal step of a run: the
-# ramp, then time for the output to settle within 2% of its rail under the
-# load at a slow corner (1.5 ns and 120 ns a pF). The step is small enough
-# that delays and transitions agree within 1.5 ps with runs at a tenth of it
-# (ilde_ha_1, pin A, search runs at tt_025C_1v80).
-proc char::timing {transition load} {
+proc char::options {settings} {
+    variable options
+    variable reference_options
+    switch -- $settings {
+        library { return $options }
+        reference { return $reference_options }
+    }
+    error "no step settings named $settings"
+}
+
+# simulated time, printing step and largest internal step of a run. The run
+# lasts the ramp, then 1.5 ns and 120 ns a pF of load, in which the output
+# settles within 2% of its rail at a slow corner and a slow internal node
+# stops drawing current; every run measures energy, so the window is kept.
+proc char::timing {transition load {settings library}} {
     variable start
+    variable largest_step
+    variable reference_share
     set ramp [ramp $transition]
     set stop [expr {$start + $ramp + 1.5e-9 + $load * 1.2e5}]
     set step [expr {max(0.5e-12, min(5e-12, $ramp / 20.0))}]
-    # a twentieth of the output's edge, which is about 20 ps and 8 ps a fF
-    # at the typical corner
-    set largest [expr {max(0.5e-12, min(20e-12, (20e-12 + $load * 8e3) / 20.0))}]
-    set step [expr {min($step, $largest)}]
-    return [list $stop $step $largest]
+    switch -- $settings {
+        library {
+            return [list $stop $step $largest_step]
+        }
+        reference {
+            # a twentieth of the output's edge at the typical corner (about
+            # 20 ps and 8 ps a fF), as the deck of commit e1f5c69 had it
+            set largest [expr {max(0.5e-12, min(20e-12, (20e-12 + $load * 8e3) / 20.0))}]
+            set step [expr {min($step, $largest)}]
+            return [list $stop [expr {$step * $reference_share}] [expr {$largest * $reference_share}]]
+        }
+    }
+    error "no step settings named $settings"
 }
 
 # the control lines of one transient run
-proc char::run_lines {description run vdd} {
+proc char::run_lines {description run vdd {settings library}} {
     variable start
     set pin [dict get $run pin]
     set edge [dict get $run edge]
     set transition [expr {[lindex $library::transitions [dict get $run slew]] * 1e-9}]
     set load [expr {[lindex $library::loads [dict get $run load]] * 1e-12}]
     set ramp [ramp $transition]
-    lassign [timing $transition $load] stop step largest
+    lassign [timing $transition $load $settings] stop step largest
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0}]
     set lines {}
@@ -312,27 +343,32 @@ proc char::measure_run {description folder run vdd} {
     return [dict merge $run [dict create outputs $outputs energy $energy charge $charge]]
 }
 
-proc char::run_folder {description netlist corner folder runs} {
+# runs the given runs in one ngspice session and measures them; reused runs,
+# already measured in another folder, join the results but not the count
+proc char::run_folder {description netlist corner folder runs {settings library} {reused {}}} {
     set begun [clock milliseconds]
     file mkdir $folder
     spiceinit $folder
     set vdd [dict get $corner vdd]
-    set lines [header $description $netlist $corner]
+    set lines [header $description $netlist $corner $settings]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     set files {}
     foreach run $runs {
         lappend lines "* run [dict get $run id]: [dict get $run pin] [dict get $run edge] [dict get $run state] slew [dict get $run slew] load [dict get $run load]"
-        lappend lines {*}[run_lines $description $run $vdd]
+        lappend lines {*}[run_lines $description $run $vdd $settings]
         lappend files [dict get $run file]
     }
     lappend lines ".endc" ".end"
     write_file [file join $folder deck.sp] [join $lines \n]\n
     simulate $folder $files
-    set results {}
+    set results $reused
     foreach run $runs {
         lappend results [measure_run $description $folder $run $vdd]
     }
-    write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}]
+    set results [lsort -command {apply {{a b} {
+        expr {[dict get $a id] - [dict get $b id]}
+    }}} $results]
+    write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}] [llength $runs]
     # the waveforms are large and measured; only the figures stay, unless
     # CHAR_KEEP_WAVES is set to 1 for a look at them
     if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {
@@ -343,13 +379,43 @@ proc char::run_folder {description netlist corner folder runs} {
     return $results
 }
 
-proc char::write_results {folder results seconds} {
+# the second line counts the runs simulated in the folder, which leaves out
+# those reused from another
+proc char::write_results {folder results seconds {count ""}} {
+    if {$count eq ""} { set count [llength $results] }
     set lines [list "# written by characterise/char.tcl: one measured run a line" \
-        "# [llength $results] transient runs in $seconds s"]
+        "# $count transient runs in $seconds s"]
     foreach result $results {
         lappend lines [list run $result]
     }
     write_file [file join $folder results.tcl] [join $lines \n]\n
+}
+
+# sweep runs that a search run has already made, at the same edge, side
+# state and grid point, take its measurement under the sweep's own id:
+# {RUNS REUSED}
+proc char::reuse {runs search} {
+    set measured [dict create]
+    foreach result $search {
+        set key [list [dict get $result edge] [dict get $result state] [dict get $result slew] [dict get $result load]]
+        if {[dict exists $measured $key]} {
+            error "two search runs of [dict get $result pin] [dict get $result edge] [dict get $result state] at point [dict get $result slew] [dict get $result load]"
+        }
+        dict set measured $key $result
+    }
+    set fresh {}
+    set reused {}
+    foreach run $runs {
+        set key [list [dict get $run edge] [dict get $run state] [dict get $run slew] [dict get $run load]]
+        if {[dict exists $measured $key]} {
+            set result [dict get $measured $key]
+            lappend reused [dict merge $result [dict create id [dict get $run id] file [dict get $run file] \
+                reused [dict get $result file]]]
+        } else {
+            lappend fresh $run
+        }
+    }
+    return [list $fresh $reused]
 }
 
 proc char::read_results {folder} {
@@ -559,8 +625,10 @@ proc char::main {arguments} {
         if {$runs eq ""} { error "$pin switches no output of [dict get $description cell]" }
         run_folder $description $netlist $corner $search $runs
     } else {
-        set chosen [slowest $description $pin [read_results $search]]
-        run_folder $description $netlist $corner [file join $root $pin.sweep] [sweep_runs $description $pin $chosen]
+        set measured [read_results $search]
+        set chosen [slowest $description $pin $measured]
+        lassign [reuse [sweep_runs $description $pin $chosen] $measured] runs reused
+        run_folder $description $netlist $corner [file join $root $pin.sweep] $runs library $reused
     }
 }
 

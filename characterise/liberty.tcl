@@ -183,9 +183,9 @@ proc liberty::cell {path lef corner_name root} {
     foreach pin $inputs {
         set search [char::read_results [file join $root $pin.search]]
         set sweep [char::read_results [file join $root $pin.sweep]]
-        incr transients [expr {[llength $search] + [llength $sweep]}]
         foreach folder [list $pin.search $pin.sweep] {
             lassign [char::read_time [file join $root $folder]] count time
+            incr transients $count
             set seconds [expr {$seconds + $time}]
         }
         set where [file join $root $pin.sweep]
