@@ -21,7 +21,7 @@ DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 # lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has technology
 
-.PHONY: all views extract characterise liberty standin verilog block sta chain update-views check check-signoff clean
+.PHONY: all views extract characterise liberty standin reference verilog block sta chain update-views check check-signoff clean
 
 all: views liberty verilog block sta chain
 
@@ -77,6 +77,23 @@ standin: build/standin/cmp42_standin.spice $(STANDIN)/cmp42_standin.tcl $(STANDI
 build/standin/cmp42_standin.spice: build/extracted/ilde_fa_1.spice $(STANDIN)/cmp42_standin.spice
 	mkdir -p build/standin
 	cat $^ >$@
+
+# reference tables of one pin at a fifth of the step, which tests/test_reference.py
+# holds the Liberty to; not part of make or CI, because it takes about as long
+# as the library. It must be made again whenever the extracted netlist changes.
+REFERENCE_CELL = ilde_fa_1
+REFERENCE_PIN = B
+REFERENCE_CORNER = tt_025C_1v80
+REFERENCE = tests/cases/reference/$(REFERENCE_CELL)_$(REFERENCE_PIN)_$(REFERENCE_CORNER)
+REFERENCE_RUNS = build/reference/$(REFERENCE_CELL)_$(REFERENCE_PIN)_$(REFERENCE_CORNER)
+
+reference: build/extracted/$(REFERENCE_CELL).spice cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl characterise/reference.tcl
+	$(TCLSH) characterise/reference.tcl run cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl build/extracted/$(REFERENCE_CELL).spice \
+		$(REFERENCE_CORNER) $(REFERENCE_PIN) $(REFERENCE_RUNS)
+	mkdir -p $(REFERENCE)
+	$(TCLSH) characterise/reference.tcl tables cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl build/extracted/$(REFERENCE_CELL).spice \
+		$(REFERENCE_CORNER) $(REFERENCE_PIN) $(REFERENCE_RUNS) "make reference" $(REFERENCE)/tables.tcl
+	cp $(REFERENCE_RUNS)/results.tcl $(REFERENCE)/runs.tcl
 
 # models of a cell that was dropped from the list or failed are removed first,
 # so the rebuilt check never compares a stale one
