@@ -355,9 +355,10 @@ proc reference::within {value reference share floor} {
     return [expr {abs($value - $reference) <= max($share * abs($reference), $floor)}]
 }
 
-# the largest difference of each figure of found from expected, as
-# {FIGURE {SHARE KEY ROW COLUMN FOUND EXPECTED}}, and every entry out of its
-# bound, as {SHARE FIGURE KEY ROW COLUMN FOUND EXPECTED}, worst first. Each
+# the largest relative difference of each figure of found from expected, as
+# {FIGURE {SHARE KEY ROW COLUMN FOUND EXPECTED}}, every entry out of its
+# bound, as {SHARE FIGURE KEY ROW COLUMN FOUND EXPECTED}, worst first, and
+# the largest difference in the table's unit, as the first. Each
 # key of expected must be in found and no other. Capacitance has no bound
 # and is only compared.
 proc reference::compare {expected found where {figures {delay transition energy}}} {
@@ -366,6 +367,7 @@ proc reference::compare {expected found where {figures {delay transition energy}
     variable energy_share
     variable energy_floor
     set worst [dict create]
+    set farthest [dict create]
     set failures {}
     set bounds [dict create delay [list $timing_share $timing_floor] transition [list $timing_share $timing_floor] \
         energy [list $energy_share $energy_floor]]
@@ -392,6 +394,10 @@ proc reference::compare {expected found where {figures {delay transition energy}
                     if {![dict exists $worst $figure] || $difference > [lindex [dict get $worst $figure] 0]} {
                         dict set worst $figure [list $difference $key $row $column $have $want]
                     }
+                    set distance [expr {abs($have - $want)}]
+                    if {![dict exists $farthest $figure] || $distance > [lindex [dict get $farthest $figure] 0]} {
+                        dict set farthest $figure [list $distance $key $row $column $have $want]
+                    }
                     if {[dict exists $bounds $figure] && ![within $have $want {*}[dict get $bounds $figure]]} {
                         lappend failures [list $difference $figure $key $row $column $have $want]
                     }
@@ -401,7 +407,7 @@ proc reference::compare {expected found where {figures {delay transition energy}
             }
         }
     }
-    return [list $worst [lsort -real -decreasing -index 0 $failures]]
+    return [list $worst [lsort -real -decreasing -index 0 $failures] $farthest]
 }
 
 # compares the Liberty's tables of the reference's pin with the reference;
@@ -423,12 +429,17 @@ proc reference::check {reference_path liberty_path netlist} {
     return $worst
 }
 
-proc reference::report {worst} {
+proc reference::report {worst {unit %}} {
     set lines {}
     dict for {figure entry} $worst {
         lassign $entry difference key row column have want
-        lappend lines [format "%s: largest difference %.3f%%, %s at (%d, %d), %s against %s" \
-            $figure [expr {100 * $difference}] [join $key] $row $column $have $want]
+        if {$unit eq "%"} {
+            set amount [format "%.3f%%" [expr {100 * $difference}]]
+        } else {
+            set amount [format "%.4g %s" $difference [dict get {delay ns transition ns energy pJ capacitance pF} $figure]]
+        }
+        lappend lines [format "%s: largest difference %s, %s at (%d, %d), %.6g against %.6g" \
+            $figure $amount [join $key] $row $column $have $want]
     }
     return $lines
 }
@@ -476,9 +487,10 @@ proc reference::main {arguments} {
             foreach by_state {1 0} name {"each side state" "largest over side states"} {
                 set wanted [tables $expected $vdd $by_state]
                 set had [tables $found $vdd $by_state]
-                lassign [compare $wanted $had $found_folder {delay transition energy capacitance}] worst failures
+                lassign [compare $wanted $had $found_folder {delay transition energy capacitance}] worst failures farthest
                 puts "$name: [llength $failures] entries outside the bounds"
                 puts [join [report $worst] \n]
+                puts [join [report $farthest unit] \n]
 
                 # the point at which the Liberty reads capacitance
                 set first [dict create]
