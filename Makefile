@@ -90,10 +90,10 @@ REFERENCE_RUNS = build/reference/$(REFERENCE_CELL)_$(REFERENCE_PIN)_$(REFERENCE_
 reference: build/extracted/$(REFERENCE_CELL).spice cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl characterise/reference.tcl
 	$(TCLSH) characterise/reference.tcl run cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl build/extracted/$(REFERENCE_CELL).spice \
 		$(REFERENCE_CORNER) $(REFERENCE_PIN) $(REFERENCE_RUNS)
-	mkdir -p $(REFERENCE)
+	mkdir -p $(REFERENCE)/runs
 	$(TCLSH) characterise/reference.tcl tables cells/$(REFERENCE_CELL)/$(REFERENCE_CELL).tcl build/extracted/$(REFERENCE_CELL).spice \
 		$(REFERENCE_CORNER) $(REFERENCE_PIN) $(REFERENCE_RUNS) "make reference" $(REFERENCE)/tables.tcl
-	cp $(REFERENCE_RUNS)/results.tcl $(REFERENCE)/runs.tcl
+	cp $(REFERENCE_RUNS)/results.tcl $(REFERENCE)/runs/results.tcl
 
 # models of a cell that was dropped from the list or failed are removed first,
 # so the rebuilt check never compares a stale one

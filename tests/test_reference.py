@@ -31,7 +31,7 @@ def test_liberty_holds_the_reference():
 
 def test_reference_tables_come_from_its_runs():
     text = value(f"set r [reference::read_reference {{{REFERENCE / 'tables.tcl'}}}]\n"
-                 f"set t [reference::tables [char::read_results {{{REFERENCE}}}/runs] {VDD}]\n"
+                 f"set t [reference::tables [char::read_results {{{REFERENCE / 'runs'}}}] {VDD}]\n"
                  "set out {}\n"
                  "foreach figure {delay transition energy} {\n"
                  "    dict for {key table} [dict get $r tables $figure] {\n"
