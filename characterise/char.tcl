@@ -34,6 +34,10 @@ namespace eval char {
     # was set from the load alone, at a fifth of its step
     variable reference_options {reltol=1e-4 method=gear}
     variable reference_share 0.2
+
+    # side states that agree within this share at every search point are
+    # swept as one class
+    variable class_share 0.001
 }
 
 # --- logic -----------------------------------------------------------------
@@ -343,9 +347,10 @@ proc char::measure_run {description folder run vdd} {
     return [dict merge $run [dict create outputs $outputs energy $energy charge $charge]]
 }
 
-# runs the given runs in one ngspice session and measures them; reused runs,
-# already measured in another folder, join the results but not the count
-proc char::run_folder {description netlist corner folder runs {settings library} {reused {}}} {
+# runs the given runs in one ngspice session and measures them. Reused runs,
+# already measured in another folder, and copies of a class's representative
+# join the results but not the count.
+proc char::run_folder {description netlist corner folder runs {settings library} {reused {}} {copies {}}} {
     set begun [clock milliseconds]
     file mkdir $folder
     spiceinit $folder
@@ -365,6 +370,7 @@ proc char::run_folder {description netlist corner folder runs {settings library}
     foreach run $runs {
         lappend results [measure_run $description $folder $run $vdd]
     }
+    lappend results {*}[copy_results $results $copies]
     set results [lsort -command {apply {{a b} {
         expr {[dict get $a id] - [dict get $b id]}
     }}} $results]
@@ -538,6 +544,158 @@ proc char::sweep_runs {description pin chosen} {
     return $runs
 }
 
+# --- classes of side states ------------------------------------------------------
+
+# the figures of each input edge and side state at the search's points:
+# {{EDGE STATE} {{SLEW LOAD} OUTPUTS}}
+proc char::search_figures {results} {
+    set figures [dict create]
+    foreach result $results {
+        set pair [list [dict get $result edge] [dict get $result state]]
+        set point [list [dict get $result slew] [dict get $result load]]
+        if {[dict exists $figures $pair $point]} {
+            error "two search runs of [dict get $result pin] [join $pair] at point $point"
+        }
+        dict set figures $pair $point [dict get $result outputs]
+    }
+    return $figures
+}
+
+# whether two states agree within share at every point: the same outputs
+# switch in the same senses, and each delay, transition and energy lies
+# within share of the larger of the two
+proc char::agree {a b share} {
+    if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} { return 0 }
+    dict for {point outputs} $a {
+        set others [dict get $b $point]
+        if {[lsort [dict keys $outputs]] ne [lsort [dict keys $others]]} { return 0 }
+        dict for {output figures} $outputs {
+            set other [dict get $others $output]
+            foreach key {sense edge} {
+                if {[dict get $figures $key] ne [dict get $other $key]} { return 0 }
+            }
+            foreach key {delay transition energy} {
+                set x [dict get $figures $key]
+                set y [dict get $other $key]
+                if {abs($x - $y) > $share * max(abs($x), abs($y))} { return 0 }
+            }
+        }
+    }
+    return 1
+}
+
+# Side states of one input edge whose figures agree within share at every
+# point of the search form a class, which is swept through its member with
+# the largest delays there (summed over outputs and points; ties go to the
+# state met first). A state joins the first class all of whose members it
+# agrees with. Returns {{EDGE STATE} {EDGE REPRESENTATIVE}} for every state
+# of the search.
+proc char::classes {results share} {
+    variable corner_points
+    set figures [search_figures $results]
+    set classes {}
+    dict for {pair points} $figures {
+        foreach point $corner_points {
+            if {![dict exists $points $point]} {
+                error "side state [lindex $pair 1] of [lindex $pair 0] has no search run at point $point"
+            }
+        }
+        set placed 0
+        for {set index 0} {$index < [llength $classes]} {incr index} {
+            set members [lindex $classes $index]
+            if {[lindex $members 0 0] ne [lindex $pair 0]} { continue }
+            set all 1
+            foreach member $members {
+                if {![agree [dict get $figures $member] $points $share]} { set all 0; break }
+            }
+            if {$all} {
+                lset classes $index [linsert $members end $pair]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend classes [list $pair] }
+    }
+    set result [dict create]
+    foreach members $classes {
+        set best ""
+        foreach member $members {
+            set total 0.0
+            dict for {point outputs} [dict get $figures $member] {
+                dict for {output values} $outputs {
+                    set total [expr {$total + [dict get $values delay]}]
+                }
+            }
+            if {$best eq "" || $total > $best_total} {
+                set best $member
+                set best_total $total
+            }
+        }
+        foreach member $members {
+            dict set result $member $best
+        }
+    }
+    return $result
+}
+
+# the runs that sweep runs through their classes: each run of a member
+# becomes a run of its class's representative at the same point, made once.
+# Returns {RUNS COPIES}, where each copy {RUN REPRESENTATIVE} names a member's
+# run and the pair whose run at its point stands for it.
+proc char::through_classes {runs classes} {
+    set id 0
+    foreach run $runs { set id [expr {max($id, [dict get $run id])}] }
+    set made [dict create]
+    foreach run $runs {
+        set pair [list [dict get $run edge] [dict get $run state]]
+        if {![dict exists $classes $pair]} {
+            error "side state [dict get $run state] of [dict get $run pin] [dict get $run edge] has no search runs"
+        }
+        if {[dict get $classes $pair] eq $pair} {
+            dict set made [list {*}$pair [dict get $run slew] [dict get $run load]] $run
+        }
+    }
+    set fresh {}
+    set copies {}
+    foreach run $runs {
+        set pair [list [dict get $run edge] [dict get $run state]]
+        set representative [dict get $classes $pair]
+        if {$representative eq $pair} {
+            lappend fresh $run
+            continue
+        }
+        set key [list {*}$representative [dict get $run slew] [dict get $run load]]
+        if {![dict exists $made $key]} {
+            set stand [make_run [incr id] [dict get $run pin] [lindex $representative 0] [lindex $representative 1] \
+                [dict get $run slew] [dict get $run load]]
+            dict set made $key $stand
+            lappend fresh $stand
+        }
+        lappend copies [list $run $representative]
+    }
+    return [list $fresh $copies]
+}
+
+# the measured results of copies, each the result of its representative at
+# its point under the member's own id, file and state
+proc char::copy_results {results copies} {
+    set found [dict create]
+    foreach result $results {
+        dict set found [list [dict get $result edge] [dict get $result state] [dict get $result slew] [dict get $result load]] $result
+    }
+    set copied {}
+    foreach copy $copies {
+        lassign $copy run representative
+        set key [list {*}$representative [dict get $run slew] [dict get $run load]]
+        if {![dict exists $found $key]} {
+            error "no run of [join $representative] at point [lrange $key 2 3] to stand for [dict get $run state]"
+        }
+        lappend copied [dict merge [dict get $found $key] [dict create id [dict get $run id] file [dict get $run file] \
+            state [dict get $run state] through [lindex $representative 1]]]
+    }
+    return $copied
+}
+
 # --- leakage ---------------------------------------------------------------------
 
 proc char::leakage_folder {description netlist corner folder} {
@@ -625,10 +783,12 @@ proc char::main {arguments} {
         if {$runs eq ""} { error "$pin switches no output of [dict get $description cell]" }
         run_folder $description $netlist $corner $search $runs
     } else {
+        variable class_share
         set measured [read_results $search]
         set chosen [slowest $description $pin $measured]
         lassign [reuse [sweep_runs $description $pin $chosen] $measured] runs reused
-        run_folder $description $netlist $corner [file join $root $pin.sweep] $runs library $reused
+        lassign [through_classes $runs [classes $measured $class_share]] runs copies
+        run_folder $description $netlist $corner [file join $root $pin.sweep] $runs library $reused $copies
     }
 }
 
