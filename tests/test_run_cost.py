@@ -304,3 +304,55 @@ def test_sweep_of_a_state_without_search_runs_fails():
     search = class_search({MEMBER: BASE})
     fails(class_sweep([LEADER]) + f"char::through_classes $runs [char::classes [{search}] {SHARE}]",
           "through_classes", f"side state {LEADER} of X1 rise has no search runs")
+
+
+# counts under the largest-figure rule
+
+COUNT = Probe(f"source {{{ROOT / 'characterise' / 'count.tcl'}}}\n")
+
+LOW = "X2 0 X3 0 X4 0 CIN 0"
+HIGH = "X2 1 X3 1 X4 1 CIN 0"
+NEVER = "X2 0 X3 1 X4 1 CIN 0"
+
+
+def swept(figures):
+    return COUNT.value(f"join [count::swept [{class_search(figures)}]] \\n").splitlines()
+
+
+@pytest.mark.parametrize("order", ["binary", "reversed"])
+def test_states_largest_at_some_point_are_swept(order):
+    # HIGH has the larger delay at the last point only; NEVER is below both
+    figures = {LOW: [(100.0, 30.0, 2.0), (400.0, 900.0, 3.0), (150.0, 40.0, 2.5), (500.0, 950.0, 3.5)],
+               HIGH: [(90.0, 30.0, 2.0), (390.0, 900.0, 3.0), (140.0, 40.0, 2.5), (501.0, 950.0, 3.5)],
+               NEVER: [(80.0, 20.0, 1.0), (300.0, 800.0, 2.0), (130.0, 30.0, 2.0), (400.0, 900.0, 3.0)]}
+    if order == "reversed":
+        figures = dict(reversed(figures.items()))
+    assert sorted(swept(figures)) == sorted([f"rise {{{LOW}}}", f"rise {{{HIGH}}}"])
+
+
+@pytest.mark.parametrize("figure", [1, 2], ids=["transition", "energy"])
+def test_state_largest_in_one_figure_at_one_point_is_swept(figure):
+    low = BASE
+    high = [tuple(value - 1 for value in values) for values in BASE]
+    high[2] = tuple(value + 1 if index == figure else value - 1 for index, value in enumerate(BASE[2]))
+    assert sorted(swept({LOW: low, HIGH: high})) == sorted([f"rise {{{LOW}}}", f"rise {{{HIGH}}}"])
+
+
+def test_equal_states_sweep_the_first():
+    assert swept({LOW: BASE, HIGH: BASE}) == [f"rise {{{LOW}}}"]
+
+
+def test_pin_count_through_classes():
+    # LOW and HIGH agree within 0.1% and are one class, LOW largest in energy
+    # at the first point and HIGH elsewhere; NEVER is largest in transition at
+    # the first point and is a class of its own
+    figures = {LOW: scaled(1.0008, 2, 0), HIGH: scaled(1.0005),
+               NEVER: [(50.0, 31.0, 1.0)] + [(values[0] / 2, values[1], values[2]) for values in BASE[1:]]}
+    line = COUNT.value(f"set c [count::pin [{class_search(figures)}] {SHARE}]\n"
+                       "lmap key {search pairs swept sweep classes classed_sweep} {dict get $c $key}")
+    assert line == "12 3 3 135 2 90"
+
+
+def test_count_of_a_state_short_of_a_corner_point_fails():
+    search = class_search({LOW: BASE, HIGH: BASE}, skip=("rise", HIGH, (0, 6)))
+    COUNT.fails(f"count::swept [{search}]", "swept", f"side state {HIGH} of rise has no search run at point 0 6")
