@@ -34,12 +34,12 @@ module ilde_fa_1 (A, B, CIN, SUM, COUT
 
     // Liberty's delays at 0.0531329 ns and 0.0033953 pF, the slower sense
     specify
-        (A => SUM) = (0.589089, 0.535017);
-        (A => COUT) = (0.213796, 0.399267);
-        (B => SUM) = (0.598377, 0.531648);
-        (B => COUT) = (0.217218, 0.408715);
-        (CIN => SUM) = (0.539061, 0.498795);
-        (CIN => COUT) = (0.205186, 0.35595);
+        (A => SUM) = (0.589249, 0.535045);
+        (A => COUT) = (0.21385, 0.399238);
+        (B => SUM) = (0.598539, 0.531719);
+        (B => COUT) = (0.217326, 0.408675);
+        (CIN => SUM) = (0.539188, 0.498808);
+        (CIN => COUT) = (0.205251, 0.355936);
     endspecify
 endmodule
 `endcelldefine

@@ -33,10 +33,10 @@ module ilde_ha_1 (A, B, SUM, COUT
 
     // Liberty's delays at 0.0531329 ns and 0.0033953 pF, the slower sense
     specify
-        (A => SUM) = (0.206053, 0.191367);
-        (A => COUT) = (0.122902, 0.1186);
-        (B => SUM) = (0.225744, 0.195916);
-        (B => COUT) = (0.127144, 0.129682);
+        (A => SUM) = (0.20607, 0.191374);
+        (A => COUT) = (0.122935, 0.118591);
+        (B => SUM) = (0.225773, 0.195937);
+        (B => COUT) = (0.127185, 0.129665);
     endspecify
 endmodule
 `endcelldefine
