@@ -13,11 +13,35 @@ The static cells are characterised in ngspice on the netlists that `signoff extr
 | delay | 50% of the input to 50% of the output, on the output's last crossing |
 | transition | 20% to 80% of the output, on its last crossings |
 | units and thresholds | as in the kit's sky130_fd_sc_hd Liberty: ns, pF, V, mA, nW, kohm |
-| integration | Gear, reltol 1e-4 |
+| integration | Gear, reltol 1e-4, trtol 1, chgtol 1e-16 C, largest step 100 ps |
+| simulated time | the ramp, then 1.5 ns and 120 ns a pF of load |
 
 The index is that of sky130_fd_sc_hd__fa_1 in the kit's Liberty, so the library's adders and the kit's can be read at the same points. The kit's fa_1 is quoted at index (2, 2), 53 ps and 3.4 fF, and the Verilog models take their specify delays from the same entry.
 
-Trapezoidal integration rings on the current of an ideal source after a fast edge. The charge integrals of the supplies and inputs then came out wrong by up to a third, so the decks integrate with Gear. Against runs at a tenth of the step, delays and transitions agree within 1.5 ps (ilde_ha_1, pin A, the search runs at tt).
+Trapezoidal integration rings on the current of an ideal source after a fast edge. The charge integrals of the supplies and inputs then came out wrong by up to a third, so the decks integrate with Gear.
+
+## Step control
+
+Every run measures energy, so every run keeps the whole settling window. The window ends when the output has settled within 2% of its rail at a slow corner and a slow internal node has stopped drawing current. A run that ended at its delay plus six transitions lost up to 20% of an energy entry.
+
+The cost of a run is therefore set by its time steps. ngspice limits a step by its truncation test, whose charge tolerance is reltol times the larger of a node's charge and chgtol. The default chgtol of 1e-14 C is larger than the few fC on a cell's internal nodes, so the test accepts any step, and only the largest step (TMAX) limits it. The deck of commit e1f5c69 therefore ran every run at its largest step, a twentieth of the output edge (1.2 ps at 0.5 fF, 20 ps at the heaviest loads). A run of ilde_fa_1 at the first grid point took 1,370 time points in 1.63 ns, and at the last 1,158 in 22.8 ns, against 171 and 343 with the settings below. With chgtol at 1e-16 C the test sees the internal nodes' charge, and trtol 1 (default 7) makes it follow each output edge with 20 to 30 points. The largest step is then raised to 100 ps, so that the step grows once the nodes have settled.
+
+The settings are held to a reference of the same runs at a fifth of the step of the deck of e1f5c69, with its default chgtol and trtol and the full window. Every delay and transition entry must agree with the reference within 1% or 1 ps, and every energy entry within 3% or 0.5 fJ, whichever is wider. The pin capacitance is compared where the Liberty reads it, at the first grid point. Each input of both cells was run over the whole table in every side state, with both settings (`tclsh characterise/reference.tcl run` with `library` and `reference`, compared by `tclsh characterise/reference.tcl study`), with the settings of commit 54a5221. No entry was outside its bound. The largest differences, taken over every pin, were these.
+
+| cell | corner | delay | transition | energy | capacitance at (0, 0) |
+|---|---|---|---|---|---|
+| ilde_fa_1 | tt_025C_1v80 | 0.12%, 1.2 ps | 0.61% (0.72% in one state), 2.0 ps | 0.44%, 0.07 fJ (0.14 fJ in one state) | 0.03% (0.05% in one state) |
+| ilde_fa_1 | ss_100C_1v80 | 0.12%, 1.4 ps | 0.58% (0.71% in one state), 2.8 ps | 0.29%, 0.05 fJ (0.13 fJ in one state) | 0.03% (0.04% in one state) |
+| ilde_ha_1 | tt_025C_1v80 | 0.18%, 0.8 ps | 0.59%, 1.7 ps | 0.47%, 0.08 fJ (0.20 fJ in one state) | 0.04% |
+| ilde_ha_1 | ss_100C_1v80 | 0.14%, 0.8 ps | 0.58%, 1.9 ps | 0.32%, 0.05 fJ (0.17 fJ in one state) | 0.03% |
+
+Each figure is the largest over the tables that the Liberty takes (each entry the largest over the side states), with the largest in any one side state in parentheses where it is higher. The new settings come out low on energy by up to 0.2 fJ, because the step grows over the slow tail of the supply current. Away from the first grid point the input charge differs by up to 1.2% (ilde_ha_1 at the fastest input and heaviest load), which no Liberty entry reads.
+
+## Reference
+
+`make reference` runs every edge of pin B of ilde_fa_1 in every side state over the whole table at tt_025C_1v80 with the reference settings, and writes the runs and their tables into tests/cases/reference/ilde_fa_1_B_tt_025C_1v80. Each table entry is the largest over the side states that make its arc, as the Liberty must hold it. The tables file records the command and the sha256 of build/extracted/ilde_fa_1.spice. The 392 runs take about 8 minutes on one core, so the target is not part of `make` or CI.
+
+tests/test_reference.py holds every delay and transition entry of pin B's tables in lib/ilde__tt_025C_1v80.lib within 1% or 1 ps of the reference, and every energy entry within 3% or 0.5 fJ. When the extracted netlist differs from the recorded one, the test fails and asks for `make reference` to be run again, so every change to ilde_fa_1 carries a fresh reference. Run on the Liberty of this commit, the test finds the transition and energy tables of the side state with the larger delay short of the largest over the states (58 transition and 92 energy entries, 22 and 92 of them by more than 5%, the worst SUM falling on B falling at (6, 3), 0.1296 against 0.2034 ns). Its delays are within 0.11%.
 
 ## Cell descriptions
 
@@ -45,6 +69,8 @@ Each cell, corner and input pin has two run folders under build/char/CORNER/CELL
 | PIN.sweep | the chosen side states over all 49 points |
 | leakage | an operating point in every input state |
 
+A sweep takes the search's runs at the four corner points, so each swept side state costs 45 runs. Side states of one input edge whose delays, transitions and energies agree within 0.1% at every corner point of the search form a class, which is swept through its member with the largest delays there. The runs of that member then stand for every member, and results.tcl marks them with the state they were run in (`through`). In cmp42_standin the states of X1 and CIN that give the first stage the same inner sum fall into classes of four, whose members agree within 0.008% on delay and 0.08% on transition. No two states of ilde_fa_1 or ilde_ha_1 agree, so each of their classes has one member. The second line of results.tcl counts only the runs that the folder simulated.
+
 The slowest side state of an arc is the one whose delays at the four corner points add up to the most. Where another state is slower at one of the corner points, it is swept as well, and each grid point of the arc's tables takes the state with the larger delay there. This happens in ilde_fa_1 on B and CIN to SUM, where the state with both other inputs high is faster with slow edges and slower with fast ones. Each arc is written as a timing group for each sense (positive_unate and negative_unate) without a `when`, as the kit writes its adders.
 
 The runs of one folder are measured from ngspice's wrdata output by characterise/measure.tcl. A run fails when an output does not settle within 2% of its rail, when an output that must hold moves, or when a crossing is missing. The simulated time is the ramp, 1.5 ns and 120 ns a pF of load, which covers the slow corner.
@@ -63,22 +89,52 @@ The runs of one folder are measured from ngspice's wrdata output by characterise
 
 `make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. Dynamic cells get no rules, because the static characteriser drives one input edge with the others held and cannot time a clocked cell. They are left out of the Liberty files, and `make liberty` prints a line such as `note: ilde_dfa_1 is dynamic and is left out of characterisation and Liberty` for each. `make verilog` still writes their models, without specify delays. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
 
-Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 978 transients 480 s`, which .ci/run collects into reports/ci-time.txt.
+Every Liberty group names its transient count in a comment, and every cell prints a line such as `time: characterise ilde_fa_1 tt_025C_1v80 906 transients 83 s`, which .ci/run collects into reports/ci-time.txt. The time is the sum of the cell's folder times.
 
-`make standin` characterises cmp42_standin in characterise/standin/, two extracted ilde_fa_1 joined as in ilde_cmp42_1, at both corners. It is the budget's stand-in for the largest planned cell and is not part of `make`.
+`make standin` characterises cmp42_standin in characterise/standin/, two extracted ilde_fa_1 joined as in ilde_cmp42_1, at both corners. It is the budget's stand-in for the largest planned cell and is not part of `make`. It runs every folder again and writes its counts and times to reports/standin.txt.
+
+`make reference` writes the reference of pin B of ilde_fa_1 (see Reference above). It is not part of `make` either.
+
+## Cost
+
+The cost was measured on this machine held to two cores, with `taskset -c 0,1 make -j2 liberty` on a copy of the commit whose build/char and build/lib had been removed, so that only the characterisation ran. Other sessions were running at the same time, at times on cores 0 and 1 as well (load averages of 3 to 11 on 8 cores), so the wall time depends on them and the processor time (user and system, of make and everything it started) is the steadier figure. Each count is a cell's transient runs at one corner, as its `time:` line prints it.
+
+| run | ilde_fa_1 tt | ilde_fa_1 ss | ilde_ha_1 tt | ilde_ha_1 ss | transients | wall | processor | processor a run |
+|---|---|---|---|---|---|---|---|---|
+| before: commit e1f5c69 | 978 | 978 | 424 | 424 | 2,804 | 839 s | 725 s | 0.258 s |
+| after: commit 2823895 | 906 | 906 | 392 | 392 | 2,596 | 131 s | 254 s | 0.098 s |
+| after, largest-figure rule | 1,176 | 1,176 | 392 | 392 | 3,136 | 136 s | 267 s | 0.085 s |
+
+The first two runs use the committed rule, which sweeps the side state with the larger delay and a second state where another is slower at a corner point. For the third, char::slowest of commit 2823895 was changed in a copy, not committed, to sweep every state that gives the largest delay, transition or energy of an arc at a corner point. That is every one of the 24 input edges and side states of ilde_fa_1 and the 8 of ilde_ha_1, at both corners, as `tclsh characterise/count.tcl` finds on the search runs, so the count is that of the largest-figure rule. The first run was slowed most by the other sessions. Its processor time is 2.7 times that of the second and 2.7 times that of the third for fewer runs, and the cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times.
+
+Each ngspice session spends about 5.2 s loading the kit's models (a deck without a transient, timed on one core). The 24 sessions of the two cells at both corners take 125 s of the third run's 267 s, and each transient of ilde_fa_1 or ilde_ha_1 costs about 0.045 s beyond that. A transient of cmp42_standin costs about 0.17 s (a session of 602 runs of X3 at load 3 at tt), because the cell has twice the devices and each run about 250 time points against about 180.
+
+STANDIN_PLACEHOLDER
+
+## Projection of the core library
+
+The table projects the characterisation of every cell of the architecture's list, steps 1 to 5, on two cores. Transient counts are those of the largest-figure rule with the search's corner points reused. For ilde_fa_1, ilde_ha_1 and cmp42_standin they were counted on search runs. For the other static cells every input edge and side state that switches an output is swept, as in ilde_fa_1. Each static cell has two sessions an input and one for leakage at each corner. Processor time is 0.045 s a transient (0.17 s for ilde_cmp42_1, from the stand-in) and 5.2 s a session.
+
+| cell | corners | transients a corner | sessions a corner | processor time |
+|---|---|---|---|---|
+| ilde_fa_1 | 2 | 1,176 | 7 | 179 s |
+| ilde_ha_1 | 2 | 392 | 5 | 87 s |
+| ilde_fa_2 | 2 | 1,176 | 7 | 179 s |
+| ilde_cmp42_1 | 2 | 4,375 at tt, 4,420 at ss | 11 | CMP42_PLACEHOLDER |
+| ilde_and2_1 | 2 | 196 | 5 | 70 s |
+| ilde_inv_2 | 2 | 98 | 3 | 40 s |
+| ilde_buf_8 | 2 | 98 | 3 | 40 s |
+| ilde_cdly4_1 | 2 | 98 | 3 | 40 s |
+| ilde_conb_1 | 2 | none (leakage only) | 1 | 10 s |
+| static cells | | | | STATIC_PLACEHOLDER |
+| ilde_dfa_1 (estimate) | 3 | 3,966 | 20 | 847 s |
+| ilde_dfa_2 (estimate) | 3 | 3,966 | 20 | 847 s |
+| dynamic cells (estimate) | | | | 1,695 s, 14.1 min on two cores, against 18 min |
+| core library | | | | TOTAL_PLACEHOLDER |
+
+The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a static one does, and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. The cap of 3,000 transients a cell and corner is passed by ilde_cmp42_1 and both dynamic cells.
 
 ## Figures
-
-The run of `make -j2 liberty` on commit e603158 gave these counts. Its times are the sum of the run folders' wall times on two cores with two folders at a time, so they add up to about twice the elapsed time.
-
-| cell | corner | transient runs | time |
-|---|---|---|---|
-| ilde_fa_1 | tt_025C_1v80 | 978 | 512 s |
-| ilde_fa_1 | ss_100C_1v80 | 978 | 511 s |
-| ilde_ha_1 | tt_025C_1v80 | 424 | 138 s |
-| ilde_ha_1 | ss_100C_1v80 | 424 | 139 s |
-
-The make run took 696 s in all, extraction included. ilde_fa_1 needs 96 search runs and 882 sweep runs, 18 states of 49 points, because six of its arcs at tt (five at ss) sweep a second state.
 
 reports/kit_fa.md puts ilde_fa_1 beside the kit's sky130_fd_sc_hd__fa_1 on one bench (`tclsh benches/kit_fa.tcl`), at the grid point where the kit quotes its cell. Its worst delay agrees with the Liberty entry within 0.01% at both corners, which is the second simulation of the delay tables.
 

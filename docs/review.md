@@ -45,3 +45,14 @@ A reading of the landed project, with probe layouts built by its own scripts, fo
 | LEF reader | the template check carried its own LEF reader | odb reads the kit's technology LEF, the site and the cell, tests `template.lef_truncated`, `template.lef_edit[garbled_line]`, `template.lef_edit[off_grid_0.9205]`, `template.tech_lef_missing` |
 | CI time | the recorded times came from 8 cores | .ci/run names the core count it saw, reports/ci-time.txt is recorded from a clean clone under `taskset -c 0,1` |
 | test runner | a home-made runner | pytest with tests/conftest.py, where a `miss:test:NAME` row is a strict expected failure and a row naming no test fails the session, tests `runner.listed_pass_fails_the_run`, `runner.full_run_counts_and_stale_rows` |
+
+## Third round: characterisation
+
+The findings below came from a second simulation of the landed Liberty, a reading of the characteriser and a study of its step control. The rows of R20 to R22 come with the repairs of the side-state merge, the held-output checks and the readers of the LEF.
+
+| id | finding | covered by |
+|---|---|---|
+| R24 | The run counts assumed for the budget do not hold under the largest-figure rule | characterise/count.tcl replays the rule on search runs (tests `run_cost.states_largest_at_some_point_are_swept[binary]`, `[reversed]`, `run_cost.state_largest_in_one_figure_at_one_point_is_swept[transition]`, `[energy]` and `run_cost.pin_count_through_classes`). On the search runs of the cost measurement it sweeps all 24 input edges and side states of ilde_fa_1 and all 8 of ilde_ha_1 at both corners (1,176 and 392 runs a corner), and 22 to 27 of 32 for each input of cmp42_standin (5,860 runs at tt and 5,770 at ss, 4,375 and 4,420 through classes). A state that is swept is swept over the whole table, never near one corner only. |
+| R25 | The settling window cannot be saved | Every run keeps the ramp, 1.5 ns and 120 ns a pF (test `run_cost.library_runs_keep_the_window_with_a_100_ps_step`), and the saving comes from chgtol, trtol and the largest step. The study of the characterisation page, on every input of ilde_fa_1 and ilde_ha_1 at both corners, finds every energy entry within 0.47% and 0.08 fJ of the reference (0.20 fJ in one side state). |
+| R26 | The budget rows could not hold | The cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times, within the accuracy bar, and ilde_fa_1 with ilde_ha_1 at both corners take 136 s on two cores under the largest-figure rule. The projection of the core library is kept on the characterisation page. What is still over is in the row miss:budget:characterisation of signoff/pending. |
+| R28 | A committed reference would break on the next redraw | `make reference` writes tests/cases/reference/ilde_fa_1_B_tt_025C_1v80 with the sha256 of the extracted netlist. Test `reference.liberty_holds_the_reference` holds the Liberty to it and asks for `make reference` when the netlist differs (`reference.netlist_other_than_the_reference_s_asks_for_a_new_one`); the bounds, garbled references and Liberty files have cases of their own in tests/test_reference.py. |
