@@ -48,7 +48,7 @@ proc reference::digest {path} {
     return $digest
 }
 
-# --- tables -------------------------------------------------------------------------
+# tables
 
 # tables of pin as the Liberty must hold them: each figure at each grid point
 # is the largest over every side state that makes the arc. Timing is kept by
@@ -181,7 +181,7 @@ proc reference::read_reference {path} {
     return $fields
 }
 
-# --- Liberty -----------------------------------------------------------------------
+# Liberty
 
 # the tokens of a Liberty text: {KIND TEXT} with KIND word, string, mark or
 # comment; anything else between them fails
@@ -348,7 +348,7 @@ proc reference::liberty_tables {path cell pin} {
     return $result
 }
 
-# --- check -------------------------------------------------------------------------
+# check
 
 # whether value lies within share or floor of reference, whichever is wider
 proc reference::within {value reference share floor} {
@@ -444,7 +444,7 @@ proc reference::report {worst {unit %}} {
     return $lines
 }
 
-# --- command line -------------------------------------------------------------------
+# command line
 
 proc reference::main {arguments} {
     set usage "usage: reference.tcl run DESCRIPTION NETLIST CORNER PIN FOLDER \[SETTINGS\]\n       reference.tcl tables DESCRIPTION NETLIST CORNER PIN FOLDER COMMAND OUTPUT\n       reference.tcl check REFERENCE LIBERTY NETLIST\n       reference.tcl study CORNER EXPECTED_FOLDER FOUND_FOLDER"

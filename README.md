@@ -35,7 +35,7 @@ Each cell with logic gets a Verilog model, written from cells/CELL/CELL.tcl by c
 
 A dynamic cell's model holds state as the cell does. Each output rail is set while the precharge clock is high and its pull-down tree conducts, and is cleared only while the clock is low, so a rail that is set stays high when the inputs change or fall. Dynamic cells are left out of the static characterisation and the Liberty files, and `make liberty` prints a note for each one. Their models therefore carry no specify delays.
 
-The characteriser in characterise/ runs ngspice on the extracted netlists at tt_025C_1v80 and ss_100C_1v80 and writes the Liberty files. [docs/characterisation.md](docs/characterisation.md) describes its runs and figures. `make liberty` runs only this part.
+The characteriser in characterise/ runs ngspice on the extracted netlists at tt_025C_1v80 and ss_100C_1v80 and writes the Liberty files. [docs/characterisation.md](docs/characterisation.md) describes its runs and figures. `make liberty` runs only this part. `make reference` makes the reference that tests/test_reference.py holds the Liberty of ilde_fa_1 to, and must be run again whenever the extracted ilde_fa_1 changes. `make standin` measures the characteriser's cost on the stand-in of the largest planned cell. Neither is part of `make`.
 
 After a layout, description or circuit change, `make update-views` copies the rebuilt LEF into lef/, the Liberty files into lib/ and the models into verilog/, where they are committed.
 

@@ -24,7 +24,12 @@ Trapezoidal integration rings on the current of an ideal source after a fast edg
 
 Every run measures energy, so every run keeps the whole settling window. The window ends when the output has settled within 2% of its rail at a slow corner and a slow internal node has stopped drawing current. A run that ended at its delay plus six transitions lost up to 20% of an energy entry.
 
-The cost of a run is therefore set by its time steps. ngspice limits a step by its truncation test, whose charge tolerance is reltol times the larger of a node's charge and chgtol. The default chgtol of 1e-14 C is larger than the few fC on a cell's internal nodes, so the test accepts any step, and only the largest step (TMAX) limits it. The deck of commit e1f5c69 therefore ran every run at its largest step, a twentieth of the output edge (1.2 ps at 0.5 fF, 20 ps at the heaviest loads). A run of ilde_fa_1 at the first grid point took 1,370 time points in 1.63 ns, and at the last 1,158 in 22.8 ns, against 171 and 343 with the settings below. With chgtol at 1e-16 C the test sees the internal nodes' charge, and trtol 1 (default 7) makes it follow each output edge with 20 to 30 points. The largest step is then raised to 100 ps, so that the step grows once the nodes have settled.
+The cost of a run is therefore set by its time steps. ngspice limits a step by its truncation test, whose charge tolerance is reltol times the larger of a node's charge and chgtol. The default chgtol of 1e-14 C is larger than the few fC on a cell's internal nodes, so the test accepts any step, and only the largest step (TMAX) limits it. The deck of commit e1f5c69 therefore ran every run at its largest step, a twentieth of the output edge (1.2 ps at 0.5 fF, 20 ps at the heaviest loads). With chgtol at 1e-16 C the test sees the internal nodes' charge, and trtol 1 (default 7) tightens it, so the step follows each edge by itself. The largest step is then raised to 100 ps, so that the step grows once the nodes have settled. One run of ilde_fa_1 (B rising with A and CIN low) shows the difference.
+
+| grid point | deck of e1f5c69 | these settings |
+|---|---|---|
+| (0, 0), 1.63 ns simulated | 1,370 time points, 32 within SUM's 20% to 80% | 171, 13 within SUM's edge |
+| (6, 6), 22.8 ns simulated | 1,158 time points, 177 within SUM's edge | 343, 38 within SUM's edge |
 
 The settings are held to a reference of the same runs at a fifth of the step of the deck of e1f5c69, with its default chgtol and trtol and the full window. Every delay and transition entry must agree with the reference within 1% or 1 ps, and every energy entry within 3% or 0.5 fJ, whichever is wider. The pin capacitance is compared where the Liberty reads it, at the first grid point. Each input of both cells was run over the whole table in every side state, with both settings (`tclsh characterise/reference.tcl run` with `library` and `reference`, compared by `tclsh characterise/reference.tcl study`), with the settings of commit 54a5221. No entry was outside its bound. The largest differences, taken over every pin, were these.
 
@@ -35,7 +40,7 @@ The settings are held to a reference of the same runs at a fifth of the step of 
 | ilde_ha_1 | tt_025C_1v80 | 0.18%, 0.8 ps | 0.59%, 1.7 ps | 0.47%, 0.08 fJ (0.20 fJ in one state) | 0.04% |
 | ilde_ha_1 | ss_100C_1v80 | 0.14%, 0.8 ps | 0.58%, 1.9 ps | 0.32%, 0.05 fJ (0.17 fJ in one state) | 0.03% |
 
-Each figure is the largest over the tables that the Liberty takes (each entry the largest over the side states), with the largest in any one side state in parentheses where it is higher. The new settings come out low on energy by up to 0.2 fJ, because the step grows over the slow tail of the supply current. Away from the first grid point the input charge differs by up to 1.2% (ilde_ha_1 at the fastest input and heaviest load), which no Liberty entry reads.
+Each figure is the largest over the tables that the Liberty takes (each entry the largest over the side states), with the largest in any one side state in parentheses where it is higher. The new settings come out low on energy, by up to 0.2 fJ in one side state. Away from the first grid point the input charge differs by up to 1.2% (ilde_ha_1 at the fastest input and heaviest load), which no Liberty entry reads.
 
 ## Reference
 
@@ -105,34 +110,34 @@ The cost was measured on this machine held to two cores, with `taskset -c 0,1 ma
 | after: commit 2823895 | 906 | 906 | 392 | 392 | 2,596 | 131 s | 254 s | 0.098 s |
 | after, largest-figure rule | 1,176 | 1,176 | 392 | 392 | 3,136 | 136 s | 267 s | 0.085 s |
 
-The first two runs use the committed rule, which sweeps the side state with the larger delay and a second state where another is slower at a corner point. For the third, char::slowest of commit 2823895 was changed in a copy, not committed, to sweep every state that gives the largest delay, transition or energy of an arc at a corner point. That is every one of the 24 input edges and side states of ilde_fa_1 and the 8 of ilde_ha_1, at both corners, as `tclsh characterise/count.tcl` finds on the search runs, so the count is that of the largest-figure rule. The first run was slowed most by the other sessions. Its processor time is 2.7 times that of the second and 2.7 times that of the third for fewer runs, and the cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times.
+The first two runs use the committed rule, which sweeps the side state with the larger delay and a second state where another is slower at a corner point. For the third, char::slowest of commit 2823895 was changed in a copy, not committed, to sweep every state that gives the largest delay, transition or energy of an arc at a corner point. That is every one of the 24 input edges and side states of ilde_fa_1 and the 8 of ilde_ha_1, at both corners, as `tclsh characterise/count.tcl` finds on the search runs, so the count is that of the largest-figure rule. The first run was slowed most by the other sessions. Its processor time is 2.9 times that of the second and 2.7 times that of the third, which has 332 more runs, and the cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times.
 
 Each ngspice session spends about 5.2 s loading the kit's models (a deck without a transient, timed on one core). The 24 sessions of the two cells at both corners take 125 s of the third run's 267 s, and each transient of ilde_fa_1 or ilde_ha_1 costs about 0.045 s beyond that. A transient of cmp42_standin costs about 0.17 s (a session of 602 runs of X3 at load 3 at tt), because the cell has twice the devices and each run about 250 time points against about 180.
 
-STANDIN_PLACEHOLDER
+The stand-in was run in the same copy with `taskset -c 0,1 make -j2 standin`. Under the largest-figure rule it took 4,375 transients at tt and 4,420 at ss, in 886 s on two cores (1,652 s of processor time, 0.19 s a transient). Without the classes of side states it would take 5,860 and 5,770 (`tclsh characterise/count.tcl` on its search runs). Of each input's 32 input edges and side states, 21 to 27 give the largest figure somewhere, and the classes bring X1 and CIN down to 8 each. X2, X3 and X4 reach both stages, and no two of their states agree within 3.9%. STANDIN_COMMITTED
 
 ## Projection of the core library
 
-The table projects the characterisation of every cell of the architecture's list, steps 1 to 5, on two cores. Transient counts are those of the largest-figure rule with the search's corner points reused. For ilde_fa_1, ilde_ha_1 and cmp42_standin they were counted on search runs. For the other static cells every input edge and side state that switches an output is swept, as in ilde_fa_1. Each static cell has two sessions an input and one for leakage at each corner. Processor time is 0.045 s a transient (0.17 s for ilde_cmp42_1, from the stand-in) and 5.2 s a session.
+The table projects the characterisation of every cell of the architecture's list, steps 1 to 5, on two cores. Transient counts are those of the largest-figure rule with the search's corner points reused. For ilde_fa_1, ilde_ha_1 and cmp42_standin they were counted on search runs. For the other static cells every input edge and side state that switches an output is swept, as in ilde_fa_1. Each static cell has two sessions an input and one for leakage at each corner. Processor time is 0.045 s a transient and 5.2 s a session, and that of ilde_cmp42_1 is the stand-in's.
 
 | cell | corners | transients a corner | sessions a corner | processor time |
 |---|---|---|---|---|
 | ilde_fa_1 | 2 | 1,176 | 7 | 179 s |
 | ilde_ha_1 | 2 | 392 | 5 | 87 s |
 | ilde_fa_2 | 2 | 1,176 | 7 | 179 s |
-| ilde_cmp42_1 | 2 | 4,375 at tt, 4,420 at ss | 11 | CMP42_PLACEHOLDER |
+| ilde_cmp42_1 | 2 | 4,375 at tt, 4,420 at ss | 11 | 1,652 s, measured on the stand-in |
 | ilde_and2_1 | 2 | 196 | 5 | 70 s |
 | ilde_inv_2 | 2 | 98 | 3 | 40 s |
 | ilde_buf_8 | 2 | 98 | 3 | 40 s |
 | ilde_cdly4_1 | 2 | 98 | 3 | 40 s |
 | ilde_conb_1 | 2 | none (leakage only) | 1 | 10 s |
-| static cells | | | | STATIC_PLACEHOLDER |
+| static cells | | | | 2,297 s, 19.1 min on two cores, against 18 min |
 | ilde_dfa_1 (estimate) | 3 | 3,966 | 20 | 847 s |
 | ilde_dfa_2 (estimate) | 3 | 3,966 | 20 | 847 s |
 | dynamic cells (estimate) | | | | 1,695 s, 14.1 min on two cores, against 18 min |
-| core library | | | | TOTAL_PLACEHOLDER |
+| core library | | | | 3,992 s, 33.3 min on two cores, against 36 min for both rows |
 
-The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a static one does, and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. The cap of 3,000 transients a cell and corner is passed by ilde_cmp42_1 and both dynamic cells.
+The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. The cap of 3,000 transients a cell and corner is passed by ilde_cmp42_1 and both dynamic cells.
 
 ## Figures
 
