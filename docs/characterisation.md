@@ -114,7 +114,9 @@ The first two runs use the committed rule, which sweeps the side state with the 
 
 Each ngspice session spends about 5.2 s loading the kit's models (a deck without a transient, timed on one core). The 24 sessions of the two cells at both corners take 125 s of the third run's 267 s, and each transient of ilde_fa_1 or ilde_ha_1 costs about 0.045 s beyond that. A transient of cmp42_standin costs about 0.17 s (a session of 602 runs of X3 at load 3 at tt), because the cell has twice the devices and each run about 250 time points against about 180.
 
-The stand-in was run in the same copy with `taskset -c 0,1 make -j2 standin`. Under the largest-figure rule it took 4,375 transients at tt and 4,420 at ss, in 886 s on two cores (1,652 s of processor time, 0.19 s a transient). Without the classes of side states it would take 5,860 and 5,770 (`tclsh characterise/count.tcl` on its search runs). Of each input's 32 input edges and side states, 21 to 27 give the largest figure somewhere, and the classes bring X1 and CIN down to 8 each. X2, X3 and X4 reach both stages, and no two of their states agree within 3.9%. STANDIN_COMMITTED
+The stand-in was run in the same copy with `taskset -c 0,1 make -j2 standin`. Under the largest-figure rule it took 4,375 transients at tt and 4,420 at ss, in 886 s on two cores (1,652 s of processor time, 0.19 s a transient). Without the classes of side states it would take 5,860 and 5,770 (`tclsh characterise/count.tcl` on its search runs). Of each input's 32 input edges and side states, 21 to 27 give the largest figure somewhere, and the classes bring X1 and CIN down to 8 each. X2, X3 and X4 reach both stages, and no two of their states agree within 3.9%.
+
+With the committed rule, `taskset -c 0,1 make -j2 standin` on commit 777532b took 2,665 transients at tt and 2,530 at ss in 495 s on two cores (reports/standin.txt), against 3,433 and 3,139 in 54 minutes with the deck of commit e603158.
 
 ## Projection of the core library
 
