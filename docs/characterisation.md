@@ -112,7 +112,7 @@ The cost was measured on this machine held to two cores, with `taskset -c 0,1 ma
 
 The first two runs use the committed rule, which sweeps the side state with the larger delay and a second state where another is slower at a corner point. For the third, char::slowest of commit 2823895 was changed in a copy, not committed, to sweep every state that gives the largest delay, transition or energy of an arc at a corner point. That is every one of the 24 input edges and side states of ilde_fa_1 and the 8 of ilde_ha_1, at both corners, as `tclsh characterise/count.tcl` finds on the search runs, so the count is that of the largest-figure rule. The first run was slowed most by the other sessions. Its processor time is 2.9 times that of the second and 2.7 times that of the third, which has 332 more runs, and the cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times.
 
-Each ngspice session spends about 5.2 s loading the kit's models (a deck without a transient, timed on one core). The 24 sessions of the two cells at both corners take 125 s of the third run's 267 s, and each transient of ilde_fa_1 or ilde_ha_1 costs about 0.045 s beyond that. A transient of cmp42_standin costs about 0.17 s (a session of 602 runs of X3 at load 3 at tt), because the cell has twice the devices and each run about 250 time points against about 180.
+Each ngspice session spends about 5.2 s loading the kit's models (a deck without a transient, timed on one core). The 24 sessions of the two cells at both corners take 125 s of the third run's 267 s, and each transient of ilde_fa_1 or ilde_ha_1 costs about 0.045 s beyond that. A transient of cmp42_standin costs about 0.17 s (a session of 602 runs of X3 at load 3 at tt). The cell has twice the devices, and a run takes about 250 time points against about 180.
 
 The stand-in was run in the same copy with `taskset -c 0,1 make -j2 standin`. Under the largest-figure rule it took 4,375 transients at tt and 4,420 at ss, in 886 s on two cores (1,652 s of processor time, 0.19 s a transient). Without the classes of side states it would take 5,860 and 5,770 (`tclsh characterise/count.tcl` on its search runs). Of each input's 32 input edges and side states, 21 to 27 give the largest figure somewhere, and the classes bring X1 and CIN down to 8 each. X2, X3 and X4 reach both stages, and no two of their states agree within 3.9%.
 
@@ -120,7 +120,7 @@ With the committed rule, `taskset -c 0,1 make -j2 standin` on commit 777532b too
 
 ## Projection of the core library
 
-The table projects the characterisation of every cell of the architecture's list, steps 1 to 5, on two cores. Transient counts are those of the largest-figure rule with the search's corner points reused. For ilde_fa_1, ilde_ha_1 and cmp42_standin they were counted on search runs. For the other static cells every input edge and side state that switches an output is swept, as in ilde_fa_1. Each static cell has two sessions an input and one for leakage at each corner. Processor time is 0.045 s a transient and 5.2 s a session, and that of ilde_cmp42_1 is the stand-in's.
+The table projects the characterisation of every cell of the architecture's list, steps 1 to 5, on two cores. The Booth cells of step 6 are later work and are left out. Transient counts are those of the largest-figure rule with the search's corner points reused. For ilde_fa_1, ilde_ha_1 and cmp42_standin they were counted on search runs. For the other static cells every input edge and side state that switches an output is swept, as in ilde_fa_1. Each static cell has two sessions an input and one for leakage at each corner. Processor time is 0.045 s a transient and 5.2 s a session, and that of ilde_cmp42_1 is the stand-in's.
 
 | cell | corners | transients a corner | sessions a corner | processor time |
 |---|---|---|---|---|
@@ -133,13 +133,14 @@ The table projects the characterisation of every cell of the architecture's list
 | ilde_buf_8 | 2 | 98 | 3 | 40 s |
 | ilde_cdly4_1 | 2 | 98 | 3 | 40 s |
 | ilde_conb_1 | 2 | none (leakage only) | 1 | 10 s |
+| ilde_tap_1, ilde_fill_1, ilde_fill_4 | none | none | none | none, no Liberty |
 | static cells | | | | 2,297 s, 19.1 min on two cores, against 18 min |
 | ilde_dfa_1 (estimate) | 3 | 3,966 | 20 | 847 s |
 | ilde_dfa_2 (estimate) | 3 | 3,966 | 20 | 847 s |
 | dynamic cells (estimate) | | | | 1,695 s, 14.1 min on two cores, against 18 min |
 | core library | | | | 3,992 s, 33.3 min on two cores, against 36 min for both rows |
 
-The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. The cap of 3,000 transients a cell and corner is passed by ilde_cmp42_1 and both dynamic cells.
+The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. ilde_cmp42_1 and both dynamic cells exceed the cap of 3,000 transients a cell and corner.
 
 ## Figures
 
