@@ -383,3 +383,10 @@ def test_missing_reference_fails(tmp_path):
     (tmp_path / "case.lib").write_text(liberty_text(base_tables()))
     fails(f"reference::check {{{tmp_path / 'none.tcl'}}} {{{tmp_path / 'case.lib'}}} {{{path}}}",
           "read_reference", "none.tcl: no such file")
+
+
+def test_reference_of_fewer_runs_than_the_pin_has_fails(tmp_path):
+    folder = write_runs(tmp_path / "runs", list(STATES))
+    path, _ = netlist(tmp_path)
+    fails(f"reference::main [list tables {FULL_ADDER} {{{path}}} tt_025C_1v80 B {{{folder}}} {{make reference}}"
+          f" {{{tmp_path / 'tables.tcl'}}}]", "main", "holds 98 runs, not the 392 of every edge and side state of B")
