@@ -23,6 +23,22 @@ namespace eval char {
     variable corner_points {{0 0} {0 6} {6 0} {6 6}}
     # input edges start here, after the operating point
     variable start 50e-12
+
+    # step control of the library's runs. ngspice takes the charge tolerance
+    # of its truncation test as reltol times the larger of a node's charge and
+    # chgtol, so chgtol must lie below the few fC on a cell's internal nodes,
+    # or the test passes any step and only the largest step limits it.
+    variable options {reltol=1e-4 method=gear trtol=1 chgtol=1e-16}
+    variable largest_step 100e-12
+
+    # the reference runs keep the deck of commit e1f5c69, whose largest step
+    # was set from the load alone, at a fifth of its step
+    variable reference_options {reltol=1e-4 method=gear}
+    variable reference_share 0.2
+
+    # side states that agree within this share at every search point are
+    # swept as one class
+    variable class_share 0.001
 }
 
 # --- logic -----------------------------------------------------------------
@@ -114,7 +130,7 @@ proc char::node {port} {
 
 # the deck's fixed part: models, netlist, supplies, one source on each input,
 # a load on each output and the cell
-proc char::header {description netlist corner} {
+proc char::header {description netlist corner {settings library}} {
     set cell [dict get $description cell]
     set ports [ports $netlist $cell]
     set pins [dict get $description pins]
@@ -134,7 +150,7 @@ proc char::header {description netlist corner} {
     lappend lines ".lib [library::models] [dict get $corner process]"
     lappend lines ".include [file normalize $netlist]"
     lappend lines ".temp [dict get $corner temp]"
-    lappend lines ".option reltol=1e-4 method=gear"
+    lappend lines ".option [options $settings]"
     lappend lines "v_vdd vdd 0 $vdd"
     set nodes {}
     foreach port $ports {
@@ -168,32 +184,51 @@ proc char::ramp {transition} {
     return [expr {$transition / ($library::slew_high - $library::slew_low)}]
 }
 
-# simulated time, printing step and largest internal step of a run: the
-# ramp, then time for the output to settle within 2% of its rail under the
-# load at a slow corner (1.5 ns and 120 ns a pF). The step is small enough
-# that delays and transitions agree within 1.5 ps with runs at a tenth of it
-# (ilde_ha_1, pin A, search runs at tt_025C_1v80).
-proc char::timing {transition load} {
+proc char::options {settings} {
+    variable options
+    variable reference_options
+    switch -- $settings {
+        library { return $options }
+        reference { return $reference_options }
+    }
+    error "no step settings named $settings"
+}
+
+# simulated time, printing step and largest internal step of a run. The run
+# lasts the ramp, then 1.5 ns and 120 ns a pF of load, in which the output
+# settles within 2% of its rail at a slow corner and a slow internal node
+# stops drawing current; every run measures energy, so the window is kept.
+proc char::timing {transition load {settings library}} {
     variable start
+    variable largest_step
+    variable reference_share
     set ramp [ramp $transition]
     set stop [expr {$start + $ramp + 1.5e-9 + $load * 1.2e5}]
     set step [expr {max(0.5e-12, min(5e-12, $ramp / 20.0))}]
-    # a twentieth of the output's edge, which is about 20 ps and 8 ps a fF
-    # at the typical corner
-    set largest [expr {max(0.5e-12, min(20e-12, (20e-12 + $load * 8e3) / 20.0))}]
-    set step [expr {min($step, $largest)}]
-    return [list $stop $step $largest]
+    switch -- $settings {
+        library {
+            return [list $stop $step $largest_step]
+        }
+        reference {
+            # a twentieth of the output's edge at the typical corner (about
+            # 20 ps and 8 ps a fF), as the deck of commit e1f5c69 had it
+            set largest [expr {max(0.5e-12, min(20e-12, (20e-12 + $load * 8e3) / 20.0))}]
+            set step [expr {min($step, $largest)}]
+            return [list $stop [expr {$step * $reference_share}] [expr {$largest * $reference_share}]]
+        }
+    }
+    error "no step settings named $settings"
 }
 
 # the control lines of one transient run
-proc char::run_lines {description run vdd} {
+proc char::run_lines {description run vdd {settings library}} {
     variable start
     set pin [dict get $run pin]
     set edge [dict get $run edge]
     set transition [expr {[lindex $library::transitions [dict get $run slew]] * 1e-9}]
     set load [expr {[lindex $library::loads [dict get $run load]] * 1e-12}]
     set ramp [ramp $transition]
-    lassign [timing $transition $load] stop step largest
+    lassign [timing $transition $load $settings] stop step largest
     set from [expr {$edge eq "rise" ? 0 : $vdd}]
     set to [expr {$edge eq "rise" ? $vdd : 0}]
     set lines {}
@@ -318,17 +353,18 @@ proc char::measure_run {description folder run vdd} {
     return [dict merge $run [dict create outputs $outputs held $held energy $energy charge $charge]]
 }
 
-proc char::run_folder {description netlist corner folder runs} {
+# copies of a class's representative join the results but not the count
+proc char::run_folder {description netlist corner folder runs {settings library} {copies {}}} {
     set begun [clock milliseconds]
     file mkdir $folder
     spiceinit $folder
     set vdd [dict get $corner vdd]
-    set lines [header $description $netlist $corner]
+    set lines [header $description $netlist $corner $settings]
     lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     set files {}
     foreach run $runs {
         lappend lines "* run [dict get $run id]: [dict get $run pin] [dict get $run edge] [dict get $run state] slew [dict get $run slew] load [dict get $run load]"
-        lappend lines {*}[run_lines $description $run $vdd]
+        lappend lines {*}[run_lines $description $run $vdd $settings]
         lappend files [dict get $run file]
     }
     lappend lines ".endc" ".end"
@@ -338,7 +374,11 @@ proc char::run_folder {description netlist corner folder runs} {
     foreach run $runs {
         lappend results [measure_run $description $folder $run $vdd]
     }
-    write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}]
+    lappend results {*}[copy_results $results $copies]
+    set results [lsort -command {apply {{a b} {
+        expr {[dict get $a id] - [dict get $b id]}
+    }}} $results]
+    write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}] [llength $runs]
     # the waveforms are large and measured; only the figures stay, unless
     # CHAR_KEEP_WAVES is set to 1 for a look at them
     if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {
@@ -349,9 +389,12 @@ proc char::run_folder {description netlist corner folder runs} {
     return $results
 }
 
-proc char::write_results {folder results seconds} {
+# the second line counts the runs simulated in the folder, which leaves out
+# the copies of a class's representative
+proc char::write_results {folder results seconds {count ""}} {
+    if {$count eq ""} { set count [llength $results] }
     set lines [list "# written by characterise/char.tcl: one measured run a line" \
-        "# [llength $results] transient runs in $seconds s"]
+        "# $count transient runs in $seconds s"]
     foreach result $results {
         lappend lines [list run $result]
     }
@@ -501,7 +544,159 @@ proc char::sweep_runs {description pin chosen} {
     return $runs
 }
 
-# --- leakage ---------------------------------------------------------------------
+# classes of side states
+
+# the figures of each input edge and side state at the search's points:
+# {{EDGE STATE} {{SLEW LOAD} OUTPUTS}}
+proc char::search_figures {results} {
+    set figures [dict create]
+    foreach result $results {
+        set pair [list [dict get $result edge] [dict get $result state]]
+        set point [list [dict get $result slew] [dict get $result load]]
+        if {[dict exists $figures $pair $point]} {
+            error "two search runs of [dict get $result pin] [join $pair] at point $point"
+        }
+        dict set figures $pair $point [dict get $result outputs]
+    }
+    return $figures
+}
+
+# whether two states agree within share at every point: the same outputs
+# switch in the same senses, and each delay, transition and energy lies
+# within share of the larger of the two
+proc char::agree {a b share} {
+    if {[lsort [dict keys $a]] ne [lsort [dict keys $b]]} { return 0 }
+    dict for {point outputs} $a {
+        set others [dict get $b $point]
+        if {[lsort [dict keys $outputs]] ne [lsort [dict keys $others]]} { return 0 }
+        dict for {output figures} $outputs {
+            set other [dict get $others $output]
+            foreach key {sense edge} {
+                if {[dict get $figures $key] ne [dict get $other $key]} { return 0 }
+            }
+            foreach key {delay transition energy} {
+                set x [dict get $figures $key]
+                set y [dict get $other $key]
+                if {abs($x - $y) > $share * max(abs($x), abs($y))} { return 0 }
+            }
+        }
+    }
+    return 1
+}
+
+# Side states of one input edge whose figures agree within share at every
+# point of the search form a class, which is swept through its member with
+# the largest delays there (summed over outputs and points; ties go to the
+# state met first). A state joins the first class all of whose members it
+# agrees with. Returns {{EDGE STATE} {EDGE REPRESENTATIVE}} for every state
+# of the search.
+proc char::classes {results share} {
+    variable corner_points
+    set figures [search_figures $results]
+    set classes {}
+    dict for {pair points} $figures {
+        foreach point $corner_points {
+            if {![dict exists $points $point]} {
+                error "side state [lindex $pair 1] of [lindex $pair 0] has no search run at point $point"
+            }
+        }
+        set placed 0
+        for {set index 0} {$index < [llength $classes]} {incr index} {
+            set members [lindex $classes $index]
+            if {[lindex $members 0 0] ne [lindex $pair 0]} { continue }
+            set all 1
+            foreach member $members {
+                if {![agree [dict get $figures $member] $points $share]} { set all 0; break }
+            }
+            if {$all} {
+                lset classes $index [linsert $members end $pair]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} { lappend classes [list $pair] }
+    }
+    set result [dict create]
+    foreach members $classes {
+        set best ""
+        foreach member $members {
+            set total 0.0
+            dict for {point outputs} [dict get $figures $member] {
+                dict for {output values} $outputs {
+                    set total [expr {$total + [dict get $values delay]}]
+                }
+            }
+            if {$best eq "" || $total > $best_total} {
+                set best $member
+                set best_total $total
+            }
+        }
+        foreach member $members {
+            dict set result $member $best
+        }
+    }
+    return $result
+}
+
+# the runs that sweep runs through their classes: each run of a member
+# becomes a run of its class's representative at the same point, made once.
+# Returns {RUNS COPIES}, where each copy {RUN REPRESENTATIVE} names a member's
+# run and the pair whose run at its point stands for it.
+proc char::through_classes {runs classes} {
+    set id 0
+    foreach run $runs { set id [expr {max($id, [dict get $run id])}] }
+    set made [dict create]
+    foreach run $runs {
+        set pair [list [dict get $run edge] [dict get $run state]]
+        if {![dict exists $classes $pair]} {
+            error "side state [dict get $run state] of [dict get $run pin] [dict get $run edge] has no search runs"
+        }
+        if {[dict get $classes $pair] eq $pair} {
+            dict set made [list {*}$pair [dict get $run slew] [dict get $run load]] $run
+        }
+    }
+    set fresh {}
+    set copies {}
+    foreach run $runs {
+        set pair [list [dict get $run edge] [dict get $run state]]
+        set representative [dict get $classes $pair]
+        if {$representative eq $pair} {
+            lappend fresh $run
+            continue
+        }
+        set key [list {*}$representative [dict get $run slew] [dict get $run load]]
+        if {![dict exists $made $key]} {
+            set stand [make_run [incr id] [dict get $run pin] [lindex $representative 0] [lindex $representative 1] \
+                [dict get $run slew] [dict get $run load]]
+            dict set made $key $stand
+            lappend fresh $stand
+        }
+        lappend copies [list $run $representative]
+    }
+    return [list $fresh $copies]
+}
+
+# the measured results of copies, each the result of its representative at
+# its point under the member's own id, file and state
+proc char::copy_results {results copies} {
+    set found [dict create]
+    foreach result $results {
+        dict set found [list [dict get $result edge] [dict get $result state] [dict get $result slew] [dict get $result load]] $result
+    }
+    set copied {}
+    foreach copy $copies {
+        lassign $copy run representative
+        set key [list {*}$representative [dict get $run slew] [dict get $run load]]
+        if {![dict exists $found $key]} {
+            error "no run of [join $representative] at point [lrange $key 2 3] to stand for [dict get $run state]"
+        }
+        lappend copied [dict merge [dict get $found $key] [dict create id [dict get $run id] file [dict get $run file] \
+            state [dict get $run state] through [lindex $representative 1]]]
+    }
+    return $copied
+}
+
+# leakage
 
 proc char::leakage_folder {description netlist corner folder} {
     file mkdir $folder
@@ -588,8 +783,11 @@ proc char::main {arguments} {
         if {$runs eq ""} { error "$pin switches no output of [dict get $description cell]" }
         run_folder $description $netlist $corner $search $runs
     } else {
-        set chosen [sweep_states $description $pin [read_results $search]]
-        run_folder $description $netlist $corner [file join $root $pin.sweep] [sweep_runs $description $pin $chosen]
+        variable class_share
+        set measured [read_results $search]
+        set chosen [sweep_states $description $pin $measured]
+        lassign [through_classes [sweep_runs $description $pin $chosen] [classes $measured $class_share]] runs copies
+        run_folder $description $netlist $corner [file join $root $pin.sweep] $runs library $copies
     }
 }
 
