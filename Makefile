@@ -202,8 +202,10 @@ update-views: views liberty verilog block
 clean:
 	rm -rf build
 
-# tests and sign-off both run, so one failure does not hide the other
-check: views
+# everything that the tests and signoff read is brought up to date first, so
+# that a build older than its sources is never signed off. Tests and sign-off
+# both run, so one failure does not hide the other
+check: all
 	@status=0; \
 	$(PYTHON) magic/cells.py --check $(LIBRARY) || status=1; \
 	start=$$(date +%s); \

@@ -192,9 +192,101 @@ def test_views_are_rebuilt_after_a_config_change(tmp_path):
     assert make(tmp_path, "-q", "build/views.stamp").returncode == 1
 
 
+# a project whose build make takes as up to date, made by touching every target
+
+TOOLS = ["MAGIC", "YOSYS", "OPENROAD", "STA", "TCLSH", "SIGNOFF"]
+
+
+def waiting_recipes(root):
+    result = make(root, "-n", "all")
+    assert result.returncode == 0, output(result)
+    # the liberty target is phony and always prints its note loop
+    return [line for line in result.stdout.splitlines()
+            if not line.startswith("for cell in") and '"note: $cell' not in line]
+
+
+def built_project(root, cells):
+    project_tree(root, cells)
+    shutil.copytree(ROOT / "block", root / "block", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "lef" / "ilde_15t.lef", root / "lef")
+    # make -t makes no folders and touches one target of a grouped rule, so both are
+    # done here, a bounded number of times
+    for _ in range(200):
+        result = make(root, "-t", "all")
+        missing = re.search(r"touch: open: (\S+): No such file", result.stderr)
+        if missing:
+            (root / missing.group(1)).parent.mkdir(parents=True, exist_ok=True)
+            continue
+        assert result.returncode == 0, output(result)
+        grouped = [target for line in (root / "build" / "char" / "rules.mk").read_text().splitlines()
+                   if "&:" in line for target in line.split("&:")[0].split()]
+        absent = [root / target for target in grouped if not (root / target).exists()]
+        for path in absent:
+            path.touch()
+        if not absent and not waiting_recipes(root):
+            return
+    raise AssertionError(f"make still has work in the touched tree: {waiting_recipes(root)}")
+
+
+# each tool fails and writes its name, so a rebuild shows and stops
+def failing_tools(root):
+    folder = root / "tools"
+    folder.mkdir()
+    settings = []
+    for name in TOOLS:
+        tool = folder / name.lower()
+        tool.write_text(f'#!/bin/sh\necho {name} >> "{folder}/calls"\nexit 1\n')
+        tool.chmod(0o755)
+        settings.append(f"{name}={tool}")
+    return settings
+
+
+def tool_calls(root):
+    calls = root / "tools" / "calls"
+    return calls.read_text().split() if calls.exists() else []
+
+
+def test_built_project_has_nothing_to_do(tmp_path):
+    built_project(tmp_path, BOTH)
+    assert waiting_recipes(tmp_path) == []
+
+
+# a source newer than the build, and the tool that make check must run again
+STALE_SOURCES = {
+    "layout": ("cells/ilde_tap_1/ilde_tap_1.mag", "MAGIC", "make: magic failed"),
+    "flow": ("block/flow.tcl", "OPENROAD", "make: the block flow failed"),
+    "netlist": ("block/ilde_block.v", "YOSYS", "make: the block's netlist check failed"),
+    "timing": ("block/sta.tcl", "STA", "make: STA at"),
+}
+
+
+@pytest.mark.parametrize("source", sorted(STALE_SOURCES))
+def test_check_rebuilds_a_stale_build_first(tmp_path, source):
+    path, tool, message = STALE_SOURCES[source]
+    built_project(tmp_path, BOTH)
+    os.utime(tmp_path / path)
+    configs = config_folder(tmp_path, ilde=0)
+    result = make(tmp_path, "check", "PYTEST=false", f"SIGNOFF_DIR={configs}", *failing_tools(tmp_path))
+    assert result.returncode != 0, output(result)
+    assert message in result.stderr, output(result)
+    assert tool_calls(tmp_path) == [tool], output(result)
+    assert "time: tests" not in result.stdout, output(result)
+
+
+def test_check_reads_an_up_to_date_build_as_it_is(tmp_path):
+    built_project(tmp_path, BOTH)
+    configs = config_folder(tmp_path, ilde=0)
+    tools = failing_tools(tmp_path)
+    stub = signoff_stub(tmp_path)
+    result = make(tmp_path, "check", "PYTEST=true", f"SIGNOFF_DIR={configs}", *tools, f"SIGNOFF={stub}")
+    assert result.returncode == 0, output(result)
+    assert tool_calls(tmp_path) == [], output(result)
+    assert signoff_calls(tmp_path) == ["ilde.toml"], output(result)
+
+
 # ilde_fill_2 with its li1 sliver of 0.05 um, in cells/ and lef/ but not in the config
 def test_check_fails_on_a_cell_left_out_of_the_config(tmp_path):
-    project_tree(tmp_path, ["ilde_fill_1"])
+    built_project(tmp_path, ["ilde_fill_1"])
     (tmp_path / "cells" / "ilde_fill_2").mkdir()
     shutil.copy(CASES / "ilde_fill_2.mag", tmp_path / "cells" / "ilde_fill_2")
     shutil.copy(CASES / "ilde_fill_2.lef", tmp_path / "lef")
@@ -286,7 +378,7 @@ def test_missing_signoff_command_fails(tmp_path):
 
 @pytest.mark.parametrize("tests, signoff", [(1, 0), (0, 1)], ids=["tests_fail", "signoff_fails"])
 def test_check_runs_tests_and_signoff_after_a_failure(tmp_path, tests, signoff):
-    project_tree(tmp_path, BOTH)
+    built_project(tmp_path, BOTH)
     stub = signoff_stub(tmp_path)
     configs = config_folder(tmp_path, ilde=signoff)
     pytest_stub = "true" if tests == 0 else "false"
@@ -300,7 +392,7 @@ def test_check_runs_tests_and_signoff_after_a_failure(tmp_path, tests, signoff):
 
 
 def test_check_passes_when_everything_passes(tmp_path):
-    project_tree(tmp_path, BOTH)
+    built_project(tmp_path, BOTH)
     stub = signoff_stub(tmp_path)
     configs = config_folder(tmp_path, ilde=0, dynamic=0)
     result = make(tmp_path, "check", "PYTEST=true", f"SIGNOFF={stub}", f"SIGNOFF_DIR={configs}")

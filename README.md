@@ -22,8 +22,12 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 | command | does |
 |---|---|
-| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
-| `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+| `make -j$(nproc)` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
+| `make -j$(nproc) check` | first brings build/ up to date as `make` does, then compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+
+Make runs one job at a time unless it is given `-j`. Most of the build is characterisation, which runs one ngspice process in each job, so the commands above give make as many jobs as the machine has cores. On a shared machine a smaller count can be given instead.
+
+Because `make check` depends on everything that `make` builds, a source that is newer than its part of build/ (a layout, a script of the block flow, a cell description) is rebuilt before the tests and signoff read it, and a rebuild that fails stops the check before anything is signed off.
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
 
