@@ -501,19 +501,19 @@ def test_good_results_read_back():
 # ngspice logs
 
 def test_clean_log_passes():
-    assert value(f"char::check_log {{{CASES / 'logs' / 'clean.log'}}}; list clean") == "clean"
+    assert value(f"char::check_log {{{CASES / 'logs' / 'clean.txt'}}}; list clean") == "clean"
 
 
 BAD_LOGS = [
-    ("error.log", ":26: Error: no such vector v(cout)"),
-    ("timestep.log", ":25: doAnalyses: TRAN:  Timestep too small"),
-    ("interrupted.log", ":28: Simulation interrupted due to error!"),
-    ("aborted.log", ":19: op simulation(s) aborted"),
-    ("missing.log", "no such file"),
+    ("error.txt", ":26: Error: no such vector v(cout)"),
+    ("timestep.txt", ":25: doAnalyses: TRAN:  Timestep too small"),
+    ("interrupted.txt", ":28: Simulation interrupted due to error!"),
+    ("aborted.txt", ":19: op simulation(s) aborted"),
+    ("missing.txt", "no such file"),
 ]
 
 
-@pytest.mark.parametrize("name, message", BAD_LOGS, ids=[row[0].removesuffix(".log") for row in BAD_LOGS])
+@pytest.mark.parametrize("name, message", BAD_LOGS, ids=[row[0].removesuffix(".txt") for row in BAD_LOGS])
 def test_log_of_a_failed_run_fails(name, message):
     fails(f"char::check_log {{{CASES / 'logs' / name}}}", "check_log", message)
 

@@ -86,17 +86,17 @@ def test_plain_deck_without_a_kit(monkeypatch):
 # discharge
 
 def test_stored_discharge_run():
-    result = run("discharge", CASES / "discharge_tt.out")
+    result = run("discharge", CASES / "discharge_tt.txt")
     assert result.returncode == 0, result.stderr
-    low = stored("discharge_tt.out", f"sum_node_low_{evaluation(0b101, 0b000)}")
-    switching = stored("discharge_tt.out", "sum_node_switch")
+    low = stored("discharge_tt.txt", f"sum_node_low_{evaluation(0b101, 0b000)}")
+    switching = stored("discharge_tt.txt", "sum_node_switch")
     assert figures(result) == {"sum_discharges": 4, "sum_n_discharges": 4, "cout_discharges": 4, "cout_n_discharges": 4,
                                "hold_margin_v": pytest.approx(low - switching, abs=1e-6)}
     assert "sum_node: switching point 0.847171 V, lowest held 1.32049 V on 000 after 101" in result.stdout
 
 
 def test_as_post_reads_its_run_folder(tmp_path):
-    (tmp_path / "run.log").write_text((CASES / "discharge_tt.out").read_text())
+    (tmp_path / "run.log").write_text((CASES / "discharge_tt.txt").read_text())
     result = run("discharge", env=os.environ | {"SIGNOFF_DIR": str(tmp_path)})
     assert result.returncode == 0, result.stderr
     assert figures(result)["hold_margin_v"] == pytest.approx(0.473316, abs=1e-6)
@@ -104,9 +104,9 @@ def test_as_post_reads_its_run_folder(tmp_path):
 
 @pytest.mark.parametrize("offset, count", [(-0.001, 5), (0.001, 4)])
 def test_node_by_its_switching_point(tmp_path, offset, count):
-    switching = stored("discharge_tt.out", "sum_node_switch")
+    switching = stored("discharge_tt.txt", "sum_node_switch")
     changes = {f"sum_node_low_{evaluation(first, 0b000)}": switching + offset for first in range(8)}
-    result = run("discharge", edited(tmp_path, "discharge_tt.out", changes))
+    result = run("discharge", edited(tmp_path, "discharge_tt.txt", changes))
     assert result.returncode == 0, result.stderr
     assert figures(result)["sum_discharges"] == count
     assert figures(result)["hold_margin_v"] == pytest.approx(offset, abs=1e-6)
@@ -116,8 +116,8 @@ def test_node_by_its_switching_point(tmp_path, offset, count):
 def test_lowest_held_node_in_first_and_last_pair(tmp_path, k):
     first, second = ORDER[k - 1], ORDER[k]
     node = next(node for node in dfa.NODES if not dfa.falls(second)[node])
-    switching = stored("discharge_tt.out", f"{node}_switch")
-    result = run("discharge", edited(tmp_path, "discharge_tt.out", {f"{node}_low_{k}": switching + 0.2}))
+    switching = stored("discharge_tt.txt", f"{node}_switch")
+    result = run("discharge", edited(tmp_path, "discharge_tt.txt", {f"{node}_low_{k}": switching + 0.2}))
     assert result.returncode == 0, result.stderr
     assert figures(result)["hold_margin_v"] == pytest.approx(0.2, abs=1e-6)
     assert f"{node}: switching point" in result.stdout
@@ -126,14 +126,14 @@ def test_lowest_held_node_in_first_and_last_pair(tmp_path, k):
 
 @pytest.mark.parametrize("node, level", [("sum_n_node", 1.7), ("sum_node", 0.1)])
 def test_neither_discharge_nor_hold(tmp_path, node, level):
-    result = run("discharge", edited(tmp_path, "discharge_tt.out", {f"{node}_low_{evaluation(0b101, 0b000)}": level}))
+    result = run("discharge", edited(tmp_path, "discharge_tt.txt", {f"{node}_low_{evaluation(0b101, 0b000)}": level}))
     fails(result, f"{node} on 000 is neither a discharge nor a hold")
     assert "(pair 101 then 000)" in result.stderr
 
 
 def test_pair_run_twice(tmp_path):
     changes = {f"{rail}_level_2": 1.8 * level for rail, level in dfa.rails(ORDER[1]).items()}
-    fails(run("discharge", edited(tmp_path, "discharge_tt.out", changes)), "is run twice")
+    fails(run("discharge", edited(tmp_path, "discharge_tt.txt", changes)), "is run twice")
 
 
 @pytest.mark.parametrize("changes, message", [
@@ -141,7 +141,7 @@ def test_pair_run_twice(tmp_path):
     ({"a_level_20": 1.8, "a_n_level_20": 1.8}, "not one-hot"),
 ])
 def test_rails_out_of_place(tmp_path, changes, message):
-    fails(run("discharge", edited(tmp_path, "discharge_tt.out", changes)), message)
+    fails(run("discharge", edited(tmp_path, "discharge_tt.txt", changes)), message)
 
 
 # missing and garbled output
@@ -156,24 +156,24 @@ def test_no_run_folder():
 
 
 def test_garbled_number(tmp_path):
-    fails(run("discharge", edited(tmp_path, "discharge_tt.out", {"sum_node_low_30": "1.3x05"})), "is not a number")
+    fails(run("discharge", edited(tmp_path, "discharge_tt.txt", {"sum_node_low_30": "1.3x05"})), "is not a number")
 
 
 def test_failed_measure(tmp_path):
-    text = (CASES / "discharge_tt.out").read_text()
+    text = (CASES / "discharge_tt.txt").read_text()
     text = re.sub(r"(?m)^cout_node_low_40\s*=.*$", "Error: measure  cout_node_low_40  min : out of interval", text)
     (tmp_path / "run.log").write_text(text)
     fails(run("discharge", tmp_path / "run.log"), "the measure cout_node_low_40 failed")
 
 
 def test_cut_short(tmp_path):
-    lines = (CASES / "discharge_tt.out").read_text().splitlines()
+    lines = (CASES / "discharge_tt.txt").read_text().splitlines()
     (tmp_path / "run.log").write_text("\n".join(lines[:len(lines) // 2]) + "\n")
     fails(run("discharge", tmp_path / "run.log"), "no value of")
 
 
 def test_printed_twice(tmp_path):
-    text = (CASES / "keeper_sf.out").read_text()
+    text = (CASES / "keeper_sf.txt").read_text()
     (tmp_path / "run.log").write_text(text + "margin_v = 1\nsupply = 1.8\n")
     fails(run("keeper", tmp_path / "run.log"), "supply is printed twice")
 
@@ -181,8 +181,8 @@ def test_printed_twice(tmp_path):
 # keeper
 
 def test_stored_keeper_runs():
-    assert figures(run("keeper", CASES / "keeper_sf.out")) == {"margin_v": pytest.approx(0.987508, abs=1e-6)}
-    without = run("keeper", CASES / "keeper_sf_no_keeper.out")
+    assert figures(run("keeper", CASES / "keeper_sf.txt")) == {"margin_v": pytest.approx(0.987508, abs=1e-6)}
+    without = run("keeper", CASES / "keeper_sf_no_keeper.txt")
     assert figures(without) == {"margin_v": pytest.approx(0.100529 - 0.794364, abs=1e-6)}
     assert "sum_node: switching point 0.794364 V, lowest held 0.100529 V on 000" in without.stdout
 
@@ -190,12 +190,12 @@ def test_stored_keeper_runs():
 @pytest.mark.parametrize("code", [0, 7])
 def test_keeper_lowest_in_first_and_last_vector(tmp_path, code):
     node = next(node for node in dfa.NODES if not dfa.falls(code)[node])
-    switching = stored("keeper_sf.out", f"{node}_switch")
-    result = run("keeper", edited(tmp_path, "keeper_sf.out", {f"{node}_low_{code}": switching - 0.05}))
+    switching = stored("keeper_sf.txt", f"{node}_switch")
+    result = run("keeper", edited(tmp_path, "keeper_sf.txt", {f"{node}_low_{code}": switching - 0.05}))
     assert figures(result) == {"margin_v": pytest.approx(-0.05, abs=1e-6)}
     assert f"{node}: switching point 0.794364 V, lowest held 0.744364 V on {dfa.name(code)}" in result.stdout
 
 
 def test_keeper_node_that_should_fall(tmp_path):
-    result = run("keeper", edited(tmp_path, "keeper_sf.out", {"sum_n_node_end_0": 1.7}))
+    result = run("keeper", edited(tmp_path, "keeper_sf.txt", {"sum_n_node_end_0": 1.7}))
     fails(result, "sum_n_node ends the hold at 1.7 V in vector 000")

@@ -299,7 +299,7 @@ def test_tree_current_of_the_wrong_sign_fails(tmp_path):
 
 # leakage from the cycle deck's log
 
-LOG = CASES / "logs" / "cycle.log"
+LOG = CASES / "logs" / "cycle.txt"
 
 
 def leakage_lines():

@@ -174,7 +174,7 @@ def devices(log):
 
 
 def test_device_currents_are_magnitudes():
-    rows = devices("devices.log")
+    rows = devices("devices.txt")
     assert len(rows) == 12
     model, length, gmin, off, on = rows[0].split()
     assert (model, length, gmin) == (PFET, "0.15", "1e-12")
@@ -186,13 +186,13 @@ def test_device_currents_are_magnitudes():
 
 
 @pytest.mark.parametrize("log, procedure, message", [
-    ("devices_missing.log", "read_devices", "no currents of device 4 (pfet_01v8 1/0.18) at gmin 1e-15"),
-    ("devices_cut.log", "read_devices", "not a device line: device 3 1e-15 1.21029E-11"),
-    ("devices_nan.log", "read_devices", "not a device line: device 5 1e-12 nan"),
-    ("devices_twice.log", "read_devices", "a second line of device 2 at gmin 1e-12"),
-    ("devices_sign.log", "read_devices", "device 6 (nfet_01v8 1/0.15) at gmin 1e-15 has currents 2.17316E-13"),
-    ("devices_error.log", "check_log", "Error: no such vector"),
-    ("absent.log", "check_log", "no such file"),
+    ("devices_missing.txt", "read_devices", "no currents of device 4 (pfet_01v8 1/0.18) at gmin 1e-15"),
+    ("devices_cut.txt", "read_devices", "not a device line: device 3 1e-15 1.21029E-11"),
+    ("devices_nan.txt", "read_devices", "not a device line: device 5 1e-12 nan"),
+    ("devices_twice.txt", "read_devices", "a second line of device 2 at gmin 1e-12"),
+    ("devices_sign.txt", "read_devices", "device 6 (nfet_01v8 1/0.15) at gmin 1e-15 has currents 2.17316E-13"),
+    ("devices_error.txt", "check_log", "Error: no such vector"),
+    ("absent.txt", "check_log", "no such file"),
 ])
 def test_bad_device_log_fails(log, procedure, message):
     fails(f"pullup_length::read_devices {case('logs', log)}", procedure, message)
@@ -201,7 +201,7 @@ def test_bad_device_log_fails(log, procedure, message):
 # cell leakage from the log
 
 def test_leakage_of_every_state_at_both_gmins():
-    found = value(f"set l [pullup_length::read_leakage {case('logs', 'leakage.log')} {VDD} 4]\n"
+    found = value(f"set l [pullup_length::read_leakage {case('logs', 'leakage.txt')} {VDD} 4]\n"
                   "list [dict keys $l] [dict get $l 1e-12] [dict get $l 1e-15]")
     keys, default, low = re.findall(r"\{([^}]*)\}", found)
     assert keys.split() == ["1e-12", "1e-15"]
@@ -212,17 +212,17 @@ def test_leakage_of_every_state_at_both_gmins():
 
 
 @pytest.mark.parametrize("log, procedure, message", [
-    ("leakage_missing.log", "read_leakage", "no leakage of state 2 at gmin 1e-15"),
-    ("leakage_garbled.log", "read_leakage", "not a leakage line: leakage 1e-12 1 -1.84.182E-11"),
-    ("leakage_sign.log", "read_leakage", "the supply takes power in state 3 at gmin 1e-15"),
-    ("absent.log", "check_log", "no such file"),
+    ("leakage_missing.txt", "read_leakage", "no leakage of state 2 at gmin 1e-15"),
+    ("leakage_garbled.txt", "read_leakage", "not a leakage line: leakage 1e-12 1 -1.84.182E-11"),
+    ("leakage_sign.txt", "read_leakage", "the supply takes power in state 3 at gmin 1e-15"),
+    ("absent.txt", "check_log", "no such file"),
 ])
 def test_bad_leakage_log_fails(log, procedure, message):
     fails(f"pullup_length::read_leakage {case('logs', log)} {VDD} 4", procedure, message)
 
 
 def test_leakage_log_with_fewer_states_than_asked_fails():
-    fails(f"pullup_length::read_leakage {case('logs', 'leakage.log')} {VDD} 5", "read_leakage",
+    fails(f"pullup_length::read_leakage {case('logs', 'leakage.txt')} {VDD} 5", "read_leakage",
           "no leakage of state 4 at gmin 1e-12")
 
 

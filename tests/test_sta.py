@@ -202,7 +202,7 @@ def outputs():
 
 def test_ngspice_output_gives_both_delays():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
-    delays = chain.read_output(text("ngspice_ok.out"), chosen, outputs(), 1.8)
+    delays = chain.read_output(text("ngspice_ok.txt"), chosen, outputs(), 1.8)
     assert [(start, rise, fall) for start, _, rise, fall in delays] == [
         ("A[0]", 8.49637e-10, 1.10206e-09), ("B[0]", 8.55724e-10, 1.05306e-09)]
 
@@ -210,19 +210,19 @@ def test_ngspice_output_gives_both_delays():
 def test_ngspice_output_without_a_delay_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
     with pytest.raises(chain.ChainError, match="run 1 measured no delay"):
-        chain.read_output(text("ngspice_no_delay.out"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_no_delay.txt"), chosen, outputs(), 1.8)
 
 
 def test_ngspice_output_with_a_wrong_sum_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15]]
     with pytest.raises(chain.ChainError, match="P\\[4\\] is 0.800 V where the sum 16 wants 1.8 V"):
-        chain.read_output(text("ngspice_wrong_sum.out"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_wrong_sum.txt"), chosen, outputs(), 1.8)
 
 
 def test_ngspice_output_missing_a_run_fails():
     chosen = [chain.vectors()[0], chain.vectors()[15], chain.vectors()[3]]
     with pytest.raises(chain.ChainError, match="no result of run 2"):
-        chain.read_output(text("ngspice_ok.out"), chosen, outputs(), 1.8)
+        chain.read_output(text("ngspice_ok.txt"), chosen, outputs(), 1.8)
 
 
 # slowest state
