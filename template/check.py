@@ -580,12 +580,22 @@ def check_pins(report, layout, top, box, macro, site_width, pads):
         covered = [point for point in grid
                    if any(polygon.inside(db.Point(*point)) for polygon in polygons)]
         foreign = (met1 + rails) - own_met1
-        if not any(pad_fits(point, pads, foreign) for point in covered):
+        free = [point for point in covered if pad_fits(point, pads, foreign)]
+        if not free:
             report.fault("pin", f"{name} has no access point: no grid point x = "
                                 f"{um(site_width // 2)} + {um(site_width)} i, y = "
                                 f"{um(ACCESS_Y_FIRST)} + {um(ACCESS_Y_PITCH)} j on its pin shape "
                                 f"takes an {' or '.join(pads)} pad {um(MET1_SPACING)} clear of "
                                 f"other met1", region)
+            continue
+
+        # the router lands on the LEF port, which can differ from the layout's pin shape
+        port = [rect for layer, rect in pin.shapes if layer == "li1"]
+        if not any(rect.contains(db.Point(*point)) for point in free for rect in port):
+            points = ", ".join(f"({um(x)}, {um(y)})" for x, y in free)
+            report.fault("pin", f"{name} has no access point on its LEF port: the li1 of its "
+                                f"PORT covers none of the access points of its pin shape, {points}",
+                         lef_shapes if not lef_shapes.is_empty() else None)
 
     for name in sorted(set(gds_pins) - set(macro.pins)):
         report.fault("pin", f"{name} has a li1 pin shape in the GDS but no PIN in the LEF")

@@ -363,6 +363,60 @@ def test_lef_edit(built, edit):
     expect_faults("base", {rule}, lef=folder)
 
 
+# pin A of base.lef, whose port and pin shape cover one access point, (0.690, 2.210)
+PORT_A = "        RECT 0.645 2.125 0.815 2.295 ;\n"
+PORT_MOVES = {
+    "right_0045": ("0.690 2.125 0.860 2.295", True),
+    "right_0050": ("0.695 2.125 0.865 2.295", False),
+    "left_0125": ("0.520 2.125 0.690 2.295", True),
+    "left_0130": ("0.515 2.125 0.685 2.295", False),
+    "up_0085": ("0.645 2.210 0.815 2.380", True),
+    "up_0090": ("0.645 2.215 0.815 2.385", False),
+    "down_0085": ("0.645 2.040 0.815 2.210", True),
+    "down_0090": ("0.645 2.035 0.815 2.205", False),
+}
+
+
+@pytest.mark.parametrize("move", sorted(PORT_MOVES))
+def test_lef_port_moved(built, move):
+    built()
+    rect, passes = PORT_MOVES[move]
+    text = base_lef()
+    assert PORT_A in text, "base.lef has no port rectangle of pin A"
+    folder = inputs(f"lef_port_{move}", lef_text=text.replace(PORT_A, f"        RECT {rect} ;\n", 1))
+    if passes:
+        expect_pass("base", lef=folder)
+    else:
+        expect_faults("base", {"pin"}, lef=folder)
+        assert "A has no access point on its LEF port" in check("base", lef=folder).stdout
+
+
+def test_lef_port_on_met1_alone(built):
+    built()
+    text = base_lef()
+    old = "      LAYER li1 ;\n" + PORT_A
+    assert old in text, "base.lef has no li1 port of pin A"
+    folder = inputs("lef_port_met1", lef_text=text.replace(old, "      LAYER met1 ;\n" + PORT_A, 1))
+    expect_faults("base", {"pin"}, lef=folder)
+    assert "A has no access point on its LEF port" in check("base", lef=folder).stdout
+
+
+# SUM of ilde_fa_1 is one li1 column whose only access column is x = 3.91
+def test_real_lef_port_off_its_access_column(built):
+    built("ilde_fa_1")
+    text = (LEF / "ilde_fa_1.lef").read_text()
+    old = "        RECT 3.785 1.665 3.955 3.010 ;\n"
+    start, end = text.find("  PIN SUM\n"), text.find("  END SUM\n")
+    assert 0 < start < end and old in text[start:end], "ilde_fa_1.lef has no SUM port at x = 3.785"
+    moved = text[:start] + text[start:end].replace(old, "        RECT 3.735 1.665 3.905 3.010 ;\n") + text[end:]
+    folder = BUILD / "inputs" / "fa_port_moved"
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    (folder / "ilde_fa_1.lef").write_text(moved)
+    expect_faults("ilde_fa_1", {"pin"}, lef=folder)
+    assert "SUM has no access point on its LEF port" in check("ilde_fa_1", lef=folder).stdout
+
+
 def test_lef_without_signal_pin(built):
     built()
     text = base_lef()

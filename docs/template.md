@@ -42,9 +42,11 @@ x = 0.23 + 0.46 i, y = 0.17 + 0.34 j
 
 where the router can land an mcon with its met1 pad. The pad is the kit's L1M1_PR via (met1 0.29 x 0.23 um) or its rotation L1M1_PR_R, both read from the technology LEF. Centred on the point, the pad must stay 0.14 um (m1.2) from every met1 other than the pin's own LEF port, and the rails count as other met1. A point counts when either orientation fits, and a point on the edge of a pin shape counts as covered.
 
+The router sees the pin's LEF port and not the layout, so the access point must also lie on the li1 of the port, and a point on the edge of a port rectangle counts. A port that has moved off its access column (for example after a hand edit of the LEF, or a LEF written from an older layout) therefore fails the pin although the pin shape in the GDS still covers the point.
+
 The rule leaves the rows from y = 0.85 to 4.25 as the pin access rows. On the rows at y = 0.51 and 4.59 the pad lies 0.065 um from the rail, and the rows at 0.17 and 4.93 lie under the rails. Met1 drawn inside a cell must keep the same clearance from the access points that its pins rely on. Where a pin's li1 pieces are joined by met1 inside the cell, Magic writes that met1 into the LEF port as well, and the router may use it.
 
-A free pad is not always enough for the router. OpenROAD's detailed router also needs room to leave the pad on met1, and it stopped with "No access point for dadd/A_N" on the first ilde_dfa_1 layout although the pin passed the check above: the pad fitted at (3.45, 3.57), but COUT_N's met1 lay 0.03 um below the way out to the west, and sc1's mcon pad 0.145 um east of the pad closed the way east. The check does not model that exit. Where internal met1 closes both ways, the pin carries a met1 landing pad of its own in its LEF port, which the router reaches from met2, as A_N of ilde_dfa_1 does. Magic moves a li1 label that lies on an mcon onto the mcon's layer, and so out of 67/16, so the pad's mcon sits beside the access point on a li1 tongue and the label covers the access point on bare li1. The routed block is the test that a pin can be reached.
+A free pad is not always enough for the router. OpenROAD's detailed router also needs room to leave the pad on met1, and it stopped with "No access point for dadd/A_N" on the first ilde_dfa_1 layout although the pin passed the check above: the pad fitted at (3.45, 3.57), but COUT_N's met1 lay 0.03 um below the way out to the west, and sc1's mcon pad 0.145 um east of the pad closed the way east. The template check still does not model that exit, so a pin can pass it and still have no way off its pad on met1. Where internal met1 closes both ways, the pin carries a met1 landing pad of its own in its LEF port, which the router reaches from met2, as A_N of ilde_dfa_1 does. Magic moves a li1 label that lies on an mcon onto the mcon's layer, and so out of 67/16, so the pad's mcon sits beside the access point on a li1 tongue and the label covers the access point on bare li1. The routed block is the test that a pin can be reached.
 
 Pin names follow the kit (A, B, CIN, SUM, COUT, X, Y, CLK, HI, LO), and a complement rail carries the suffix _N. The supply pins are known by name.
 
@@ -128,3 +130,5 @@ ilde_fa_1 is 9 sites wide, all its devices 0.42 um wide, with the carry stage an
 | p row, outer | 4.375 to 4.795 | carry pull-up and the COUT inverter |
 
 The p rows sit further from the lanes beside them than the n rows do, because of the larger clearance of a poly contact to p diffusion. The lanes do not fall on the pin grid's rows, so each input pin reaches its access point through a vertical li1 piece between two lanes. Its gate columns stand 0.45 um apart. The layout is written by `python3 cells/ilde_fa_1/draw_fa_1.py` from cells/ilde_fa_1/ilde_fa_1_l015.mag, the earlier layout with all gates at 0.15 um, by moving each gate and contact column to its new place and widening the gates in the n-well. Both scripts stop without saving when Magic finds a DRC error, and tests/test_draw.py checks that each gives the committed layout.
+
+The 0.15 um layout was first written by scripts that were never committed, and they are not in the project's history. It was committed as ilde_fa_1.mag in 26f85b2 and kept unchanged as ilde_fa_1_l015.mag in 5669ae2, so that Magic file is now the source of ilde_fa_1. A change to the cell is made in ilde_fa_1_l015.mag, in Magic, and ilde_fa_1.mag is then written again by draw_fa_1.py. ilde_fa_1.mag is not edited by hand, because tests/test_draw.py would then fail. A later script that writes a layout is committed beside its cell, as draw_fa_1.py, draw_ha_1.tcl and draw_dfa_1.tcl are.
