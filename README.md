@@ -86,6 +86,6 @@ The testbench fails on any mismatch, on an x or z output, and on a run of fewer 
 
 The flow needs Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog, KLayout's Python module, pytest 9.2.0 and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result.
+The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result. [tests/README.md](tests/README.md) describes their inputs and the naming of stored tool output.
 
 `.ci/run` is the continuous-integration entry point. It checks the tools and installs the KLayout module and pytest with pip when they do not import, then runs `make` and `make check` with an empty HOME. Make is given as many jobs as `nproc` reports, and that core count is written into build/ci-time.txt with the time of each part.
