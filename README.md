@@ -22,8 +22,12 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 
 | command | does |
 |---|---|
-| `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
-| `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+| `make -j$(nproc)` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
+| `make -j$(nproc) check` | first brings build/ up to date as `make` does, then compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+
+Make runs one job at a time unless it is given `-j`. Most of the build is characterisation, which runs one ngspice process in each job, so the commands above give make as many jobs as the machine has cores. On a shared machine a smaller count can be given instead.
+
+Because `make check` depends on everything that `make` builds, a source that is newer than its part of build/ (a layout, a script of the block flow, a cell description) is rebuilt before the tests and signoff read it, and a rebuild that fails stops the check before anything is signed off.
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
 
@@ -82,6 +86,6 @@ The testbench fails on any mismatch, on an x or z output, and on a run of fewer 
 
 The flow needs Magic, Netgen, ngspice, OpenROAD, OpenSTA, Yosys, Icarus Verilog, KLayout's Python module, pytest 9.2.0 and the sign-off command `signoff`. `signoff` judges DRC, LVS, extraction, LEF, abutment, originality, the routed block, the cells' logic and Liberty, and the specification's rows. Only a run whose last line is `SIGNOFF PASS` is signed off. A last line of `SIGNOFF OPEN` means that everything that failed is listed in signoff/pending.
 
-The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result.
+The project's tests are run from the project root with `$PYTHON_EXE -m pytest` (or `python3 -m pytest`), and pytest's exit status is the tests' result. [tests/README.md](tests/README.md) describes their inputs and the naming of stored tool output.
 
 `.ci/run` is the continuous-integration entry point. It checks the tools and installs the KLayout module and pytest with pip when they do not import, then runs `make` and `make check` with an empty HOME. Make is given as many jobs as `nproc` reports, and that core count is written into build/ci-time.txt with the time of each part.
