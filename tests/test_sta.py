@@ -279,14 +279,33 @@ def test_just_over_the_limit_fails():
     rows = comparison("sta_over.txt")
     report, passed = compare.table(rows, compare.LIMIT)
     assert not passed
-    assert "worst: rise +10.01% against a limit of 10%, fail" in report
+    assert "worst: rise +10.0100% against a limit of 10%, fail" in report
 
 
 def test_just_under_the_limit_fails():
     rows = comparison("sta_under.txt")
     report, passed = compare.table(rows, compare.LIMIT)
     assert not passed
-    assert "worst: fall -10.01% against a limit of 10%, fail" in report
+    assert "worst: fall -10.0100% against a limit of 10%, fail" in report
+
+
+# a difference of exactly 10% is within the limit; the rise at +10% reads as
+# 0.10000000000000006 in floating point, the fall at -10% as 0.09999999999999996
+def test_exactly_at_the_limit_on_both_sides_passes():
+    rows = comparison("sta_at_limit.txt")
+    assert [round(row[5] * 100, 4) for row in rows] == [10.0, -10.0]
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert passed, report
+    assert "worst: rise +10.0000% against a limit of 10%, pass" in report
+
+
+@pytest.mark.parametrize("report, worst", [("sta_past_rise.txt", "rise +10.0001%"),
+                                           ("sta_past_fall.txt", "fall -10.0001%")])
+def test_one_femtosecond_past_the_limit_fails(report, worst):
+    rows = comparison(report)
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert not passed, report
+    assert f"worst: {worst} against a limit of 10%, fail" in report
 
 
 def test_worst_difference_in_either_order():

@@ -76,8 +76,11 @@ def table(found, limit):
     for edge, start, case, spice, sta, difference in found:
         lines.append(f"{edge:<6}{start:<8}{spice * 1e9:>12.4f}{sta * 1e9:>12.4f}{difference * 100:>+11.2f}%")
     edge, start, _, _, _, difference = worst(found)
-    verdict = "pass" if abs(difference) <= limit else "fail"
-    lines.append(f"worst: {edge} {difference * 100:+.2f}% against a limit of {limit * 100:g}%, {verdict}")
+    # a difference of exactly the limit passes. Two decimal delays can land a
+    # few parts in 1e16 past it in floating point, far below the 1 fs of the
+    # reports, so the difference is rounded to 1e-12 before the comparison.
+    verdict = "pass" if round(abs(difference), 12) <= limit else "fail"
+    lines.append(f"worst: {edge} {difference * 100:+.4f}% against a limit of {limit * 100:g}%, {verdict}")
     for edge, start, case, *_ in found:
         lines.append(f"case {edge}: {start} switching, {chain.case_text(case)}")
     return "\n".join(lines) + "\n", verdict == "pass"
