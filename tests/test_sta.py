@@ -66,6 +66,34 @@ def test_spef_couplings_that_disagree_fail():
         parasitics.couplings()
 
 
+@pytest.mark.parametrize("name, keyword", [("half_no_c_unit.spef.txt", "*C_UNIT"),
+                                           ("half_no_r_unit.spef.txt", "*R_UNIT")])
+def test_spef_without_a_unit_fails(name, keyword):
+    with pytest.raises(spef.SpefError, match=re.escape(f"{name} has no {keyword} line")):
+        spef.read(CASES / name)
+
+
+def test_spef_error_names_the_line():
+    with pytest.raises(spef.SpefError, match=re.escape("half_garbled.spef.txt:38: '0.O2' is not a number")):
+        spef.read(CASES / "half_garbled.spef.txt")
+
+
+# the first line of the file is line 1, and the line of a net's card is its own
+@pytest.mark.parametrize("old, new, where", [
+    ("*SPEF \"ieee 1481-1999\"", "*SPEF \"ieee 1481-1999\" \n*C_UNIT", "garbled:2: cannot read the unit ''"),
+    ("*1 A[0]\n", "*1 A[0] extra\n", "garbled:17: cannot read '*1 A[0] extra'"),
+    ("*D_NET *1 0.75", "*D_NET *1", "garbled:29: cannot read '*D_NET *1'"),
+    ("2 *5:A 0.3", "2 *5:A", "garbled:35: cannot read '2 *5:A' in the net A[0]"),
+    ("*C_UNIT 1 FF", "*C_UNIT 1 XF", "garbled:12: cannot read the unit '1 XF'"),
+    ("*R_UNIT 1 KOHM", "*R_UNIT 1 KOHM\n*R_UNIT 1 OHM", "garbled:14: a second *R_UNIT line"),
+])
+def test_spef_error_names_the_line_it_read(old, new, where):
+    original = text("half.spef.txt")
+    assert original.count(old) == 1
+    with pytest.raises(spef.SpefError, match=re.escape(where)):
+        spef.parse(original.replace(old, new), "garbled")
+
+
 def test_spef_missing_fails(tmp_path):
     with pytest.raises(spef.SpefError, match="cannot read"):
         spef.read(tmp_path / "ilde_block.spef")

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 CAPACITANCE = {"FF": 1e-15, "PF": 1e-12, "NF": 1e-9}
 RESISTANCE = {"OHM": 1.0, "KOHM": 1e3}
 HEADER = ("*DESIGN", "*C_UNIT", "*R_UNIT")
+UNITS = {"*C_UNIT": CAPACITANCE, "*R_UNIT": RESISTANCE}
 
 
 class SpefError(Exception):
@@ -81,7 +82,7 @@ def unit(fields, table, where):
 def parse(text, source="SPEF"):
     """The part of IEEE 1481 SPEF that OpenROAD writes: the header, the name map,
     the ports and *D_NET sections of *CONN, *CAP and *RES."""
-    header, names, nets, cells = {}, {}, {}, {}
+    header, units, names, nets, cells = {}, {}, {}, {}, {}
     net, section = None, None
 
     def name(token):
@@ -113,7 +114,11 @@ def parse(text, source="SPEF"):
             elif section == "*PORTS" and not re.fullmatch(r"\*[A-Z_]+", keyword) and len(fields) >= 2:
                 pass
             elif re.fullmatch(r"\*[A-Z_]+", keyword):
+                if keyword in header:
+                    raise SpefError(f"{where}: a second {keyword} line")
                 header[keyword] = fields[1:]
+                if keyword in UNITS:
+                    units[keyword] = unit(fields[1:], UNITS[keyword], where)
                 section = None
             else:
                 raise SpefError(f"{where}: cannot read {line.strip()!r}")
@@ -151,8 +156,7 @@ def parse(text, source="SPEF"):
     if not nets:
         raise SpefError(f"{source} holds no *D_NET")
 
-    farads = unit(header["*C_UNIT"], CAPACITANCE, f"{source}: *C_UNIT")
-    ohms = unit(header["*R_UNIT"], RESISTANCE, f"{source}: *R_UNIT")
+    farads, ohms = units["*C_UNIT"], units["*R_UNIT"]
     for net in nets.values():
         net.total *= farads
         net.ground = [(node, value * farads) for node, value in net.ground]
