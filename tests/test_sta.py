@@ -277,6 +277,16 @@ def test_garbled_results_fail():
         chain.read_results(text("chain_garbled.txt"))
 
 
+def test_results_with_an_input_that_switches_and_is_held_fail():
+    with pytest.raises(chain.ChainError, match=re.escape("B[0] both switches and is held")):
+        chain.read_results(text("chain_switched_and_held.txt"))
+
+
+def test_results_with_an_input_held_twice_fail():
+    with pytest.raises(chain.ChainError, match=re.escape("A[1] is held twice")):
+        chain.read_results(text("chain_held_twice.txt"))
+
+
 def test_results_without_vectors_fail():
     with pytest.raises(chain.ChainError, match="no vector"):
         chain.read_results(text("sta_within.txt"))

@@ -398,6 +398,8 @@ def read_results(text, source="chain results"):
             held = re.fullmatch(r"([^=\s]+)=([01])", pair)
             if not held:
                 raise ChainError(f"{source}: cannot read the case {pair!r} in {line!r}")
+            if held[1] in case:
+                raise ChainError(f"{source}: {held[1]} is held twice in {line!r}")
             case[held[1]] = int(held[2])
         try:
             rise, fall = float(found[2]) * 1e-9, float(found[3]) * 1e-9
