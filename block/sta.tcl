@@ -69,6 +69,7 @@ proc worst {from from_edge to to_edge} {
 }
 
 source [file join [file dirname [file normalize [info script]]] .. characterise description.tcl]
+source [file join [file dirname [file normalize [info script]]] worst.tcl]
 
 set top ilde_block
 set corner [setting CORNER tt_025C_1v80]
@@ -165,16 +166,16 @@ foreach pair $cases {
 # paths
 set lines {}
 set texts {}
-set best {}
+set found {}
 foreach from_edge {rise fall} {
     foreach to_edge {rise fall} {
         set path [worst $inputs $from_edge $outputs $to_edge]
         if {$path eq ""} { continue }
         lassign $path delay start end
-        if {$best eq "" || $delay > [lindex $best 0]} { set best [list $delay $start $from_edge $end $to_edge] }
+        lappend found [list $delay $start $from_edge $end $to_edge]
     }
 }
-if {$best eq ""} { fail "no path from an input to an output" }
+if {[catch {worst_path $found} best]} { fail $best }
 lassign $best delay start from_edge end to_edge
 lappend lines [format "path: worst %s %s %s %s %.6f ns" $start $from_edge $end $to_edge $delay]
 lappend texts [captured { report_checks -${from_edge}_from [get_ports $start] -${to_edge}_to [get_ports $end] \

@@ -370,6 +370,39 @@ def test_sta_run_with_another_state_fails():
         compare.rows(slowest, reports)
 
 
+# the worst pick of block/sta.tcl over its four edge pairs
+
+def worst_path(paths):
+    listed = " ".join("{" + line + "}" for line in paths)
+    script = (f"source {{{ROOT / 'block' / 'worst.tcl'}}}\n"
+              f"if {{[catch {{worst_path [list {listed}]}} found]}} {{ puts stderr $found; exit 1 }}\n"
+              "puts $found\n")
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+
+
+def test_worst_of_four_edge_pairs_in_every_order():
+    paths = text("edges.txt").splitlines()
+    assert len(paths) == 4
+    for shift in range(4):
+        turned = paths[shift:] + paths[:shift]
+        for order in (turned, turned[::-1]):
+            result = worst_path(order)
+            assert result.returncode == 0, result.stderr
+            assert result.stdout.split() == ["0.455100", "A[0]", "fall", "P[1]", "fall"], order
+
+
+def test_worst_of_a_garbled_delay_fails():
+    result = worst_path(text("edges_garbled.txt").splitlines())
+    assert result.returncode == 1
+    assert "cannot read the path {0.4551OO A[0] fall P[1] fall}" in result.stderr
+
+
+def test_worst_of_no_path_fails():
+    result = worst_path([])
+    assert result.returncode == 1
+    assert "no path from an input to an output" in result.stderr
+
+
 def run_compare(tmp_path, *arguments):
     return subprocess.run([sys.executable, str(CHAIN / "compare.py"), *arguments, "--work", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
