@@ -157,62 +157,64 @@ proc write_model {folder path description {specify {}} {source {}}} {
     }
 }
 
-set usage "usage: tclsh characterise/verilog.tcl \[-specify FOLDER\] FOLDER cells/CELL/CELL.tcl ..."
-set timing ""
-if {[lindex $argv 0] eq "-specify"} {
-    set timing [lindex $argv 1]
-    set argv [lrange $argv 2 end]
-    set argc [llength $argv]
-}
-if {$argc < 2} {
-    puts stderr $usage
-    exit 2
-}
-set folder [lindex $argv 0]
-
-# every description is checked before any model is written
-set descriptions {}
-set failed 0
-foreach path [lrange $argv 1 end] {
-    if {[catch {description::read $path} description]} {
-        puts stderr "verilog: $description"
-        set failed 1
-        continue
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh characterise/verilog.tcl \[-specify FOLDER\] FOLDER cells/CELL/CELL.tcl ..."
+    set timing ""
+    if {[lindex $argv 0] eq "-specify"} {
+        set timing [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+        set argc [llength $argv]
     }
-    set cell [dict get $description cell]
-    if {[dict exists $descriptions $cell]} {
-        puts stderr "verilog: $path: cell $cell is given twice"
-        set failed 1
-        continue
+    if {$argc < 2} {
+        puts stderr $usage
+        exit 2
     }
-    dict set descriptions $cell [list $path $description]
-}
-if {$failed} { exit 1 }
+    set folder [lindex $argv 0]
 
-if {[catch {file mkdir $folder} message]} {
-    puts stderr "verilog: cannot make $folder: $message"
-    exit 1
-}
-# and every specify file too; dynamic cells have none
-set timings [dict create]
-dict for {cell entry} $descriptions {
-    lassign $entry path description
-    if {[dict get $description class] ne "core" || $timing eq ""} { continue }
-    if {[description::dynamic $description]} { continue }
-    set source [file join $timing $cell specify.tcl]
-    if {[catch {read_specify $source $description} specify]} {
-        puts stderr "verilog: $specify"
+    # every description is checked before any model is written
+    set descriptions {}
+    set failed 0
+    foreach path [lrange $argv 1 end] {
+        if {[catch {description::read $path} description]} {
+            puts stderr "verilog: $description"
+            set failed 1
+            continue
+        }
+        set cell [dict get $description cell]
+        if {[dict exists $descriptions $cell]} {
+            puts stderr "verilog: $path: cell $cell is given twice"
+            set failed 1
+            continue
+        }
+        dict set descriptions $cell [list $path $description]
+    }
+    if {$failed} { exit 1 }
+
+    if {[catch {file mkdir $folder} message]} {
+        puts stderr "verilog: cannot make $folder: $message"
         exit 1
     }
-    dict set timings $cell [list $specify $source]
-}
+    # and every specify file too; dynamic cells have none
+    set timings [dict create]
+    dict for {cell entry} $descriptions {
+        lassign $entry path description
+        if {[dict get $description class] ne "core" || $timing eq ""} { continue }
+        if {[description::dynamic $description]} { continue }
+        set source [file join $timing $cell specify.tcl]
+        if {[catch {read_specify $source $description} specify]} {
+            puts stderr "verilog: $specify"
+            exit 1
+        }
+        dict set timings $cell [list $specify $source]
+    }
 
-dict for {cell entry} $descriptions {
-    lassign $entry path description
-    if {[dict get $description class] ne "core"} { continue }
-    lassign [expr {[dict exists $timings $cell] ? [dict get $timings $cell] : {{} {}}}] specify source
-    if {[catch {write_model $folder $path $description $specify $source} message]} {
-        puts stderr "verilog: $message"
-        exit 1
+    dict for {cell entry} $descriptions {
+        lassign $entry path description
+        if {[dict get $description class] ne "core"} { continue }
+        lassign [expr {[dict exists $timings $cell] ? [dict get $timings $cell] : {{} {}}}] specify source
+        if {[catch {write_model $folder $path $description $specify $source} message]} {
+            puts stderr "verilog: $message"
+            exit 1
+        }
     }
 }

@@ -696,6 +696,36 @@ def test_specify_is_the_slower_sense_at_the_specify_point(xor3):
     assert specify == specify_pairs(specify_from_liberty(cell))
 
 
+# the specify point moved off the diagonal, so that a row taken for a column
+# gives other figures: transition index 1 and load index 4
+OFF_DIAGONAL = (1, 4)
+
+
+def test_specify_at_a_point_off_the_diagonal(tmp_path):
+    root = make_root(tmp_path, "case_xor3", POSITIVE_RISE_SLOWER)
+    row, column = OFF_DIAGONAL
+    value(f"set library::specify_point {{{row} {column}}}\n{cell_call(root, 'case_xor3')}")
+    header, specify = read_specify(root)
+    assert header == (f"# written by characterise/liberty.tcl: delays in ns at transition {TRANSITIONS[row]} ns"
+                      f" and load {LOADS[column]} pF")
+    hand = {}
+    for pin in "ABC":
+        rise = max(POSITIVE_RISE_SLOWER[(sense_name, "rise")] for sense_name in ("positive", "negative"))
+        fall = max(POSITIVE_RISE_SLOWER[(sense_name, "fall")] for sense_name in ("positive", "negative"))
+        hand[(pin, "Y")] = tuple(pytest.approx((base + PIN_OFFSET[pin] + 20 + 10 * row + column) * PS / NS,
+                                               rel=1e-6, abs=0) for base in (rise, fall))
+    assert specify == hand
+
+
+def test_model_names_a_specify_point_off_the_diagonal():
+    row, column = OFF_DIAGONAL
+    model = value(f"source {{{WRITER}}}\n"
+                  f"set library::specify_point {{{row} {column}}}\n"
+                  f"model {HALF_ADDER} [description::read {HALF_ADDER}] {{{{A SUM 0.0612 0.0587}}}} specify.tcl")
+    assert f"    // Liberty's delays at {TRANSITIONS[row]} ns and {LOADS[column]} pF, the slower sense" \
+        in model.splitlines()
+
+
 # two crossing side states of every sense swept and merged into the tables
 
 @pytest.fixture(scope="module", params=["first-slower", "second-slower"])
