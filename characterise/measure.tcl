@@ -202,7 +202,9 @@ proc measure::integral {waves name from to} {
     return $sum
 }
 
-# the value of a vector at a time, by linear interpolation
+# the value of a vector at a time, by linear interpolation. Where two samples
+# share a time, as at a step, the earlier one is taken, the value that the
+# waveform reaches from before that time.
 proc measure::at {waves name time} {
     set times [vector $waves time]
     set values [vector $waves $name]

@@ -211,6 +211,7 @@ def test_hold_share_is_a_tenth_of_the_supply():
 # triangle: 0 A at 20 ps, -2 mA at 40 ps, 0 A at 60 ps
 # offset: the triangle less a static 5 uA
 # trapezoid: 0 A at 10 ps, 1 mA from 30 ps to 60 ps, 0 A at 70 ps
+# early: 0 A at 0 ps, -2 mA at 10 ps, 0 A at 20 ps, so its first segment slopes
 INTEGRALS = [
     ("integral", "i(v_triangle)", 0, 100, -0.5 * 40 * PS * 2e-3),
     ("integral", "i(v_triangle)", 25, 45,
@@ -221,6 +222,9 @@ INTEGRALS = [
     ("charge", "i(v_offset)", 0, 100, 0.5 * 40 * PS * 2e-3),
     ("charge", "i(v_offset)", 10, 90, 0.5 * 40 * PS * 2e-3),
     ("charge", "i(v_trapezoid)", 0, 100, -0.5 * (30 + 60) * PS * 1e-3),
+    ("integral", "i(v_early)", 0, 100, -0.5 * 20 * PS * 2e-3),
+    ("integral", "i(v_early)", 5, 100, -(0.5 * (1e-3 + 2e-3) * 5 * PS + 0.5 * 2e-3 * 10 * PS)),
+    ("charge", "i(v_early)", 0, 100, 0.5 * 20 * PS * 2e-3),
 ]
 
 
@@ -235,6 +239,18 @@ def test_integral_and_charge_of_a_current(procedure, name, start, stop, hand):
 def test_integral_outside_the_waveform_fails(start, stop):
     fails(f"measure::integral {waves('current.txt')} i(v_triangle) {start}e-12 {stop}e-12",
           "integral", "cannot integrate i(v_triangle)")
+
+
+# a step written as two samples at 20 ps, 0 V and then 1.8 V
+
+def test_wrdata_with_a_repeated_time_parses():
+    path = CASES / "waves" / "repeated.txt"
+    assert numbers(f"measure::vector [measure::read_wrdata {{{path}}}] time") == [0, 1e-11, 2e-11, 2e-11, 3e-11]
+
+
+@pytest.mark.parametrize("time, volts", [(15, 0.0), (20, 0.0), (25, 1.8)])
+def test_value_at_a_repeated_time_is_the_earlier_sample(time, volts):
+    assert numbers(f"measure::at {waves('repeated.txt')} v(step) {time}e-12")[0] == pytest.approx(volts, abs=1e-12)
 
 
 # reading wrdata
