@@ -721,20 +721,41 @@ proc char::leakage_folder {description netlist corner folder} {
     lappend lines ".endc" ".end"
     write_file [file join $folder deck.sp] [join $lines \n]\n
     simulate $folder {}
-    set text [check_log [file join $folder ngspice.log]]
+    set results [read_leakage [file join $folder ngspice.log] $pins $vdd]
+    set lines [list "# written by characterise/char.tcl: leakage power in W of each input state"]
+    foreach result $results {
+        lappend lines [list state [dict get $result state] [dict get $result power]]
+    }
+    write_file [file join $folder results.tcl] [join $lines \n]\n
+    return $results
+}
+
+# the leakage power of each input state, in W, from the log of the leakage
+# deck: {{state {PIN VALUE ...} power WATTS} ...} in binary order
+proc char::read_leakage {log pins vdd} {
+    set text [check_log $log]
+    set count [llength $pins]
     set found [dict create]
+    set number 0
     foreach line [split $text \n] {
-        if {[regexp {^leakage (\S+) (\S+)\s*$} $line - code current]} {
-            if {![string is double -strict $current]} {
-                error "$folder/ngspice.log: leakage of state $code is '$current'"
-            }
-            dict set found $code [expr {-$current * $vdd}]
+        incr number
+        if {![regexp {^leakage\M} $line]} { continue }
+        if {![regexp {^leakage (0|[1-9][0-9]*) (\S+)\s*$} $line - code current] || $code >= (1 << $count)} {
+            error "$log:$number: cannot read '$line'"
         }
+        if {![string is double -strict $current] || [string match -nocase *nan* $current]
+                || [string match -nocase *inf* $current]} {
+            error "$log:$number: leakage of state $code is '$current'"
+        }
+        if {[dict exists $found $code]} {
+            error "$log:$number: a second leakage of state $code"
+        }
+        dict set found $code [expr {-$current * $vdd}]
     }
     set results {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
         if {![dict exists $found $code]} {
-            error "$folder/ngspice.log: no leakage of state $code"
+            error "$log: no leakage of state $code"
         }
         set bit [expr {$count - 1}]
         set state {}
@@ -744,11 +765,6 @@ proc char::leakage_folder {description netlist corner folder} {
         }
         lappend results [dict create state $state power [dict get $found $code]]
     }
-    set lines [list "# written by characterise/char.tcl: leakage power in W of each input state"]
-    foreach result $results {
-        lappend lines [list state [dict get $result state] [dict get $result power]]
-    }
-    write_file [file join $folder results.tcl] [join $lines \n]\n
     return $results
 }
 
