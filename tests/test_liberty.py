@@ -871,6 +871,30 @@ def test_library_header_has_the_kit_units_and_thresholds(library_text):
     assert library.complex["capacitive_load_unit"] == [["1", "pf"]]
 
 
+# the whole header of a corner whose supply is not 1.8 V, attribute by attribute
+@pytest.mark.parametrize("corner, vdd, temperature", [("ss_100C_1v80", "1.8", "100"), ("ff_n40C_1v95", "1.95", "-40")])
+def test_library_header_as_written(corner, vdd, temperature):
+    text = value(f"join [liberty::header [library::corner {corner}]] \\n") + "\n}\n"
+    library = read_liberty(text)
+    assert library.arguments == [f"ilde__{corner}"]
+    assert library.attributes == {
+        "delay_model": "table_lookup", "time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+        "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm",
+        "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
+        "output_threshold_pct_rise": "50", "output_threshold_pct_fall": "50",
+        "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
+        "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
+        "slew_derate_from_library": "1", "default_max_transition": "1.5",
+        "default_input_pin_cap": "0", "default_output_pin_cap": "0", "default_inout_pin_cap": "0",
+        "default_fanout_load": "1", "default_cell_leakage_power": "0", "default_leakage_power_density": "0",
+        "nom_process": "1", "nom_temperature": temperature, "nom_voltage": vdd,
+        "default_operating_conditions": corner}
+    assert library.complex == {"technology": [["cmos"]], "capacitive_load_unit": [["1", "pf"]],
+                               "voltage_map": [["VPWR", vdd], ["VPB", vdd], ["VGND", "0"], ["VNB", "0"]]}
+    conditions = library.one("operating_conditions", corner)
+    assert conditions.attributes == {"process": "1", "temperature": temperature, "voltage": vdd}
+
+
 def test_library_operating_conditions_from_the_corner_name(library_text):
     library = read_liberty(library_text)
     conditions = library.one("operating_conditions", "ss_100C_1v80")
