@@ -66,7 +66,6 @@ def test_mutant_is_killed(tmp_path, name):
 
     planted = run_tests(copy, tests)
     assert planted.returncode == 1, tail(planted)
-    failed = [line for line in planted.stdout.splitlines() if line.startswith("FAILED ")]
-    for test in tests:
-        assert any(line.startswith((f"FAILED tests/{test} ", f"FAILED tests/{test}[")) for line in failed), \
-            tail(planted)
+    failed = {line.split(" - ")[0].split("[")[0].removeprefix("FAILED tests/")
+              for line in planted.stdout.splitlines() if line.startswith("FAILED ")}
+    assert set(tests) <= failed, tail(planted)
