@@ -1,18 +1,3 @@
-# The characteriser of the static cells. Each command works in one run folder:
-# it writes an ngspice deck that steps through its points with alter in one
-# session with one thread, runs it, and measures what the deck wrote.
-#
-#   tclsh characterise/char.tcl search  DESCRIPTION NETLIST CORNER PIN ROOT
-#   tclsh characterise/char.tcl sweep   DESCRIPTION NETLIST CORNER PIN ROOT
-#   tclsh characterise/char.tcl leakage DESCRIPTION NETLIST CORNER ROOT
-#
-# ROOT is the cell's folder for one corner (build/char/CORNER/CELL); the
-# commands write ROOT/PIN.search, ROOT/PIN.sweep and ROOT/leakage. search runs
-# each edge of PIN in each side state that switches an output, at the four
-# corner points of the table; sweep runs the side states that give an arc its
-# largest delay, transition or energy at some corner point over the rest of
-# the table. liberty.tcl then gathers the folders into Liberty.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here description.tcl]
 source [file join $here measure.tcl]
@@ -41,7 +26,7 @@ namespace eval char {
     variable class_share 0.001
 }
 
-# --- logic -----------------------------------------------------------------
+# logic
 
 proc char::evaluate {tree values} {
     switch -- [lindex $tree 0] {
@@ -110,7 +95,7 @@ proc char::output_edge {sense edge} {
     return [expr {$sense eq "positive" ? $edge : [opposite $edge]}]
 }
 
-# --- netlist and deck --------------------------------------------------------
+# netlist and deck
 
 # the cell's subcircuit line: its name and ports, in order
 proc char::ports {netlist cell} {
@@ -290,7 +275,7 @@ proc char::check_log {log} {
     return $text
 }
 
-# --- runs ---------------------------------------------------------------------
+# runs
 
 proc char::make_run {id pin edge state slew load} {
     return [dict create id $id file [format run_%04d.txt $id] pin $pin edge $edge \
@@ -430,7 +415,7 @@ proc char::read_time {folder} {
     return [list $count $seconds]
 }
 
-# --- side states ----------------------------------------------------------------
+# side states
 
 # the arcs of pin: {OUTPUT SENSE OUTPUT_EDGE} for every output edge that some
 # side state makes
@@ -768,7 +753,7 @@ proc char::read_leakage {log pins vdd} {
     return $results
 }
 
-# --- command line -----------------------------------------------------------------
+# command line
 
 proc char::main {arguments} {
     set usage "usage: char.tcl search|sweep DESCRIPTION NETLIST CORNER PIN ROOT\n       char.tcl leakage DESCRIPTION NETLIST CORNER ROOT"

@@ -34,7 +34,7 @@ block/sta.tcl runs in OpenSTA (`sta -no_splash -exit block/sta.tcl`) and is set 
 | STA_CASE | empty | inputs held by `set_case_analysis`, as PORT=0 or PORT=1 pairs |
 | STA_CHAIN_FROM, STA_CHAIN_TO | A[0] B[0], P[4] | ends of the carry chain |
 
-Every input and output is constrained against a virtual clock of 100 ns with zero input and output delays, so the arrival time at an output is the path delay. The report gives the worst path from any input to any output, taken over the four pairs of start and end edges, and the carry chain from each of its starts for a rising and for a falling input. The chain is positive unate, so a rising input gives a rising P[4]. The lines that begin with `path:` hold the figures, and the full path reports follow them.
+Every input and output is constrained against a virtual clock of 100 ns with zero input and output delays, so the arrival time at an output is the path delay. The report gives the worst path from any input to any output, the slowest of the four pairs of start and end edges (block/worst.tcl, where the pair found first wins a tie), and the carry chain from each of its starts for a rising and for a falling input. The chain is positive unate, so a rising input gives a rising P[4]. The lines that begin with `path:` hold the figures, and the full path reports follow them.
 
 The script exits with status 1 in these cases.
 
@@ -91,7 +91,7 @@ At tt_025C_1v80 the rise delay varies by 0.5% over the 16 states and the fall de
 
 ## Comparison
 
-block/chain/compare.py reads build/block/chain/chain_CORNER.txt and runs block/sta.tcl once for each slowest state, with that state's held inputs set by `set_case_analysis` and the chain started at its switching input. STA therefore reports the same path with the same edges and the same side inputs as ngspice. The difference is (STA - ngspice) / ngspice for each edge. The script prints both delays and the difference of each edge. It exits with status 1 when either difference exceeds 10% in size, or when an input is missing or an STA run fails, and it writes the table to build/block/chain/compare_CORNER.txt only when it passes.
+block/chain/compare.py reads build/block/chain/chain_CORNER.txt and runs block/sta.tcl once for each slowest state, with that state's held inputs set by `set_case_analysis` and the chain started at its switching input. STA therefore reports the same path with the same edges and the same side inputs as ngspice. The difference is (STA - ngspice) / ngspice for each edge. The script prints both delays and the difference of each edge. It exits with status 1 when either difference exceeds 10% in size, or when an input is missing or an STA run fails, and it writes the table to build/block/chain/compare_CORNER.txt only when it passes. A difference of exactly 10% passes. The difference is rounded to 1e-12 before it is compared, because two delays that differ by exactly 10% on paper can come out a few parts in 1e16 past the limit in floating point, while the reports give delays to 1 fs.
 
 ```
 python3 block/chain/compare.py tt_025C_1v80

@@ -74,6 +74,16 @@ Each cell, corner and input pin has two run folders under build/char/CORNER/CELL
 | PIN.sweep | each edge and side state that some arc sweeps, once, at the 45 points that are not corner points |
 | leakage | an operating point in every input state |
 
+`make liberty` runs every folder through the rules that characterise/rules.tcl writes. A folder can also be run by hand, with ROOT the cell's folder at one corner (build/char/CORNER/CELL).
+
+| command | folder written |
+|---|---|
+| `tclsh characterise/char.tcl search DESCRIPTION NETLIST CORNER PIN ROOT` | ROOT/PIN.search |
+| `tclsh characterise/char.tcl sweep DESCRIPTION NETLIST CORNER PIN ROOT` | ROOT/PIN.sweep, from the results in ROOT/PIN.search |
+| `tclsh characterise/char.tcl leakage DESCRIPTION NETLIST CORNER ROOT` | ROOT/leakage |
+
+The leakage deck echoes one line for each input state, its number in binary order and the current of the supply source (`leakage 2 -2.27357E-11`). The folder fails when that log has a line that cannot be read, a current that is no number, a state that the inputs cannot make, a state given twice or a state missing. The error names the log and the line.
+
 Each arc is written as a timing group for each sense (positive_unate and negative_unate) without a `when`, as the kit writes its adders. An arc without a `when` must cover every side state that sensitises it, so each of its figures takes, at every grid point, the largest value over the side states swept: the delay of the slowest state, the transition of the state with the slowest edge and the energy of the state that draws the most (liberty::largest_points). These can be three different states at one point. A state is swept when it gives the arc's largest delay, transition or energy at any of the four corner points of the search, where ties go to the state met first (char::sweep_states). The sweep runs each edge and side state once, whichever arcs need it, and leaves out the four corner points, whose search runs are the same decks, so the tables take those entries from the search. Each timing group's comment names the states swept for it, and the internal power of a pin takes the larger of its two senses at every point.
 
 A sweep takes the search's runs at the four corner points, so each swept side state costs 45 runs. Side states of one input edge whose delays, transitions and energies agree within 0.1% at every corner point of the search form a class, which is swept through its member with the largest delays there. The runs of that member then stand for every member, and results.tcl marks them with the state they were run in (`through`). In cmp42_standin the states of X1 and CIN that give the first stage the same inner sum fall into classes of four, whose members agree within 0.008% on delay and 0.08% on transition. No two states of ilde_fa_1 or ilde_ha_1 agree, so each of their classes has one member. The second line of results.tcl counts only the runs that the folder simulated.
