@@ -1,5 +1,5 @@
-# the slowest of the paths found for each pair of edges, each given as
-# {delay start from_edge end to_edge}; the first found wins a tie
+# the slowest of the paths found for the pairs of edges, each given as
+# {delay start from_edge end to_edge}. The first one found wins a tie.
 proc worst_path {paths} {
     if {[llength $paths] == 0} { error "no path from an input to an output" }
     set best {}
