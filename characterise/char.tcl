@@ -1,18 +1,3 @@
-# The characteriser of the static cells. Each command works in one run folder:
-# it writes an ngspice deck that steps through its points with alter in one
-# session with one thread, runs it, and measures what the deck wrote.
-#
-#   tclsh characterise/char.tcl search  DESCRIPTION NETLIST CORNER PIN ROOT
-#   tclsh characterise/char.tcl sweep   DESCRIPTION NETLIST CORNER PIN ROOT
-#   tclsh characterise/char.tcl leakage DESCRIPTION NETLIST CORNER ROOT
-#
-# ROOT is the cell's folder for one corner (build/char/CORNER/CELL); the
-# commands write ROOT/PIN.search, ROOT/PIN.sweep and ROOT/leakage. search runs
-# each edge of PIN in each side state that switches an output, at the four
-# corner points of the table; sweep runs the side states that give an arc its
-# largest delay, transition or energy at some corner point over the rest of
-# the table. liberty.tcl then gathers the folders into Liberty.
-
 set here [file dirname [file normalize [info script]]]
 source [file join $here description.tcl]
 source [file join $here measure.tcl]
@@ -41,7 +26,7 @@ namespace eval char {
     variable class_share 0.001
 }
 
-# --- logic -----------------------------------------------------------------
+# logic
 
 proc char::evaluate {tree values} {
     switch -- [lindex $tree 0] {
@@ -110,7 +95,7 @@ proc char::output_edge {sense edge} {
     return [expr {$sense eq "positive" ? $edge : [opposite $edge]}]
 }
 
-# --- netlist and deck --------------------------------------------------------
+# netlist and deck
 
 # the cell's subcircuit line: its name and ports, in order
 proc char::ports {netlist cell} {
@@ -290,7 +275,7 @@ proc char::check_log {log} {
     return $text
 }
 
-# --- runs ---------------------------------------------------------------------
+# runs
 
 proc char::make_run {id pin edge state slew load} {
     return [dict create id $id file [format run_%04d.txt $id] pin $pin edge $edge \
@@ -430,7 +415,7 @@ proc char::read_time {folder} {
     return [list $count $seconds]
 }
 
-# --- side states ----------------------------------------------------------------
+# side states
 
 # the arcs of pin: {OUTPUT SENSE OUTPUT_EDGE} for every output edge that some
 # side state makes
@@ -721,20 +706,41 @@ proc char::leakage_folder {description netlist corner folder} {
     lappend lines ".endc" ".end"
     write_file [file join $folder deck.sp] [join $lines \n]\n
     simulate $folder {}
-    set text [check_log [file join $folder ngspice.log]]
+    set results [read_leakage [file join $folder ngspice.log] $pins $vdd]
+    set lines [list "# written by characterise/char.tcl: leakage power in W of each input state"]
+    foreach result $results {
+        lappend lines [list state [dict get $result state] [dict get $result power]]
+    }
+    write_file [file join $folder results.tcl] [join $lines \n]\n
+    return $results
+}
+
+# the leakage power of each input state, in W, from the log of the leakage
+# deck: {{state {PIN VALUE ...} power WATTS} ...} in binary order
+proc char::read_leakage {log pins vdd} {
+    set text [check_log $log]
+    set count [llength $pins]
     set found [dict create]
+    set number 0
     foreach line [split $text \n] {
-        if {[regexp {^leakage (\S+) (\S+)\s*$} $line - code current]} {
-            if {![string is double -strict $current]} {
-                error "$folder/ngspice.log: leakage of state $code is '$current'"
-            }
-            dict set found $code [expr {-$current * $vdd}]
+        incr number
+        if {![regexp {^leakage\M} $line]} { continue }
+        if {![regexp {^leakage (0|[1-9][0-9]*) (\S+)\s*$} $line - code current] || $code >= (1 << $count)} {
+            error "$log:$number: cannot read '$line'"
         }
+        if {![string is double -strict $current] || [string match -nocase *nan* $current]
+                || [string match -nocase *inf* $current]} {
+            error "$log:$number: leakage of state $code is '$current'"
+        }
+        if {[dict exists $found $code]} {
+            error "$log:$number: a second leakage of state $code"
+        }
+        dict set found $code [expr {-$current * $vdd}]
     }
     set results {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
         if {![dict exists $found $code]} {
-            error "$folder/ngspice.log: no leakage of state $code"
+            error "$log: no leakage of state $code"
         }
         set bit [expr {$count - 1}]
         set state {}
@@ -744,15 +750,10 @@ proc char::leakage_folder {description netlist corner folder} {
         }
         lappend results [dict create state $state power [dict get $found $code]]
     }
-    set lines [list "# written by characterise/char.tcl: leakage power in W of each input state"]
-    foreach result $results {
-        lappend lines [list state [dict get $result state] [dict get $result power]]
-    }
-    write_file [file join $folder results.tcl] [join $lines \n]\n
     return $results
 }
 
-# --- command line -----------------------------------------------------------------
+# command line
 
 proc char::main {arguments} {
     set usage "usage: char.tcl search|sweep DESCRIPTION NETLIST CORNER PIN ROOT\n       char.tcl leakage DESCRIPTION NETLIST CORNER ROOT"

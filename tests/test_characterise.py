@@ -211,6 +211,7 @@ def test_hold_share_is_a_tenth_of_the_supply():
 # triangle: 0 A at 20 ps, -2 mA at 40 ps, 0 A at 60 ps
 # offset: the triangle less a static 5 uA
 # trapezoid: 0 A at 10 ps, 1 mA from 30 ps to 60 ps, 0 A at 70 ps
+# early: 0 A at 0 ps, -2 mA at 10 ps, 0 A at 20 ps, so its first segment slopes
 INTEGRALS = [
     ("integral", "i(v_triangle)", 0, 100, -0.5 * 40 * PS * 2e-3),
     ("integral", "i(v_triangle)", 25, 45,
@@ -221,6 +222,9 @@ INTEGRALS = [
     ("charge", "i(v_offset)", 0, 100, 0.5 * 40 * PS * 2e-3),
     ("charge", "i(v_offset)", 10, 90, 0.5 * 40 * PS * 2e-3),
     ("charge", "i(v_trapezoid)", 0, 100, -0.5 * (30 + 60) * PS * 1e-3),
+    ("integral", "i(v_early)", 0, 100, -0.5 * 20 * PS * 2e-3),
+    ("integral", "i(v_early)", 5, 100, -(0.5 * (1e-3 + 2e-3) * 5 * PS + 0.5 * 2e-3 * 10 * PS)),
+    ("charge", "i(v_early)", 0, 100, 0.5 * 20 * PS * 2e-3),
 ]
 
 
@@ -235,6 +239,18 @@ def test_integral_and_charge_of_a_current(procedure, name, start, stop, hand):
 def test_integral_outside_the_waveform_fails(start, stop):
     fails(f"measure::integral {waves('current.txt')} i(v_triangle) {start}e-12 {stop}e-12",
           "integral", "cannot integrate i(v_triangle)")
+
+
+# a step written as two samples at 20 ps, 0 V and then 1.8 V
+
+def test_wrdata_with_a_repeated_time_parses():
+    path = CASES / "waves" / "repeated.txt"
+    assert numbers(f"measure::vector [measure::read_wrdata {{{path}}}] time") == [0, 1e-11, 2e-11, 2e-11, 3e-11]
+
+
+@pytest.mark.parametrize("time, volts", [(15, 0.0), (20, 0.0), (25, 1.8)])
+def test_value_at_a_repeated_time_is_the_earlier_sample(time, volts):
+    assert numbers(f"measure::at {waves('repeated.txt')} v(step) {time}e-12")[0] == pytest.approx(volts, abs=1e-12)
 
 
 # reading wrdata
@@ -516,6 +532,34 @@ BAD_LOGS = [
 @pytest.mark.parametrize("name, message", BAD_LOGS, ids=[row[0].removesuffix(".txt") for row in BAD_LOGS])
 def test_log_of_a_failed_run_fails(name, message):
     fails(f"char::check_log {{{CASES / 'logs' / name}}}", "check_log", message)
+
+
+# leakage logs of ilde_ha_1 at tt_025C_1v80: i(v_vdd) of each input state
+
+def test_leakage_of_each_state_from_a_clean_log():
+    lines = value(f"join [lmap result [char::read_leakage {{{CASES / 'logs' / 'leakage_clean.log'}}} {{A B}} 1.8]"
+                  " {list [dict get $result state] [dict get $result power]}] \\n").splitlines()
+    states = [line.rsplit(" ", 1) for line in lines]
+    assert [state for state, _ in states] == ["{A 0 B 0}", "{A 0 B 1}", "{A 1 B 0}", "{A 1 B 1}"]
+    assert [float(power) for _, power in states] == [
+        near(current * VDD, 1e-12) for current in (1.53752e-11, 1.83711e-11, 2.27357e-11, 2.43905e-11)]
+
+
+BAD_LEAKAGE = [
+    ("leakage_garbled.log", ":28: leakage of state 2 is '-2.27357E-1l'"),
+    ("leakage_nan.log", ":22: leakage of state 1 is 'nan'"),
+    ("leakage_truncated.log", ":34: cannot read 'leakage 3'"),
+    ("leakage_repeated.log", ":34: a second leakage of state 2"),
+    ("leakage_unknown_state.log", ":34: cannot read 'leakage 4 -2.43905E-11'"),
+    ("leakage_short.log", "leakage_short.log: no leakage of state 3"),
+    ("leakage_missing.log", "no such file"),
+]
+
+
+@pytest.mark.parametrize("name, message", BAD_LEAKAGE, ids=[row[0].removesuffix(".log") for row in BAD_LEAKAGE])
+def test_bad_leakage_log_fails(name, message):
+    procedure = "check_log" if name == "leakage_missing.log" else "read_leakage"
+    fails(f"char::read_leakage {{{CASES / 'logs' / name}}} {{A B}} 1.8", procedure, message)
 
 
 # corners

@@ -696,6 +696,36 @@ def test_specify_is_the_slower_sense_at_the_specify_point(xor3):
     assert specify == specify_pairs(specify_from_liberty(cell))
 
 
+# the specify point moved off the diagonal, so that a row taken for a column
+# gives other figures: transition index 1 and load index 4
+OFF_DIAGONAL = (1, 4)
+
+
+def test_specify_at_a_point_off_the_diagonal(tmp_path):
+    root = make_root(tmp_path, "case_xor3", POSITIVE_RISE_SLOWER)
+    row, column = OFF_DIAGONAL
+    value(f"set library::specify_point {{{row} {column}}}\n{cell_call(root, 'case_xor3')}")
+    header, specify = read_specify(root)
+    assert header == (f"# written by characterise/liberty.tcl: delays in ns at transition {TRANSITIONS[row]} ns"
+                      f" and load {LOADS[column]} pF")
+    hand = {}
+    for pin in "ABC":
+        rise = max(POSITIVE_RISE_SLOWER[(sense_name, "rise")] for sense_name in ("positive", "negative"))
+        fall = max(POSITIVE_RISE_SLOWER[(sense_name, "fall")] for sense_name in ("positive", "negative"))
+        hand[(pin, "Y")] = tuple(pytest.approx((base + PIN_OFFSET[pin] + 20 + 10 * row + column) * PS / NS,
+                                               rel=1e-6, abs=0) for base in (rise, fall))
+    assert specify == hand
+
+
+def test_model_names_a_specify_point_off_the_diagonal():
+    row, column = OFF_DIAGONAL
+    model = value(f"source {{{WRITER}}}\n"
+                  f"set library::specify_point {{{row} {column}}}\n"
+                  f"model {HALF_ADDER} [description::read {HALF_ADDER}] {{{{A SUM 0.0612 0.0587}}}} specify.tcl")
+    assert f"    // Liberty's delays at {TRANSITIONS[row]} ns and {LOADS[column]} pF, the slower sense" \
+        in model.splitlines()
+
+
 # two crossing side states of every sense swept and merged into the tables
 
 @pytest.fixture(scope="module", params=["first-slower", "second-slower"])
@@ -839,6 +869,30 @@ def test_library_header_has_the_kit_units_and_thresholds(library_text):
         "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
         "default_operating_conditions": "ss_100C_1v80"}
     assert library.complex["capacitive_load_unit"] == [["1", "pf"]]
+
+
+# the whole header of a corner whose supply is not 1.8 V, attribute by attribute
+@pytest.mark.parametrize("corner, vdd, temperature", [("ss_100C_1v80", "1.8", "100"), ("ff_n40C_1v95", "1.95", "-40")])
+def test_library_header_as_written(corner, vdd, temperature):
+    text = value(f"join [liberty::header [library::corner {corner}]] \\n") + "\n}\n"
+    library = read_liberty(text)
+    assert library.arguments == [f"ilde__{corner}"]
+    assert library.attributes == {
+        "delay_model": "table_lookup", "time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
+        "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm",
+        "input_threshold_pct_rise": "50", "input_threshold_pct_fall": "50",
+        "output_threshold_pct_rise": "50", "output_threshold_pct_fall": "50",
+        "slew_lower_threshold_pct_rise": "20", "slew_lower_threshold_pct_fall": "20",
+        "slew_upper_threshold_pct_rise": "80", "slew_upper_threshold_pct_fall": "80",
+        "slew_derate_from_library": "1", "default_max_transition": "1.5",
+        "default_input_pin_cap": "0", "default_output_pin_cap": "0", "default_inout_pin_cap": "0",
+        "default_fanout_load": "1", "default_cell_leakage_power": "0", "default_leakage_power_density": "0",
+        "nom_process": "1", "nom_temperature": temperature, "nom_voltage": vdd,
+        "default_operating_conditions": corner}
+    assert library.complex == {"technology": [["cmos"]], "capacitive_load_unit": [["1", "pf"]],
+                               "voltage_map": [["VPWR", vdd], ["VPB", vdd], ["VGND", "0"], ["VNB", "0"]]}
+    conditions = library.one("operating_conditions", corner)
+    assert conditions.attributes == {"process": "1", "temperature": temperature, "voltage": vdd}
 
 
 def test_library_operating_conditions_from_the_corner_name(library_text):

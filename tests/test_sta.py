@@ -66,6 +66,34 @@ def test_spef_couplings_that_disagree_fail():
         parasitics.couplings()
 
 
+@pytest.mark.parametrize("name, keyword", [("half_no_c_unit.spef.txt", "*C_UNIT"),
+                                           ("half_no_r_unit.spef.txt", "*R_UNIT")])
+def test_spef_without_a_unit_fails(name, keyword):
+    with pytest.raises(spef.SpefError, match=re.escape(f"{name} has no {keyword} line")):
+        spef.read(CASES / name)
+
+
+def test_spef_error_names_the_line():
+    with pytest.raises(spef.SpefError, match=re.escape("half_garbled.spef.txt:38: '0.O2' is not a number")):
+        spef.read(CASES / "half_garbled.spef.txt")
+
+
+# the first line of the file is line 1, and the line of a net's card is its own
+@pytest.mark.parametrize("old, new, where", [
+    ("*SPEF \"ieee 1481-1999\"", "*SPEF \"ieee 1481-1999\" \n*C_UNIT", "garbled:2: cannot read the unit ''"),
+    ("*1 A[0]\n", "*1 A[0] extra\n", "garbled:17: cannot read '*1 A[0] extra'"),
+    ("*D_NET *1 0.75", "*D_NET *1", "garbled:29: cannot read '*D_NET *1'"),
+    ("2 *5:A 0.3", "2 *5:A", "garbled:35: cannot read '2 *5:A' in the net A[0]"),
+    ("*C_UNIT 1 FF", "*C_UNIT 1 XF", "garbled:12: cannot read the unit '1 XF'"),
+    ("*R_UNIT 1 KOHM", "*R_UNIT 1 KOHM\n*R_UNIT 1 OHM", "garbled:14: a second *R_UNIT line"),
+])
+def test_spef_error_names_the_line_it_read(old, new, where):
+    original = text("half.spef.txt")
+    assert original.count(old) == 1
+    with pytest.raises(spef.SpefError, match=re.escape(where)):
+        spef.parse(original.replace(old, new), "garbled")
+
+
 def test_spef_missing_fails(tmp_path):
     with pytest.raises(spef.SpefError, match="cannot read"):
         spef.read(tmp_path / "ilde_block.spef")
@@ -249,6 +277,16 @@ def test_garbled_results_fail():
         chain.read_results(text("chain_garbled.txt"))
 
 
+def test_results_with_an_input_that_switches_and_is_held_fail():
+    with pytest.raises(chain.ChainError, match=re.escape("B[0] both switches and is held")):
+        chain.read_results(text("chain_switched_and_held.txt"))
+
+
+def test_results_with_an_input_held_twice_fail():
+    with pytest.raises(chain.ChainError, match=re.escape("A[1] is held twice")):
+        chain.read_results(text("chain_held_twice.txt"))
+
+
 def test_results_without_vectors_fail():
     with pytest.raises(chain.ChainError, match="no vector"):
         chain.read_results(text("sta_within.txt"))
@@ -279,14 +317,33 @@ def test_just_over_the_limit_fails():
     rows = comparison("sta_over.txt")
     report, passed = compare.table(rows, compare.LIMIT)
     assert not passed
-    assert "worst: rise +10.01% against a limit of 10%, fail" in report
+    assert "worst: rise +10.0100% against a limit of 10%, fail" in report
 
 
 def test_just_under_the_limit_fails():
     rows = comparison("sta_under.txt")
     report, passed = compare.table(rows, compare.LIMIT)
     assert not passed
-    assert "worst: fall -10.01% against a limit of 10%, fail" in report
+    assert "worst: fall -10.0100% against a limit of 10%, fail" in report
+
+
+# a difference of exactly 10% is within the limit; the rise at +10% reads as
+# 0.10000000000000006 in floating point, the fall at -10% as 0.09999999999999996
+def test_exactly_at_the_limit_on_both_sides_passes():
+    rows = comparison("sta_at_limit.txt")
+    assert [round(row[5] * 100, 4) for row in rows] == [10.0, -10.0]
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert passed, report
+    assert "worst: rise +10.0000% against a limit of 10%, pass" in report
+
+
+@pytest.mark.parametrize("report, worst", [("sta_past_rise.txt", "rise +10.0001%"),
+                                           ("sta_past_fall.txt", "fall -10.0001%")])
+def test_one_femtosecond_past_the_limit_fails(report, worst):
+    rows = comparison(report)
+    report, passed = compare.table(rows, compare.LIMIT)
+    assert not passed, report
+    assert f"worst: {worst} against a limit of 10%, fail" in report
 
 
 def test_worst_difference_in_either_order():
@@ -311,6 +368,39 @@ def test_sta_run_with_another_state_fails():
     reports = {("B[0]", SLOW_RISE): compare.read_sta(text("sta_within.txt"))}
     with pytest.raises(compare.CompareError, match="no STA run"):
         compare.rows(slowest, reports)
+
+
+# the worst pick of block/sta.tcl over its four edge pairs
+
+def worst_path(paths):
+    listed = " ".join("{" + line + "}" for line in paths)
+    script = (f"source {{{ROOT / 'block' / 'worst.tcl'}}}\n"
+              f"if {{[catch {{worst_path [list {listed}]}} found]}} {{ puts stderr $found; exit 1 }}\n"
+              "puts $found\n")
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True)
+
+
+def test_worst_of_four_edge_pairs_in_every_order():
+    paths = text("edges.txt").splitlines()
+    assert len(paths) == 4
+    for shift in range(4):
+        turned = paths[shift:] + paths[:shift]
+        for order in (turned, turned[::-1]):
+            result = worst_path(order)
+            assert result.returncode == 0, result.stderr
+            assert result.stdout.split() == ["0.455100", "A[0]", "fall", "P[1]", "fall"], order
+
+
+def test_worst_of_a_garbled_delay_fails():
+    result = worst_path(text("edges_garbled.txt").splitlines())
+    assert result.returncode == 1
+    assert "cannot read the path {0.4551OO A[0] fall P[1] fall}" in result.stderr
+
+
+def test_worst_of_no_path_fails():
+    result = worst_path([])
+    assert result.returncode == 1
+    assert "no path from an input to an output" in result.stderr
 
 
 def run_compare(tmp_path, *arguments):
