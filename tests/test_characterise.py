@@ -537,7 +537,7 @@ def test_log_of_a_failed_run_fails(name, message):
 # leakage logs of ilde_ha_1 at tt_025C_1v80: i(v_vdd) of each input state
 
 def test_leakage_of_each_state_from_a_clean_log():
-    lines = value(f"join [lmap result [char::read_leakage {{{CASES / 'logs' / 'leakage_clean.log'}}} {{A B}} 1.8]"
+    lines = value(f"join [lmap result [char::read_leakage {{{CASES / 'logs' / 'leakage_clean.txt'}}} {{A B}} 1.8]"
                   " {list [dict get $result state] [dict get $result power]}] \\n").splitlines()
     states = [line.rsplit(" ", 1) for line in lines]
     assert [state for state, _ in states] == ["{A 0 B 0}", "{A 0 B 1}", "{A 1 B 0}", "{A 1 B 1}"]
@@ -546,19 +546,19 @@ def test_leakage_of_each_state_from_a_clean_log():
 
 
 BAD_LEAKAGE = [
-    ("leakage_garbled.log", ":28: leakage of state 2 is '-2.27357E-1l'"),
-    ("leakage_nan.log", ":22: leakage of state 1 is 'nan'"),
-    ("leakage_truncated.log", ":34: cannot read 'leakage 3'"),
-    ("leakage_repeated.log", ":34: a second leakage of state 2"),
-    ("leakage_unknown_state.log", ":34: cannot read 'leakage 4 -2.43905E-11'"),
-    ("leakage_short.log", "leakage_short.log: no leakage of state 3"),
-    ("leakage_missing.log", "no such file"),
+    ("leakage_garbled.txt", ":28: leakage of state 2 is '-2.27357E-1l'"),
+    ("leakage_nan.txt", ":22: leakage of state 1 is 'nan'"),
+    ("leakage_truncated.txt", ":34: cannot read 'leakage 3'"),
+    ("leakage_repeated.txt", ":34: a second leakage of state 2"),
+    ("leakage_unknown_state.txt", ":34: cannot read 'leakage 4 -2.43905E-11'"),
+    ("leakage_short.txt", "leakage_short.txt: no leakage of state 3"),
+    ("leakage_missing.txt", "no such file"),
 ]
 
 
-@pytest.mark.parametrize("name, message", BAD_LEAKAGE, ids=[row[0].removesuffix(".log") for row in BAD_LEAKAGE])
+@pytest.mark.parametrize("name, message", BAD_LEAKAGE, ids=[row[0].removesuffix(".txt") for row in BAD_LEAKAGE])
 def test_bad_leakage_log_fails(name, message):
-    procedure = "check_log" if name == "leakage_missing.log" else "read_leakage"
+    procedure = "check_log" if name == "leakage_missing.txt" else "read_leakage"
     fails(f"char::read_leakage {{{CASES / 'logs' / name}}} {{A B}} 1.8", procedure, message)
 
 
