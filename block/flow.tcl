@@ -51,14 +51,19 @@ proc check_taps {block tap reach} {
     return $far
 }
 
-set top ilde_block
+set top [setting DESIGN_NAME ""]
 set site ilde_15t
 set tap ilde_tap_1
 set fills {ilde_fill_4 ilde_fill_1}
-set netlist [setting BLOCK_NETLIST build/block/ilde_block.synth.v]
 set out [setting BLOCK_OUT build/block]
+set netlist [setting BLOCK_NETLIST $out/$top.synth.v]
 set cells [setting CELLS ""]
+set utilisation_pct [setting CORE_UTILIZATION ""]
+if {$top eq ""} { fail "DESIGN_NAME is not set" }
 if {[llength $cells] == 0} { fail "CELLS is empty" }
+if {![string is double -strict $utilisation_pct] || $utilisation_pct <= 0 || $utilisation_pct > 100} {
+    fail "CORE_UTILIZATION is '$utilisation_pct', not a percentage above 0 and at most 100"
+}
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 
 # the cells' LEF as make has just written it, never the committed copy in
@@ -87,7 +92,7 @@ set row_height 5.10
 # floorplan
 # the core's corner sits a whole number of met2 and met1 pitches from the
 # die's, so that pins at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j lie on tracks
-set utilisation 0.5
+set utilisation [expr {$utilisation_pct / 100.0}]
 set margin_x [expr {10 * $site_width}]
 set margin_y $row_height
 set cell_area 0.0

@@ -1,11 +1,11 @@
-set top ilde_block
-
 proc setting {name default} {
     if {[info exists ::env($name)] && $::env($name) ne ""} { return $::env($name) }
     return $default
 }
 
 if {[catch {
+    set top [setting DESIGN_NAME ""]
+    if {$top eq ""} { error "DESIGN_NAME is not set" }
     set out [setting BLOCK_OUT build/block]
     set cells [setting CELLS ""]
     if {[llength $cells] == 0} { error "CELLS is empty" }

@@ -31,7 +31,8 @@ proc spef_nets {path} {
     return $nets
 }
 
-set top ilde_block
+set top [setting DESIGN_NAME ""]
+if {$top eq ""} { fail "DESIGN_NAME is not set" }
 set odb [setting BLOCK_ODB build/block/$top.odb]
 set spef [setting BLOCK_SPEF build/block/$top.spef]
 set rules [setting RCX_RULES ""]

@@ -70,16 +70,23 @@ proc worst {from from_edge to to_edge} {
 
 source [file join [file dirname [file normalize [info script]]] .. characterise description.tcl]
 
-set top ilde_block
+set top [setting DESIGN_NAME ""]
+if {$top eq ""} { fail "DESIGN_NAME is not set" }
 set corner [setting CORNER tt_025C_1v80]
 set liberty [setting LIBERTY lib/ilde__$corner.lib]
 set netlist [setting BLOCK_NETLIST build/block/$top.v]
 set spef [setting BLOCK_SPEF build/block/$top.spef]
+set sdc [setting SDC_FILE ""]
 set report [setting STA_REPORT build/block/sta_$corner.txt]
 set input_transition [setting STA_INPUT_TRANSITION 0.0531329]
 set output_load [setting STA_OUTPUT_LOAD 0.0033953]
-set chain_from [setting STA_CHAIN_FROM {A[0] B[0]}]
-set chain_to [setting STA_CHAIN_TO {P[4]}]
+# a block without a carry chain names neither end
+set chain_from [setting STA_CHAIN_FROM ""]
+set chain_to [setting STA_CHAIN_TO ""]
+if {($chain_from eq "") != ($chain_to eq "")} {
+    fail "the carry chain needs both ends, STA_CHAIN_FROM is '$chain_from' and STA_CHAIN_TO is '$chain_to'"
+}
+if {[llength $chain_to] > 1} { fail "the carry chain ends at one output, not at $chain_to" }
 # port=value pairs held by case analysis, e.g. {B[0]=1 A[1]=1 B[1]=0}
 set cases [setting STA_CASE ""]
 # ports that carry no signal and have no parasitics
@@ -87,7 +94,8 @@ set supplies {VPWR VGND}
 set descriptions [setting CELL_DESCRIPTIONS cells]
 set untimed {}
 
-foreach {what file} [list Liberty $liberty netlist $netlist SPEF $spef] {
+if {$sdc eq ""} { fail "SDC_FILE is not set" }
+foreach {what file} [list Liberty $liberty netlist $netlist SPEF $spef constraints $sdc] {
     if {![file isfile $file]} { fail "no $what file $file" }
 }
 file delete $report
@@ -144,13 +152,9 @@ foreach instance [get_cells *] {
 if {[llength $missing]} { fail [join $missing {; }] }
 
 # constraints
-# a virtual clock with zero input and output delays makes every arrival at
-# an output the path delay from its input
-create_clock -name virtual -period 100
+checked "reading $sdc" { read_sdc $sdc }
 set inputs [all_inputs]
 set outputs [all_outputs]
-set_input_delay 0 -clock virtual $inputs
-set_output_delay 0 -clock virtual $outputs
 set_input_transition $input_transition $inputs
 set_load $output_load $outputs
 set held {}
@@ -181,7 +185,7 @@ lappend texts [captured { report_checks -${from_edge}_from [get_ports $start] -$
     -fields {slew cap input_pins} -digits 4 }]
 
 # the carry chain is positive unate, so each edge of its input reaches its end with the same edge
-foreach edge {rise fall} {
+foreach edge [expr {$chain_to eq "" ? {} : {rise fall}}] {
     set found 0
     foreach name $chain_from {
         if {$name in $held} { continue }
@@ -202,9 +206,11 @@ set heading [list \
     "liberty: $liberty" \
     "netlist: $netlist" \
     "spef: $spef" \
+    "constraints: $sdc" \
     "input transition: $input_transition ns" \
     "output load: $output_load pF" \
-    "case analysis: [expr {[llength $cases] ? $cases : "none"}]"]
+    "case analysis: [expr {[llength $cases] ? $cases : "none"}]" \
+    "carry chain: [expr {$chain_to eq "" ? "none named" : "$chain_from to $chain_to"}]"]
 foreach cell [lsort $untimed] { lappend heading "not timed: $cell (no Liberty yet)" }
 file mkdir [file dirname $report]
 set channel [open $report w]

@@ -10,29 +10,34 @@ module tb_ilde_block;
   localparam integer SETTLE = 10;
 
   reg [3:0] a, b;
-  reg [4:0] expected;
-  wire [4:0] p;
+  wire [4:0] p, expected;
   integer vector, applied, mismatches;
 
   reg clk;
   reg da, da_n, db, db_n, dc, dc_n;
   wire ds, ds_n, dco, dco_n;
-  reg sum, carry;
+  wire [3:0] rails;
   integer dynamic_applied, checks, dynamic_mismatches;
 
   ilde_block dut (.A(a), .B(b), .P(p), .CLK(clk),
                   .DA(da), .DA_N(da_n), .DB(db), .DB_N(db_n), .DC(dc), .DC_N(dc_n),
                   .DS(ds), .DS_N(ds_n), .DCO(dco), .DCO_N(dco_n));
 
+  // expected outputs
+  ilde_block_model reference (.A(a), .B(b), .P(expected), .CLK(clk),
+                              .DA(da), .DA_N(da_n), .DB(db), .DB_N(db_n), .DC(dc), .DC_N(dc_n),
+                              .DS(rails[3]), .DS_N(rails[2]), .DCO(rails[1]), .DCO_N(rails[0]));
+
   // outputs as {DS, DS_N, DCO, DCO_N}; !== so that an x or z output counts as a mismatch
-  task check_rails(input string phase, input [3:0] want);
+  task check_rails(input string phase);
     begin
       checks = checks + 1;
-      if ({ds, ds_n, dco, dco_n} !== want) begin
+      if (^rails === 1'bx) $fatal(1, "the model gives %b in %0s", rails, phase);
+      if ({ds, ds_n, dco, dco_n} !== rails) begin
         dynamic_mismatches = dynamic_mismatches + 1;
         if (dynamic_mismatches <= 10)
           $display("mismatch: %0s A=%b B=%b CIN=%b DS,DS_N,DCO,DCO_N=%b, expected %b",
-                   phase, vector[2], vector[1], vector[0], {ds, ds_n, dco, dco_n}, want);
+                   phase, vector[2], vector[1], vector[0], {ds, ds_n, dco, dco_n}, rails);
       end
     end
   endtask
@@ -47,9 +52,9 @@ module tb_ilde_block;
     mismatches = 0;
     for (vector = 0; vector < VECTORS; vector = vector + 1) begin
       {a, b} = vector[7:0];
-      expected = a + b;
       #SETTLE;
       applied = applied + 1;
+      if (^expected === 1'bx) $fatal(1, "the model gives P=%b", expected);
       // !== so that an x or z output counts as a mismatch
       if (p !== expected) begin
         mismatches = mismatches + 1;
@@ -65,32 +70,29 @@ module tb_ilde_block;
     checks = 0;
     dynamic_mismatches = 0;
     for (vector = 0; vector < DYNAMIC_VECTORS; vector = vector + 1) begin
-      sum = ^vector[2:0];
-      carry = (vector[2] & vector[1]) | (vector[2] & vector[0]) | (vector[1] & vector[0]);
-
       clk = 0;
       {da, da_n, db, db_n, dc, dc_n} = 6'b0;
       #SETTLE;
-      check_rails("precharge", 4'b0000);
+      check_rails("precharge");
 
       {da, db, dc} = vector[2:0];
       {da_n, db_n, dc_n} = ~vector[2:0];
       #SETTLE;
-      check_rails("set-up", 4'b0000);
+      check_rails("set-up");
 
       clk = 1;
       #SETTLE;
-      check_rails("evaluate", {sum, ~sum, carry, ~carry});
+      check_rails("evaluate");
 
       {da, da_n, db, db_n, dc, dc_n} = 6'b0;
       #SETTLE;
-      check_rails("hold", {sum, ~sum, carry, ~carry});
+      check_rails("hold");
       dynamic_applied = dynamic_applied + 1;
     end
     clk = 0;
     {da, da_n, db, db_n, dc, dc_n} = 6'b0;
     #SETTLE;
-    check_rails("precharge", 4'b0000);
+    check_rails("precharge");
 
     $display("vectors: %0d of %0d, mismatches: %0d", applied, VECTORS, mismatches);
     $display("dynamic vectors: %0d of %0d, checks: %0d of %0d, mismatches: %0d",
