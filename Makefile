@@ -22,9 +22,9 @@ DESCRIPTIONS = $(foreach c,$(CELLS),cells/$(c)/$(c).tcl)
 # lines magic prints when it could not read a layout or write a view
 MAGIC_ERRORS = error|cannot|could not|couldn.t|no file|creating new cell|has technology
 
-.PHONY: all views extract characterise liberty standin reference verilog block sta chain update-views check check-signoff clean
+.PHONY: all views extract characterise liberty standin reference verilog block sta chain check-designs update-views check check-signoff clean
 
-all: views liberty verilog block sta chain
+all: views liberty verilog block sta
 
 views: build/views.stamp
 
@@ -122,28 +122,53 @@ build/verilog.stamp: $(DESCRIPTIONS) characterise/verilog.tcl characterise/descr
 	$(TCLSH) characterise/verilog.tcl -specify build/char/$(SPECIFY_CORNER) build/verilog $(DESCRIPTIONS)
 	touch $@
 
-# routed block
-BLOCK = build/block
+# routed block, of the design that block/DESIGN.mk describes
+DEFAULT_DESIGN = ilde_block
+DESIGN ?= $(DEFAULT_DESIGN)
+DESIGN_CONFIG = block/$(DESIGN).mk
+DESIGN_SETTINGS = DESIGN_NAME DESIGN_SUMMARY VERILOG_FILES SDC_FILE CORE_UTILIZATION MODEL TESTBENCH \
+	CHAIN_FROM CHAIN_TO CHAIN_CELLS
+DESIGN_REQUIRED = DESIGN_NAME DESIGN_SUMMARY VERILOG_FILES SDC_FILE CORE_UTILIZATION MODEL
+ifeq ($(wildcard $(DESIGN_CONFIG)),)
+$(error no design file $(DESIGN_CONFIG) for DESIGN=$(DESIGN))
+endif
+# cleared first, so that a setting the design file leaves out is never taken from the environment
+$(foreach setting,$(DESIGN_SETTINGS),$(eval $(setting) :=))
+include $(DESIGN_CONFIG)
+$(foreach setting,$(DESIGN_REQUIRED),$(if $($(setting)),,$(error $(DESIGN_CONFIG) sets no $(setting))))
+
+# the transistor-level chain runs only on a design that names one
+ifneq ($(CHAIN_TO),)
+all: chain
+endif
+
+# the test block keeps build/block, which signoff's routed check reads
+BLOCK = $(if $(filter $(DEFAULT_DESIGN),$(DESIGN)),build/block,build/blocks/$(DESIGN))
+BLOCK_TARGET = make block$(if $(filter $(DEFAULT_DESIGN),$(DESIGN)),, DESIGN=$(DESIGN))
+TOP = $(BLOCK)/$(DESIGN_NAME)
 BLOCK_LEFS = lef/ilde_15t.lef $(LEFS)
 # magic prints this after every lef read and def read, and it is no error
 MAGIC_UNDO = This action cannot be undone.
 
 block: $(BLOCK)/block.md
 
-$(BLOCK)/ilde_block.synth.v: block/ilde_block.v block/synth.tcl build/verilog.stamp $(LIBRARY)
+$(TOP).synth.v: $(VERILOG_FILES) $(DESIGN_CONFIG) block/synth.tcl build/verilog.stamp $(LIBRARY)
 	mkdir -p $(BLOCK)
-	CELLS="$(CELLS)" $(YOSYS) -q -l $(BLOCK)/synth.log -c block/synth.tcl </dev/null >/dev/null \
+	DESIGN_NAME=$(DESIGN_NAME) VERILOG_FILES="$(VERILOG_FILES)" BLOCK_NETLIST=$@ CELLS="$(CELLS)" \
+		$(YOSYS) -q -l $(BLOCK)/synth.log -c block/synth.tcl </dev/null >/dev/null \
 		|| { tail -5 $(BLOCK)/synth.log >&2; echo "make: the block's netlist check failed, see $(BLOCK)/synth.log" >&2; exit 1; }
 
-$(BLOCK)/ilde_block.odb $(BLOCK)/ilde_block.def $(BLOCK)/ilde_block.v &: $(BLOCK)/ilde_block.synth.v block/flow.tcl $(BLOCK_LEFS)
+$(TOP).odb $(TOP).def $(TOP).v &: $(TOP).synth.v $(DESIGN_CONFIG) block/flow.tcl $(BLOCK_LEFS)
 	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
 	@rm -f $(BLOCK)/flow.time; start=$$(date +%s); \
+	DESIGN_NAME=$(DESIGN_NAME) BLOCK_NETLIST=$(TOP).synth.v BLOCK_OUT=$(BLOCK) CORE_UTILIZATION=$(CORE_UTILIZATION) \
 	CELLS="$(CELLS)" $(OPENROAD) -no_splash -exit block/flow.tcl </dev/null >$(BLOCK)/flow.log 2>&1 \
 		|| { tail -20 $(BLOCK)/flow.log >&2; echo "make: the block flow failed, see $(BLOCK)/flow.log" >&2; exit 1; }; \
 	echo "time: block flow $$(( $$(date +%s) - start )) s" | tee $(BLOCK)/flow.time
 
-$(BLOCK)/ilde_block.gds: $(BLOCK)/ilde_block.def block/gds.tcl $(MAGS)
-	CELLS="$(CELLS)" $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl </dev/null >$(BLOCK)/gds.log 2>&1 \
+$(TOP).gds: $(TOP).def block/gds.tcl $(MAGS)
+	DESIGN_NAME=$(DESIGN_NAME) BLOCK_OUT=$(BLOCK) CELLS="$(CELLS)" \
+		$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) block/gds.tcl </dev/null >$(BLOCK)/gds.log 2>&1 \
 		|| { tail -20 $(BLOCK)/gds.log >&2; echo "make: magic failed, see $(BLOCK)/gds.log" >&2; exit 1; }
 	@found=0; grep -iE '$(MAGIC_ERRORS)' $(BLOCK)/gds.log >$(BLOCK)/gds.errors || found=$$?; \
 		test $$found -le 1 || { echo "make: cannot read $(BLOCK)/gds.log" >&2; exit 1; }; \
@@ -152,8 +177,8 @@ $(BLOCK)/ilde_block.gds: $(BLOCK)/ilde_block.def block/gds.tcl $(MAGS)
 	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 
 # the log is kept only when the testbench passed
-$(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build/verilog.stamp
-	block/sim.sh $(BLOCK)/ilde_block.v build/verilog $(BLOCK)/sim >$@.part 2>&1 \
+$(BLOCK)/sim.log: $(TOP).v $(MODEL) $(TESTBENCH) block/sim.sh block/bench.py build/verilog.stamp
+	PYTHON=$(PYTHON) block/sim.sh $(TOP).v $(MODEL) build/verilog $(BLOCK)/sim $(TESTBENCH) >$@.part 2>&1 \
 		|| { cat $@.part >&2; rm -f $@.part; echo "make: the block's gate-level simulation failed" >&2; exit 1; }
 	@mv $@.part $@
 	@grep -E '^(dynamic )?vectors:' $@
@@ -161,36 +186,57 @@ $(BLOCK)/sim.log: $(BLOCK)/ilde_block.v block/tb_ilde_block.v block/sim.sh build
 # block timing, with the parasitics of the routed wires
 STA ?= sta
 CHAIN_CORNER = tt_025C_1v80
-CHAIN_CELLS = ilde_ha_1 ilde_fa_1
 
 sta: $(foreach c,$(CORNERS),$(BLOCK)/sta_$(c).txt)
 
-$(BLOCK)/ilde_block.spef: $(BLOCK)/ilde_block.odb block/parasitics.tcl
-	$(OPENROAD) -no_splash -exit block/parasitics.tcl </dev/null >$(BLOCK)/parasitics.log 2>&1 \
+$(TOP).spef: $(TOP).odb block/parasitics.tcl
+	DESIGN_NAME=$(DESIGN_NAME) BLOCK_ODB=$(TOP).odb BLOCK_SPEF=$@ \
+		$(OPENROAD) -no_splash -exit block/parasitics.tcl </dev/null >$(BLOCK)/parasitics.log 2>&1 \
 		|| { tail -20 $(BLOCK)/parasitics.log >&2; echo "make: the block's extraction failed, see $(BLOCK)/parasitics.log" >&2; exit 1; }
 
-$(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef block/sta.tcl \
+$(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(TOP).v $(TOP).spef $(SDC_FILE) $(DESIGN_CONFIG) block/sta.tcl \
 		characterise/description.tcl $(DESCRIPTIONS)
-	CORNER=$* LIBERTY=build/lib/ilde__$*.lib $(STA) -no_splash -exit block/sta.tcl </dev/null >$(BLOCK)/sta_$*.log 2>&1 \
+	CORNER=$* LIBERTY=build/lib/ilde__$*.lib DESIGN_NAME=$(DESIGN_NAME) BLOCK_NETLIST=$(TOP).v BLOCK_SPEF=$(TOP).spef \
+	SDC_FILE=$(SDC_FILE) STA_REPORT=$@ STA_CHAIN_FROM="$(CHAIN_FROM)" STA_CHAIN_TO="$(CHAIN_TO)" \
+		$(STA) -no_splash -exit block/sta.tcl </dev/null >$(BLOCK)/sta_$*.log 2>&1 \
 		|| { tail -20 $(BLOCK)/sta_$*.log >&2; echo "make: STA at $* failed, see $(BLOCK)/sta_$*.log" >&2; exit 1; }
 	@grep '^path: ' $@
 
 # the carry chain in ngspice against STA, at one corner because it takes about a minute
+ifeq ($(CHAIN_TO),)
+chain:
+	@echo "make: $(DESIGN_CONFIG) names no carry chain (CHAIN_FROM and CHAIN_TO)" >&2; exit 1
+else
 chain: $(BLOCK)/chain/compare_$(CHAIN_CORNER).txt
+endif
 
 .PRECIOUS: $(BLOCK)/chain/chain_%.txt
 
-$(BLOCK)/chain/chain_%.txt: $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef $(foreach c,$(CHAIN_CELLS),build/extracted/$(c).spice) \
-		block/chain/chain.py block/chain/spef.py
-	$(PYTHON) block/chain/chain.py $*
+$(BLOCK)/chain/chain_%.txt: $(TOP).v $(TOP).spef $(foreach c,$(CHAIN_CELLS),build/extracted/$(c).spice) \
+		$(DESIGN_CONFIG) block/chain/chain.py block/chain/spef.py
+	$(PYTHON) block/chain/chain.py $* --top $(DESIGN_NAME) --from "$(CHAIN_FROM)" --to "$(CHAIN_TO)" \
+		--netlist $(TOP).v --spef $(TOP).spef --work $(BLOCK)/chain
 
-$(BLOCK)/chain/compare_%.txt: $(BLOCK)/chain/chain_%.txt build/lib/ilde__%.lib $(BLOCK)/ilde_block.v $(BLOCK)/ilde_block.spef \
+$(BLOCK)/chain/compare_%.txt: $(BLOCK)/chain/chain_%.txt build/lib/ilde__%.lib $(TOP).v $(TOP).spef $(SDC_FILE) \
 		block/sta.tcl characterise/description.tcl $(DESCRIPTIONS) block/chain/compare.py block/chain/chain.py
-	$(PYTHON) block/chain/compare.py --liberty build/lib/ilde__$*.lib $*
+	$(PYTHON) block/chain/compare.py $* --liberty build/lib/ilde__$*.lib --top $(DESIGN_NAME) --to "$(CHAIN_TO)" \
+		--netlist $(TOP).v --spef $(TOP).spef --sdc $(SDC_FILE) --work $(BLOCK)/chain
 
 # the committed reports/block.md is a copy made by update-views, so a build leaves the tree clean
-$(BLOCK)/block.md: $(BLOCK)/sim.log $(BLOCK)/ilde_block.gds $(BLOCK)/ilde_block.odb block/report.py
-	$(PYTHON) block/report.py $(BLOCK) $@
+$(BLOCK)/block.md: $(BLOCK)/sim.log $(TOP).gds $(TOP).odb $(DESIGN_CONFIG) block/report.py
+	$(PYTHON) block/report.py $(BLOCK) $@ --target "$(BLOCK_TARGET)" --summary "$(DESIGN_SUMMARY)"
+
+# every design but the test block, which make builds and signoff judges
+CHECK_DESIGNS = $(filter-out $(DEFAULT_DESIGN),$(patsubst block/%.mk,%,$(wildcard block/*.mk)))
+
+check-designs:
+	@status=0; \
+	for design in $(CHECK_DESIGNS); do \
+		start=$$(date +%s); \
+		$(MAKE) --no-print-directory DESIGN=$$design block sta || status=1; \
+		echo "time: design $$design $$(( $$(date +%s) - start )) s"; \
+	done; \
+	exit $$status
 
 update-views: views liberty verilog block
 	cp $(foreach c,$(CELLS),build/lef/$(c).lef) lef/
@@ -202,10 +248,12 @@ update-views: views liberty verilog block
 clean:
 	rm -rf build
 
-# tests and sign-off both run, so one failure does not hide the other
+# the other designs, tests and sign-off all run, so one failure does not hide
+# another. The designs go first, because tests read their routed netlists
 check: views
 	@status=0; \
 	$(PYTHON) magic/cells.py --check $(LIBRARY) || status=1; \
+	$(MAKE) --no-print-directory check-designs || status=1; \
 	start=$$(date +%s); \
 	$(PYTEST) || status=1; \
 	echo "time: tests $$(( $$(date +%s) - start )) s"; \

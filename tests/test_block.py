@@ -18,6 +18,8 @@ DYNAMIC_VECTORS = 8
 DYNAMIC_CHECKS = 33
 DYNAMIC = ROOT / "cells" / "ilde_dfa_1" / "ilde_dfa_1.tcl"
 COMBINATIONAL = ROOT / "tests" / "faults" / "dfa_combinational_model.patch"
+MODEL = ROOT / "block" / "ilde_block_model.v"
+BENCH = ROOT / "block" / "tb_ilde_block.v"
 
 sys.path.insert(0, str(ROOT / "magic"))
 sys.path.insert(0, str(ROOT / "block"))
@@ -33,10 +35,10 @@ def output(result):
 
 # netlist check
 
-def check_netlist(tmp_path, source, cells=CELLS):
-    netlist = tmp_path / "ilde_block.synth.v"
-    environment = dict(os.environ, CELLS=cells, VERILOG_DIR=str(MODELS),
-                       BLOCK_SOURCE=str(source), BLOCK_NETLIST=str(netlist))
+def check_netlist(tmp_path, source, cells=CELLS, top="ilde_block", models=MODELS):
+    netlist = tmp_path / f"{top}.synth.v"
+    environment = dict(os.environ, CELLS=cells, VERILOG_DIR=str(models), DESIGN_NAME=top,
+                       VERILOG_FILES=str(source), BLOCK_NETLIST=str(netlist))
     result = subprocess.run(["yosys", "-q", "-c", str(SYNTH)], cwd=ROOT, env=environment,
                             capture_output=True, text=True)
     return result, netlist
@@ -79,10 +81,157 @@ def test_pin_that_the_cell_lacks_fails(tmp_path):
     assert not netlist.exists()
 
 
+# constants, refused while the library has no tie cell
+
+NO_TIE = "but the library has no tie cell yet (ilde_conb_1)"
+
+
+@pytest.mark.parametrize("case, named", [
+    ("constant_output", "the net P[2] to 1'b0"),
+    ("constant_input", "the pin add0/CIN to 1'b0"),
+    ("constant_wire", "the net one to 1'b1"),
+])
+def test_constant_without_a_tie_cell_fails(tmp_path, case, named):
+    result, netlist = check_netlist(tmp_path, CASES / f"{case}.v", top=case)
+    assert result.returncode != 0, output(result)
+    assert f"synth: {case} ties {named}, {NO_TIE}" in result.stderr, output(result)
+    assert not netlist.exists()
+
+
+# a stand-in of the tie cell, with the pins that the architecture gives it
+def test_constants_are_tied_once_the_tie_cell_is_listed(tmp_path):
+    models = tmp_path / "models"
+    shutil.copytree(MODELS, models)
+    (models / "ilde_conb_1.v").write_text("module ilde_conb_1 (HI, LO);\n  output HI, LO;\n"
+                                           "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n")
+    result, netlist = check_netlist(tmp_path, CASES / "constant_input.v", cells=f"{CELLS} ilde_conb_1",
+                                    top="constant_input", models=models)
+    assert result.returncode == 0, output(result)
+    text = netlist.read_text()
+    assert "1'b" not in text and re.search(r"ilde_conb_1 \S+ \(\s*\.LO\(", text), text
+
+
+# designs
+
+def design_files():
+    return sorted((ROOT / "block").glob("*.mk"))
+
+
+def settings(path):
+    return dict(re.findall(r"^([A-Z_]+) = (.*)$", path.read_text(), re.M))
+
+
+def test_every_design_file_names_its_files_and_top():
+    assert [path.stem for path in design_files()] == ["csa_add3", "ilde_block"]
+    for path in design_files():
+        found = settings(path)
+        for name in ["DESIGN_NAME", "DESIGN_SUMMARY", "VERILOG_FILES", "SDC_FILE", "CORE_UTILIZATION", "MODEL"]:
+            assert found.get(name), f"{path.name} sets no {name}"
+        for name in ["VERILOG_FILES", "SDC_FILE", "MODEL", "TESTBENCH"]:
+            for file in found.get(name, "").split():
+                assert (ROOT / file).is_file(), f"{path.name}: no file {file}"
+        top = found["DESIGN_NAME"]
+        assert any(re.search(rf"^module {top}\b", (ROOT / file).read_text(), re.M)
+                   for file in found["VERILOG_FILES"].split()), f"{path.name}: no module {top}"
+
+
+def test_no_block_script_names_the_test_block():
+    scripts = [path for path in (ROOT / "block").rglob("*") if path.suffix in (".tcl", ".py", ".sh")]
+    assert len(scripts) >= 9
+    named = [str(path.relative_to(ROOT)) for path in scripts if "ilde_block" in path.read_text()]
+    assert not named, named
+
+
+def test_second_design_uses_fewer_cells_than_the_library(tmp_path):
+    result, netlist = check_netlist(tmp_path, ROOT / "block" / "csa_add3.v", top="csa_add3")
+    assert result.returncode == 0, output(result)
+    used = set(re.findall(r"^\s*(ilde_[a-z0-9]+_\d+) \w+ \(", netlist.read_text(), re.M))
+    assert used == {"ilde_fa_1", "ilde_ha_1"}, used
+    assert "synth: 8 instances of library cells" in result.stdout, output(result)
+
+
+def make_tree(root):
+    shutil.copy(ROOT / "Makefile", root)
+    for folder in ["characterise", "magic", "block"]:
+        shutil.copytree(ROOT / folder, root / folder, ignore=shutil.ignore_patterns("__pycache__"))
+    (root / "signoff").mkdir()
+    shutil.copy(ROOT / "signoff" / "ilde.toml", root / "signoff")
+    (root / "lef").mkdir()
+    shutil.copy(ROOT / "lef" / "ilde_15t.lef", root / "lef")
+    for cell in CELLS.split():
+        (root / "cells" / cell).mkdir(parents=True)
+        shutil.copy(ROOT / "cells" / cell / f"{cell}.tcl", root / "cells" / cell)
+        (root / "cells" / cell / f"{cell}.mag").write_text("")
+    return root
+
+
+def make(root, *arguments, dry=True):
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "DESIGN")}
+    return subprocess.run(["make", "--no-print-directory", *(["-n"] if dry else []), *arguments], cwd=root,
+                          env=environment, capture_output=True, text=True)
+
+
+def test_default_design_builds_into_build_block(tmp_path):
+    result = make(make_tree(tmp_path), "block", "sta", "chain")
+    assert result.returncode == 0, output(result)
+    assert "DESIGN_NAME=ilde_block VERILOG_FILES=\"block/ilde_block.v\" BLOCK_NETLIST=build/block/ilde_block.synth.v" \
+        in result.stdout, output(result)
+    assert "STA_REPORT=build/block/sta_tt_025C_1v80.txt STA_CHAIN_FROM=\"A[0] B[0]\" STA_CHAIN_TO=\"P[4]\"" \
+        in result.stdout, output(result)
+    assert "--work build/block/chain" in result.stdout, output(result)
+    assert "--target \"make block\"" in result.stdout, output(result)
+
+
+def test_second_design_builds_into_its_own_folder(tmp_path):
+    result = make(make_tree(tmp_path), "DESIGN=csa_add3", "block", "sta")
+    assert result.returncode == 0, output(result)
+    assert "BLOCK_NETLIST=build/blocks/csa_add3/csa_add3.synth.v" in result.stdout, output(result)
+    assert "CORE_UTILIZATION=50" in result.stdout and "SDC_FILE=block/csa_add3.sdc" in result.stdout, output(result)
+    assert "STA_CHAIN_FROM=\"\" STA_CHAIN_TO=\"\"" in result.stdout, output(result)
+    # no testbench of its own, so sim.sh writes one
+    assert re.search(r"block/sim\.sh build/blocks/csa_add3/csa_add3\.v block/csa_add3_model\.v build/verilog "
+                     r"build/blocks/csa_add3/sim +>", result.stdout), output(result)
+    assert "build/block/" not in result.stdout.replace("build/blocks/", ""), output(result)
+
+
+def test_chain_of_a_design_without_one_fails(tmp_path):
+    result = make(make_tree(tmp_path), "DESIGN=csa_add3", "chain", dry=False)
+    assert result.returncode != 0, output(result)
+    assert "make: block/csa_add3.mk names no carry chain (CHAIN_FROM and CHAIN_TO)" in result.stderr, output(result)
+
+
+def test_design_without_a_file_fails(tmp_path):
+    result = make(make_tree(tmp_path), "DESIGN=nokit", "block")
+    assert result.returncode != 0, output(result)
+    assert "no design file block/nokit.mk for DESIGN=nokit" in result.stderr, output(result)
+
+
+def test_design_file_without_a_setting_fails(tmp_path):
+    root = make_tree(tmp_path)
+    config = root / "block" / "csa_add3.mk"
+    config.write_text(re.sub(r"^CORE_UTILIZATION = .*\n", "", config.read_text(), flags=re.M))
+    result = make(root, "DESIGN=csa_add3", "block")
+    assert result.returncode != 0, output(result)
+    assert "block/csa_add3.mk sets no CORE_UTILIZATION" in result.stderr, output(result)
+
+
+def test_setting_left_out_of_a_design_file_is_not_taken_from_the_environment(tmp_path):
+    root = make_tree(tmp_path)
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES", "DESIGN")}
+    environment.update(TESTBENCH="block/tb_ilde_block.v", CHAIN_TO="P[4]")
+    result = subprocess.run(["make", "--no-print-directory", "-n", "DESIGN=csa_add3", "block"], cwd=root,
+                            env=environment, capture_output=True, text=True)
+    assert result.returncode == 0, output(result)
+    assert "tb_ilde_block.v" not in result.stdout, output(result)
+
+
 # gate-level simulation
 
-def simulate(tmp_path, netlist, models):
-    return subprocess.run([str(SIM), str(netlist), str(models), str(tmp_path / "sim")], cwd=ROOT,
+def simulate(tmp_path, netlist, models, model=MODEL, bench=BENCH):
+    return subprocess.run([str(SIM), str(netlist), str(model), str(models), str(tmp_path / "sim"),
+                           *([str(bench)] if bench else [])], cwd=ROOT, env=dict(os.environ, PYTHON=sys.executable),
                           capture_output=True, text=True)
 
 
@@ -185,6 +334,54 @@ def test_routed_block_passes_the_simulation(tmp_path):
     assert dynamic_vectors(result) == (DYNAMIC_VECTORS, DYNAMIC_VECTORS, DYNAMIC_CHECKS, DYNAMIC_CHECKS, 0)
 
 
+# the generated testbench of a design without one of its own
+
+CSA = ROOT / "block" / "csa_add3.v"
+CSA_MODEL = ROOT / "block" / "csa_add3_model.v"
+
+
+def test_second_design_passes_its_generated_testbench(tmp_path):
+    result = simulate(tmp_path, CSA, MODELS, CSA_MODEL, bench=None)
+    assert result.returncode == 0, output(result)
+    assert vectors(result) == (4096, 4096, 0), output(result)
+    assert (tmp_path / "sim" / "tb.v").read_text().startswith("// generated by block/bench.py")
+
+
+def test_second_design_with_crossed_sums_fails_its_testbench(tmp_path):
+    netlist = tmp_path / "csa_add3.v"
+    netlist.write_text(CSA.read_text().replace(".SUM(R[2])", ".SUM(R[9])").replace(".SUM(R[3])", ".SUM(R[2])")
+                       .replace(".SUM(R[9])", ".SUM(R[3])"))
+    assert netlist.read_text() != CSA.read_text()
+    result = simulate(tmp_path, netlist, MODELS, CSA_MODEL, bench=None)
+    assert result.returncode != 0, output(result)
+    applied, expected, mismatches = vectors(result)
+    assert applied == expected == 4096 and mismatches > 0, output(result)
+
+
+def test_model_with_other_ports_fails_the_testbench(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text(CSA_MODEL.read_text().replace("output [5:0] R", "output [4:0] R"))
+    result = simulate(tmp_path, CSA, MODELS, model, bench=None)
+    assert result.returncode != 0, output(result)
+    assert "bench: csa_add3 has the ports" in result.stderr and "output R[4:0]" in result.stderr, output(result)
+
+
+def test_model_that_gives_x_fails_the_testbench(tmp_path):
+    model = tmp_path / "model.v"
+    model.write_text(CSA_MODEL.read_text().replace("assign R = X + Y + Z;", "assign R = X + Y + Z + 6'bx;"))
+    result = simulate(tmp_path, CSA, MODELS, model, bench=None)
+    assert result.returncode != 0, output(result)
+    assert "the model gives" in result.stdout + result.stderr, output(result)
+
+
+def test_routed_second_design_passes_its_testbench(tmp_path):
+    netlist = ROOT / "build" / "blocks" / "csa_add3" / "csa_add3.v"
+    assert netlist.is_file(), f"no routed netlist {netlist}: run make block DESIGN=csa_add3 first"
+    result = simulate(tmp_path, netlist, ROOT / "build" / "verilog", CSA_MODEL, bench=None)
+    assert result.returncode == 0, output(result)
+    assert vectors(result) == (4096, 4096, 0), output(result)
+
+
 # simulation figures of the block report
 
 ADDER_LINE = "vectors: 256 of 256, mismatches: 0"
@@ -204,3 +401,10 @@ def test_report_reads_both_simulation_results():
 def test_report_without_a_simulation_result_fails(log):
     with pytest.raises(report.ReportError, match="no result of the gate-level simulation"):
         report.simulation(log, "sim.log")
+
+
+def test_report_of_a_static_block_wants_no_dynamic_result():
+    log = f"{ADDER_LINE}\nPASS\n"
+    assert report.simulation(log, "sim.log", dynamic=False) == ((256, 256, 0), None)
+    assert report.dynamic_cells(["ilde_fa_1", "ilde_ha_1", "ilde_tap_1"], ROOT / "cells") == []
+    assert report.dynamic_cells(["ilde_fa_1", "ilde_dfa_1"], ROOT / "cells") == ["ilde_dfa_1"]

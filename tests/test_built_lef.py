@@ -180,7 +180,8 @@ def flow_tree(root):
 def run_flow(root, netlist, cells=" ".join(CELLS)):
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set")
-    environment = dict(os.environ, CELLS=cells, BLOCK_NETLIST=str(netlist), BLOCK_OUT=str(root / "out"))
+    environment = dict(os.environ, CELLS=cells, BLOCK_NETLIST=str(netlist), BLOCK_OUT=str(root / "out"),
+                       DESIGN_NAME="ilde_block", CORE_UTILIZATION="50")
     try:
         return subprocess.run(["openroad", "-no_splash", "-exit", str(FLOW)], cwd=root, env=environment,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)

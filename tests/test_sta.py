@@ -22,6 +22,7 @@ import spef  # noqa: E402
 HALF_ADDER = ["A", "B", "VGND", "VNB", "VPB", "VPWR", "COUT", "SUM"]
 LIBERTY = ROOT / "lib" / f"ilde__{TT}.lib"
 NOT_TIMED = "not timed: ilde_dfa_1 (no Liberty yet)"
+SDC = ROOT / "block" / "ilde_block.sdc"
 
 
 def text(name):
@@ -314,7 +315,9 @@ def test_sta_run_with_another_state_fails():
 
 
 def run_compare(tmp_path, *arguments):
-    return subprocess.run([sys.executable, str(CHAIN / "compare.py"), *arguments, "--work", str(tmp_path)],
+    design = ["--top", "ilde_block", "--to", "P[4]", "--netlist", str(CASES / "half.v"),
+              "--spef", str(CASES / "half.spef.txt"), "--sdc", str(SDC)]
+    return subprocess.run([sys.executable, str(CHAIN / "compare.py"), *arguments, *design, "--work", str(tmp_path)],
                           cwd=ROOT, capture_output=True, text=True)
 
 
@@ -334,7 +337,8 @@ def test_compare_without_ngspice_results_fails(tmp_path):
 
 
 def test_chain_without_a_spef_fails(tmp_path):
-    result = subprocess.run([sys.executable, str(CHAIN / "chain.py"), TT, "--netlist", str(CASES / "half.v"),
+    result = subprocess.run([sys.executable, str(CHAIN / "chain.py"), TT, "--top", "ilde_block",
+                             "--from", "A[0] B[0]", "--to", "P[1]", "--netlist", str(CASES / "half.v"),
                              "--spef", str(tmp_path / "ilde_block.spef"), "--work", str(tmp_path)],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 1
@@ -347,7 +351,7 @@ def test_end_to_end_spef_of_the_routed_block(tmp_path):
     odb, netlist = BUILT / "ilde_block.odb", BUILT / "ilde_block.v"
     assert odb.is_file() and netlist.is_file(), "no routed block in build/block: run make first"
     written = tmp_path / "ilde_block.spef"
-    environment = dict(os.environ, BLOCK_ODB=str(odb), BLOCK_SPEF=str(written))
+    environment = dict(os.environ, DESIGN_NAME="ilde_block", BLOCK_ODB=str(odb), BLOCK_SPEF=str(written))
     result = subprocess.run(["openroad", "-no_splash", "-exit", str(ROOT / "block" / "parasitics.tcl")],
                             cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, text=True)
     assert result.returncode == 0, (result.stdout + result.stderr)[-2000:]
@@ -372,11 +376,13 @@ def test_end_to_end_spef_of_the_routed_block(tmp_path):
 
 # STA of a block that holds a dynamic cell without Liberty
 
-def run_sta(tmp_path, netlist="half_dfa.v", parasitics=None, liberty=LIBERTY, descriptions=None):
+def run_sta(tmp_path, netlist="half_dfa.v", parasitics=None, liberty=LIBERTY, descriptions=None, **settings):
     report = tmp_path / "sta.txt"
     environment = dict(os.environ, LIBERTY=str(liberty), BLOCK_NETLIST=str(CASES / netlist),
                        BLOCK_SPEF=str(parasitics or CASES / netlist.replace(".v", ".spef.txt")),
-                       STA_REPORT=str(report), STA_CHAIN_TO="P[1]")
+                       STA_REPORT=str(report), DESIGN_NAME="ilde_block", SDC_FILE=str(SDC),
+                       STA_CHAIN_FROM="A[0] B[0]", STA_CHAIN_TO="P[1]")
+    environment.update(settings)
     if descriptions is not None:
         environment["CELL_DESCRIPTIONS"] = str(descriptions)
     result = subprocess.run(["sta", "-no_splash", "-exit", str(ROOT / "block" / "sta.tcl")], cwd=ROOT,
@@ -441,4 +447,46 @@ def test_sta_with_a_spef_pin_the_dynamic_cell_lacks_fails(tmp_path):
     result, report = run_sta(tmp_path, parasitics=parasitics)
     assert result.returncode == 1, sta_output(result)
     assert "pin dadd:CLOCK not found" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+# STA of a block that names no carry chain
+
+def test_sta_without_a_chain_reports_the_worst_path_and_passes(tmp_path):
+    result, report = run_sta(tmp_path, netlist="half.v", STA_CHAIN_FROM="", STA_CHAIN_TO="")
+    assert result.returncode == 0, sta_output(result)
+    lines = report.read_text().splitlines()
+    assert "carry chain: none named" in lines
+    paths = [line for line in lines if line.startswith("path: ")]
+    assert len(paths) == 1 and re.fullmatch(r"path: worst [AB]\[0\] (rise|fall) P\[[01]\] (rise|fall) \d+\.\d{6} ns",
+                                            paths[0]), paths
+
+
+def test_sta_with_one_end_of_the_chain_fails(tmp_path):
+    result, report = run_sta(tmp_path, netlist="half.v", STA_CHAIN_FROM="")
+    assert result.returncode == 1, sta_output(result)
+    assert "the carry chain needs both ends" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_without_constraints_fails(tmp_path):
+    result, report = run_sta(tmp_path, netlist="half.v", SDC_FILE=str(tmp_path / "nokit.sdc"))
+    assert result.returncode == 1, sta_output(result)
+    assert "no constraints file" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_without_a_design_name_fails(tmp_path):
+    result, report = run_sta(tmp_path, netlist="half.v", DESIGN_NAME="")
+    assert result.returncode == 1, sta_output(result)
+    assert "sta: DESIGN_NAME is not set" in sta_output(result), sta_output(result)
+    assert not report.exists()
+
+
+def test_sta_with_garbled_constraints_fails(tmp_path):
+    constraints = tmp_path / "garbled.sdc"
+    constraints.write_text(SDC.read_text().replace("create_clock", "create_clok"))
+    result, report = run_sta(tmp_path, netlist="half.v", SDC_FILE=str(constraints))
+    assert result.returncode == 1, sta_output(result)
+    assert f"reading {constraints}" in sta_output(result), sta_output(result)
     assert not report.exists()

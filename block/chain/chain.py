@@ -9,13 +9,14 @@ from pathlib import Path
 
 import spef
 
-TOP = "ilde_block"
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 RESERVED = {"vdd", "0", "gnd"}
 # input transition and output load, a grid point of the Liberty tables as in block/sta.tcl
 TRANSITION = 53.1329e-12
 LOAD = 3.3953e-15
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+# the deck serves a ripple-carry adder P = A + B, whose chain runs from
+# A[0] and B[0] to the top bit of P
 CHAIN_FROM = ["A[0]", "B[0]"]
 CHAIN_TO = "P[4]"
 BITS = 4
@@ -53,7 +54,7 @@ def bits(names, width):
     return [f"{name}[{index}]" for name in names for index in range(high, low + step, step)]
 
 
-def read_netlist(text, source="netlist"):
+def read_netlist(text, source="netlist", top=None):
     """Ports, as {bit: direction}, and instances, as [(cell, name, {pin: net})],
     of the one module of a structural netlist such as OpenROAD writes."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
@@ -87,10 +88,10 @@ def read_netlist(text, source="netlist"):
                 raise ChainError(f"{source}: cannot read the connection {part!r} of {instance_name}")
             pins[connection[1]] = connection[2].lstrip("\\")
         instances.append((cell, instance_name.lstrip("\\"), pins))
-    if name != TOP:
-        raise ChainError(f"{source} holds the module {name}, not {TOP}")
+    if top is not None and name != top:
+        raise ChainError(f"{source} holds the module {name}, not {top}")
     if not instances:
-        raise ChainError(f"{source}: {TOP} has no instance")
+        raise ChainError(f"{source}: {name} has no instance")
     for cell, instance_name, pins in instances:
         for pin, net in pins.items():
             if net not in ports and net not in wires:
@@ -129,14 +130,16 @@ def node(name):
     return re.sub(r"[^A-Za-z0-9]+", "_", name).strip("_")
 
 
-def vectors():
+def vectors(starts=CHAIN_FROM, bits=BITS):
     """Every input state that makes a change of A[0] or B[0] ripple to P[4]:
     the other operand of bit 0 is 1 and every higher bit propagates, with
     either its A or its B high."""
     found = []
-    for start in CHAIN_FROM:
+    for start in starts:
+        if start not in ("A[0]", "B[0]"):
+            raise ChainError(f"the chain starts at {start}, where a ripple-carry adder's starts are A[0] and B[0]")
         held = {("B[0]" if start == "A[0]" else "A[0]"): 1}
-        for highs in itertools.product("AB", repeat=BITS - 1):
+        for highs in itertools.product("AB", repeat=bits - 1):
             case = dict(held)
             for bit, high in enumerate(highs, 1):
                 case[f"A[{bit}]"] = int(high == "A")
@@ -155,8 +158,9 @@ def case_text(case):
 
 def expected(start, case, value):
     levels = dict(case, **{start: value})
-    a = sum(levels[f"A[{bit}]"] << bit for bit in range(BITS))
-    b = sum(levels[f"B[{bit}]"] << bit for bit in range(BITS))
+    bits = 1 + max(int(found[1]) for found in map(re.compile(r"[AB]\[(\d+)\]").fullmatch, levels) if found)
+    a = sum(levels[f"A[{bit}]"] << bit for bit in range(bits))
+    b = sum(levels[f"B[{bit}]"] << bit for bit in range(bits))
     return a + b
 
 
@@ -168,7 +172,7 @@ def pwl(points):
     return "[ " + " ".join(f"{value:.6g}" for point in points for value in point) + " ]"
 
 
-def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen, target=CHAIN_TO):
+def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen, target=CHAIN_TO, top="block"):
     ports, instances = netlist
     vdd = conditions["vdd"]
     nodes = {}
@@ -214,7 +218,7 @@ def deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
         if cell not in subcircuits:
             raise ChainError(f"{instance} is a {cell}, which has no extracted netlist here")
 
-    lines = [f"* {TOP} carry chain at {conditions['name']}, written by block/chain/chain.py"]
+    lines = [f"* {top} carry chain at {conditions['name']}, written by block/chain/chain.py"]
     if left:
         lines.append(f"* left out, joined to no net of the chain: {left_text(left)}")
     lines += [f".lib {models} {conditions['process']}"]
@@ -372,8 +376,8 @@ def slowest(delays):
     return worst
 
 
-def results_text(conditions, delays, log, left=()):
-    lines = [f"chain: {TOP} at {conditions['name']}, written by block/chain/chain.py from {log}",
+def results_text(conditions, delays, log, left=(), top="block"):
+    lines = [f"chain: {top} at {conditions['name']}, written by block/chain/chain.py from {log}",
              f"input ramp: {TRANSITION * 1e12:.2f} ps from 20% to 80%, load {LOAD * 1e15:.4f} fF on every output"]
     if left:
         lines.append(f"left out: {left_text(left)}, joined to no net of the chain")
@@ -422,10 +426,13 @@ def write(path, text):
 def main():
     parser = argparse.ArgumentParser(description="ngspice run of the routed block's carry chain")
     parser.add_argument("corner", help="corner name, such as tt_025C_1v80")
-    parser.add_argument("--netlist", default=f"build/block/{TOP}.v")
-    parser.add_argument("--spef", default=f"build/block/{TOP}.spef")
+    parser.add_argument("--top", required=True, help="the block's module")
+    parser.add_argument("--from", dest="starts", required=True, help="the chain's starts, such as 'A[0] B[0]'")
+    parser.add_argument("--to", dest="end", required=True, help="the chain's end, the top bit of P")
+    parser.add_argument("--netlist", required=True, help="routed netlist")
+    parser.add_argument("--spef", required=True)
     parser.add_argument("--extracted", default="build/extracted")
-    parser.add_argument("--work", default="build/block/chain")
+    parser.add_argument("--work", required=True, help="the folder of the run and its results")
     parser.add_argument("--ngspice", default="ngspice")
     arguments = parser.parse_args()
 
@@ -440,12 +447,15 @@ def main():
         netlist_path = Path(arguments.netlist)
         if not netlist_path.is_file():
             raise ChainError(f"no routed netlist {netlist_path}")
-        netlist = read_netlist(netlist_path.read_text(), str(netlist_path))
+        netlist = read_netlist(netlist_path.read_text(), str(netlist_path), arguments.top)
         parasitics = spef.read(arguments.spef)
-        if parasitics.design != TOP:
-            raise ChainError(f"{arguments.spef} describes {parasitics.design}, not {TOP}")
-        chosen = vectors()
-        kept, joined, left = chain_part(netlist, [CHAIN_TO] + [start for start, _ in chosen])
+        if parasitics.design != arguments.top:
+            raise ChainError(f"{arguments.spef} describes {parasitics.design}, not {arguments.top}")
+        end = re.fullmatch(r"P\[(\d+)\]", arguments.end)
+        if not end or int(end[1]) < 1:
+            raise ChainError(f"the chain ends at {arguments.end}, where a ripple-carry adder's chain ends at P[N]")
+        chosen = vectors(arguments.starts.split(), int(end[1]))
+        kept, joined, left = chain_part(netlist, [arguments.end] + [start for start, _ in chosen])
         subcircuits, includes = {}, []
         for cell in sorted({cell for cell, _, _ in kept}):
             path = Path(arguments.extracted) / f"{cell}.spice"
@@ -458,7 +468,8 @@ def main():
         work.mkdir(parents=True, exist_ok=True)
         for stale in ("chain.cir", "chain.log"):
             (work / stale).unlink(missing_ok=True)
-        write(work / "chain.cir", deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen))
+        write(work / "chain.cir", deck(conditions, netlist, parasitics, subcircuits, models, includes, chosen,
+                                        target=arguments.end, top=arguments.top))
         write(work / ".spiceinit", "* written by block/chain/chain.py, so that nothing depends on HOME\n"
               "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset rndseed=1\n")
 
@@ -472,7 +483,7 @@ def main():
             raise ChainError(f"ngspice stopped with status {run.returncode}, see {log}")
         outputs = [port for port, direction in netlist[0].items() if direction == "output" and port in joined]
         delays = read_output(run.stdout, chosen, outputs, conditions["vdd"], str(log))
-        text = results_text(conditions, delays, log, left)
+        text = results_text(conditions, delays, log, left, arguments.top)
         write(Path(arguments.work) / f"chain_{conditions['name']}.txt", text)
     except (ChainError, spef.SpefError) as error:
         print(f"chain: {error}", file=sys.stderr)

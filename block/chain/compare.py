@@ -44,7 +44,7 @@ def relative(sta, spice):
     return (sta - spice) / spice
 
 
-def rows(slowest, reports):
+def rows(slowest, reports, target=chain.CHAIN_TO):
     """One row for each edge: (edge, start, case, ngspice, sta, difference).
     reports maps (start, case text) to the paths of the STA run with that case."""
     found = []
@@ -59,8 +59,8 @@ def rows(slowest, reports):
         if path is None:
             raise CompareError(f"STA found no {edge} path from {start} with {key[1]}")
         end, sta = path
-        if end != chain.CHAIN_TO:
-            raise CompareError(f"STA's {edge} path from {start} ends at {end}, not {chain.CHAIN_TO}")
+        if end != target:
+            raise CompareError(f"STA's {edge} path from {start} ends at {end}, not {target}")
         found.append((edge, start, case, spice, sta, relative(sta, spice)))
     return found
 
@@ -83,9 +83,12 @@ def table(found, limit):
     return "\n".join(lines) + "\n", verdict == "pass"
 
 
-def run_sta(start, case, corner, liberty, report, sta):
+def run_sta(start, case, corner, liberty, report, sta, design):
+    """design gives the block's top, netlist, spef, sdc and the chain's end."""
     environment = dict(os.environ, CORNER=corner, LIBERTY=str(liberty), STA_REPORT=str(report),
-                       STA_CASE=chain.case_text(case), STA_CHAIN_FROM=start, STA_CHAIN_TO=chain.CHAIN_TO)
+                       STA_CASE=chain.case_text(case), STA_CHAIN_FROM=start, STA_CHAIN_TO=design["end"],
+                       DESIGN_NAME=design["top"], BLOCK_NETLIST=str(design["netlist"]),
+                       BLOCK_SPEF=str(design["spef"]), SDC_FILE=str(design["sdc"]))
     try:
         result = subprocess.run([sta, "-no_splash", "-exit", "block/sta.tcl"], env=environment,
                                 stdin=subprocess.DEVNULL, capture_output=True, text=True)
@@ -105,7 +108,12 @@ def main():
     parser = argparse.ArgumentParser(description="the carry chain's delay in STA against ngspice")
     parser.add_argument("corner", help="corner name, such as tt_025C_1v80")
     parser.add_argument("--liberty", help="default lib/ilde__CORNER.lib")
-    parser.add_argument("--work", default="build/block/chain")
+    parser.add_argument("--top", required=True, help="the block's module")
+    parser.add_argument("--to", dest="end", required=True, help="the chain's end, the top bit of P")
+    parser.add_argument("--netlist", required=True, help="routed netlist")
+    parser.add_argument("--spef", required=True)
+    parser.add_argument("--sdc", required=True, help="the block's constraints")
+    parser.add_argument("--work", required=True, help="the folder of the ngspice results")
     parser.add_argument("--limit", type=float, default=LIMIT, help="largest relative difference (default 0.10)")
     parser.add_argument("--sta", default="sta")
     arguments = parser.parse_args()
@@ -125,6 +133,8 @@ def main():
         except (OSError, UnicodeDecodeError) as error:
             raise CompareError(f"cannot read the ngspice results {results}: {error}")
         slowest = chain.slowest(chain.read_results(text, str(results)))
+        design = {"top": arguments.top, "end": arguments.end, "netlist": arguments.netlist,
+                  "spef": arguments.spef, "sdc": arguments.sdc}
 
         # one STA run for each state that ngspice found slowest
         reports = {}
@@ -132,14 +142,14 @@ def main():
             key = (start, chain.case_text(case))
             if key not in reports:
                 report = work / f"sta_{arguments.corner}_{edge}.txt"
-                reports[key] = run_sta(start, case, arguments.corner, liberty, report, arguments.sta)
+                reports[key] = run_sta(start, case, arguments.corner, liberty, report, arguments.sta, design)
 
-        found = rows(slowest, reports)
+        found = rows(slowest, reports, arguments.end)
         text, passed = table(found, arguments.limit)
     except (CompareError, chain.ChainError) as error:
         print(f"compare: {error}", file=sys.stderr)
         return 1
-    header = f"compare: {chain.TOP} carry chain at {arguments.corner}, {liberty} against {results}\n"
+    header = f"compare: {arguments.top} carry chain at {arguments.corner}, {liberty} against {results}\n"
     print(header + text, end="")
     if not passed:
         return 1
