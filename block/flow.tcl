@@ -58,11 +58,11 @@ set fills {ilde_fill_4 ilde_fill_1}
 set out [setting BLOCK_OUT build/block]
 set netlist [setting BLOCK_NETLIST $out/$top.synth.v]
 set cells [setting CELLS ""]
-set utilisation_pct [setting CORE_UTILIZATION ""]
+set utilisation_percent [setting CORE_UTILIZATION ""]
 if {$top eq ""} { fail "DESIGN_NAME is not set" }
 if {[llength $cells] == 0} { fail "CELLS is empty" }
-if {![string is double -strict $utilisation_pct] || $utilisation_pct <= 0 || $utilisation_pct > 100} {
-    fail "CORE_UTILIZATION is '$utilisation_pct', not a percentage above 0 and at most 100"
+if {![string is double -strict $utilisation_percent] || $utilisation_percent <= 0 || $utilisation_percent > 100} {
+    fail "CORE_UTILIZATION is '$utilisation_percent', not a percentage above 0 and at most 100"
 }
 if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 
@@ -92,7 +92,7 @@ set row_height 5.10
 # floorplan
 # the core's corner sits a whole number of met2 and met1 pitches from the
 # die's, so that pins at x = 0.23 + 0.46 i and y = 0.17 + 0.34 j lie on tracks
-set utilisation [expr {$utilisation_pct / 100.0}]
+set utilisation [expr {$utilisation_percent / 100.0}]
 set margin_x [expr {10 * $site_width}]
 set margin_y $row_height
 set cell_area 0.0
@@ -173,6 +173,6 @@ foreach instance [$block getInsts] {
     dict incr areas [$master getType] [expr {[$master getWidth] * [$master getHeight]}]
 }
 set filled [expr {[dict get $areas CORE] + [dict get $areas CORE_WELLTAP]}]
-figure utilisation_pct [format %.1f [expr {100.0 * $filled / ([$core dx] * [$core dy])}]]
+figure utilisation_percent [format %.1f [expr {100.0 * $filled / ([$core dx] * [$core dy])}]]
 foreach master [lsort [dict keys $used]] { figure "cells $master" [dict get $used $master] }
 figure router_violations $violations

@@ -23,7 +23,7 @@ The PDK is read from `$PDK_ROOT` (sky130A). Two commands are used:
 | command | does |
 |---|---|
 | `make` | builds every view: GDS in build/gds/ and LEF in build/lef/ from the Magic layouts, the extracted netlists, Liberty in build/lib/ from ngspice runs on them, and Verilog models in build/verilog/ from the cell descriptions and Liberty, then places, routes and times the test block in build/block/ |
-| `make check` | compares the cell list with cells/ and lef/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
+| `make check` | compares the cell list with cells/ and lef/, builds and times every other design in block/, runs the project's tests with pytest (including the template check on every cell), runs `signoff run` on every configuration in signoff/, then prints signoff/pending; fails when any of these fails |
 
 The library's cells are listed once, as `cells` under `[library]` in signoff/ilde.toml. The Makefile reads that list through magic/cells.py, and `magic/cells.py --check` names every cell that is missing from the list, from cells/ (as cells/CELL/CELL.mag) or from lef/ (every `lef/ilde_*_[0-9].lef`, which leaves out the site file lef/ilde_15t.lef). A new cell must therefore be added in all three places.
 
@@ -39,6 +39,18 @@ The characteriser in characterise/ runs ngspice on the extracted netlists at tt_
 
 After a layout, description or circuit change, `make update-views` copies the rebuilt LEF into lef/, the Liberty files into lib/ and the models into verilog/, where they are committed. Within the build, every reader of a cell's LEF (the Liberty area, the block flow and the template check) takes build/lef/, so one `make update-views` after a layout change commits Liberty and reports/block.md made from the new layout. lef/ also holds the site file lef/ilde_15t.lef, which is a source and is read from there.
 
+## Blocks
+
+The flow in block/ routes any block of library cells. Each block has a design file, block/NAME.mk, in the form of an OpenROAD-flow-scripts config.mk. It names the top module, the Verilog, the constraints, the target utilisation, a behavioural model that gives the expected outputs and, where there is one, the carry chain. The test block's file is block/ilde_block.mk, and the second design, csa_add3 (R = X + Y + Z of three 4-bit operands, in six ilde_fa_1 and two ilde_ha_1), has block/csa_add3.mk.
+
+| command | does |
+|---|---|
+| `make block` | builds the test block in build/block/ |
+| `make block DESIGN=NAME` | builds the design of block/NAME.mk in build/blocks/NAME/ |
+| `make sta DESIGN=NAME` | times it at both corners |
+
+To add a design, put its structural Verilog, a constraints file, a model with the same ports and a design file into block/, then run `make block sta DESIGN=NAME`. `make check` builds and times every design in block/ except the test block. [docs/block.md](docs/block.md) lists the settings of a design file and the outputs of each step.
+
 ## Test block
 
 The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[4:0] = A[3:0] + B[3:0], of one ilde_ha_1 and three ilde_fa_1, with one ilde_dfa_1 (instance dadd) beside it on ports of its own. It grows into the multiplier and the dynamic strip as their cells are drawn, and it must hold every row cell of the library, because signoff's routed check wants each one in a routed block.
@@ -53,21 +65,21 @@ The test block ilde_block (block/ilde_block.v) is a 4-bit ripple-carry adder, P[
 
 The ports of ilde_dfa_1 begin with D to keep clear of the names that the dynamic strip will take (X, Y, Z, U, V, S, S_N, C, C_N, CO and CO_N). The strip will be clocked from the same CLK.
 
-`make block`, which `make` runs, writes these files into build/block/.
+`make block`, which `make` runs, writes these files of the test block into build/block/.
 
 | step | made by | output |
 |---|---|---|
 | netlist check | block/synth.tcl (Yosys) | ilde_block.synth.v |
 | placement and routing | block/flow.tcl (OpenROAD) | ilde_block.odb, ilde_block.def, routed netlist ilde_block.v |
 | GDS | block/gds.tcl (Magic) | ilde_block.gds |
-| gate-level simulation | block/sim.sh with block/tb_ilde_block.v (Icarus Verilog) | sim.log |
+| gate-level simulation | block/sim.sh with block/tb_ilde_block.v and block/ilde_block_model.v (Icarus Verilog) | sim.log |
 | report | block/report.py | block.md, which `make update-views` copies to reports/block.md |
 
-The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`, the site from lef/ilde_15t.lef and each listed cell from build/lef/, and it fails when any of these files is missing. The Makefile passes the cell list in `CELLS`. The core is sized for 50% utilisation on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
+The netlist check reads the models of the listed cells as black boxes and fails on an instance of any other cell, on Verilog logic outside the cells and on a pin that a cell lacks. It also fails on a constant, with a message that names the net, because the library has no tie cell (ilde_conb_1) yet and the router cannot reach a net that a constant drives. OpenROAD links and places the block from LEF alone. It reads the kit's technology LEF where it lies under `$PDK_ROOT`, the site from lef/ilde_15t.lef and each listed cell from build/lef/, and it fails when any of these files is missing. The Makefile passes the cell list in `CELLS`. The core is sized for the design file's utilisation (50% for the test block) on at least four rows, with its corner a whole number of met2 and met1 pitches from the die's corner, so that every pin access point lies on a track. tapcell places ilde_tap_1 at both ends of every row and, in longer rows, in a checkerboard at the kit platform's spacing of 14 um. The flow then checks that every logic cell lies within 15 um of a tap along each of its wells. Supplies run on the met1 rails of the cells and on met4 straps, which carry the block's VPWR and VGND pins. Signals are routed on met1 to met4. Gaps are filled with ilde_fill_4 and ilde_fill_1. The flow fails when check_placement fails, when the block lacks the tap or either fill cell, when a cell lies too far from a tap, or when the router leaves a violation. Its time is printed as `time: block flow N s`.
 
 The block is timed by OpenSTA with the project's Liberty and the parasitics of its routed wires, and its carry chain is simulated in ngspice on the extracted cells and wires for comparison (`make sta chain`, which `make` runs). ilde_dfa_1 has no Liberty yet, so STA names it as not timed, and the carry-chain deck leaves it out, because no net joins it to the chain. [docs/block.md](docs/block.md) describes both.
 
-The GDS step fails on the same Magic error lines as the views build. The testbench drives the routed netlist with the cells' functional models. It first applies every combination of the adder's 8 inputs (256 vectors) while ilde_dfa_1 stays in precharge. It then applies the 8 combinations of A, B and CIN to ilde_dfa_1 with legal rails, so that a rail rises only while CLK is low and falls only after the cell has evaluated. Each of these vectors is checked four times, and one more precharge check follows the last, for 33 checks.
+The GDS step fails on the same Magic error lines as the views build. The testbench drives the routed netlist with the cells' functional models and takes every expected output from the block's model, block/ilde_block_model.v. It first applies every combination of the adder's 8 inputs (256 vectors) while ilde_dfa_1 stays in precharge. It then applies the 8 combinations of A, B and CIN to ilde_dfa_1 with legal rails, so that a rail rises only while CLK is low and falls only after the cell has evaluated. Each of these vectors is checked four times, and one more precharge check follows the last, for 33 checks.
 
 | check | CLK | rails | DS, DS_N, DCO, DCO_N |
 |---|---|---|---|
