@@ -177,7 +177,7 @@ $(TOP).gds: $(TOP).def block/gds.tcl $(MAGS)
 	@test -s $@ || { echo "make: magic wrote no $@" >&2; exit 1; }
 
 # the log is kept only when the testbench passed
-$(BLOCK)/sim.log: $(TOP).v $(MODEL) $(TESTBENCH) block/sim.sh block/bench.py build/verilog.stamp
+$(BLOCK)/sim.log: $(TOP).v $(MODEL) $(TESTBENCH) block/sim.sh block/testbench.py build/verilog.stamp
 	PYTHON=$(PYTHON) block/sim.sh $(TOP).v $(MODEL) build/verilog $(BLOCK)/sim $(TESTBENCH) >$@.part 2>&1 \
 		|| { cat $@.part >&2; rm -f $@.part; echo "make: the block's gate-level simulation failed" >&2; exit 1; }
 	@mv $@.part $@

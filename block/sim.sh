@@ -21,7 +21,7 @@ rm -f "$work/tb.v" "$work/tb.vvp"
 # a design without a testbench of its own is held to its model on every input
 if [ -z "$bench" ]; then
     bench=$work/tb.v
-    "${PYTHON:-python3}" "$(dirname "$0")/bench.py" "$netlist" "$model" "$bench"
+    "${PYTHON:-python3}" "$(dirname "$0")/testbench.py" "$netlist" "$model" "$bench"
 fi
 
 iverilog -g2012 -o "$work/tb.vvp" -y "$models" -Y .v "$bench" "$model" "$netlist"

@@ -62,7 +62,7 @@ The core is sized for CORE_UTILIZATION on at least four rows. Every other step o
 
 ### Gate-level simulation
 
-The testbench holds the routed netlist, run with the cells' functional models, to the design's model. A design without a testbench of its own gets one written by block/bench.py into its sim/ folder. That testbench applies every combination of the inputs when they have at most 16 bits, and otherwise 65,536 vectors drawn with seed 1. It fails on any mismatch, on an x or z output, on a model that gives x, on a run of fewer vectors than planned, and when the netlist and the model differ in their ports. It prints `vectors: N of M, mismatches: K`. The test block has its own testbench, block/tb_ilde_block.v, because ilde_dfa_1 must be driven through precharge and evaluation in order. It takes every expected output from block/ilde_block_model.v. The report of a block that holds a dynamic cell requires the dynamic checks of the testbench as well.
+The testbench holds the routed netlist, run with the cells' functional models, to the design's model. A design without a testbench of its own gets one written by block/testbench.py into its sim/ folder. That testbench applies every combination of the inputs when they have at most 16 bits, and otherwise 65,536 vectors drawn with seed 1. It fails on any mismatch, on an x or z output, on a model that gives x, on a run of fewer vectors than planned, and when the netlist and the model differ in their ports. It prints `vectors: N of M, mismatches: K`. The test block has its own testbench, block/tb_ilde_block.v, because ilde_dfa_1 must be driven through precharge and evaluation in order. It takes every expected output from block/ilde_block_model.v. The report of a block that holds a dynamic cell requires the dynamic checks of the testbench as well.
 
 ## Test block timing
 
