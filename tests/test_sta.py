@@ -490,3 +490,14 @@ def test_sta_with_garbled_constraints_fails(tmp_path):
     assert result.returncode == 1, sta_output(result)
     assert f"reading {constraints}" in sta_output(result), sta_output(result)
     assert not report.exists()
+
+
+def test_vectors_of_a_shorter_chain_from_one_start():
+    found = chain.vectors(["B[0]"], 2)
+    assert [case for _, case in found] == [{"A[0]": 1, "A[1]": 1, "B[1]": 0}, {"A[0]": 1, "A[1]": 0, "B[1]": 1}]
+    assert chain.expected("B[0]", found[0][1], 1) == 0b100
+
+
+def test_chain_from_a_port_that_is_no_adder_start_fails():
+    with pytest.raises(chain.ChainError, match=re.escape("the chain starts at X[0]")):
+        chain.vectors(["X[0]"], 4)
