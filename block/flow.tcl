@@ -173,6 +173,6 @@ foreach instance [$block getInsts] {
     dict incr areas [$master getType] [expr {[$master getWidth] * [$master getHeight]}]
 }
 set filled [expr {[dict get $areas CORE] + [dict get $areas CORE_WELLTAP]}]
-figure utilisation_percent [format %.1f [expr {100.0 * $filled / ([$core dx] * [$core dy])}]]
+figure utilisation_pct [format %.1f [expr {100.0 * $filled / ([$core dx] * [$core dy])}]]
 foreach master [lsort [dict keys $used]] { figure "cells $master" [dict get $used $master] }
 figure router_violations $violations
