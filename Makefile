@@ -129,13 +129,16 @@ DESIGN_CONFIG = block/$(DESIGN).mk
 DESIGN_SETTINGS = DESIGN_NAME DESIGN_SUMMARY VERILOG_FILES SDC_FILE CORE_UTILIZATION MODEL TESTBENCH \
 	CHAIN_FROM CHAIN_TO CHAIN_CELLS
 DESIGN_REQUIRED = DESIGN_NAME DESIGN_SUMMARY VERILOG_FILES SDC_FILE CORE_UTILIZATION MODEL
-ifeq ($(wildcard $(DESIGN_CONFIG)),)
-$(error no design file $(DESIGN_CONFIG) for DESIGN=$(DESIGN))
-endif
 # cleared first, so that a setting the design file leaves out is never taken from the environment
 $(foreach setting,$(DESIGN_SETTINGS),$(eval $(setting) :=))
+# a missing or incomplete design file stops only the block's targets
+ifeq ($(wildcard $(DESIGN_CONFIG)),)
+DESIGN_ERROR = no design file $(DESIGN_CONFIG) for DESIGN=$(DESIGN)
+else
 include $(DESIGN_CONFIG)
-$(foreach setting,$(DESIGN_REQUIRED),$(if $($(setting)),,$(error $(DESIGN_CONFIG) sets no $(setting))))
+DESIGN_MISSING = $(strip $(foreach setting,$(DESIGN_REQUIRED),$(if $($(setting)),,$(setting))))
+DESIGN_ERROR = $(if $(DESIGN_MISSING),$(DESIGN_CONFIG) sets no $(DESIGN_MISSING))
+endif
 
 # the transistor-level chain runs only on a design that names one
 ifneq ($(CHAIN_TO),)
@@ -150,7 +153,12 @@ BLOCK_LEFS = lef/ilde_15t.lef $(LEFS)
 # magic prints this after every lef read and def read, and it is no error
 MAGIC_UNDO = This action cannot be undone.
 
+ifeq ($(DESIGN_ERROR),)
 block: $(BLOCK)/block.md
+else
+block sta chain:
+	@echo "make: $(DESIGN_ERROR)" >&2; exit 1
+endif
 
 $(TOP).synth.v: $(VERILOG_FILES) $(DESIGN_CONFIG) block/synth.tcl build/verilog.stamp $(LIBRARY)
 	mkdir -p $(BLOCK)
@@ -187,7 +195,9 @@ $(BLOCK)/sim.log: $(TOP).v $(MODEL) $(TESTBENCH) block/sim.sh block/testbench.py
 STA ?= sta
 CHAIN_CORNER = tt_025C_1v80
 
+ifeq ($(DESIGN_ERROR),)
 sta: $(foreach c,$(CORNERS),$(BLOCK)/sta_$(c).txt)
+endif
 
 $(TOP).spef: $(TOP).odb block/parasitics.tcl
 	DESIGN_NAME=$(DESIGN_NAME) BLOCK_ODB=$(TOP).odb BLOCK_SPEF=$@ \
@@ -203,7 +213,8 @@ $(BLOCK)/sta_%.txt: build/lib/ilde__%.lib $(TOP).v $(TOP).spef $(SDC_FILE) $(DES
 	@grep '^path: ' $@
 
 # the carry chain in ngspice against STA, at one corner because it takes about a minute
-ifeq ($(CHAIN_TO),)
+ifneq ($(DESIGN_ERROR),)
+else ifeq ($(CHAIN_TO),)
 chain:
 	@echo "make: $(DESIGN_CONFIG) names no carry chain (CHAIN_FROM and CHAIN_TO)" >&2; exit 1
 else

@@ -202,7 +202,7 @@ def test_chain_of_a_design_without_one_fails(tmp_path):
 
 
 def test_design_without_a_file_fails(tmp_path):
-    result = make(make_tree(tmp_path), "DESIGN=nokit", "block")
+    result = make(make_tree(tmp_path), "DESIGN=nokit", "block", dry=False)
     assert result.returncode != 0, output(result)
     assert "no design file block/nokit.mk for DESIGN=nokit" in result.stderr, output(result)
 
@@ -211,7 +211,7 @@ def test_design_file_without_a_setting_fails(tmp_path):
     root = make_tree(tmp_path)
     config = root / "block" / "csa_add3.mk"
     config.write_text(re.sub(r"^CORE_UTILIZATION = .*\n", "", config.read_text(), flags=re.M))
-    result = make(root, "DESIGN=csa_add3", "block")
+    result = make(root, "DESIGN=csa_add3", "block", dry=False)
     assert result.returncode != 0, output(result)
     assert "block/csa_add3.mk sets no CORE_UTILIZATION" in result.stderr, output(result)
 
