@@ -99,16 +99,28 @@ def test_constant_without_a_tie_cell_fails(tmp_path, case, named):
 
 
 # a stand-in of the tie cell, with the pins that the architecture gives it
-def test_constants_are_tied_once_the_tie_cell_is_listed(tmp_path):
+def tie_models(tmp_path):
     models = tmp_path / "models"
     shutil.copytree(MODELS, models)
     (models / "ilde_conb_1.v").write_text("module ilde_conb_1 (HI, LO);\n  output HI, LO;\n"
                                            "  assign HI = 1'b1;\n  assign LO = 1'b0;\nendmodule\n")
+    return models
+
+
+def test_constants_are_tied_once_the_tie_cell_is_listed(tmp_path):
     result, netlist = check_netlist(tmp_path, CASES / "constant_input.v", cells=f"{CELLS} ilde_conb_1",
-                                    top="constant_input", models=models)
+                                    top="constant_input", models=tie_models(tmp_path))
     assert result.returncode == 0, output(result)
     text = netlist.read_text()
     assert "1'b" not in text and re.search(r"ilde_conb_1 \S+ \(\s*\.LO\(", text), text
+
+
+def test_constant_x_fails_with_the_tie_cell(tmp_path):
+    result, netlist = check_netlist(tmp_path, CASES / "constant_x.v", cells=f"{CELLS} ilde_conb_1",
+                                    top="constant_x", models=tie_models(tmp_path))
+    assert result.returncode != 0, output(result)
+    assert "synth: constant_x ties the pin add0/CIN to 1'bx, which ilde_conb_1 cannot give" in result.stderr, output(result)
+    assert not netlist.exists()
 
 
 # designs

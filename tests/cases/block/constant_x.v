@@ -1,0 +1,11 @@
+// a 2-bit adder whose first carry input is tied to x; no tie cell can give it, so the netlist check must refuse add0/CIN
+module constant_x (A, B, P);
+  input [1:0] A;
+  input [1:0] B;
+  output [2:0] P;
+
+  wire carry;
+
+  ilde_fa_1 add0 (.A(A[0]), .B(B[0]), .CIN(1'bx), .SUM(P[0]), .COUT(carry));
+  ilde_fa_1 add1 (.A(A[1]), .B(B[1]), .CIN(carry), .SUM(P[1]), .COUT(P[2]));
+endmodule
