@@ -55,7 +55,7 @@ A second simulation of the landed Liberty, with decks written apart from charact
 | R20 | Transition and energy tables came from the delay-slowest state | Each figure at each grid point is the largest over the swept states, and a state is swept when it gives the largest delay, transition or energy at any corner point. Tests `liberty.merge_takes_each_figure_from_its_own_largest_state` (slower state first and second), `liberty.crossing_states_give_the_largest_delay_and_transition_of_each_point`, `liberty.crossing_states_give_the_largest_energy_of_each_point`, `characterise.sweep_states_take_a_state_that_has_only_the_slowest_edge` and `characterise.sweep_states_take_a_state_that_only_draws_the_most` |
 | R21 | A held output was checked only at its last sample | Every sample of a held output must lie within 10% of the supply of its rail, and a switching output must start within 2% of its opposite rail. Tests `characterise.run_whose_held_output_pulses_fails` (the stored COUT pulse of ilde_ha_1), `characterise.run_whose_held_output_bumps_just_inside_the_bound_passes`, `characterise.run_whose_held_output_bumps_just_past_the_bound_fails` and `characterise.run_whose_switching_output_starts_at_its_final_rail_fails` |
 | R22 | Liberty area and the routed block read the committed LEF | The Liberty area, the block flow and the template check read build/lef/, and a changed layout writes the Liberty group again and routes the block again. Tests `built_lef.rules_name_the_built_lef`, `built_lef.rules_name_no_committed_lef`, `built_lef.changed_layout_rewrites_the_liberty_area`, `built_lef.changed_layout_reroutes_the_block`, `built_lef.block_flow_reads_the_cells_from_build_lef` and `built_lef.block_flow_without_a_built_lef_fails`. In a scratch clone of commit a970fa4 with ilde_ha_1 widened by one site (2.76 to 3.22 um), one `make update-views` wrote its area as 16.422 um2 (from 14.076) in both Liberty files, and reports/block.md gave rows of 30 sites (from 29) and a core of 281.5 um2 (from 272.1). |
-| R23 | The flow served one block | Each block has a design file in block/ (block/ilde_block.mk, block/csa_add3.mk), and `make block DESIGN=NAME` runs every step on it, the test block staying the default in build/block/. Tests `block.no_block_script_names_the_test_block`, `block.every_design_file_names_its_files_and_top`, `block.default_design_builds_into_build_block`, `block.second_design_builds_into_its_own_folder`, `block.design_without_a_file_fails`, `block.design_file_without_a_setting_fails` and `block.chain_of_a_design_without_one_fails`. STA of a block without a chain gives its worst path and passes (`sta.sta_without_a_chain_reports_the_worst_path_and_passes`, `sta.sta_with_one_end_of_the_chain_fails`). The second design, csa_add3, is routed, simulated against its model and timed by `make check` (target check-designs), and its routed netlist is simulated again by `block.routed_second_design_passes_its_testbench`. A constant is refused with the net's name while ilde_conb_1 is missing (`block.constant_without_a_tie_cell_fails[constant_output]`, `[constant_input]`, `[constant_wire]`) and tied by it once listed (`block.constants_are_tied_once_the_tie_cell_is_listed`). |
+| R23 | The flow served one block | Each block has a design file in block/ (block/ilde_block.mk, block/csa_add3.mk), and `make block DESIGN=NAME` runs every step on it, the test block staying the default in build/block/. Tests `block.no_block_script_names_the_test_block`, `block.every_design_file_names_its_files_and_top`, `block.default_design_builds_into_build_block`, `block.second_design_builds_into_its_own_folder`, `block.design_without_a_file_fails`, `block.design_file_without_a_setting_fails` and `block.chain_of_a_design_without_one_fails`. STA of a block without a chain gives its worst path and passes (`sta.sta_without_a_chain_reports_the_worst_path_and_passes`, `sta.sta_with_one_end_of_the_chain_fails`). The second design, csa_add3, is routed, simulated against its model and timed by `make check` (target check-designs), and its routed netlist is simulated again by `block.routed_second_design_passes_its_testbench`. A constant is refused with the net's name while ilde_conb_1 is missing (`block.constant_without_a_tie_cell_fails[constant_output]`, `[constant_input]`, `[constant_wire]`) and tied by it once listed (`block.constants_are_tied_once_the_tie_cell_is_listed`), while a constant x is still refused (`block.constant_x_fails_with_the_tie_cell`). |
 | R24 | The run counts assumed for the budget do not hold under the largest-figure rule | characterise/count.tcl replays the rule on search runs (tests `run_cost.states_largest_at_some_point_are_swept[binary]`, `[reversed]`, `run_cost.state_largest_in_one_figure_at_one_point_is_swept[transition]`, `[energy]` and `run_cost.pin_count_through_classes`). On the search runs of the cost measurement it sweeps all 24 input edges and side states of ilde_fa_1 and all 8 of ilde_ha_1 at both corners (1,176 and 392 runs a corner), and 22 to 27 of 32 for each input of cmp42_standin (5,860 runs at tt and 5,770 at ss, 4,375 and 4,420 through classes). A state that is swept is swept over the whole table, never near one corner only. |
 | R25 | The settling window cannot be saved | Every run keeps the ramp, 1.5 ns and 120 ns a pF (test `run_cost.library_runs_keep_the_window_with_a_100_ps_step`), and the saving comes from chgtol, trtol and the largest step. The study of the characterisation page, on every input of ilde_fa_1 and ilde_ha_1 at both corners, finds every energy entry within 0.47% and 0.08 fJ of the reference (0.20 fJ in one side state). |
 | R26 | The budget rows could not hold | The cost a run fell from 0.258 to 0.085 processor seconds, 3.0 times, within the accuracy bar, and ilde_fa_1 with ilde_ha_1 at both corners take 136 s on two cores under the largest-figure rule. The projection of the core library is kept on the characterisation page. What is still over is in the row miss:budget:characterisation of signoff/pending. |
