@@ -197,22 +197,31 @@ def test_views_are_rebuilt_after_a_config_change(tmp_path):
 TOOLS = ["MAGIC", "YOSYS", "OPENROAD", "STA", "TCLSH", "SIGNOFF"]
 
 
-def waiting_recipes(root):
-    result = make(root, "-n", "all")
+def waiting_recipes(root, goals=("all",)):
+    result = make(root, "-n", *goals)
     assert result.returncode == 0, output(result)
     # the liberty target is phony and always prints its note loop
     return [line for line in result.stdout.splitlines()
-            if not line.startswith("for cell in") and '"note: $cell' not in line]
+            if not line.startswith("for cell in") and '"note: $cell' not in line
+            and not line.startswith("make: Nothing to be done")]
 
 
 def built_project(root, cells):
     project_tree(root, cells)
     shutil.copytree(ROOT / "block", root / "block", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copy(ROOT / "lef" / "ilde_15t.lef", root / "lef")
-    # make -t makes no folders and touches one target of a grouped rule, so both are
-    # done here, a bounded number of times
+    touch_goals(root, ["all"])
+    # make check also routes every other design in block/
+    for design in sorted(path.stem for path in (root / "block").glob("*.mk")):
+        if design != "ilde_block":
+            touch_goals(root, [f"DESIGN={design}", "block", "sta"])
+
+
+# make -t makes no folders and touches one target of a grouped rule, so both are
+# done here, a bounded number of times
+def touch_goals(root, goals):
     for _ in range(200):
-        result = make(root, "-t", "all")
+        result = make(root, "-t", *goals)
         missing = re.search(r"touch: open: (\S+): No such file", result.stderr)
         if missing:
             (root / missing.group(1)).parent.mkdir(parents=True, exist_ok=True)
@@ -223,9 +232,9 @@ def built_project(root, cells):
         absent = [root / target for target in grouped if not (root / target).exists()]
         for path in absent:
             path.touch()
-        if not absent and not waiting_recipes(root):
+        if not absent and not waiting_recipes(root, goals):
             return
-    raise AssertionError(f"make still has work in the touched tree: {waiting_recipes(root)}")
+    raise AssertionError(f"make still has work in the touched tree: {waiting_recipes(root, goals)}")
 
 
 # each tool fails and writes its name, so a rebuild shows and stops
