@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here description.tcl]
 source [file join $here measure.tcl]
 source [file join $here library.tcl]
+source [file join $here clocked.tcl]
 
 namespace eval char {
     # the four corner points of the table, as {transition load} indices
@@ -756,14 +757,14 @@ proc char::read_leakage {log pins vdd} {
 # command line
 
 proc char::main {arguments} {
-    set usage "usage: char.tcl search|sweep DESCRIPTION NETLIST CORNER PIN ROOT\n       char.tcl leakage DESCRIPTION NETLIST CORNER ROOT"
+    set usage "usage: char.tcl search|sweep DESCRIPTION NETLIST CORNER PIN ROOT\n       char.tcl leakage|clock DESCRIPTION NETLIST CORNER ROOT"
     set command [lindex $arguments 0]
     switch -- $command {
         search - sweep {
             if {[llength $arguments] != 6} { error $usage }
             lassign $arguments - path netlist corner_name pin root
         }
-        leakage {
+        leakage - clock {
             if {[llength $arguments] != 5} { error $usage }
             lassign $arguments - path netlist corner_name root
         }
@@ -773,6 +774,13 @@ proc char::main {arguments} {
     set corner [library::corner $corner_name]
     if {$command eq "leakage"} {
         leakage_folder $description $netlist $corner [file join $root leakage]
+        return
+    }
+    if {$command eq "clock"} {
+        if {![description::dynamic $description]} {
+            error "[dict get $description cell] is static and has no clock arcs"
+        }
+        clocked::run_folder $description $netlist $corner [file join $root clock]
         return
     }
     if {$pin ni [inputs $description]} {
