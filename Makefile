@@ -54,20 +54,26 @@ build/extracted/%.spice: build/views.stamp
 # characterisation, one rule a run folder
 CORNERS = tt_025C_1v80 ss_100C_1v80
 SPECIFY_CORNER = tt_025C_1v80
-CHAR_RULES = build/char/rules.mk
+
+# the clock arcs of the dynamic cells, off until their Liberty is written;
+# `make liberty CLOCK_ARCS=1` runs them, from rules of their own
+CLOCK_ARCS ?= 0
+CHAR_RULES = build/char/rules$(if $(filter 1,$(CLOCK_ARCS)),-clock).mk
 
 # the models go too, so that a description that fails here leaves none behind
-$(CHAR_RULES): $(DESCRIPTIONS) characterise/rules.tcl characterise/char.tcl characterise/library.tcl characterise/description.tcl $(LIBRARY)
+$(CHAR_RULES): $(DESCRIPTIONS) characterise/rules.tcl characterise/char.tcl characterise/clocked.tcl characterise/library.tcl characterise/description.tcl $(LIBRARY)
 	rm -f build/verilog/* build/verilog.stamp
 	mkdir -p build/char
-	$(TCLSH) characterise/rules.tcl "$(CORNERS)" $(DESCRIPTIONS) >$@.part
+	$(TCLSH) characterise/rules.tcl -clock $(CLOCK_ARCS) "$(CORNERS)" $(DESCRIPTIONS) >$@.part
 	mv $@.part $@
 
 include $(CHAR_RULES)
 
-characterise liberty: $(CHAR_LIBS)
+characterise liberty: $(CHAR_LIBS) $(CHAR_CLOCK)
 	@for cell in $(CHAR_DYNAMIC); do \
 		echo "note: $$cell is dynamic and is left out of characterisation and Liberty"; done
+	@for results in $(CHAR_CLOCK); do \
+		echo "note: clock arcs in $$(dirname $$results), not in Liberty"; done
 
 # stand-in of the largest planned cell, for the characteriser's budget; not
 # part of make, because it takes about as long as the whole library. Its
