@@ -780,7 +780,12 @@ proc char::main {arguments} {
         if {![description::dynamic $description]} {
             error "[dict get $description cell] is static and has no clock arcs"
         }
-        clocked::run_folder $description $netlist $corner [file join $root clock]
+        set folder [file join $root clock]
+        set tables [clocked::run_folder $description $netlist $corner $folder]
+        set cell [dict get $description cell]
+        lassign [read_time $folder] count seconds
+        puts "time: characterise $cell clock arcs $corner_name $count transients [format %.0f $seconds] s"
+        puts [join [clocked::corner_lines $cell $corner_name $tables] \n]
         return
     }
     if {$pin ni [inputs $description]} {

@@ -175,19 +175,17 @@ proc clocked::measure_run {description folder run vdd} {
 
 # tables
 
-# each figure of each output edge at each grid point, the largest over the
-# vectors that make it, and the pin's energy on each edge, the largest over
-# every vector. Every vector must have exactly one run at every point.
-# Returns {arcs {OUTPUT {EDGE {FIGURE {POINT VALUE} winners {FIGURE {POINT CODE}}}}}
-# pin {EDGE {POINT VALUE}} vectors COUNT}.
-proc clocked::tables {description results} {
-    variable figures
+# every vector must have exactly one run at every grid point
+proc clocked::complete {description results} {
     set codes [llength [vectors $description]]
     set seen [dict create]
     foreach result $results {
         set key [list [dict get $result code] [dict get $result slew] [dict get $result load]]
         if {[dict exists $seen $key]} {
-            error "vector [dict get $result code] has two runs at point [lrange $key 1 2]"
+            error "vector [lindex $key 0] has two runs at point [lrange $key 1 2]"
+        }
+        if {[lindex $key 0] < 0 || [lindex $key 0] >= $codes} {
+            error "run [dict get $result id] is of vector [lindex $key 0], which the cell does not have"
         }
         dict set seen $key 1
     }
@@ -200,10 +198,15 @@ proc clocked::tables {description results} {
             }
         }
     }
-    if {[dict size $seen] != [llength $results]} {
-        error "runs of vectors that the cell does not have"
-    }
+}
 
+# each figure of each output edge at each grid point, the largest over the
+# runs that make it, with the vector that gave it (ties go to the run met
+# first), and the pin's energy on each edge, the largest over every run.
+# Returns {arcs {OUTPUT {EDGE {FIGURE {POINT VALUE} winners {FIGURE {POINT CODE}}}}}
+# pin {EDGE {POINT VALUE}}}.
+proc clocked::largest {results} {
+    variable figures
     set arcs [dict create]
     set pin [dict create]
     foreach result $results {
@@ -228,13 +231,18 @@ proc clocked::tables {description results} {
             }
         }
     }
+    return [dict create arcs $arcs pin $pin]
+}
 
+proc clocked::tables {description results} {
+    complete $description $results
+    set tables [largest $results]
     foreach output [description::outputs $description] {
-        if {![dict exists $arcs $output]} {
+        if {![dict exists $tables arcs $output]} {
             error "no vector evaluates $output"
         }
     }
-    return [dict create arcs $arcs pin $pin vectors $codes]
+    return [dict replace $tables vectors [llength [vectors $description]]]
 }
 
 # a table as rows of transitions by columns of loads
@@ -254,12 +262,13 @@ proc clocked::rows {table} {
 }
 
 proc clocked::write_tables {folder tables} {
-    set lines [list "# written by characterise/char.tcl from the runs in results.tcl: clock arcs, each entry the largest over the vectors" \
+    set lines [list "# written by characterise/char.tcl from the runs in results.tcl: clock arcs in s and J, each entry the largest over the vectors, and the vector that gave it" \
         [list vectors [dict get $tables vectors]]]
     dict for {output edges} [dict get $tables arcs] {
         dict for {edge values} $edges {
             foreach figure $clocked::figures {
                 lappend lines [list arc $output $edge $figure [rows [dict get $values $figure]]]
+                lappend lines [list vector $output $edge $figure [rows [dict get $values winners $figure]]]
             }
         }
     }
@@ -301,4 +310,27 @@ proc clocked::run_folder {description netlist corner folder} {
         }
     }
     return $tables
+}
+
+# the table's four corner entries of each figure, in ps and fJ
+proc clocked::corner_lines {cell corner tables} {
+    set lines {}
+    dict for {output edges} [dict get $tables arcs] {
+        dict for {edge values} $edges {
+            foreach figure $clocked::figures {
+                set scale [expr {$figure eq "energy" ? 1e15 : 1e12}]
+                set entries [lmap point $char::corner_points {
+                    format %.1f [expr {[dict get $values $figure $point] * $scale}]
+                }]
+                lappend lines "clock: $cell $corner $output $edge $figure [join $entries { }]"
+            }
+        }
+    }
+    foreach edge {rise fall} {
+        set entries [lmap point $char::corner_points {
+            format %.2f [expr {[dict get $tables pin $edge $point] * 1e15}]
+        }]
+        lappend lines "clock: $cell $corner pin $edge energy [join $entries { }]"
+    }
+    return $lines
 }
