@@ -135,6 +135,67 @@ A switching output must start within 2% of the supply, 36 mV, of the rail that i
 | ilde_ha_1 | B | COUT | positive | rise | A (d4 t4 e4) | A (d4 t4 e4) |
 | ilde_ha_1 | B | COUT | positive | fall | A (d4 t4 e4) | A (d4 t4 e4) |
 
+## Dynamic cells
+
+A dynamic cell is one whose description has a precharge line. Its outputs are low while the precharge pin (CLK) is low, and after CLK rises exactly one output of each rail pair rises. The static runs drive one input with the others held and cannot time such a cell, so a dynamic cell is characterised by runs of its own. Only the clock arcs are built so far (see Not built yet below), and they are not yet written into Liberty.
+
+### Clock arcs
+
+The clock arcs of a cell at one corner are measured in one run folder, build/char/CORNER/CELL/clock, which is one ngspice session with one thread, like the static folders.
+
+| command | folder written |
+|---|---|
+| `tclsh characterise/char.tcl clock DESCRIPTION NETLIST CORNER ROOT` | ROOT/clock |
+
+A run holds the data rails at one legal vector, in which every pair of the cell's legal line has exactly one rail high, and gives CLK one evaluation and one precharge. CLK is a straight ramp with the grid point's input transition. It starts to rise at 50 ps and starts to fall when the evaluation window has passed, and the precharge window that follows is as long. Each window is the ramp, 1.5 ns and 120 ns a pF of load, as in the static runs, and every output carries the grid point's load. A folder holds one run for each vector at each of the 49 grid points. ilde_dfa_1 has 8 vectors, so its folder holds 392 runs.
+
+Each run measures every output on both edges of CLK. An output whose tree conducts in the vector gives the arc CLK rising to the output rising on the samples up to the start of CLK's fall, and CLK falling to the output falling on the samples after it. Every other output must hold low.
+
+| figure | method |
+|---|---|
+| delay and transition | as for the static cells, on the samples of the edge's own window; the output must start within 2% of the supply of the rail that its edge leaves and end within 2% of the other, in that window |
+| held output | within 10% of the supply of 0 V at every sample of the run, and within 2% at its end (measure::hold_share) |
+| internal energy on evaluation | charge from the supply from the start of CLK's rise to the start of its fall, less the supply's static current over that window (the mean of its values at the two ends), times the supply, less C times V squared for each output that rises; shared equally among the outputs that rise |
+| internal energy on precharge | charge from the supply from the start of CLK's fall to the end of the run, less its static current, times the supply; shared equally among the outputs that fall |
+| clock pin energy | the charge that CLK's source delivers over the evaluation window, and the charge that it takes back over the precharge window, each less its static current and times the supply; each is kept apart and must be positive |
+
+Each figure of each arc at each grid point is the largest over the vectors that make the arc, so the delay, the transition and the energy of one entry can come from three vectors. In ilde_dfa_1 each output evaluates in 4 of the 8 vectors. The clock pin's energy on each edge is the largest over all 8 vectors. The folder fails when a vector has no run or two runs at a grid point (clocked::complete), when a run file is missing, has a field that is no number or lacks an output, when a run ends short of its stop time, when an output that evaluates does not reach its rail within its window, when a held output moves past its bound, and when the clock pin's energy on either edge is not positive.
+
+The folder's results.tcl has one measured run a line, with the run count and time in its second line as in the static folders. tables.tcl has a 7 x 7 table (rows of input transition, columns of load, in s and J) for each figure of each output and edge, the vector that gave each entry (binary code, A the most significant bit), and the clock pin's energy on each edge. The command prints a line such as `time: characterise ilde_dfa_1 clock arcs tt_025C_1v80 392 transients 78 s`, then the four corner entries of every table in ps and fJ.
+
+The clock arcs are off in `make`. `make liberty CLOCK_ARCS=1` writes its rules into build/char/rules-clock.mk with `characterise/rules.tcl -clock 1`, which adds a clock folder for every dynamic cell at every corner, and notes each folder. The Liberty files are the same with and without it.
+
+### Figures of the clock arcs
+
+`make CLOCK_ARCS=1 build/char/tt_025C_1v80/ilde_dfa_1/clock/results.tcl` on commit 944080a, on the netlist that `signoff extract signoff/ilde.toml ilde_dfa_1` writes, took 392 transients in 78 s on one core. The same at ss_100C_1v80, run beside it, took 392 transients in 76 s. The table gives the corner entries of CLK to SUM and to COUT at tt_025C_1v80, at 0.01 ns and 0.5 fF, 0.01 ns and 156.6 fF, 1.5 ns and 0.5 fF, and 1.5 ns and 156.6 fF.
+
+| arc | edge | delay (ps) | transition (ps) | internal energy (fJ) |
+|---|---|---|---|---|
+| CLK to SUM | rise | 226.4, 1396.7, 355.6, 1547.4 | 53.7, 1581.4, 60.7, 1583.5 | 11.5, 25.5, 12.7, 27.2 |
+| CLK to SUM | fall | 250.3, 1104.9, 824.5, 1698.6 | 48.7, 1090.2, 68.1, 1091.0 | 34.2, 36.7, 34.4, 36.6 |
+| CLK to COUT | rise | 162.8, 1284.3, 324.2, 1473.9 | 42.0, 1564.7, 56.1, 1565.7 | 10.4, 23.6, 11.6, 25.5 |
+| CLK to COUT | fall | 250.7, 1103.4, 841.4, 1704.8 | 47.3, 1089.1, 65.3, 1088.4 | 33.7, 35.9, 33.8, 35.9 |
+
+The clock pin takes 27.8 fJ on every evaluation and gives back 27.3 to 27.5 fJ on every precharge, nearly independent of the grid point. At ss_100C_1v80 the corner delays of CLK rising to SUM are 324.3, 1657.4, 508.0 and 1864.0 ps, and those to COUT 227.9, 1487.4, 453.9 and 1743.0 ps.
+
+The slowest entries come from several vectors. At tt, CLK to SUM rising is slowest in vector 111 at every corner point, while its transition is slowest in 001 or 100 and its energy is largest in 100. Energy of the precharge edge is shared between the two outputs that fall, and in these runs SUM and COUT_N (and SUM_N and COUT) have the same precharge energy tables, because vector 100 (and 011) gives every entry.
+
+At grid point (2, 2) the tables agree with the clocked bench of the report "ilde_dfa_1 after extraction" (commit efda4e6), whose rails rise in precharge and whose vectors run in sequence. CLK to SUM rising is 274.6 ps in the tables against 267.1 ps there, both in vector 111, CLK to COUT rising 207.4 against 198.6 ps, both in 011, CLK falling to SUM falling 294.9 against 295.3 ps, and the clock pin's evaluation energy 27.8 against 26.9 fJ a cycle.
+
+### Not built yet
+
+The following parts of the dynamic characterisation are not built. ilde_dfa_1 has no Liberty group and its Verilog model no specify delays.
+
+| part | state |
+|---|---|
+| Liberty timing groups of the clock arcs, with the clock pin's energy per evaluation and per precharge in comments | not built; the tables exist in tables.tcl |
+| the 18 data arcs (each data rail to each output rail that depends on it) | not built |
+| setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, least CLK high and low widths | not built |
+| pin capacitance and leakage in every legal state | not built |
+| sf_100C_1v80 and the Liberty files of signoff/dynamic.toml | not built; the clock folder runs at any corner that library::corner reads |
+| specify delays and $setup, $hold and $width limits of the Verilog model | not built |
+| a hand calculation of the clock pin's energy | not made; the bench comparison above is the only second figure |
+
 ## Figures
 
 | figure | method |
@@ -147,7 +208,7 @@ A switching output must start within 2% of the supply, 36 mV, of the rail that i
 
 ## Make
 
-`make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. Dynamic cells get no rules, because the static characteriser drives one input edge with the others held and cannot time a clocked cell. They are left out of the Liberty files, and `make liberty` prints a line such as `note: ilde_dfa_1 is dynamic and is left out of characterisation and Liberty` for each. `make verilog` still writes their models, without specify delays. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
+`make liberty` runs the folders in parallel. characterise/rules.tcl writes a make rule for every folder into build/char/rules.mk. Dynamic cells get no static rules, because the static characteriser drives one input edge with the others held and cannot time a clocked cell, and their clock arcs have rules only with `CLOCK_ARCS=1` (see Dynamic cells above). They are left out of the Liberty files, and `make liberty` prints a line such as `note: ilde_dfa_1 is dynamic and is left out of characterisation and Liberty` for each. `make verilog` still writes their models, without specify delays. characterise/liberty.tcl gathers a cell's folders into its Liberty group and its specify delays, then joins the groups of each corner into build/lib/. `make update-views` copies build/lib/ into lib/, where the files are committed and compared with the rebuilt ones by signoff.
 
 A cell's area is the SIZE of its macro in build/lef/CELL.lef, the LEF that `make views` has just written, and its Liberty group is written again whenever that file changes. The committed copy in lef/ is not read, because it is older after a layout change until `make update-views` copies the new one.
 
@@ -197,7 +258,7 @@ The table projects the characterisation of every cell of the architecture's list
 | dynamic cells (estimate) | | | | 1,695 s, 14.1 min on two cores, against 18 min |
 | core library | | | | 3,992 s, 33.3 min on two cores, against 36 min for both rows |
 
-The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. ilde_cmp42_1 and both dynamic cells exceed the cap of 3,000 transients a cell and corner.
+The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), although the clock arcs of ilde_dfa_1, the one part measured so far, took 78 s for their 392 runs in one session at tt, about 0.19 s a run with the session's start (see Figures of the clock arcs), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. ilde_cmp42_1 and both dynamic cells exceed the cap of 3,000 transients a cell and corner.
 
 ## Figures
 

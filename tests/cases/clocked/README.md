@@ -1,6 +1,6 @@
 # Clock arc cases
 
-These files stand in for the run files of a clock folder of ilde_dfa_1, so that tests/test_clocked.py can exercise characterise/clocked.tcl without a simulator. They are written by hand in the wrdata form of the characteriser's decks (a header of vector names, then one row a time point), and every waveform is straight between its points, so each figure that the tests expect can be worked out from two neighbouring rows. Every run is at grid point (0, 0), 0.5 fF a output, with CLK rising from 50 to 60 ps and falling from 400 to 410 ps, and ends at 800 ps.
+These files stand in for the run files of a clock folder of ilde_dfa_1, so that tests/test_clocked.py can exercise characterise/clocked.tcl without a simulator. They are written by hand in the wrdata form of the characteriser's decks (a header of vector names, then one row a time point), and every waveform is straight between its points, so each figure that the tests expect can be worked out from two neighbouring rows. Every run is at grid point (0, 0), 0.5 fF on each output, with CLK rising from 50 to 60 ps and falling from 400 to 410 ps, and ends at 800 ps.
 
 | folder | file | vector | contents |
 |---|---|---|---|
