@@ -1,16 +1,11 @@
-# Clock arcs of a dynamic cell. Each run holds the data rails at one legal
-# vector, raises the precharge pin for an evaluation and lowers it for a
-# precharge, and measures every output on both edges.
-
 namespace eval clocked {
     variable figures {delay transition energy}
 }
 
 # vectors
 
-# every assignment of the legal pairs with exactly one rail of each high, in
-# binary order with the first pair's true rail as the most significant bit:
-# {{RAIL VALUE ...} ...}
+# one rail of each legal pair high, the first pair's first rail the most
+# significant bit
 proc clocked::vectors {description} {
     set pairs [dict get $description legal]
     if {$pairs eq ""} {
@@ -32,8 +27,7 @@ proc clocked::vectors {description} {
     return $vectors
 }
 
-# 1 for each output whose tree conducts in the vector, which rises on
-# evaluation and falls on precharge
+# outputs whose trees conduct
 proc clocked::evaluates {description vector} {
     set result [dict create]
     dict for {output tree} [dict get $description functions] {
@@ -44,8 +38,7 @@ proc clocked::evaluates {description vector} {
 
 # runs
 
-# times of a run: the precharge pin starts to rise at char::start and to fall
-# once the evaluation window is over, and the precharge has a window as long
+# evaluation and precharge each take the window of a static run
 proc clocked::make_run {id code vector slew load} {
     set transition [expr {[lindex $library::transitions $slew] * 1e-9}]
     set capacitance [expr {[lindex $library::loads $load] * 1e-12}]
@@ -56,7 +49,6 @@ proc clocked::make_run {id code vector slew load} {
         slew $slew load $load fall $fall stop [expr {$fall + $window}] step $step largest $largest]
 }
 
-# one run for each legal vector at each grid point
 proc clocked::runs {description} {
     set runs {}
     set id 0
@@ -116,11 +108,7 @@ proc clocked::window {waves from to} {
     return [dict replace $waves data $data]
 }
 
-# one run: for each output that evaluates, the delay and transition of its
-# rise after the precharge pin rises and of its fall after it falls, each
-# edge's internal energy shared among the outputs that switch on it; every
-# other output must hold low throughout. The pin's own energy is kept per
-# edge, and each must be positive.
+# one run, each edge on its own window
 proc clocked::measure_run {description folder run vdd} {
     set waves [measure::read_wrdata [file join $folder [dict get $run file]]]
     set clock "v([char::node [dict get $description precharge]])"
@@ -200,11 +188,9 @@ proc clocked::complete {description results} {
     }
 }
 
-# each figure of each output edge at each grid point, the largest over the
-# runs that make it, with the vector that gave it (ties go to the run met
-# first), and the pin's energy on each edge, the largest over every run.
-# Returns {arcs {OUTPUT {EDGE {FIGURE {POINT VALUE} winners {FIGURE {POINT CODE}}}}}
-# pin {EDGE {POINT VALUE}}}.
+# the largest value of each figure at each point, and its vector; ties go to
+# the run met first. Returns {arcs {OUTPUT {EDGE {FIGURE {POINT VALUE}
+# winners {FIGURE {POINT CODE}}}}} pin {EDGE {POINT VALUE}}}
 proc clocked::largest {results} {
     variable figures
     set arcs [dict create]
@@ -245,7 +231,7 @@ proc clocked::tables {description results} {
     return [dict replace $tables vectors [llength [vectors $description]]]
 }
 
-# a table as rows of transitions by columns of loads
+# rows of transitions, columns of loads
 proc clocked::rows {table} {
     set rows {}
     for {set slew 0} {$slew < [llength $library::transitions]} {incr slew} {
@@ -312,7 +298,7 @@ proc clocked::run_folder {description netlist corner folder} {
     return $tables
 }
 
-# the table's four corner entries of each figure, in ps and fJ
+# corner entries in ps and fJ
 proc clocked::corner_lines {cell corner tables} {
     set lines {}
     dict for {output edges} [dict get $tables arcs] {

@@ -187,3 +187,23 @@ def test_rules_with_clock_arcs_write_one_folder_a_dynamic_cell_and_corner():
 def test_rules_refuse_another_clock_value():
     result = rules("-clock", "yes")
     assert result.returncode == 2 and "-clock takes 0 or 1" in result.stderr, output(result)
+
+
+# windows: wrdata prints ten digits, so a sample within a billionth of an end counts
+
+def last_time(to):
+    return float(value(f"set w [measure::read_wrdata {{{CASES / 'crossing' / 'run_0001.txt'}}}]\n"
+                       f"lindex [measure::vector [clocked::window $w 0 {to!r}] time] end"))
+
+
+def test_window_takes_a_sample_just_past_its_end():
+    assert last_time(400e-12 * (1 - 0.5e-9)) == 400e-12
+
+
+def test_window_leaves_out_a_sample_further_past_its_end():
+    assert last_time(400e-12 * (1 - 2e-9)) == 200e-12
+
+
+def test_window_of_one_sample_fails():
+    fails(f"clocked::window [measure::read_wrdata {{{CASES / 'crossing' / 'run_0001.txt'}}}] 400e-12 401e-12",
+          "window", "fewer than two samples from 400e-12 to 401e-12 s")
