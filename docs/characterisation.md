@@ -258,7 +258,7 @@ The table projects the characterisation of every cell of the architecture's list
 | dynamic cells (estimate) | | | | 1,695 s, 14.1 min on two cores, against 18 min |
 | core library | | | | 3,992 s, 33.3 min on two cores, against 36 min for both rows |
 
-The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), although the clock arcs of ilde_dfa_1, the one part measured so far, took 78 s for their 392 runs in one session at tt, about 0.19 s a run with the session's start (see Figures of the clock arcs), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. ilde_cmp42_1 and both dynamic cells exceed the cap of 3,000 transients a cell and corner.
+The dynamic cells are an estimate until their characterisation lands. A corner of each takes 392 runs for the clock arcs (one precharge and evaluation for each of the 8 input vectors at each of the 49 grid points, measuring all four clock arcs on both edges), 1,176 for the 18 data arcs (each of the 6 rails rising in each of the 4 states of the other two pairs over 49 points, every state swept), and 2,398 for the constraints (218 searches of 11 runs, from the setup bisection of reports/dfa_setup.md: setup of each rail's rise and fall and hold of its fall against CLK rising, hold of its rise against CLK falling, each a 3 x 3 table, and the two least CLK widths). A run is taken to cost what a run of ilde_fa_1 does (at the stand-in's 0.17 s the dynamic cells would take 39 min on two cores), and the sessions to be one for the clock arcs, two for each rail's data arcs, one for each rail's constraint searches driven through a pipe and one for leakage. ilde_cmp42_1 and both dynamic cells exceed the cap of 3,000 transients a cell and corner. The clock arcs of ilde_dfa_1, the one part measured so far, took 78 s of one core for their 392 runs at tt (see Figures of the clock arcs), about 0.19 s a run with the session's start, so the projection's rate of 0.045 s a run does not hold for the dynamic cell. Each run simulates two settling windows on a netlist of 44 devices with its wire capacitance. The projection is left as it was until the data arcs and constraints are measured.
 
 ## Figures
 
