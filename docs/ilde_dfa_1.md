@@ -128,6 +128,17 @@ The study also runs these cases.
 
 With precharge devices at 0.15 um, dfa_no_keeper could be caught only through the sum nodes, so the carry keepers would be untested. The 0.18 um precharge length chosen for leakage removes that miss.
 
+## Clock arcs
+
+The clock arcs are measured on the extracted netlist by `tclsh characterise/char.tcl clock`, as the characterisation page describes under Dynamic cells. They are not yet in Liberty. At tt_025C_1v80 on commit 944080a, the slowest CLK to SUM rising is 274.6 ps at grid point (2, 2) (53.1 ps, 3.40 fF), in vector 111, and CLK to COUT rising 207.4 ps, in vector 011.
+
+| figure, range over the 49 grid points | tt_025C_1v80 | ss_100C_1v80 |
+|---|---|---|
+| clock pin energy per evaluation (fJ) | 27.8 to 27.9 | 27.7 to 27.8 |
+| clock pin energy per precharge (fJ) | 27.3 to 27.5 | 27.2 to 27.4 |
+
+The 392 runs of the clock arcs take 13% of the 3,000 allowed a cell and corner. Together with the 2,398 of the constraint searches above they leave 210 runs for the 18 data arcs, which need 1,176 with every side state swept.
+
 ## Constraints
 
 One setup bisection was run on the schematic at tt (`tclsh benches/dfa_setup.tcl run` on commit cf21867, reported in reports/dfa_setup.md). A rises with B and CIN low, in one ngspice session that Tcl drives through a pipe. A reference run with A 1 ns early gives the time from CLK to SUM at 90%, and evaluation is taken to end 10% after it. A step passes when SUM is within 10% of the supply at that time and SUM_N stays below the switching point until then. The bracket of -300 to +300 ps is checked at both ends, and eight steps follow.
