@@ -176,9 +176,11 @@ The clock arcs are off in `make`. `make liberty CLOCK_ARCS=1` writes its rules i
 | CLK to COUT | rise | 162.8, 1284.3, 324.2, 1473.9 | 42.0, 1564.7, 56.1, 1565.7 | 10.4, 23.6, 11.6, 25.5 |
 | CLK to COUT | fall | 250.7, 1103.4, 841.4, 1704.8 | 47.3, 1089.1, 65.3, 1088.4 | 33.7, 35.9, 33.8, 35.9 |
 
-The clock pin takes 27.8 fJ on every evaluation and gives back 27.3 to 27.5 fJ on every precharge, nearly independent of the grid point. At ss_100C_1v80 the corner delays of CLK rising to SUM are 324.3, 1657.4, 508.0 and 1864.0 ps, and those to COUT 227.9, 1487.4, 453.9 and 1743.0 ps.
+The clock pin takes 27.8 to 27.9 fJ on every evaluation and gives back 27.3 to 27.5 fJ on every precharge, nearly independent of the grid point. At ss_100C_1v80 the corner delays of CLK rising to SUM are 324.3, 1657.4, 508.0 and 1864.0 ps, and those to COUT 227.9, 1487.4, 453.9 and 1743.0 ps.
 
 The slowest entries come from several vectors. At tt, CLK to SUM rising is slowest in vector 111 at every corner point, while its transition is slowest in 001 or 100 and its energy is largest in 100. Energy of the precharge edge is shared between the two outputs that fall, and in these runs SUM and COUT_N (and SUM_N and COUT) have the same precharge energy tables, because vector 100 (and 011) gives every entry.
+
+The held outputs move more than those of the static cells. The largest excursion is that of SUM_N in vector 001 at the fastest edge and lightest load, 73.6 mV at tt and 96.7 mV at ss, against the bound of 0.18 V, while its node shares charge with the sum tree as the foot turns on.
 
 At grid point (2, 2) the tables agree with the clocked bench of the report "ilde_dfa_1 after extraction" (commit efda4e6), whose rails rise in precharge and whose vectors run in sequence. CLK to SUM rising is 274.6 ps in the tables against 267.1 ps there, both in vector 111, CLK to COUT rising 207.4 against 198.6 ps, both in 011, CLK falling to SUM falling 294.9 against 295.3 ps, and the clock pin's evaluation energy 27.8 against 26.9 fJ a cycle.
 
