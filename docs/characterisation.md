@@ -180,7 +180,7 @@ The clock pin takes 27.8 to 27.9 fJ on every evaluation and gives back 27.3 to 2
 
 The slowest entries come from several vectors. At tt, CLK to SUM rising is slowest in vector 111 at every corner point, while its transition is slowest in 001 or 100 and its energy is largest in 100. Energy of the precharge edge is shared between the two outputs that fall, and in these runs SUM and COUT_N (and SUM_N and COUT) have the same precharge energy tables, because vector 100 (and 011) gives every entry.
 
-The held outputs move more than those of the static cells. The largest excursion is that of SUM_N in vector 001 at the fastest edge and lightest load, 73.6 mV at tt and 96.7 mV at ss, against the bound of 0.18 V, while its node shares charge with the sum tree as the foot turns on.
+The held outputs move more than those of the static cells. The largest excursion is that of SUM_N in vector 001 at the fastest edge and lightest load, 73.6 mV at tt and 96.7 mV at ss, against the bound of 0.18 V. Its cause has not been studied.
 
 At grid point (2, 2) the tables agree with the clocked bench of the report "ilde_dfa_1 after extraction" (commit efda4e6), whose rails rise in precharge and whose vectors run in sequence. CLK to SUM rising is 274.6 ps in the tables against 267.1 ps there, both in vector 111, CLK to COUT rising 207.4 against 198.6 ps, both in 011, CLK falling to SUM falling 294.9 against 295.3 ps, and the clock pin's evaluation energy 27.8 against 26.9 fJ a cycle.
 
