@@ -72,8 +72,8 @@ include $(CHAR_RULES)
 characterise liberty: $(CHAR_LIBS) $(CHAR_CLOCK)
 	@for cell in $(CHAR_DYNAMIC); do \
 		echo "note: $$cell is dynamic and is left out of characterisation and Liberty"; done
-	@for results in $(CHAR_CLOCK); do \
-		echo "note: clock arcs in $$(dirname $$results), not in Liberty"; done
+	$(if $(CHAR_CLOCK),@for results in $(CHAR_CLOCK); do \
+		echo "note: the clock arcs in $$(dirname $$results) are not in Liberty"; done)
 
 # stand-in of the largest planned cell, for the characteriser's budget; not
 # part of make, because it takes about as long as the whole library. Its

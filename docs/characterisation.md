@@ -163,7 +163,7 @@ Each figure of each arc at each grid point is the largest over the vectors that 
 
 The folder's results.tcl has one measured run a line, with the run count and time in its second line as in the static folders. tables.tcl has a 7 x 7 table (rows of input transition, columns of load, in s and J) for each figure of each output and edge, the vector that gave each entry (binary code, A the most significant bit), and the clock pin's energy on each edge. The command prints a line such as `time: characterise ilde_dfa_1 clock arcs tt_025C_1v80 392 transients 78 s`, then the four corner entries of every table in ps and fJ.
 
-The clock arcs are off in `make`. `make liberty CLOCK_ARCS=1` writes its rules into build/char/rules-clock.mk with `characterise/rules.tcl -clock 1`, which adds a clock folder for every dynamic cell at every corner, and notes each folder. The Liberty files are the same with and without it.
+The clock arcs are off in `make`. `make liberty CLOCK_ARCS=1` writes its rules into build/char/rules-clock.mk with `characterise/rules.tcl -clock 1`, which adds a clock folder for every dynamic cell at every corner, and prints a note for each folder. The Liberty files are the same with and without it.
 
 ### Figures of the clock arcs
 
