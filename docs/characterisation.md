@@ -167,7 +167,7 @@ The clock arcs are off in `make`. `make liberty CLOCK_ARCS=1` writes its rules i
 
 ### Figures of the clock arcs
 
-`make CLOCK_ARCS=1 build/char/tt_025C_1v80/ilde_dfa_1/clock/results.tcl` on commit 944080a, on the netlist that `signoff extract signoff/ilde.toml ilde_dfa_1` writes, took 392 transients in 78 s on one core. The same at ss_100C_1v80, run beside it, took 392 transients in 76 s. The table gives the corner entries of CLK to SUM and to COUT at tt_025C_1v80, at 0.01 ns and 0.5 fF, 0.01 ns and 156.6 fF, 1.5 ns and 0.5 fF, and 1.5 ns and 156.6 fF.
+`make CLOCK_ARCS=1 build/char/tt_025C_1v80/ilde_dfa_1/clock/results.tcl` on commit 944080a, on the netlist that `signoff extract signoff/ilde.toml ilde_dfa_1` writes, took 392 transients in 78 s on one core. The same at ss_100C_1v80, run beside it, took 392 transients in 76 s. Both were run again in the same way on commit 2d2b973 and gave the same tables.tcl byte for byte, in 110 s and 106 s while other sessions shared the machine. The table gives the corner entries of CLK to SUM and to COUT at tt_025C_1v80, at 0.01 ns and 0.5 fF, 0.01 ns and 156.6 fF, 1.5 ns and 0.5 fF, and 1.5 ns and 156.6 fF.
 
 | arc | edge | delay (ps) | transition (ps) | internal energy (fJ) |
 |---|---|---|---|---|
