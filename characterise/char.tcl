@@ -342,29 +342,39 @@ proc char::measure_run {description folder run vdd} {
 # copies of a class's representative join the results but not the count
 proc char::run_folder {description netlist corner folder runs {settings library} {copies {}}} {
     set begun [clock milliseconds]
-    file mkdir $folder
-    spiceinit $folder
-    set vdd [dict get $corner vdd]
-    set lines [header $description $netlist $corner $settings]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    set files {}
-    foreach run $runs {
-        lappend lines "* run [dict get $run id]: [dict get $run pin] [dict get $run edge] [dict get $run state] slew [dict get $run slew] load [dict get $run load]"
-        lappend lines {*}[run_lines $description $run $vdd $settings]
-        lappend files [dict get $run file]
-    }
-    lappend lines ".endc" ".end"
-    write_file [file join $folder deck.sp] [join $lines \n]\n
-    simulate $folder $files
-    set results {}
-    foreach run $runs {
-        lappend results [measure_run $description $folder $run $vdd]
-    }
+    set results [session $folder [header $description $netlist $corner $settings] $runs char::label \
+        [list apply {{description settings run vdd} {char::run_lines $description $run $vdd $settings}} $description $settings] \
+        [list char::measure_run $description $folder] [dict get $corner vdd]]
     lappend results {*}[copy_results $results $copies]
     set results [lsort -command {apply {{a b} {
         expr {[dict get $a id] - [dict get $b id]}
     }}} $results]
     write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}] [llength $runs]
+    return $results
+}
+
+proc char::label {run} {
+    return "[dict get $run pin] [dict get $run edge] [dict get $run state] slew [dict get $run slew] load [dict get $run load]"
+}
+
+# one ngspice session over the runs of a folder. label, lines and measure are
+# command prefixes: label gives a run's comment line, lines its deck lines and
+# measure its figures, the last two called with the run and the supply
+proc char::session {folder header runs label lines measure vdd} {
+    file mkdir $folder
+    spiceinit $folder
+    set deck $header
+    lappend deck ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    set files {}
+    foreach run $runs {
+        lappend deck "* run [dict get $run id]: [{*}$label $run]"
+        lappend deck {*}[{*}$lines $run $vdd]
+        lappend files [dict get $run file]
+    }
+    lappend deck ".endc" ".end"
+    write_file [file join $folder deck.sp] [join $deck \n]\n
+    simulate $folder $files
+    set results [lmap run $runs { {*}$measure $run $vdd }]
     # the waveforms are large and measured; only the figures stay, unless
     # CHAR_KEEP_WAVES is set to 1 for a look at them
     if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {

@@ -268,34 +268,17 @@ proc clocked::write_tables {folder tables} {
 
 proc clocked::run_folder {description netlist corner folder} {
     set begun [clock milliseconds]
-    file mkdir $folder
-    char::spiceinit $folder
-    set vdd [dict get $corner vdd]
-    set runs [runs $description]
-    set lines [char::header $description $netlist $corner]
-    lappend lines ".control" "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    set files {}
-    foreach run $runs {
-        lappend lines "* run [dict get $run id]: vector [dict get $run code] [dict get $run vector] slew [dict get $run slew] load [dict get $run load]"
-        lappend lines {*}[run_lines $description $run $vdd]
-        lappend files [dict get $run file]
-    }
-    lappend lines ".endc" ".end"
-    char::write_file [file join $folder deck.sp] [join $lines \n]\n
-    char::simulate $folder $files
-    set results {}
-    foreach run $runs {
-        lappend results [measure_run $description $folder $run $vdd]
-    }
+    set results [char::session $folder [char::header $description $netlist $corner] [runs $description] \
+        clocked::label [list clocked::run_lines $description] [list clocked::measure_run $description $folder] \
+        [dict get $corner vdd]]
     set tables [tables $description $results]
     char::write_results $folder $results [expr {([clock milliseconds] - $begun) / 1000.0}]
     write_tables $folder $tables
-    if {![info exists ::env(CHAR_KEEP_WAVES)] || $::env(CHAR_KEEP_WAVES) ne "1"} {
-        foreach file $files {
-            file delete [file join $folder $file]
-        }
-    }
     return $tables
+}
+
+proc clocked::label {run} {
+    return "vector [dict get $run code] [dict get $run vector] slew [dict get $run slew] load [dict get $run load]"
 }
 
 # corner entries in ps and fJ
